@@ -1,0 +1,41 @@
+* ANCREL: programmable pixel reset-drain regulator, top level. Wiring of the blocks, nothing else.
+* Hand-written. The blocks are included by the deck that uses this file (signoff supplies them as
+* cells); this file holds no device but the kit's wire-load estimates on the long top-level nets.
+*
+* Pins: VDDH, VSS, VDDL; VREF (1.2 V from outside); VOUT; VSEL[3:0] (VDDH-level code, asynchronous);
+* and, towards the sequencer (rtl/ancrel_seq.sv, VDDL level): trim_l5..0 and cal_l in, cmp_l and
+* ok_l out. The sequencer's own pins CLK, RST_N and PGOOD are on the logic side.
+*
+* ancrel_loop is the whole macro with the error amplifier's feedback input (fb_ea) brought out apart
+* from the feedback node (fb), so that a bench can break the regulation loop there with a probe;
+* ancrel joins the two, and is what every other bench and a user instantiate.
+
+.subckt ancrel_loop vddh vss vddl vref vout fb fb_ea vsel3 vsel2 vsel1 vsel0
++ trim_l5 trim_l4 trim_l3 trim_l2 trim_l1 trim_l0 cal_l cmp_l ok_l
+* unit-current generator: Iu = Vref/Rset; 4 Iu to the DAC, 10 Iu to the ea, 4 Iu to the trim, 2 Iu to the bod
+xugen vddh vss vref idac ibea ibtrm ibbod ancrel_ugen
+* feedback DAC: Rfix || Cff from vout to fb, code x Iu sunk from fb
+xdac vddh vss vout fb idac vsel3 vsel2 vsel1 vsel0 ancrel_fbdac
+* error amplifier with its offset trim: a follower of vref at fb
+xcore vddh vss vref fb_ea vout cal calb cca ccb t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 ibea ibtrm
++ ancrel_core
+* brown-out detector: ok = VDDH above the trip AND Vref present
+xbod vddh vss vref ibbod ok ancrel_bod
+* level shifters between the 1.2 V sequencer and the VDDH blocks
+xls vddh vddl vss trim_l5 trim_l4 trim_l3 trim_l2 trim_l1 trim_l0 cal_l vout ok
++ t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 cal calb cca ccb cmp_l ok_l ancrel_ls
+* estimated wire loads of the top-level routes (about 0.1 fF/um of Metal2 to substrate):
+* vref runs to the ugen, the ea and the bod (about 300 um); vout from the output stage to the
+* DAC's Rfix and the shifter's reader (about 200 um); the 1 mA output route is wide, so 40 fF.
+xcw_vref vref vss cparasitic c=30f
+xcw_vout vout vss cparasitic c=40f
+xcw_ok ok vss cparasitic c=15f
+xcw_cal cal vss cparasitic c=10f
+xcw_calb calb vss cparasitic c=10f
+.ends ancrel_loop
+
+.subckt ancrel vddh vss vddl vref vout vsel3 vsel2 vsel1 vsel0
++ trim_l5 trim_l4 trim_l3 trim_l2 trim_l1 trim_l0 cal_l cmp_l ok_l
+xloop vddh vss vddl vref vout fb fb vsel3 vsel2 vsel1 vsel0
++ trim_l5 trim_l4 trim_l3 trim_l2 trim_l1 trim_l0 cal_l cmp_l ok_l ancrel_loop
+.ends ancrel

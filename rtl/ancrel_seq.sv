@@ -1,0 +1,117 @@
+// ANCREL sequencer: power-up and brown-out offset calibration of the error amplifier.
+//
+// Modes (architecture, "Modes"):
+//   OFF   reset held (rst_n low or vddh_ok low): cal 0, trim 100000, pgood 0
+//   BIAS  BIAS_CYCLES after reset release, so that Iu and every bias settle (R7)
+//   CAL   cal 1: successive approximation on trim from bit 5 to bit 0, BIT_CYCLES a trial;
+//         cmp = 1 (VOUT high) means more trim is needed, so the trial bit stays 1
+//   CLOSE cal 0 again, loop closed on the final code, CLOSE_CYCLES to settle
+//   RUN   pgood register set; pgood = register AND vddh_ok, so it falls without the clock (R6)
+//
+// Reset is rst_n AND vddh_ok, asserted at once and released through two flops (R4).
+// cmp comes from the VDDH domain through a level shifter and is synchronised by two flops.
+// Clock: 10 MHz. All counts are parameters.
+`timescale 1ns / 1ps
+
+module ancrel_seq #(
+    parameter int BIAS_CYCLES  = 200,
+    parameter int BIT_CYCLES   = 32,
+    parameter int CLOSE_CYCLES = 100
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       vddh_ok,
+    input  logic       cmp,
+    output logic [5:0] trim,
+    output logic       cal,
+    output logic       pgood
+);
+
+  localparam logic [5:0] TRIM_RESET = 6'b100000;
+  localparam int CW = $clog2(BIAS_CYCLES > CLOSE_CYCLES ? BIAS_CYCLES + 1 : CLOSE_CYCLES + 1);
+
+  typedef enum logic [1:0] {
+    S_BIAS  = 2'd0,
+    S_CAL   = 2'd1,
+    S_CLOSE = 2'd2,
+    S_RUN   = 2'd3
+  } state_t;
+
+  // Reset: asserted asynchronously by either input, released on the second clock edge.
+  logic arst_n;
+  assign arst_n = rst_n & vddh_ok;
+
+  logic [1:0] rst_sync;
+  always_ff @(posedge clk or negedge arst_n) begin
+    if (!arst_n) rst_sync <= 2'b00;
+    else rst_sync <= {rst_sync[0], 1'b1};
+  end
+  logic srst_n;
+  assign srst_n = rst_sync[1];
+
+  // Two-flop synchroniser on the comparator.
+  logic [1:0] cmp_sync;
+  always_ff @(posedge clk or negedge srst_n) begin
+    if (!srst_n) cmp_sync <= 2'b00;
+    else cmp_sync <= {cmp_sync[0], cmp};
+  end
+
+  state_t        state;
+  logic [CW-1:0] count;
+  logic [2:0]    bit_idx;    // the trial bit, 5 down to 0
+  logic          pgood_reg;
+
+  always_ff @(posedge clk or negedge srst_n) begin
+    if (!srst_n) begin
+      state     <= S_BIAS;
+      count     <= '0;
+      bit_idx   <= 3'd5;
+      trim      <= TRIM_RESET;
+      cal       <= 1'b0;
+      pgood_reg <= 1'b0;
+    end else begin
+      case (state)
+        S_BIAS: begin
+          if (count == CW'(BIAS_CYCLES - 1)) begin
+            state   <= S_CAL;
+            count   <= '0;
+            cal     <= 1'b1;
+            bit_idx <= 3'd5;
+            trim    <= TRIM_RESET;  // trial of bit 5; lower bits cleared before the first trial
+          end else begin
+            count <= count + 1'b1;
+          end
+        end
+        S_CAL: begin
+          if (count == CW'(BIT_CYCLES - 1)) begin
+            count <= '0;
+            // Decide the trial bit: keep it on cmp = 1 (VOUT high: more trim needed).
+            trim[bit_idx] <= cmp_sync[1];
+            if (bit_idx == 3'd0) begin
+              state <= S_CLOSE;
+              cal   <= 1'b0;
+            end else begin
+              trim[bit_idx-1] <= 1'b1;  // next trial bit
+              bit_idx         <= bit_idx - 1'b1;
+            end
+          end else begin
+            count <= count + 1'b1;
+          end
+        end
+        S_CLOSE: begin
+          if (count == CW'(CLOSE_CYCLES - 1)) begin
+            state     <= S_RUN;
+            count     <= '0;
+            pgood_reg <= 1'b1;
+          end else begin
+            count <= count + 1'b1;
+          end
+        end
+        default: ;  // S_RUN: hold until reset
+      endcase
+    end
+  end
+
+  assign pgood = pgood_reg & vddh_ok;
+
+endmodule

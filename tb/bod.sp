@@ -1,0 +1,66 @@
+ANCREL bod: brown-out detector trips on a slow VDDH triangle
+* bod: brown-out detector (ancrel_bod) at the corner's VDDH = {vdd}
+*
+* Part 1: VDDH from {vdd} down to 2.5 V in 1 ms and back up in 1 ms (about 0.8 mV/us: the
+*   comparator's delay and the divider's distributed-capacitance lag are then below 1 mV;
+*   at 100 us a ramp they shift each trip by 7 to 12 mV at typical).
+*   fall_v, rise_v: VDDH where ok crosses 1.25 V; hyst_mv = rise_v - fall_v.
+*   ok_2v5_max_v: the highest v(ok) while VDDH is held at 2.5 V (ok must stay 0).
+*   idd_ua: the block's VDDH pin current plus the ib current, VDDH at {vdd}, settled.
+* Part 2 (R5): Vref held at 0 V for 20 us, then ramped to 1.2 V in 200 us, VDDH at {vdd}:
+*   ok_novref = v(ok) at Vref = 0 (V); vref_th_v = Vref where ok rises (Vref-present threshold).
+* Sources: VDDH through 1 ohm; Vref through 1 kohm with 10 pF at the pin; ib from the macro's own
+* generator (ancrel_ugen), so the bias follows Iu across corners as in the macro. idd_ua is the
+* bod's VDDH pin plus its ib; the generator's own current is not in it.
+* Load: ok drives the level shifter (ancrel_ls), powered from VDDH and VDDL = {vddl}.
+
+.param tri=1 vrefa=1.2
+
+Vh vhs 0 PWL(0 {vdd} 20u {vdd} 1020u {vdd-tri*(vdd-2.5)} 1040u {vdd-tri*(vdd-2.5)} 2040u {vdd} 2060u {vdd})
+Rh vhs vh 1
+Vmh vh vddh_b 0
+Vl vls 0 {vddl}
+Rl vls vl 1
+
+Vr vrs 0 PWL(0 {vrefa} 20u {vrefa} 220u 1.2)
+Rr vrs vref 1k
+Cr vref 0 10p
+
+* bias: the macro's own unit-current generator, whose ibbod copy (2 Iu) feeds the bod; its other
+* copies go into stand-ins of their next stages' input diodes (as in the ugen_ac bench)
+XUG vh 0 vref idac ibea ibtrm nib ancrel_ugen
+Vmib nib ib 0
+XLD1 idac idac 0 0 sg13_hv_nmos w=4u l=40u ng=4
+XLE ibea ibea 0 0 sg13_hv_nmos w=10u l=2u ng=1
+XLT ibtrm ibtrm 0 0 sg13_hv_nmos w=4u l=2u ng=1
+
+XDUT vddh_b 0 vref ib ok ancrel_bod
+
+* next stage: the level shifter's ok input (other inputs at 0 V)
+XLS vh vl 0 0 0 0 0 0 0 0 0 ok
++ t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 cal calb cca ccb cmp_l ok_l ancrel_ls
+
+.control
+save v(vh) v(ok) v(vref) i(vmh) i(vmib)
+tran 100n 2060u
+meas tran fall_v find v(vh) when v(ok)=1.25 fall=1
+meas tran rise_v find v(vh) when v(ok)=1.25 rise=1 td=1030u
+let hyst_mv = (rise_v - fall_v)*1000
+echo "hyst_mv = $&hyst_mv"
+meas tran ipin avg i(vmh) from=10u to=19u
+meas tran iibm avg i(vmib) from=10u to=19u
+let idd_ua = (ipin + iibm)*1e6
+echo "idd_ua = $&idd_ua"
+meas tran ok_2v5_max_v max v(ok) from=1020u to=1040u
+
+* ---- part 2: Vref absent, then ramping ----
+alterparam tri=0
+alterparam vrefa=0
+reset
+tran 100n 240u
+meas tran ok_novref find v(ok) at=18u
+meas tran vref_th_v find v(vref) when v(ok)=1.65 rise=1
+echo "vref_th_v = $&vref_th_v"
+
+.endc
+.end

@@ -1,0 +1,190 @@
+* trim_sweep: offset-trim span, step and polarity of the ANCREL core (ea + trim)
+* Block-level bench, bench parts as in ea_ol: Iu from 12 bench rhigh units at 1.2 V, ibea = 10 Iu
+* and ibtrm = 4 Iu through bench PMOS mirrors, VDDH through 1 ohm, inp = Vref through 1 kohm with
+* 10 pF, Rfix || Cff feedback and a code-0 fbdac stand-in (its capacitance only), 50 pF cap_cmim.
+* Logic through 1 kohm from bench sources with 20 ns edges.
+* 1) Loop closed (cal = 0), every trim code, transient to a settled VOUT: a follower moves VOUT
+*    by the input-referred offset, so span_hi_mv = VOUT(0) - VOUT(32), span_lo_mv = VOUT(32) -
+*    VOUT(63), lsb_mv = (VOUT(0) - VOUT(63))/63, step_min_mv = the smallest VOUT(c) - VOUT(c+1)
+*    (positive: monotonic, rising code lowers VOUT), step_max_mv the largest.
+* 2) Calibration: regulation, then cca falls (1.0 us), calb falls (1.1 us), cal rises (1.2 us),
+*    as the shifters order them (R8); inm = inp, Cc open, out free into 50 pF. vcal0_v and
+*    vcal63_v: VOUT at 4 us in cal at codes 0 and 63 (code 0 high, code 63 low).
+* the core wrapper is a level above the cells: included here, not listed as a cell
+.include ip/ancrel_core.sp
+.param b5=1 b4=0 b3=0 b2=0 b1=0 b0=0 calrun=0
+
+Vsup vsup 0 {vdd}
+Rsup vsup vddh 1
+Vref vr0 0 1.2
+Rref vr0 inp 1k
+Cref inp 0 10p
+
+* Iu: 1.2 V across 12 series rhigh units, sensed by Vset
+Vsetsrc rs0 0 1.2
+Vset rs0 rs1 0
+XRs1 rs1 rs2 0 rhigh w=3u l=214.6u
+XRs2 rs2 rs3 0 rhigh w=3u l=214.6u
+XRs3 rs3 rs4 0 rhigh w=3u l=214.6u
+XRs4 rs4 rs5 0 rhigh w=3u l=214.6u
+XRs5 rs5 rs6 0 rhigh w=3u l=214.6u
+XRs6 rs6 rs7 0 rhigh w=3u l=214.6u
+XRs7 rs7 rs8 0 rhigh w=3u l=214.6u
+XRs8 rs8 rs9 0 rhigh w=3u l=214.6u
+XRs9 rs9 rs10 0 rhigh w=3u l=214.6u
+XRs10 rs10 rs11 0 rhigh w=3u l=214.6u
+XRs11 rs11 rs12 0 rhigh w=3u l=214.6u
+XRs12 rs12 0 0 rhigh w=3u l=214.6u
+Fea pbe 0 Vset 10
+XMbe1 pbe pbe vddh vddh sg13_hv_pmos w=20u l=2u ng=2
+XMbe2 ibea pbe vddh vddh sg13_hv_pmos w=20u l=2u ng=2
+Ftr pbt 0 Vset 4
+XMbt1 pbt pbt vddh vddh sg13_hv_pmos w=8u l=2u ng=1
+XMbt2 ibtrm pbt vddh vddh sg13_hv_pmos w=8u l=2u ng=1
+
+* mode sources: with calrun = 0 the loop stays closed; with calrun = 1 the calibration entry above
+Vcca scca 0 PWL(0 {vdd} 1u {vdd} 1.02u {vdd*(1-calrun)})
+Vccb sccb 0 PWL(0 0 1u 0 1.02u {vdd*calrun})
+Vcalb scalb 0 PWL(0 {vdd} 1.1u {vdd} 1.12u {vdd*(1-calrun)})
+Vcal scal 0 PWL(0 0 1.2u 0 1.22u {vdd*calrun})
+Rcca scca cca 1k
+Rccb sccb ccb 1k
+Rcalb scalb calb 1k
+Rcal scal cal 1k
+* trim code bits (t = b, tb = not b), 20 ns edges from 0 at the start
+Vt5 st5 0 PWL(0 0 20n {vdd*b5})
+Vt4 st4 0 PWL(0 0 20n {vdd*b4})
+Vt3 st3 0 PWL(0 0 20n {vdd*b3})
+Vt2 st2 0 PWL(0 0 20n {vdd*b2})
+Vt1 st1 0 PWL(0 0 20n {vdd*b1})
+Vt0 st0 0 PWL(0 0 20n {vdd*b0})
+Vtb5 stb5 0 PWL(0 0 20n {vdd*(1-b5)})
+Vtb4 stb4 0 PWL(0 0 20n {vdd*(1-b4)})
+Vtb3 stb3 0 PWL(0 0 20n {vdd*(1-b3)})
+Vtb2 stb2 0 PWL(0 0 20n {vdd*(1-b2)})
+Vtb1 stb1 0 PWL(0 0 20n {vdd*(1-b1)})
+Vtb0 stb0 0 PWL(0 0 20n {vdd*(1-b0)})
+Rt5 st5 t5 1k
+Rt4 st4 t4 1k
+Rt3 st3 t3 1k
+Rt2 st2 t2 1k
+Rt1 st1 t1 1k
+Rt0 st0 t0 1k
+Rtb5 stb5 tb5 1k
+Rtb4 stb4 tb4 1k
+Rtb3 stb3 tb3 1k
+Rtb2 stb2 tb2 1k
+Rtb1 stb1 tb1 1k
+Rtb0 stb0 tb0 1k
+
+Xcore vddh 0 inp fb out cal calb cca ccb t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 ibea ibtrm ancrel_core
+XRF out fb 0 rhigh w=3u l=214.6u
+XCF out fb cap_cmim w=25.8u l=25.8u
+XCWdac fb 0 cparasitic c=140f
+XCL out 0 cap_cmim w=182.6u l=182.6u
+
+.control
+set noaskquit
+let vc = vector(64)
+let vk = vector(2)
+let c = 0
+while c < 64
+  let r = c
+  let bb5 = 0
+  let bb4 = 0
+  let bb3 = 0
+  let bb2 = 0
+  let bb1 = 0
+  let bb0 = 0
+  if r >= 32
+    let bb5 = 1
+    let r = r - 32
+  end
+  if r >= 16
+    let bb4 = 1
+    let r = r - 16
+  end
+  if r >= 8
+    let bb3 = 1
+    let r = r - 8
+  end
+  if r >= 4
+    let bb2 = 1
+    let r = r - 4
+  end
+  if r >= 2
+    let bb1 = 1
+    let r = r - 2
+  end
+  if r >= 1
+    let bb0 = 1
+  end
+  alterparam b5 = $&bb5
+  alterparam b4 = $&bb4
+  alterparam b3 = $&bb3
+  alterparam b2 = $&bb2
+  alterparam b1 = $&bb1
+  alterparam b0 = $&bb0
+  alterparam calrun = 0
+  reset
+  save v(out)
+  tran 5n 1.5u
+  meas tran vo avg v(out) from=1.2u to=1.5u
+  let vc[c] = vo
+  destroy
+  let c = c + 1
+end
+let shi = (vc[0] - vc[32])*1000
+let slo = (vc[32] - vc[63])*1000
+let lsb = (vc[0] - vc[63])*1000/63
+let stmin = 1e3
+let stmax = -1e3
+let c = 0
+while c < 63
+  let st = (vc[c] - vc[c+1])*1000
+  if st < stmin
+    let stmin = st
+  end
+  if st > stmax
+    let stmax = st
+  end
+  let c = c + 1
+end
+let v32 = vc[32]
+echo "span_hi_mv = $&shi"
+echo "span_lo_mv = $&slo"
+echo "lsb_mv = $&lsb"
+echo "step_min_mv = $&stmin"
+echo "step_max_mv = $&stmax"
+echo "vout32_v = $&v32"
+
+* calibration entry at codes 0 and 63
+alterparam calrun = 1
+alterparam b5 = 0
+alterparam b4 = 0
+alterparam b3 = 0
+alterparam b2 = 0
+alterparam b1 = 0
+alterparam b0 = 0
+reset
+save v(out)
+tran 5n 4u
+meas tran vk0 find v(out) at=4u
+let vk[0] = vk0
+destroy
+alterparam b5 = 1
+alterparam b4 = 1
+alterparam b3 = 1
+alterparam b2 = 1
+alterparam b1 = 1
+alterparam b0 = 1
+reset
+save v(out)
+tran 5n 4u
+meas tran vk63 find v(out) at=4u
+let vk[1] = vk63
+let vk0 = vk[0]
+echo "vcal0_v = $&vk0"
+echo "vcal63_v = $&vk63"
+.endc
+.end

@@ -1,0 +1,89 @@
+* ugen_ac: loop gain of the unit-current generator's OTA/follower loop, Iu and the copy ratios
+* The loop is probed across the generator's gate resistor (xdut.ng = OTA output, xdut.ngf = follower
+* gate) by Middlebrook's double injection: a series voltage injection (a 0 V DC source from ng to
+* ngf, which shorts the 5.7 kOhm gate resistor and so keeps every DC bias), then a current injection
+* into ngf. T = (Tv Ti - 1) / (Tv + Ti + 2). pm_deg = 180 + phase(T) at |T| = 1.
+* Each output is loaded by a stand-in of its next stage: an hv NMOS diode of the receiving block's
+* size, behind a 0 V ammeter. Iu is v(vs) divided by a bench copy of Rset (twelve rhigh units of the
+* same geometry, driven at v(vs) by a bench buffer), so iu_ua is measured at the corner.
+
+* supplies with real source impedance
+Vdd vdd_src 0 {vdd}
+Rdd vdd_src vddh 1
+Vr vref_src 0 1.2
+Rr vref_src vref 1k
+Cr vref 0 10p
+
+Xdut vddh 0 vref idac ibea ibtrm ibbod ancrel_ugen
+
+* loop probe
+Vz xdut.ngf xdut.ng dc 0 ac 1
+Iz 0 xdut.ngf dc 0 ac 0
+
+* loads: fbdac reference (4 units w=4u l=40u), ea, trim and bod bias diodes
+Vmdac idac ndac 0
+XLD1 ndac ndac 0 0 sg13_hv_nmos w=4u l=40u ng=1
+XLD2 ndac ndac 0 0 sg13_hv_nmos w=4u l=40u ng=1
+XLD3 ndac ndac 0 0 sg13_hv_nmos w=4u l=40u ng=1
+XLD4 ndac ndac 0 0 sg13_hv_nmos w=4u l=40u ng=1
+Vmea ibea nea 0
+XLE nea nea 0 0 sg13_hv_nmos w=10u l=2u ng=1
+Vmtr ibtrm ntr 0
+XLT ntr ntr 0 0 sg13_hv_nmos w=4u l=2u ng=1
+Vmbo ibbod nbo 0
+XLB nbo nbo 0 0 sg13_hv_nmos w=2u l=2u ng=1
+
+* bench copy of Rset at v(vs), for Iu
+Erep rep 0 xdut.vs 0 1
+Vmrep rep rp0 0
+XQ1 rp0 rp1 0 rhigh w=3u l=214.6u
+XQ2 rp1 rp2 0 rhigh w=3u l=214.6u
+XQ3 rp2 rp3 0 rhigh w=3u l=214.6u
+XQ4 rp3 rp4 0 rhigh w=3u l=214.6u
+XQ5 rp4 rp5 0 rhigh w=3u l=214.6u
+XQ6 rp5 rp6 0 rhigh w=3u l=214.6u
+XQ7 rp6 rp7 0 rhigh w=3u l=214.6u
+XQ8 rp7 rp8 0 rhigh w=3u l=214.6u
+XQ9 rp8 rp9 0 rhigh w=3u l=214.6u
+XQ10 rp9 rp10 0 rhigh w=3u l=214.6u
+XQ11 rp10 rp11 0 rhigh w=3u l=214.6u
+XQ12 rp11 0 0 rhigh w=3u l=214.6u
+
+.control
+save v(vref) v(ndac) v(xdut.ng) v(xdut.ngf) v(xdut.vs) i(vz) i(vmdac) i(vmea) i(vmtr) i(vmbo) i(vmrep)
+op
+let iu = i(vmrep)
+let iu_ua = iu * 1e6
+let idac_ratio = i(vmdac) / (4 * iu)
+let ibea_ratio = i(vmea) / (10 * iu)
+let ibtrm_ratio = i(vmtr) / (4 * iu)
+let ibbod_ratio = i(vmbo) / (2 * iu)
+let vs_err_mv = (v(xdut.vs) - v(vref)) * 1000
+let vdac_v = v(ndac)
+echo "iu_ua = $&iu_ua"
+print idac_ratio
+print ibea_ratio
+print ibtrm_ratio
+print ibbod_ratio
+echo "vs_err_mv = $&vs_err_mv"
+* run 1: voltage injection (ngf = ng + 1)
+ac dec 40 100 1g
+let tv = -v(xdut.ng) / v(xdut.ngf)
+* run 2: current injection into ngf
+alter vz acmag=0
+alter iz acmag=1
+ac dec 40 100 1g
+* current through the probe from ng to ngf (i(vz) flows from ngf to ng inside the source)
+let ir = -i(vz)
+let ti = -ir / (ir + 1)
+let tl = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
+let tdb = db(tl)
+let tph = cph(tl) * 180 / pi
+meas ac fc_hz when tdb=0 fall=1
+meas ac ph_fc find tph at=fc_hz
+meas ac tdc_db find tdb at=100
+let pm_deg = 180 + ph_fc
+echo "pm_deg = $&pm_deg"
+echo "loop_dc_db = $&tdc_db"
+.endc
+.end
