@@ -14,9 +14,16 @@
 *       NMOS stack is off, so out at any level draws no crowbar current.
 *       ok_l = ok at VDDL level, through the same two VDDL inverters; 0 when VDDH is absent
 *       (ok is then at 0 V).
-* Non-overlap: two RC delays (500 kOhm rhigh, about 0.2 pF cap_cmim) between inverters set
-* the gap between calb falling and cal rising, and between cal falling and calb rising,
-* to about 1 RC each (design: >= 20 ns at fast, where rhigh is about 0.65 of typical).
+* Non-overlap, feed-forward (no loop): cad is the cal request ca delayed by one RC;
+* cal = ca AND cad (rises one delay after the request, falls with it), calb = NOR(ca, cad)
+* (falls with the request, rises one delay after it has gone), so the two are never both 1.
+* A second delay of calb times cca. Each RC (100 kOhm rhigh, about 1 pF cap_cmim) is about
+* 100 ns at typical (design: >= 20 ns at fast, where rhigh is about 0.65 of typical).
+* The earlier form, a NOR latch closed through the two delays, had a unique DC state only
+* once its request was decided: in the operating-point search (gmin stepping) it stayed
+* bistable while the request sat between the rails, and with 500 kOhm delay resistors the
+* delay nodes sat at the wrong level until the search's shunt conductance fell below about
+* 2 uS; the whole macro then found no operating point.
 * Static current: the VDDL-present sense, about 0.6 uA from VDDH with VDDL present; all
 * else is leakage.
 
@@ -37,8 +44,8 @@ XNB y b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ parallel pull-down B
 * ---- VDDH delay: inverter, rhigh into cap_cmim, inverter (non-inverting, yb = inverted tap) ----
 .subckt ancrel_ls_dlyh vdd vss a y yb
 XI1 vdd vss a ai ancrel_ls_invh $ drives the RC; the RC node swings rail to rail
-XR ai rc vss rhigh w=0.5u l=170u $ 500 kOhm typical (0.33 MOhm at fast): with XC about 100 ns RC at typical
-XC rc vss cap_cmim w=12u l=12u $ about 0.21 pF (144 um2): one RC is the non-overlap gap, >= 20 ns at fast
+XR ai rc vss rhigh w=0.5u l=34u $ 100 kOhm typical (65 kOhm at fast): low enough that rc is set by ai, not by the op search's shunt, until late
+XC rc vss cap_cmim w=26u l=26u $ about 1.0 pF (676 um2): with XR about 100 ns RC at typical, the non-overlap gap, >= 20 ns at fast
 XI2 vdd vss rc y ancrel_ls_invh $ restores the edge: y = a delayed
 XI3 vdd vss y yb ancrel_ls_invh $ yb = a delayed, inverted
 .ends ancrel_ls_dlyh
@@ -86,9 +93,9 @@ XU0 vddh vddl vss trim_l0 vss vlf t0 tb0 ancrel_ls_up $ bit 0: forced to 0
 
 * ---- cal: up-shift, then non-overlapping phases (R8) ----
 XUC vddh vddl vss cal_l vss vlf ca cab ancrel_ls_up $ cal request at VDDH; forced to 0 while VDDL is absent
-XNC1 vddh vss ca cald calb ancrel_ls_nor2h $ calb = NOR(ca, cal delayed): rises one delay after cal has fallen
-XNC2 vddh vss cab calbd cal ancrel_ls_nor2h $ cal = NOR(not ca, calb delayed): rises one delay after calb has fallen
-XDC1 vddh vss cal cald cald_b ancrel_ls_dlyh $ cal delayed (cald_b unused)
+XNC1 vddh vss ca cad calb ancrel_ls_nor2h $ calb = NOR(ca, ca delayed): falls with the request, rises one delay after it has fallen (feed-forward: unique DC state)
+XNC2 vddh vss cab cad_b cal ancrel_ls_nor2h $ cal = ca AND ca delayed: rises one delay after the request (calb already fell), falls with it
+XDC1 vddh vss ca cad cad_b ancrel_ls_dlyh $ the request delayed (cad) and inverted (cad_b): from ca, not from cal, so no loop
 XDC2 vddh vss calb calbd calbd_b ancrel_ls_dlyh $ calb delayed, and inverted for cca
 XNC3 vddh vss ca calbd_b cca ancrel_ls_nor2h $ cca = NOT ca AND calb delayed: falls with the request, rises a delay after calb
 XIC4 vddh vss cca ccb ancrel_ls_invh $ ccb = complement of cca (transmission-gate PMOS)

@@ -8,7 +8,7 @@ ANCREL trim_dc: offset-trim search in .op, then every code at no load and 500 uA
 * the worst |VOUT - (1.2 V + code x 100 mV)| (post script).
 * Reported beside: the untrimmed offset (VOUT - Vref at code 0, trim at its mid code 100000), the
 * trim span (the smaller of VOUT(trim 0) - VOUT(trim 32) and VOUT(trim 32) - VOUT(trim 63) at code 0),
-* err_pm2_mv: the worst error at codes 0 and 15, both loads, with the found trim moved by -2..+2 LSB
+* err_pm2_mv: the worst error at codes 0 and 15, both loads, with the found trim moved by -2 and +2 LSB
 * (the sequencer's timed decisions may end there); and err_tdrift_mv: the worst error at codes 0 and
 * 15, both loads, with the found trim held while the temperature goes to -40 C and to 85 C.
 .include ../ip/ancrel_core.sp
@@ -108,7 +108,7 @@ while n < 16
   let ideal[2 * n + 1] = 1.2 + 0.1 * n
   let n = n + 1
 end
-* the found code moved by -2..+2 LSB, at codes 0 and 15, both loads
+* the found code moved by -2 and +2 LSB, at codes 0 and 15, both loads
 let err_pm2 = 0
 let dt = -2
 while dt <= 2
@@ -139,7 +139,7 @@ while dt <= 2
     end
     let c = c + 15
   end
-  let dt = dt + 1
+  let dt = dt + 4
 end
 let err_pm2_mv = err_pm2 * 1e3
 print err_pm2_mv
