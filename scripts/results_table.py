@@ -1,0 +1,72 @@
+#!/usr/bin/env python3
+"""Type out the README's table of results from a signoff run's spec/values.csv.
+
+    python3 scripts/results_table.py build/signoff/ancrel/spec/values.csv > table.md
+
+Each row of the sign-off configuration (the locked limits and the project's own rows) gets its
+limit, its figure at the typical corner (the range over samples where there is mismatch), its
+range over every corner and sample that ran, the netlist it was simulated on, and its status:
+met, missed, or not measured (then pending, with its reason in signoff/pending). The limits are
+read from the configuration, so the table never states a limit of its own.
+"""
+
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def rows():
+    found = []
+    for path in ("signoff/ancrel.limits.toml", "signoff/ancrel.toml"):
+        found += tomllib.loads((ROOT / path).read_text()).get("spec", [])
+    return found
+
+
+def limit_text(row):
+    unit = row.get("unit", "")
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g} {unit}".strip()
+    if "min" in row:
+        return f"≥ {row['min']:g} {unit}".strip()
+    if "max" in row:
+        return f"≤ {row['max']:g} {unit}".strip()
+    return "reported"
+
+
+def within(row, value):
+    return ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
+
+
+def span(values):
+    low, high = min(values), max(values)
+    return f"{low:.4g}" if low == high else f"{low:.4g} to {high:.4g}"
+
+
+def main(path):
+    values = {}
+    with open(path, newline="") as handle:
+        for entry in csv.DictReader(handle):
+            values.setdefault(entry["row"], []).append((entry["where"], float(entry["value"]), entry["netlist"]))
+    print("| row | limit | typical | every corner run | netlist | status |")
+    print("|---|---|---|---|---|---|")
+    for row in rows():
+        got = values.get(row["name"], [])
+        typ = [value for where, value, _ in got if where.split()[0] == "typ"]
+        every = [value for _, value, _ in got]
+        netlist = ", ".join(sorted({net for _, _, net in got})) or "-"
+        if row.get("statistic") or not ("min" in row or "max" in row):
+            status = "reported" + (" (stretch)" if row.get("stretch") else "")
+        elif not every:
+            status = "not measured: pending"
+        else:
+            status = ("met" if all(within(row, value) for value in every) else "missed") + (" (stretch)" if row.get("stretch") else "")
+        print(f"| {row['name']} | {limit_text(row)} | {span(typ) if typ else '-'} | {span(every) if every else '-'} | {netlist} | {status} |")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        sys.exit(__doc__)
+    main(sys.argv[1])

@@ -19,6 +19,37 @@ schematic simulations (signoff sim at the corner named), unless a line says othe
 - **Output quiescent current 237 uA with 1/50 class-AB replicas.** Body effect and unequal drain
   voltages break the planned ratio. Fix: replicas at 1/32, set in simulation.
 
+## Unit-current generator and feedback DAC (ancrel_ugen, ancrel_fbdac)
+
+- **Start-up into the Rset node too slow.** The first start-up branch pulled the PMOS diode node
+  into the Rset node, self-limited to about 0.6 uA by the sense; it could not discharge the 8 pF of
+  unit gates quickly, and idac was 3 % low 20 us after a 10 us ramp (ugen_start, typ). Fix: the
+  start-up pulls the diode node to ground.
+- **Start-up deadlock at slow with a 1 ms ramp.** An unbounded pull-down (1/20 um, gate at VDDH)
+  sank about 9 uA at VDDH 0.9 V and left the follower without drain headroom, so the Rset node
+  stayed below the cold sense threshold; every copy stuck near 9.5 uA (settle_err_pct 1280 %,
+  ugen_start, slow, tramp 1 ms). Fix: the start-up current is a mirror of a clamp diode fed by a
+  weak pull-up, bounded near 3 uA.
+
+## Brown-out detector and level shifters (ancrel_bod, ancrel_ls)
+
+- **Trips smeared by the ramp.** On a 100 us triangle the first cut tripped at 2.734 / 2.854 V
+  (120 mV hysteresis): comparator delay with 0.5 uA branches into large mirror gates, and the lag of
+  the divider's distributed capacitance. Fix: smaller mirror and second-stage devices, and a 1 ms
+  triangle in the bod bench (under 1 mV of ramp error).
+- **Run voided at slow in one mismatch sample.** With the comparator unbiased (ib absent) its inner
+  nodes floated at -40 C and the operating point failed. Fix: a clamp NMOS gated by the Vref-present
+  node gives the comparator a defined state without bias.
+- **Macro operating point not found.** With the level shifter in the macro, Newton, gmin stepping
+  and source stepping all failed and ngspice's transient fallback sometimes landed in a wrong state
+  (trim_dc, typ, sample 1: VOUT at 0 V). Cause: the non-overlap generator was a NOR latch closed
+  through two 500 kOhm RC delays; bistable while its inputs sit between the rails during gmin
+  stepping, with delay nodes held only through 500 kOhm. Fix: a feed-forward generator (cal and
+  calb from the request and its delayed copy, a unique DC state) and 100 kOhm / 1 pF delays (the
+  same RC). The plain op then converged in 70 of 72 conditions (corners x code 0/15 x cal x trim
+  0/32/63 x load), against 22 of 48 before; two slow conditions (code 0 trim 63, code 15 trim 0,
+  cal 0) still stall, at the up-shifters' weak cross-coupled loads (open, listed).
+
 ## Integration
 
 - **'unknown subckt ancrel_core' in the decks.** The core wrapper is a level above the listed cells,
@@ -27,3 +58,32 @@ schematic simulations (signoff sim at the corner named), unless a line says othe
   in_high 0.8 V passes each clock edge through the unknown state, and Verilog takes 0 -> x and
   x -> 1 as two rising edges. Fix: one threshold at VDDL/2 (in_low = in_high) in the bridge into the
   sequencer (tb/inc/seq_logic.inc); BIAS then lasts 200.0 cycles as designed.
+- **The logic threshold in .control measures was not a number.** `{vddl/2}` is not expanded inside
+  .control, so the PGOOD and cal_l crossing measures failed and voided the first function and
+  power_up runs (both at typ, about 35 and 41 minutes). Fix: the decks measure VDDL in the run and
+  use half of it.
+- **Phase margin refused for the loaded loop.** tb/measure.py took a phase beyond ±45 degrees at
+  the sweep's lowest frequency (10 Hz) as a sign error, but at 500 uA the dominant pole lies below
+  10 Hz (-60 degrees there). Fix: the sweep starts at 0.1 Hz and the sign check accepts -135 to +45
+  degrees (a sign error sits near 180); a test with a pole below the sweep was added.
+- **Op convergence aids in the configuration.** The configuration's ngspice options hold
+  rshunt = 1e12 (1 TOhm from every node, 3 pA at 3.3 V) and an init line `optran 1 1 1 10n 20u 0`
+  (a transient fallback with a 10 ns step; the default 100 ns step failed with 'timestep too small'
+  on vddh). They stay until the two slow conditions above converge by the circuit alone (listed).
+
+## Rows missed in the first whole run (CI rehearsal of the first stage, schematic)
+
+- **vout_error at slow, attempt 1: 25.2 mV against 25 mV** (trim_dc, slow, mismatch sample 8, code
+  15 at 500 uA). In that sample the errors jump between neighbouring codes (18 mV at code 11 and
+  500 uA against 4 to 5 mV at codes 10 and 12), as they do in sample 7 (13.3 mV at code 8 against
+  3.6 mV around it), and both runs took about ten of their .op points from ngspice's transient
+  fallback: the cause is taken to be unsettled operating points, not the circuit's accuracy, and
+  the systematic part at code 15 (about 7 mV in those samples) is within the budget. Fix planned:
+  the up-shifter with a stiffer high side so that every .op converges without the fallback
+  (op_convergence), then trim_dc again at slow.
+- **trim_dc runs voided at fast (4 of 10 samples).** A .op in the -2/+2 LSB section failed, and a
+  ngspice error voids the whole run, though its main sweep had finished. Fix planned: that section
+  and the temperature-drift section move to a bench of their own, so that vout_error, trim_span and
+  offset_untrimmed rest on the search and the sweep alone.
+- **psrr (stretch) 19.0 to 24.2 dB against 25 dB** at 1 MHz, code 8 (psrr, slow to fast): the
+  output stage's supply coupling above the loop's crossover; not yet worked on.
