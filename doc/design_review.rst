@@ -18,9 +18,12 @@ every row calibrated and measured at one temperature.
 
 What is done: trim_dc holds the code that its search found and moves the temperature to -40 C and
 to 85 C, at codes 0 and 15 at both loads, and prints the worst error as ``err_tdrift_mv`` (an own
-figure at every corner, over the same fixed-seed mismatch samples as vout_error). Its limit is the
-specification's 25 mV; the project's own row on it is listed in the pending list until the corners
-stage sizes the pair or shapes the trim current's temperature slope to fit.
+figure at every corner, over the same fixed-seed mismatch samples as vout_error), held by the
+project's own row trim_drift to the specification's 25 mV. In the first whole run (schematic) every
+completed sample stayed within it, worst 16.7 mV (typical corner, sample 9, against 13.3 mV at
+the calibration temperature); the row stays on the pending list while four fast samples of
+trim_dc are voided by a failed operating point. Sizing the pair or shaping the trim current's
+temperature slope is left to the corners stage, if the drift grows there.
 
 Case 2: mismatch runs score a settled trim search, never the sequencer's timed decisions
 -----------------------------------------------------------------------------------------

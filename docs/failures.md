@@ -87,3 +87,7 @@ schematic simulations (signoff sim at the corner named), unless a line says othe
   offset_untrimmed rest on the search and the sweep alone.
 - **psrr (stretch) 19.0 to 24.2 dB against 25 dB** at 1 MHz, code 8 (psrr, slow to fast): the
   output stage's supply coupling above the loop's crossover; not yet worked on.
+- **power_up's post script never ran.** Its command passed `v(vout)` to bash unquoted, a syntax
+  error, so startup_settle and regulation had no figure at any corner in the first whole run
+  (t_pgood_us and the deck's own figures were printed). Fix: the column name is quoted. Run by
+  hand on that run's files with the same command: slow t_settle_us 53.0, err_abs_mv 1.02.
