@@ -6,7 +6,8 @@
 Each row of the sign-off configuration (the locked limits and the project's own rows) gets its
 limit, its figure at the typical corner (the range over samples where there is mismatch), its
 range over every corner and sample that ran, the netlist it was simulated on, and its status:
-met, missed, or not measured (then pending, with its reason in signoff/pending). The limits are
+met, missed or not measured over the runs that gave a figure, marked pending where the row is in
+signoff/pending (whose reason says why). The limits are
 read from the configuration, so the table never states a limit of its own.
 """
 
@@ -45,7 +46,18 @@ def span(values):
     return f"{low:.4g}" if low == high else f"{low:.4g} to {high:.4g}"
 
 
+def pending_rows():
+    """Row names under ancrel:spec: in signoff/pending."""
+    names = set()
+    for line in (ROOT / "signoff/pending").read_text().splitlines():
+        words = line.split()
+        if words and words[0].startswith("ancrel:spec:"):
+            names.add(words[0].split(":", 2)[2])
+    return names
+
+
 def main(path):
+    listed = pending_rows()
     values = {}
     with open(path, newline="") as handle:
         for entry in csv.DictReader(handle):
@@ -63,6 +75,8 @@ def main(path):
             status = "not measured: pending"
         else:
             status = ("met" if all(within(row, value) for value in every) else "missed") + (" (stretch)" if row.get("stretch") else "")
+        if row["name"] in listed:
+            status = "pending: " + status
         print(f"| {row['name']} | {limit_text(row)} | {span(typ) if typ else '-'} | {span(every) if every else '-'} | {netlist} | {status} |")
 
 

@@ -69,7 +69,7 @@ meas tran b3 find v(trim_l3) at=68u
 meas tran b2 find v(trim_l2) at=68u
 meas tran b1 find v(trim_l1) at=68u
 meas tran b0 find v(trim_l0) at=68u
-let trim_code = 32 * (b5 > vhalf) + 16 * (b4 > vhalf) + 8 * (b3 > vhalf) + 4 * (b2 > vhalf) + 2 * (b1 > vhalf) + (b0 > vhalf)
+let trim_code = 32 * (b5 gt vhalf) + 16 * (b4 gt vhalf) + 8 * (b3 gt vhalf) + 4 * (b2 gt vhalf) + 2 * (b1 gt vhalf) + (b0 gt vhalf)
 print trim_code
 while n < 16
   let ta = t0 + n * slot + slot / 2 - 0.3u

@@ -38,7 +38,66 @@ top level, wiring only); `rtl/ancrel_seq.sv` (the sequencer); benches in `tb/`.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic: the first-cut transistor netlists with estimated wire
+loads, no model and no extracted layout. The table was typed out by `scripts/results_table.py`
+from the `spec/values.csv` of one whole `signoff run signoff/ancrel.toml` in a fresh clone (the CI
+rehearsal of 2026-12-23, 64 minutes on 8 cores); "typical" is the typ corner (the range over the
+fixed-seed mismatch samples where a row has them), "every corner run" spans typ, slow and fast.
+Limits are the specification's (locked) and, for the rows after psrr, the project's own.
+
+| row | limit | typical | every corner run | netlist | status |
+|---|---|---|---|---|---|
+| vout_error | ≤ 25 mV | - | - | - | pending: not measured: pending |
+| offset_untrimmed | reported | - | - | - | reported (stretch) |
+| trim_span | ≥ 30 mV | - | - | - | pending: not measured: pending |
+| load_droop | ≤ 300 mV | 78.06 | 69.23 to 84.17 | schematic | met |
+| load_settle | ≤ 500 ns | 80.5 | 57.5 to 94.5 | schematic | met |
+| phase_margin | ≥ 50 deg | 85.93 to 93.75 | 80.37 to 102.3 | schematic | met |
+| pgood_time | ≤ 80 us | - | - | - | not measured: pending |
+| startup_settle | ≤ 80 us | - | - | - | not measured: pending |
+| bod_fall | 2.69 to 2.81 V | 2.748 to 2.758 | 2.748 to 2.759 | schematic | met |
+| bod_hyst | 30 to 120 mV | 74 to 74.51 | 73.19 to 74.51 | schematic | met |
+| bod_rise | ≤ 2.95 V | 2.822 to 2.833 | 2.821 to 2.833 | schematic | met |
+| iq | ≤ 600 uA | 286.2 | 286.2 | schematic | met |
+| model_agree | ≤ 5 mV | - | - | - | pending: not measured: pending |
+| function_typ | ≤ 25 mV | - | - | - | not measured: pending |
+| regulation | ≤ 25 mV | - | - | - | not measured: pending |
+| ugen_pm | ≥ 50 deg | 73.66 | 70.8 to 75.68 | schematic | met |
+| ugen_startup | ≤ 1 % | 6.759e-06 to 0.1537 | 1.975e-06 to 0.3458 | schematic | met |
+| seq_bench | ≤ 0 | - | - | - | pending: not measured: pending |
+| seq_reset | ≤ 0 | - | - | - | pending: not measured: pending |
+| seq_route | ≤ 0 | - | - | - | pending: not measured: pending |
+| seq_setup | ≥ 0 ns | - | - | - | pending: not measured: pending |
+| seq_hold | ≥ 0 ns | - | - | - | pending: not measured: pending |
+| code_step | ≤ 1000 ns | 568.6 | 487.5 to 929.4 | schematic | met (stretch) |
+| psrr | ≥ 25 dB | 21.27 | 18.99 to 24.22 | schematic | missed (stretch) |
+| recovery_time | ≤ 80 us | - | - | - | not measured: pending |
+| pgood_in_dip | ≤ 0.1 V | - | - | - | not measured: pending |
+| vref_at_cal_exit | ≤ 10 mV | - | - | - | not measured: pending |
+| ugen_dip | ≤ 1 % | 0.007111 to 0.009854 | 0.007111 to 0.01418 | schematic | met |
+| dac_copy | 0.9985 to 1.0015 | 1 | 1 to 1 | schematic | met |
+| fb_capacitance | ≤ 180 fF | 109.1 | 109 to 110.5 | schematic | met |
+| cal_gap_on | ≥ 20 ns | 88.51 | 51.56 to 144.1 | schematic | met |
+| cal_gap_off | ≥ 20 ns | 74.51 | 45.73 to 115.1 | schematic | met |
+| ok_without_vref | ≤ 0.1 V | 7.509e-10 | 1.95e-12 to 9.133e-08 | schematic | met |
+| trim_lsb | ≤ 2.1 mV | 1.705 | 1.361 to 2.065 | schematic | met |
+| trim_residual | ≤ 25 mV | 4.224 to 16.43 | 4.224 to 16.43 | schematic | pending: met |
+| trim_drift | ≤ 25 mV | 1.655 to 16.73 | 1.655 to 16.73 | schematic | pending: met |
+
+Not in the table, because that run's signoff voided them: **function_typ** and the power_up rows.
+The function deck's last diagnostic line held a `>` that ngspice took as a redirection, and the
+power_up post command passed `v(vout)` to bash unquoted; both are mended since, and the function
+bench was started again at typical (see the issue note for whether it finished). The same
+command lines, run by hand on that run's files: function_typ **0.77 mV** (PGOOD at 59.0 us, every
+code 0..15 at 0 and 500 uA within 0.8 mV; plot below); power_up at typ / slow / fast:
+pgood_time 59.0 / 60.2 / 58.8 us, startup_settle 51.2 / 53.0 / 50.6 us, regulation 0.75 / 1.02 /
+0.67 mV, recovery_time 49.7 / 50.5 / 49.3 us, vref_at_cal_exit 0.85 / 0.73 / 1.00 mV, PGOOD in the
+dip below 11 uV. vout_error met in every completed trim_dc sample but one: 25.2 mV at slow
+(sample 8), and 4 of 10 fast samples were voided by a failed operating point; both are on the
+pending list with their cause.
+
+![function bench at typical](docs/function_typ.png)
+
 
 ## Pins
 
