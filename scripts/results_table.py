@@ -72,7 +72,7 @@ def main(path):
         if row.get("statistic") or not ("min" in row or "max" in row):
             status = "reported" + (" (stretch)" if row.get("stretch") else "")
         elif not every:
-            status = "not measured: pending"
+            status = "not measured"
         else:
             status = ("met" if all(within(row, value) for value in every) else "missed") + (" (stretch)" if row.get("stretch") else "")
         if row["name"] in listed:

@@ -47,33 +47,33 @@ Limits are the specification's (locked) and, for the rows after psrr, the projec
 
 | row | limit | typical | every corner run | netlist | status |
 |---|---|---|---|---|---|
-| vout_error | ≤ 25 mV | - | - | - | pending: not measured: pending |
+| vout_error | ≤ 25 mV | - | - | - | pending: not measured |
 | offset_untrimmed | reported | - | - | - | reported (stretch) |
-| trim_span | ≥ 30 mV | - | - | - | pending: not measured: pending |
+| trim_span | ≥ 30 mV | - | - | - | pending: not measured |
 | load_droop | ≤ 300 mV | 78.06 | 69.23 to 84.17 | schematic | met |
 | load_settle | ≤ 500 ns | 80.5 | 57.5 to 94.5 | schematic | met |
 | phase_margin | ≥ 50 deg | 85.93 to 93.75 | 80.37 to 102.3 | schematic | met |
-| pgood_time | ≤ 80 us | - | - | - | not measured: pending |
-| startup_settle | ≤ 80 us | - | - | - | not measured: pending |
+| pgood_time | ≤ 80 us | - | - | - | not measured |
+| startup_settle | ≤ 80 us | - | - | - | not measured |
 | bod_fall | 2.69 to 2.81 V | 2.748 to 2.758 | 2.748 to 2.759 | schematic | met |
 | bod_hyst | 30 to 120 mV | 74 to 74.51 | 73.19 to 74.51 | schematic | met |
 | bod_rise | ≤ 2.95 V | 2.822 to 2.833 | 2.821 to 2.833 | schematic | met |
 | iq | ≤ 600 uA | 286.2 | 286.2 | schematic | met |
-| model_agree | ≤ 5 mV | - | - | - | pending: not measured: pending |
-| function_typ | ≤ 25 mV | - | - | - | not measured: pending |
-| regulation | ≤ 25 mV | - | - | - | not measured: pending |
+| model_agree | ≤ 5 mV | - | - | - | pending: not measured |
+| function_typ | ≤ 25 mV | - | - | - | not measured |
+| regulation | ≤ 25 mV | - | - | - | not measured |
 | ugen_pm | ≥ 50 deg | 73.66 | 70.8 to 75.68 | schematic | met |
 | ugen_startup | ≤ 1 % | 6.759e-06 to 0.1537 | 1.975e-06 to 0.3458 | schematic | met |
-| seq_bench | ≤ 0 | - | - | - | pending: not measured: pending |
-| seq_reset | ≤ 0 | - | - | - | pending: not measured: pending |
-| seq_route | ≤ 0 | - | - | - | pending: not measured: pending |
-| seq_setup | ≥ 0 ns | - | - | - | pending: not measured: pending |
-| seq_hold | ≥ 0 ns | - | - | - | pending: not measured: pending |
+| seq_bench | ≤ 0 | - | - | - | pending: not measured |
+| seq_reset | ≤ 0 | - | - | - | pending: not measured |
+| seq_route | ≤ 0 | - | - | - | pending: not measured |
+| seq_setup | ≥ 0 ns | - | - | - | pending: not measured |
+| seq_hold | ≥ 0 ns | - | - | - | pending: not measured |
 | code_step | ≤ 1000 ns | 568.6 | 487.5 to 929.4 | schematic | met (stretch) |
 | psrr | ≥ 25 dB | 21.27 | 18.99 to 24.22 | schematic | missed (stretch) |
-| recovery_time | ≤ 80 us | - | - | - | not measured: pending |
-| pgood_in_dip | ≤ 0.1 V | - | - | - | not measured: pending |
-| vref_at_cal_exit | ≤ 10 mV | - | - | - | not measured: pending |
+| recovery_time | ≤ 80 us | - | - | - | not measured |
+| pgood_in_dip | ≤ 0.1 V | - | - | - | not measured |
+| vref_at_cal_exit | ≤ 10 mV | - | - | - | not measured |
 | ugen_dip | ≤ 1 % | 0.007111 to 0.009854 | 0.007111 to 0.01418 | schematic | met |
 | dac_copy | 0.9985 to 1.0015 | 1 | 1 to 1 | schematic | met |
 | fb_capacitance | ≤ 180 fF | 109.1 | 109 to 110.5 | schematic | met |
