@@ -86,8 +86,8 @@ Limits are the specification's (locked) and, for the rows after psrr, the projec
 
 Not in the table, because that run's signoff voided them: **function_typ** and the power_up rows.
 The function deck's last diagnostic line held a `>` that ngspice took as a redirection, and the
-power_up post command passed `v(vout)` to bash unquoted; both are mended since, and the function
-bench was started again at typical (see the issue note for whether it finished). The same
+power_up post command passed `v(vout)` to bash unquoted; both are mended since, and the next whole
+run measures them through signoff. The same
 command lines, run by hand on that run's files: function_typ **0.77 mV** (PGOOD at 59.0 us, every
 code 0..15 at 0 and 500 uA within 0.8 mV; plot below); power_up at typ / slow / fast:
 pgood_time 59.0 / 60.2 / 58.8 us, startup_settle 51.2 / 53.0 / 50.6 us, regulation 0.75 / 1.02 /
