@@ -91,3 +91,7 @@ schematic simulations (signoff sim at the corner named), unless a line says othe
   error, so startup_settle and regulation had no figure at any corner in the first whole run
   (t_pgood_us and the deck's own figures were printed). Fix: the column name is quoted. Run by
   hand on that run's files with the same command: slow t_settle_us 53.0, err_abs_mv 1.02.
+- **function run voided by its last diagnostic line.** A `>` inside a `let` (reading the trim code
+  from the pins) was taken by ngspice as an output redirect ('ambiguous output redirect'), an
+  error that voids the run under signoff, though VOUT had been measured (0.77 mV, by hand on that
+  run's files). Fix: the comparison is written `gt`.
