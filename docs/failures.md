@@ -95,3 +95,7 @@ schematic simulations (signoff sim at the corner named), unless a line says othe
   from the pins) was taken by ngspice as an output redirect ('ambiguous output redirect'), an
   error that voids the run under signoff, though VOUT had been measured (0.77 mV, by hand on that
   run's files). Fix: the comparison is written `gt`.
+- **function_typ read as a lost unit prefix.** Rerun at typ with the mended deck (signoff sim):
+  every code within 0.77 mV, PGOOD at 59.0 us, trim code 100000; signoff took 0.77 mV against a
+  25 mV limit for a figure printed in volts and refused it. Fix: the bench lists err_abs_mv under
+  as_printed.
