@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 JOBS ?= $(shell nproc)
 
-.PHONY: all rtl sim test pytest signoff pending clean
+.PHONY: all rtl layout layout-png sim test pytest signoff pending crossings clean
 
 all: rtl
 
@@ -19,7 +19,21 @@ build/ancrel_seq.vvp: rtl/ancrel_seq.sv
 
 rtl: build/ancrel_seq.vvp
 
-sim: rtl
+# the drawn core (GDS built here, never committed) and its picture
+KLAYOUT_ENV := KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout
+
+build/layout/ancrel_core.gds: layout/ancrel_core.py ip/ancrel_ea.sp ip/ancrel_trim.sp ip/ancrel_core.sp
+	@mkdir -p build/layout
+	$(KLAYOUT_ENV) klayout -zz -r layout/ancrel_core.py -rd out=$@
+
+layout: build/layout/ancrel_core.gds
+
+doc/core_layout.png: build/layout/ancrel_core.gds layout/plot_core.py
+	klayout -zz -r layout/plot_core.py -rd gds=$< -rd png=$@
+
+layout-png: doc/core_layout.png
+
+sim: rtl layout
 	signoff sim signoff/ancrel.toml function --corner typ --out build/sim -j 1
 
 pytest:
@@ -31,7 +45,7 @@ pending:
 	@echo "---- end of signoff/pending ----"
 
 # Every configuration, whole; passes on SIGNOFF PASS or SIGNOFF OPEN (all that failed is pending).
-signoff: rtl
+signoff: rtl layout
 	@set -o pipefail; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  signoff run $$config -j $(JOBS) 2>&1 | tee build/signoff-$$name.log; \
@@ -40,6 +54,12 @@ signoff: rtl
 	done
 
 test: rtl pytest pending signoff
+
+# Block benches at the crossings of the specification's ranges, outside CI; the record is
+# doc/crossings.md, written whether the rows pass or not.
+crossings: rtl layout
+	-signoff run signoff/crossings/ancrel_crossings.toml -j $(JOBS) 2>&1 | tee build/crossings.log
+	python3 scripts/record_crossings.py build/signoff/ancrel_crossings/spec doc/crossings.md
 
 clean:
 	rm -rf build

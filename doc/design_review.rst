@@ -1,51 +1,140 @@
-ANCREL design review: cases of the second reading of the plan
-=============================================================
+ANCREL design review record
+===========================
 
-These cases were found by reading the plan and the specification; nothing was simulated for them
-when they were written. Each is entered here in short, with what the project does about it and the
-run that shows it. The project's review table of the first reading (findings R1 to R13) is the
-companion document, "ANCREL review table".
+Findings of the review of the plan (R1 to R13), of its second reading (cases 1 to 3) and of the
+review of the first cut (F1 to F7). Each row gives the failing case, its severity, the fix or the
+reason for none, and the test or run that covers it in ``signoff run signoff/ancrel.toml`` (or the
+make target named). Figures of these runs are in the README's table of results; what is not met
+yet is in ``signoff/pending``.
 
-Case 1: the trim is found once, but its worth follows temperature
------------------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
 
-The trim current follows Iu, and so does the input pair's transconductance, but not in the same
-way: with the pair near weak inversion the input-referred worth of a trim step grows with absolute
-temperature (358 K / 233 K = 1.54 across the range), while the threshold mismatch it cancels hardly
-moves. A part calibrated cold and then warmed without a brown-out keeps its code, and ends with a
-fraction of its trimmed offset back at every output code; the error budget did not carry it, and
-every row calibrated and measured at one temperature.
-
-What is done: trim_dc holds the code that its search found and moves the temperature to -40 C and
-to 85 C, at codes 0 and 15 at both loads, and prints the worst error as ``err_tdrift_mv`` (an own
-figure at every corner, over the same fixed-seed mismatch samples as vout_error), held by the
-project's own row trim_drift to the specification's 25 mV. In the first whole run (schematic) every
-completed sample stayed within it, worst 16.7 mV (typical corner, sample 9, against 13.3 mV at
-the calibration temperature); the row stays on the pending list while four fast samples of
-trim_dc are voided by a failed operating point. Sizing the pair or shaping the trim current's
-temperature slope is left to the corners stage, if the drift grows there.
-
-Case 2: mismatch runs score a settled trim search, never the sequencer's timed decisions
------------------------------------------------------------------------------------------
-
-vout_error takes fully settled .op decisions; the sequencer's 32-cycle trials run only without
-mismatch, where balance lies near the middle code. A part balanced near code 16 or 48 makes a late
-trial pull the output stage back from a rail on a small overdrive, and the timed decision can end
-several LSB away, which no row sees.
-
-What is done now: trim_dc prints ``err_pm2_mv``, the worst error at codes 0 and 15 with the found
-code moved by -2 to +2 LSB, the residual that the error budget allows. Not built yet, and listed:
-whole-circuit calibrations with an offset that balances just above codes 16 and 48 at each corner,
-and the trial length that keeps the timed result within 2 LSB.
-
-Case 3: with VDDL last, nothing guarantees a sequencer reset
-------------------------------------------------------------
-
-Reset is RST_N AND vddh_ok. If VDDH and VREF are good first and RST_N is tied to VDDL, both reset
-inputs rise with VDDL and the flops may wake with a random state while their supply comes up. The
-planned late-VDDL bench would not show it, as the co-simulated logic is alive from time zero.
-
-What is done: the pin rule is stated in the README's pin list (and goes into the datasheet): RST_N
-must be held low until VDDL is in range, at every VDDL rise. Every whole-circuit bench drives RST_N
-so. Not built yet, and listed: the late-VDDL bench with the sequencer's registers started from
-random values.
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - One kind of down-shifter cannot give both cmp and ok their polarity: the SAR ends at 0 or
+       63, or PGOOD never rises.
+     - serious
+     - cmp = AND(VOUT high, cal); both down-shifters non-inverting.
+     - power_up, function (SAR converges, PGOOD rises); ls_tb (ok_l with VDDH absent).
+   * - R2
+     - Drain-voltage mismatch between the DAC reference and its sinks, and in the generator's
+       copies, is a gain error of 4 to 20 mV at code 15 that the trim cannot remove.
+     - serious
+     - Cascoded reference diode under the sinks' own cascode bias; cascoded generator copies.
+     - trim_dc (vout_error); fbdac_dc (dac_copy).
+   * - R3, R11
+     - Iu spans 0.69 to 1.53 uA over corners: the trim span shrinks at slow-cold, the LSB grows
+       to about 2 mV at fast-hot.
+     - serious
+     - Span about ±55 mV typical, LSB at most 2.1 mV at fast, ±2 LSB residual budgeted.
+     - trim_dc (trim_span); trim_sweep (trim_lsb); trim_hold (trim_residual).
+   * - R4
+     - With VDDL late or missing, the up-shifters and the sequencer have no defined state; cal
+       may come up 1 and put a rail on VOUT.
+     - serious
+     - VDDL-present sense forces cal = 0; reset = RST_N AND ok with a two-flop release.
+     - ls_tb (cal with VDDL absent); late_vddl (VDDL 20 us after VDDH, random register start).
+   * - R5
+     - A missing or late Vref is not detected; with Vref at 0 the start-up biases the
+       comparator and ok reads 1.
+     - serious
+     - ok = comparator AND Vref-present, on a threshold near 0.9 V that does not come from Vref.
+     - bod (ok_without_vref); vref_absent (Vref at 0 and 20 us late).
+   * - R6
+     - PGOOD is a timer: with CLK stopped a brown-out never lowers it.
+     - serious
+     - pgood = register AND ok_l.
+     - power_up (pgood_drop: delay from the VDDH trip to PGOOD low); clock-stopped case in the
+       sequencer bench (listed).
+   * - R7
+     - Brown-out recovery never runs on transistors; the generator's restart is unproven.
+     - serious
+     - BIAS waits 200 cycles; power_up ends with a dip to 2.5 V; ugen_start adds a dip to 1.5 V.
+     - power_up (recovery_time, regulation); ugen_start (ugen_dip).
+   * - R8
+     - Leaving calibration shorts fb onto the VREF pin while both mux switches conduct.
+     - serious
+     - Non-overlapping cal/calb, Miller gates reconnected after the mux.
+     - ls_tb (cal_gap_on, cal_gap_off); power_up (vref_at_cal_exit).
+   * - R9
+     - p2 = 1.5 UGB cannot hold 50 degrees at every corner.
+     - serious
+     - gm2 of at least 5 mS, Cc of at least 2 C1, UGB 4 to 5 MHz.
+     - loop_ac (phase_margin); load_step (load_droop, load_settle).
+   * - R10
+     - The generator's matched copies on the OTA output destabilise its loop.
+     - serious
+     - OTA drives a small follower; the copies mirror a cascoded diode outside the loop.
+     - ugen_ac (ugen_pm); ugen_start (ugen_startup).
+   * - R12
+     - The planted fault 'Rz shorted' cannot move the phase margin.
+     - fault design
+     - Replaced; see F6.
+     - See F6.
+   * - R13
+     - No Cff meets both the feedback factor and the code-step time at slow.
+     - serious
+     - Cp at fb of at most 0.25 pF; Cff about 1 pF.
+     - fbdac_dc (fb_capacitance); loop_ac; code_step (stretch).
+   * - Case 1
+     - The trim is found once but its input-referred worth follows temperature.
+     - moderate
+     - None needed while the drift stays inside the limit; measured.
+     - trim_hold (trim_drift: found code held at -40 C and 85 C).
+   * - Case 2
+     - Mismatch runs score a settled trim search, never the sequencer's timed decisions.
+     - moderate
+     - Timed calibration with offsets that balance just above codes 16 and 48 (listed, not
+       built); the ±2 LSB residual stands in.
+     - trim_hold (trim_residual).
+   * - Case 3
+     - With VDDL last, nothing guarantees a sequencer reset.
+     - serious
+     - Pin rule: RST_N held low until VDDL is in range, at every VDDL rise.
+     - late_vddl (random register start, RST_N held low).
+   * - F1
+     - CI took 53 to 64 minutes on 8 cores.
+     - moderate
+     - Operating points without the transient fallback; trim_dc split; whole-circuit runs
+       stopped where their figures end; longer sweeps as make targets.
+     - CI wall time in a fresh clone (README).
+   * - F2
+     - Operating points came from ngspice's transient fallback, so trim_dc errors jumped between
+       codes at slow.
+     - serious
+     - The Miller precharge switches now follow cal/calb instead of cca/ccb, which removes the
+       bistable path through the class-AB replicas during the operating-point search; optran and
+       rshunt are out of the configuration, so a failed .op fails its run.
+     - trim_dc and trim_hold at every corner, with no transient fallback in any run's log.
+   * - F3
+     - pgood_in_dip is blind while PGOOD should be falling.
+     - moderate
+     - Measured from the VDDH trip: delay from VDDH crossing 2.75 V to PGOOD crossing VDDL/2.
+     - power_up (pgood_drop).
+   * - F4
+     - Timed SAR decisions may end 2 to 3.6 LSB from balance at slow.
+     - moderate
+     - Decided by the timed calibration case (listed, not built).
+     - seq_timed_cal_offsets (listed).
+   * - F5
+     - With VREF absent the start-up stays on and every Iu copy runs about 5 times high, so VOUT
+       can reach VDDH at high codes.
+     - serious
+     - The start-up current is enabled through a device gated by VREF.
+     - vref_absent (vout_max with VREF at 0 and late); bod part 2.
+   * - F6
+     - The planned Cff fault no longer fails phase_margin (60.4 to 76.8 degrees).
+     - fault design
+     - The planted fault swaps the Miller switch controls cca and ccb at the ea.
+     - [[fault]] miller_controls_swapped, failing spec:phase_margin.
+   * - F7
+     - Only the load's rising step is timed.
+     - moderate
+     - load_step also times the release.
+     - load_step (release_overshoot, release_settle).

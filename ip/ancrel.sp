@@ -1,15 +1,4 @@
-* ANCREL: programmable pixel reset-drain regulator, top level. Wiring of the blocks, nothing else.
-* Hand-written. The blocks are included by the deck that uses this file (signoff supplies them as
-* cells); this file holds no device but the kit's wire-load estimates on the long top-level nets.
-*
-* Pins: VDDH, VSS, VDDL; VREF (1.2 V from outside); VOUT; VSEL[3:0] (VDDH-level code, asynchronous);
-* and, towards the sequencer (rtl/ancrel_seq.sv, VDDL level): trim_l5..0 and cal_l in, cmp_l and
-* ok_l out. The sequencer's own pins CLK, RST_N and PGOOD are on the logic side.
-*
-* ancrel_loop is the whole macro with the error amplifier's feedback input (fb_ea) brought out apart
-* from the feedback node (fb), so that a bench can break the regulation loop there with a probe;
-* ancrel joins the two, and is what every other bench and a user instantiate.
-
+* ancrel: regulator top level
 .subckt ancrel_loop vddh vss vddl vref vout fb fb_ea vsel3 vsel2 vsel1 vsel0
 + trim_l5 trim_l4 trim_l3 trim_l2 trim_l1 trim_l0 cal_l cmp_l ok_l
 * unit-current generator: Iu = Vref/Rset; 4 Iu to the DAC, 10 Iu to the ea, 4 Iu to the trim, 2 Iu to the bod

@@ -1,32 +1,4 @@
-* ancrel_bod: brown-out detector of the ANCREL regulator (IHP SG13G2, hv MOS, rhigh)
-*
-* ok (VDDH logic) = 1 when VDDH is above the brown-out trip AND Vref is present AND the
-* comparator is biased. Falling trip 2.75 V, rising trip about 70 mV higher.
-*
-* Divider: 40 matched rhigh units (4 um x 150 um, about 52 kOhm, 600 um2 each), VDDH to vss:
-*   vddh -[1 unit, hysteresis]- h -[22 units]- tap -[17 units]- vss
-*   ok = 1: the hysteresis unit is shorted by a PMOS: tap = 17/39 VDDH, falling trip
-*           1.2 V x 39/17 = 2.753 V.
-*   ok = 0: tap = 17/40 VDDH, rising trip 1.2 V x 40/17 = 2.824 V (hysteresis 71 mV).
-* Both trips are ratios of identical units, so rhigh's sheet spread and temperature cancel.
-* Ratio sigma: 17 and 23 units of 600 um2 (5 %um/sqrt(WL) on sheet, 0.01 um on W per unit)
-* give about 0.06 % on the tap ratio. Divider current about 1.6 uA at 3.3 V typical.
-*
-* Comparator: NMOS pair (10 um x 4 um, 40 um2 each: sigma(dVt) about 1.1 mV) with a PMOS
-* mirror load (2 um x 4 um: small gate capacitance keeps the delay on a slow ramp short),
-* then a PMOS common-source stage and VDDH inverters. The tail and the second stage are
-* copies of the ib diode (ib = 2 Iu from the generator: 2 uA typical).
-* Offset sigma at the tap about 1.2 mV (about 2.8 mV at VDDH).
-*
-* Vref-present (R5): an hv NMOS with its gate on vref, fed through a 3 MOhm rhigh from VDDH,
-* in series with an NMOS copy of the ib diode. Its drain goes low only when Vref is above
-* about 0.9 V (a threshold set by that NMOS's Vgs at the rhigh current, not by Vref; 0.88 V
-* measured at typical) AND ib flows. ok = cmp AND vpres, so ok = 0 with Vref absent and with
-* ib absent.
-*
-* Current (typical, 3.3 V): ib 2 uA + tail 1 uA + second stage 0.5 uA + divider 1.6 uA
-* + Vref-present 1.1 uA = about 6.2 uA by hand (budget 10 uA); the bench measures 5.7 uA.
-*
+* ancrel_bod: brown-out detector
 .subckt ancrel_bod vddh vss vref ib ok
 
 * ---- bias: the ib pin sinks into an NMOS diode of two units (2 um x 4 um, 1 uA each) ----
@@ -80,7 +52,7 @@ XCW2 tap vss cparasitic c=20f $ wire load estimate: the tap line across the resi
 
 * ---- comparator: tap against vref ----
 XMT ntail ib vss vss sg13_hv_nmos w=2u l=4u ng=1 $ tail: one diode unit, 1 uA typical (0.69 uA slow, 1.53 uA fast)
-XMI1 o1a tap ntail vss sg13_hv_nmos w=10u l=4u ng=1 $ input (tap): 40 um2, sigma(dVt) 1.1 mV; weak inversion at 0.5 uA for gm/Id
+XMI1 o1a tap ntail vss sg13_hv_nmos w=10u l=4u ng=1 $ input (tap): 40 um2, sigma(Vt) 1.1 mV a device, 1.57 mV the pair; weak inversion at 0.5 uA for gm/Id
 XMI2 o1 vref ntail vss sg13_hv_nmos w=10u l=4u ng=1 $ input (vref): matched to XMI1
 XML1 o1a o1a vddh vddh sg13_hv_pmos w=2u l=4u ng=1 $ mirror diode: 8 um2, its mismatch x gm_p/gm_n (about 0.2) is 0.35 mV; small C for speed
 XML2 o1 o1a vddh vddh sg13_hv_pmos w=2u l=4u ng=1 $ mirror output: o1 high when tap > vref

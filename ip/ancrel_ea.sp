@@ -1,14 +1,4 @@
-* ancrel_ea: error amplifier of the ANCREL regulator (first cut, typical corner).
-* PMOS-input folded cascode, NMOS folding sinks with NMOS cascodes, PMOS low-voltage cascode
-* mirror load, Monticelli class-AB control (floating NMOS/PMOS pair between the output gates),
-* push-pull hv output. Miller Cc + nulling Rz (rhigh) from out to each output gate through a
-* transmission gate (cca = 1, ccb = 0: connected; open in cal, then held at the replica gate
-* voltages). Input mux: inm = fb (calb) or inp (cal), NMOS-only pass switches, non-overlapping.
-* Currents below are typical (ib = 10 Iu = 10 uA); every bias scales with Iu (0.69x slow, 1.53x fast).
-* Typical supply current (ea_ol): first stage and class-AB control 38 uA from vddh (plus the 10 uA
-* of ib), output stage 170 uA at rest at code 0 (205-220 uA at code 15, out at 2.7 V).
-* tp: folding node of the inp device (output branch), tn: folding node of the inm device (mirror
-* branch); trim sinks added on tp raise VOUT, on tn lower it.
+* ancrel_ea: error amplifier
 .subckt ancrel_ea vddh vss inp fb out cal calb cca ccb tp tn ib
 
 * ---- bias from ib (10 uA entering the pin) ----
@@ -66,6 +56,6 @@ XTGnn rzn cca gn vss sg13_hv_nmos w=4u l=0.45u ng=1         $ transmission gate,
 XTGnp rzn ccb gn vddh sg13_hv_pmos w=8u l=0.4u ng=1         $ transmission gate, PMOS half (weak at gn)
 * in cal the Cc-Rz branches are held at the replica gate voltages (kp ~ gp, kn ~ gn at rest): no
 * floating node, and the capacitors reconnect with about the charge they carry in regulation
-XPCp rzp cca kp vddh sg13_hv_pmos w=1u l=0.4u ng=1           $ precharge to kp while cca = 0 (minimum size, loads kp only in cal)
-XPCn rzn ccb kn vss sg13_hv_nmos w=1u l=0.45u ng=1           $ precharge to kn while ccb = 1
+XPCp rzp calb kp vddh sg13_hv_pmos w=1u l=0.4u ng=1           $ precharge to kp while calb = 0 (minimum size, loads kp only in cal)
+XPCn rzn cal kn vss sg13_hv_nmos w=1u l=0.45u ng=1           $ precharge to kn while cal = 1
 .ends ancrel_ea

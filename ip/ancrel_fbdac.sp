@@ -1,16 +1,4 @@
-* ancrel_fbdac: 4-bit binary-weighted cascoded current-sink DAC with Rfix and Cff
-* Rfix (one rhigh unit, the same unit as the ugen's Rset units) runs from out to fb, with Cff about
-* 1 pF across it (R13). The DAC sinks code * Iu from fb: Vout = Vfb + Rfix * code * Iu.
-* iref (4 Iu from the ugen, sourced from VDDH) enters at the pin, which is the cascode-bias node
-* vcn; it then flows through Rb into m, the common drain of four reference cascodes, whose gates are
-* vcn and whose drain m is also the gate of the four reference units: a cascoded diode under the
-* sinks' own cascode bias, its gate taken from the cascode drain, so reference and sinks share Vds
-* (R2). The cascode bias is made from the iref path itself: vcn = m + 4 Iu * Rb, and since
-* Iu = Vref / (12 R_unit), 4 Iu * Rb = 0.4 V * Rb / R_unit, the same at every corner.
-* 15 unit sinks, each its own instance with its own cascode, in bits of 1, 2, 4, 8 units. Each bit's
-* current goes to fb (s = 1) or to vddh (s = 0) through a small NMOS pair; the sinks never turn off.
-* s3..s0 are VDDH-level inputs; their complements come from small hv inverters here.
-* The iref pin sits at about 1.45 V (vcn) at typical.
+* ancrel_fbdac: feedback current DAC with Rfix and Cff
 .subckt ancrel_fbdac vddh vss out fb iref s3 s2 s1 s0
 
 * ---- Rfix and Cff

@@ -1,32 +1,4 @@
-* ancrel_ls: level shifters between the 1.2 V logic (VDDL) and the 3.3 V blocks (VDDH)
-* of the ANCREL regulator (IHP SG13G2).
-*
-* Up:   trim_l[5:0] -> t[5:0] (same polarity) and tb[5:0] (complement);
-*       cal_l -> cal, calb (non-overlapping, break before make) and cca, ccb (cca falls
-*       before cal rises and rises after calb has risen; ccb its complement) (R8).
-*       Each bit is a cross-coupled shifter: hv NMOS pull-downs driven by the input and by
-*       its VDDL (1.2 V device) inverter, hv PMOS cross-coupled loads, VDDH output inverters.
-* R4:   a VDDL-present sense (hv NMOS gate on VDDL, rhigh pull-up from VDDH) forces
-*       cal = 0 (calb = 1, cca = 1, ccb = 0) and the trim to 100000 while VDDL is absent.
-* Down (R1, both non-inverting):
-*       cmp_l = 1 when out > VDDH/2 AND cal: VDDH NAND(out, cal), VDDH inverter, then a
-*       VDDL-supplied hv inverter and a VDDL inverter. In regulation (cal = 0) the NAND's
-*       NMOS stack is off, so out at any level draws no crowbar current.
-*       ok_l = ok at VDDL level, through the same two VDDL inverters; 0 when VDDH is absent
-*       (ok is then at 0 V).
-* Non-overlap, feed-forward (no loop): cad is the cal request ca delayed by one RC;
-* cal = ca AND cad (rises one delay after the request, falls with it), calb = NOR(ca, cad)
-* (falls with the request, rises one delay after it has gone), so the two are never both 1.
-* A second delay of calb times cca. Each RC (100 kOhm rhigh, about 1 pF cap_cmim) is about
-* 100 ns at typical (design: >= 20 ns at fast, where rhigh is about 0.65 of typical).
-* The earlier form, a NOR latch closed through the two delays, had a unique DC state only
-* once its request was decided: in the operating-point search (gmin stepping) it stayed
-* bistable while the request sat between the rails, and with 500 kOhm delay resistors the
-* delay nodes sat at the wrong level until the search's shunt conductance fell below about
-* 2 uS; the whole macro then found no operating point.
-* Static current: the VDDL-present sense, about 0.6 uA from VDDH with VDDL present; all
-* else is leakage.
-
+* ancrel_ls: level shifters
 * ---- VDDH inverter: logic inverter of hv devices ----
 .subckt ancrel_ls_invh vdd vss a y
 XP y a vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 $ about 2x the NMOS width: balanced edges at VDDH

@@ -1,13 +1,4 @@
-* ancrel_trim: 6-bit offset-trim current DAC of the ANCREL error amplifier (first cut).
-* ib (4 Iu = 4 uA typical, entering the pin) sinks into a diode of 43 unit devices, so one unit
-* carries 4/43 Iu = 93 nA typical. Bit k is one kit device of 2^k units (m = 2^k) whose current
-* is steered by a pair of NMOS switches: t_k = 1 sends it to tn (mirror-branch folding node,
-* lowers VOUT), tb_k = 1 to tp (output-branch folding node, raises VOUT). The 63 units always
-* flow, so the folding branches keep their current at every code. Input-referred step
-* 2 x 93 nA / gm1 (0.12 mS) ~ 1.75 mV; span +-63 x 93 nA / gm1 ~ +-55 mV typical (the count 43
-* was set in trim_sweep: 38 gave +-62 mV).
-* Rising code lowers VOUT in cal; reset code 100000 gives -1 unit (about -0.9 mV), the middle.
-* Current drawn: 4 uA (ib) + 63 units = 5.9 uA typical, from tp/tn (the ea's folding branches).
+* ancrel_trim: offset-trim current DAC
 .subckt ancrel_trim vddh vss ib t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 tp tn
 XMD  ib ib vss vss sg13_hv_nmos w=1.5u l=20u ng=1 m=43   $ reference diode, 43 units: 4 uA in, Vgs ~0.75 V
 * unit: w=1.5u l=20u (30 um2): 93 nA at Vov ~0.15 V, sigma(I) ~1 % per unit; saturated down to

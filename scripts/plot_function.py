@@ -4,7 +4,7 @@
     python3 scripts/plot_function.py RUN_FOLDER OUT.png
 
 RUN_FOLDER is the function bench's run folder of a signoff run or sim (it holds wave.txt and
-levels.txt, written by tb/function.sp). The PNG is committed as docs/function_typ.png; the
+levels.txt, written by tb/function.sp). The PNG is committed as doc/function_typ.png; the
 waveform itself is not.
 """
 

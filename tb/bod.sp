@@ -1,18 +1,4 @@
-ANCREL bod: brown-out detector trips on a slow VDDH triangle
-* bod: brown-out detector (ancrel_bod) at the corner's VDDH = {vdd}
-*
-* Part 1: VDDH from {vdd} down to 2.5 V in 1 ms and back up in 1 ms (about 0.8 mV/us: the
-*   comparator's delay and the divider's distributed-capacitance lag are then below 1 mV;
-*   at 100 us a ramp they shift each trip by 7 to 12 mV at typical).
-*   fall_v, rise_v: VDDH where ok crosses 1.25 V; hyst_mv = rise_v - fall_v.
-*   ok_2v5_max_v: the highest v(ok) while VDDH is held at 2.5 V (ok must stay 0).
-*   idd_ua: the block's VDDH pin current plus the ib current, VDDH at {vdd}, settled.
-* Part 2 (R5): Vref held at 0 V for 20 us, then ramped to 1.2 V in 200 us, VDDH at {vdd}:
-*   ok_novref = v(ok) at Vref = 0 (V); vref_th_v = Vref where ok rises (Vref-present threshold).
-* Sources: VDDH through 1 ohm; Vref through 1 kohm with 10 pF at the pin; ib from the macro's own
-* generator (ancrel_ugen), so the bias follows Iu across corners as in the macro. idd_ua is the
-* bod's VDDH pin plus its ib; the generator's own current is not in it.
-* Load: ok drives the level shifter (ancrel_ls), powered from VDDH and VDDL = {vddl}.
+ANCREL bod: brown-out trips and VREF-present threshold
 
 .param tri=1 vrefa=1.2
 

@@ -1,8 +1,4 @@
 ANCREL code_step: output code 0 -> 15 at no load, settling into 10 mV
-* Bench for the stretch row code_step (figure code_step.settle_ns). VSEL steps from 0 to 15 at 2 us
-* with 10 ns edges through 1 kohm; trim at its mid code; tb/measure.py takes the settling into
-* 10 mV of the final value, counted from the step (post script).
-.include ../ip/ancrel_core.sp
 .include ../ip/ancrel.sp
 .include inc/macro_dc.inc
 xdut vddh 0 vddl vref vout vsel3 vsel2 vsel1 vsel0

@@ -1,17 +1,4 @@
-* ea_ol: ANCREL core (error amplifier + trim) in its follower loop; loop gain, load step, Iq, error
-* Block-level bench. Loop: out -> Rfix (one kit rhigh unit) || Cff (1 pF cap_cmim) -> fb; a bench
-* stand-in for the fbdac sinks code x Iu from fb. Iu comes from a bench string of 12 rhigh units
-* (Rset) held at 1.2 V, so it follows the resistor corner and temperature as the macro's Iu does;
-* ibea (10 Iu) and ibtrm (4 Iu) reach the core through bench PMOS mirrors from VDDH.
-* Loop gain: Middlebrook's voltage and current injection at the core's fb pin, combined exactly.
-* Prints: pm0_deg, pm15_deg (no load), pm0_load_deg, pm15_load_deg (500 uA), pm_deg (the least),
-* ugb_mhz (code 0, no load), ugb15_mhz, iq_ua (core VDDH current, code 15, no load, transient),
-* droop_mv and settle_ns (0 -> 500 uA in 10 ns at code 15), err0_mv and err15_mv (no load,
-* untrimmed, code 100000), pin voltages vibea_v, vibtrm_v, and cfb_core_ff, the capacitance that
-* the core puts on fb in regulation (100 kHz, from the voltage-injection run; the DAC's and the
-* wiring's share is the 140 fF estimate below, not counted in it).
-* the core wrapper is a level above the cells: included here, not listed as a cell
-.include ip/ancrel_core.sp
+ANCREL ea_ol: core in its follower loop
 .param code=0 iload=0 istep=0
 
 * supplies and reference, with real source impedances

@@ -1,16 +1,4 @@
-* fbdac_dc: sink currents of the feedback DAC at codes 0, 1, 8, 15, Rfix, and the fb capacitance
-* iref comes from a bench current source through a PMOS mirror of kit devices, and is measured at
-* the pin. The source is 4 Iu at the corner: four times the current of one bench rhigh unit (the Rfix
-* unit) at 0.1 V, i.e. 4 * 1.2 V / Rset, as the ugen delivers it. fb is held at 1.2 V and out at 1.2 V + code * 0.1 V by bench sources; the
-* DAC's sink current is the current fb's source delivers plus the current out's source delivers
-* (which all flows through Rfix into fb). The code inputs come from VDDH-level sources through
-* 1 kohm. ratioN = I(sink at code N) / (N/4 * iref); i0_na is the sink current at code 0 (ideal 0).
-* rfix_kohm = 1.5 V / I(out) at code 15.
-* cfb_ff: capacitance at fb, from an AC voltage on fb and the AC current it draws at 1 MHz, with out
-* driven by a low-impedance bench source carrying the same AC, so that Cff and Rfix carry none and
-* only fb's own capacitance (switches, sink drains through the on switches, Rfix's and Cff's
-* substrate parts, wiring estimate) is counted; the larger of codes 0 and 15. It leaves out the ea
-* input. cff_ff: Cff from the AC current into fb with out alone driven.
+ANCREL fbdac_dc: DAC sink currents and fb capacitance
 
 .param c0=0 c1=0 c2=0 c3=0
 .param code={c0 + 2*c1 + 4*c2 + 8*c3}

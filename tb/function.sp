@@ -1,14 +1,5 @@
 ANCREL function: the whole circuit with its sequencer powers up, calibrates, then holds every code
-* Bench for the row function_typ (figure function.err_abs_mv). Whole macro on transistors, sequencer
-* in Icarus through d_cosim (tb/inc/seq_logic.inc). VDDH ramps 0 -> {vdd} in 10 us through 1 ohm;
-* VDDL is up in 1 us and RST_N rises at 2 us, once VDDL is in range (the pin rule of the datasheet).
-* After PGOOD (about 60 us), from t0 = 70 us each code 0..15 holds for 3 us: no load for 1.5 us,
-* then a 500 uA step (10 ns edges) for 1.5 us. VOUT is averaged over the last 0.3 us of each half
-* and compared with 1.2 V + code x 100 mV by tb/measure.py (post script). Output load: 50 pF
-* cap_cmim beside the current load. VREF 1.2 V through 1 kohm with 10 pF at the pin; VSEL through
-* 1 kohm with 10 ns edges at VDDH level.
 .param t0=70u slot=3u
-.include ../ip/ancrel_core.sp
 .include ../ip/ancrel.sp
 .include inc/seq_logic.inc
 
@@ -55,7 +46,7 @@ let ik = 0
 let vhalf = 0
 let trim_code = 0
 save v(vout) v(pgood) v(vddl) v(trim_l5) v(trim_l4) v(trim_l3) v(trim_l2) v(trim_l1) v(trim_l0)
-tran 5n 118u
+tran 5n 118u 0 25n
 * logic threshold: half the VDDL of this corner (braces are not expanded in .control)
 meas tran vddl_run find v(vddl) at=50u
 let vhalf = vddl_run / 2

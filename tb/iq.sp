@@ -1,8 +1,4 @@
 ANCREL iq: quiescent supply current at code 15, no load
-* Bench for the row iq (figure iq.ivddh_ua). Regulation mode, trim at its mid code, code 15, no
-* load. The current is taken from a transient (an operating point may hide a latch that a transient
-* would settle), averaged from 10 us to 20 us through the VDDH source.
-.include ../ip/ancrel_core.sp
 .include ../ip/ancrel.sp
 .include inc/macro_dc.inc
 .param code=15

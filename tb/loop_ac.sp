@@ -1,10 +1,4 @@
 ANCREL loop_ac: regulation-loop gain by Tian's probe at the error amplifier's feedback input
-* Bench for the row phase_margin (figure loop_ac.pm_deg) at {code} and {iload}. The macro is
-* instantiated as ancrel_loop, whose ea feedback input fb_ea is apart from the feedback node fb;
-* the probe (a series voltage source and a shunt current source, each driven in one of two AC
-* runs) joins them. tb/measure.py computes T(f) = Tian's loop gain and its phase margin (post).
-* DC: trim at its mid code 100000, regulation (cal 0), load iload as a DC sink beside 50 pF.
-.include ../ip/ancrel_core.sp
 .include ../ip/ancrel.sp
 .include inc/macro_dc.inc
 .param vi=0 ii=0

@@ -1,17 +1,4 @@
-* ls_tb: level shifters of ANCREL (ancrel_ls) at the corner's VDDH = {vdd}, VDDL = {vddl}
-*
-* Part 1, both supplies ramp up in 1 us and stay:
-*   1.5 us: ok driver high (ok = VDDH);  3 us / 4 us: trim_l[5:0] rise / fall (1 ns edges)
-*   5 us: cal_l rises; out (VOUT stand-in) low until 7 us, high from 7 us to 12 us
-*   10 us: cal_l falls;  13 us: ok low.  Static current windows at 2-2.8 us (cal = 0),
-*   6-6.8 us (cal = 1, out low) and 8.5-9.5 us (cal = 1, out high).
-* Part 2, VDDH held at 0 V (VDDL present, ok driver input high): ok_l_novddh.
-* Part 3, VDDL held at 0 V (VDDH ramps up, every 1.2 V input at 0 V): cal_novddl and the
-*   forced trim code.
-* Sources: supplies through 1 ohm; logic inputs from 1 ns edges through 1 kohm; ok from a
-* VDDH-supplied kit inverter (the bod's output stage stand-in); out through 1 kohm.
-* Loads: the ea's NMOS mux switch gates (cal, calb, cca), a PMOS gate (ccb), the trim's
-* switch gates (t, tb), a 1.2 V gate (cmp_l, ok_l).
+ANCREL ls_tb: level shifters
 
 .param hon=1 lon=1
 

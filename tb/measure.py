@@ -9,6 +9,9 @@ waveform that never does what is measured: a figure is never made up.
     python3 tb/measure.py pm     DIR/tian.txt           -> pm_deg, ugb_mhz     (Tian probe, two runs)
     python3 tb/measure.py step   DIR/step.txt T0 BAND [settle-only]
                                                         -> droop_mv, settle_ns  (a step at T0)
+    python3 tb/measure.py steps  DIR/step.txt T0 T1 BAND
+                                                        -> droop_mv, settle_ns (step at T0),
+                                                           overshoot_mv, release_settle_ns (release at T1)
     python3 tb/measure.py errors DIR/levels.txt NAME    -> NAME_mv = worst |measured - ideal|
     python3 tb/measure.py settle DIR/wave.txt COL TARGET BAND T_FROM T_TO NAME
                                                         -> NAME = last time outside the band, us
@@ -183,6 +186,14 @@ def step_response(times, values, t_step, band, t_end=None):
     return before - min(after), settled - t_step
 
 
+def release_response(times, values, t_release, band, t_end=None):
+    """(overshoot, settle time) of a load release at t_release: the step response of the
+    mirrored output, so the overshoot is the highest value after the release less the mean
+    before it."""
+    overshoot, settle = step_response(times, [-v for v in values], t_release, band, t_end)
+    return overshoot, settle
+
+
 def worst_abs_error(measured, ideal):
     """(worst |measured - ideal|, its index) over two equal-length lists."""
     if not measured or len(measured) != len(ideal):
@@ -209,6 +220,18 @@ def main(argv):
             if not argv[4:]:
                 print(f"droop_mv = {droop * 1e3:.3f}")
             print(f"settle_ns = {settle * 1e9:.2f}")
+        elif what == "steps" and len(argv) == 5:
+            table = read_table(path)
+            times, vout = column(table, "time", path), column(table, "v(vout)", path)
+            t_up, t_down, band = float(argv[2]), float(argv[3]), float(argv[4])
+            if not t_up < t_down:
+                raise MeasureError(f"the release at {t_down:g} s comes before the step at {t_up:g} s")
+            droop, settle = step_response(times, vout, t_up, band, t_end=t_down)
+            overshoot, release_settle = release_response(times, vout, t_down, band)
+            print(f"droop_mv = {droop * 1e3:.3f}")
+            print(f"settle_ns = {settle * 1e9:.2f}")
+            print(f"overshoot_mv = {overshoot * 1e3:.3f}")
+            print(f"release_settle_ns = {release_settle * 1e9:.2f}")
         elif what == "errors" and len(argv) == 3:
             table = read_table(path)
             worst, index = worst_abs_error(column(table, "measured", path), column(table, "ideal", path))

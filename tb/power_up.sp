@@ -1,14 +1,4 @@
 ANCREL power_up: supply ramp, calibration, regulation, a brown-out dip and the recovery
-* Bench for the rows pgood_time, startup_settle and regulation (figures power_up.t_pgood_us,
-* .t_settle_us, .err_abs_mv) and the project's own rows on the recovery (R7) and on VREF at the
-* exit from calibration (R8). Whole macro on transistors, sequencer in Icarus through d_cosim.
-* Schedule (times from the start of the 10 us VDDH ramp, 0 -> {vdd}, through 1 ohm):
-*   0 .. 85 us    code 8, no load: PGOOD and VOUT within 1 % of 2.0 V (settled: last exit of the band)
-*   85 .. 90 us   code 15, 500 uA from 86 us          90 .. 95 us  code 0, no load
-*   95 us         code 8; VDDH falls to 2.5 V in 1 us, holds 4 us, is back at {vdd} at 101 us
-*   ~150 us       PGOOD again: 153 .. 155 code 8; 155 .. 160 code 15, 500 uA from 156; 160 .. 165 code 0
-* VDDL is up in 1 us, RST_N rises at 2 us (held low until VDDL is in range, the datasheet's pin rule).
-.include ../ip/ancrel_core.sp
 .include ../ip/ancrel.sp
 .include inc/seq_logic.inc
 xdut vddh 0 vddl vref vout vsel3 vsel2 vsel1 vsel0
@@ -52,11 +42,13 @@ let vhalf = vddl_run / 2
 meas tran t_pg when v(pgood)=$&vhalf rise=1
 meas tran t_pg2 when v(pgood)=$&vhalf rise=2
 meas tran t_calx when v(cal_l)=$&vhalf fall=1
-meas tran pg_dip max v(pgood) from=97u to=101u
+* PGOOD's fall timed from VDDH passing the top of the falling-trip window
+meas tran t_trip when v(vddh)=2.81 fall=1
+meas tran t_pgfall when v(pgood)=$&vhalf fall=1
 let t_pgood_us = t_pg * 1e6
 let t_recover_us = (t_pg2 - 101u) * 1e6
-let pgood_dip_v = pg_dip
-print t_pgood_us t_recover_us pgood_dip_v
+let pgood_drop_us = (t_pgfall - t_trip) * 1e6
+print t_pgood_us t_recover_us pgood_drop_us
 let tx0 = t_calx - 0.2u
 let tx1 = t_calx + 3u
 meas tran vref_hi max v(vref) from=$&tx0 to=$&tx1

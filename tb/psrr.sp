@@ -1,7 +1,4 @@
 ANCREL psrr: supply rejection at 1 MHz, code 8
-* Bench for the stretch row psrr (figure psrr.psrr_db). Code 8, no load, trim at its mid code; an AC
-* of 1 V on the VDDH source (behind its 1 ohm); psrr_db = -20 log10 |vout / vddh_s| at 1 MHz.
-.include ../ip/ancrel_core.sp
 .include ../ip/ancrel.sp
 .include inc/macro_dc.inc
 .param code=8

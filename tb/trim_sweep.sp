@@ -1,17 +1,4 @@
-* trim_sweep: offset-trim span, step and polarity of the ANCREL core (ea + trim)
-* Block-level bench, bench parts as in ea_ol: Iu from 12 bench rhigh units at 1.2 V, ibea = 10 Iu
-* and ibtrm = 4 Iu through bench PMOS mirrors, VDDH through 1 ohm, inp = Vref through 1 kohm with
-* 10 pF, Rfix || Cff feedback and a code-0 fbdac stand-in (its capacitance only), 50 pF cap_cmim.
-* Logic through 1 kohm from bench sources with 20 ns edges.
-* 1) Loop closed (cal = 0), every trim code, transient to a settled VOUT: a follower moves VOUT
-*    by the input-referred offset, so span_hi_mv = VOUT(0) - VOUT(32), span_lo_mv = VOUT(32) -
-*    VOUT(63), lsb_mv = (VOUT(0) - VOUT(63))/63, step_min_mv = the smallest VOUT(c) - VOUT(c+1)
-*    (positive: monotonic, rising code lowers VOUT), step_max_mv the largest.
-* 2) Calibration: regulation, then cca falls (1.0 us), calb falls (1.1 us), cal rises (1.2 us),
-*    as the shifters order them (R8); inm = inp, Cc open, out free into 50 pF. vcal0_v and
-*    vcal63_v: VOUT at 4 us in cal at codes 0 and 63 (code 0 high, code 63 low).
-* the core wrapper is a level above the cells: included here, not listed as a cell
-.include ip/ancrel_core.sp
+ANCREL trim_sweep: trim span, step and polarity of the core
 .param b5=1 b4=0 b3=0 b2=0 b1=0 b0=0 calrun=0
 
 Vsup vsup 0 {vdd}

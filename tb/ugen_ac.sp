@@ -1,11 +1,4 @@
-* ugen_ac: loop gain of the unit-current generator's OTA/follower loop, Iu and the copy ratios
-* The loop is probed across the generator's gate resistor (xdut.ng = OTA output, xdut.ngf = follower
-* gate) by Middlebrook's double injection: a series voltage injection (a 0 V DC source from ng to
-* ngf, which shorts the 5.7 kOhm gate resistor and so keeps every DC bias), then a current injection
-* into ngf. T = (Tv Ti - 1) / (Tv + Ti + 2). pm_deg = 180 + phase(T) at |T| = 1.
-* Each output is loaded by a stand-in of its next stage: an hv NMOS diode of the receiving block's
-* size, behind a 0 V ammeter. Iu is v(vs) divided by a bench copy of Rset (twelve rhigh units of the
-* same geometry, driven at v(vs) by a bench buffer), so iu_ua is measured at the corner.
+ANCREL ugen_ac: generator loop gain, Iu and copy ratios
 
 * supplies with real source impedance
 Vdd vdd_src 0 {vdd}

@@ -1,12 +1,4 @@
-* ugen_start: start-up of the unit-current generator from a VDDH ramp, and its restart after a dip
-* VDDH (through 1 ohm) ramps from 0 to {vdd} in {tramp} starting at 1 us; 80 us after the ramp ends
-* it dips to 1.5 V (1 us edges, 5 us low) and returns (R7). Vref comes through 1 kohm with 10 pF at
-* the pin. Iu is v(vs) over a bench copy of Rset (twelve rhigh units of the same geometry, driven at
-* v(vs) by a bench buffer); the idac output is measured too, as the fbdac sees it.
-* settle_err_pct: the larger of |Iu - Iu settled| / Iu settled and the same for idac, 20 us after the
-* ramp ends; dip_err_pct: the same 20 us after the dip ends. The settled values are averages over
-* the last 10 us of the run, 120 us after the dip. Outputs are loaded by NMOS-diode stand-ins of the
-* receiving blocks, as in ugen_ac.
+ANCREL ugen_start: generator start-up and restart after a dip
 
 .param tramp=10u
 .param t1={1u + tramp}

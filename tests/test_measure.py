@@ -225,3 +225,44 @@ def test_cli_step_settle_only(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "droop_mv" not in out and "settle_ns" in out
     assert measure.main(["step", str(wave), "1e-6", "0.01", "bogus"]) == 1
+
+
+def step_and_release(droop, tau_down, overshoot, tau_up, t_up=1e-6, t_down=3e-6, stop=5e-6, dt=1e-9):
+    """The output falls by droop at t_up and recovers with tau_down; rises by overshoot at t_down
+    and recovers with tau_up."""
+    times, values = [], []
+    for k in range(int(round(stop / dt)) + 1):
+        t = k * dt
+        v = 2.7
+        if t_up <= t <= t_down:
+            v -= droop * math.exp(-(t - t_up) / tau_down)
+        elif t > t_down:
+            v += overshoot * math.exp(-(t - t_down) / tau_up)
+        times.append(t)
+        values.append(v)
+    return times, values
+
+
+@pytest.mark.parametrize("droop, overshoot", [(0.120, 0.060), (0.060, 0.120)])
+def test_cli_steps_known_both_orders(tmp_path, capsys, droop, overshoot):
+    times, values = step_and_release(droop, 50e-9, overshoot, 100e-9)
+    wave = write(tmp_path / "step.txt", "time v(vout)\n" + "".join(f"{t} {v}\n" for t, v in zip(times, values)))
+    assert measure.main(["steps", str(wave), "1e-6", "3e-6", "0.01"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["droop_mv"]) == pytest.approx(droop * 1e3, rel=0.01)
+    assert float(figures["overshoot_mv"]) == pytest.approx(overshoot * 1e3, rel=0.01)
+    assert float(figures["settle_ns"]) == pytest.approx(50 * math.log(droop / 0.01), rel=0.03)
+    assert float(figures["release_settle_ns"]) == pytest.approx(100 * math.log(overshoot / 0.01), rel=0.03)
+
+
+def test_release_reads_no_overshoot_in_a_droop():
+    times, values = step_wave(0.120, 50e-9)
+    overshoot, _ = measure.release_response(times, values, 1e-6, 0.010)
+    assert abs(overshoot) < 1e-3
+
+
+def test_cli_steps_release_before_step_fails(tmp_path):
+    times, values = step_and_release(0.1, 50e-9, 0.1, 50e-9)
+    wave = write(tmp_path / "step.txt", "time v(vout)\n" + "".join(f"{t} {v}\n" for t, v in zip(times, values)))
+    assert measure.main(["steps", str(wave), "3e-6", "1e-6", "0.01"]) == 1
+    assert measure.main(["steps", str(wave), "1e-6", "3e-6"]) == 1

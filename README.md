@@ -96,7 +96,7 @@ dip below 11 uV. vout_error met in every completed trim_dc sample but one: 25.2 
 (sample 8), and 4 of 10 fast samples were voided by a failed operating point; both are on the
 pending list with their cause.
 
-![function bench at typical](docs/function_typ.png)
+![function bench at typical](doc/function_typ.png)
 
 
 ## Pins

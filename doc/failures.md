@@ -99,3 +99,27 @@ schematic simulations (signoff sim at the corner named), unless a line says othe
   every code within 0.77 mV, PGOOD at 59.0 us, trim code 100000; signoff took 0.77 mV against a
   25 mV limit for a figure printed in volts and refused it. Fix: the bench lists err_abs_mv under
   as_printed.
+
+## Corners stage: operating points and run time (F1, F2)
+
+- **Operating point at slow, trim 63, code 0 not found without the transient fallback.** With
+  optran and rshunt out of the configuration, gmin stepping, source stepping and ngspice's default
+  transient op all failed (NaN in every node). Debug runs in a scratch copy, not kept, replaced
+  the level shifter's outputs by ideal levels one group at a time: the point converged when either
+  cal/calb or cca/ccb was ideal, and also with both real but the ea's two precharge switches
+  removed. Cause: the precharge switches (gates on cca and ccb) joined the Cc-Rz nodes, and so the
+  output gates gp and gn, to the class-AB replica nodes kp and kn while the switch controls sat
+  between the rails during the search, a loop through the replicas with no unique solution. Fix:
+  the precharge switches are gated by cal and calb, so they are off whenever the mux is in
+  regulation. Node sets on the shifter and core nodes did not help (the search failed and took
+  166 s against 50 s).
+- **Every .op needs dynamic gmin stepping, 9 s at typ and about 25 s at slow.** About 3,200 Newton
+  iterations; most of the time is the sparse factorisation. With KLU (`.options klu`) the same
+  point took 8.5 s against 32 s at slow, but at typ the point at trim 0 then failed in every
+  method while Sparse converged, so the decks keep Sparse. Fix for run time: trim_dc and trim_hold
+  read both loads of a code from one two-point DC sweep of the load current, whose second point
+  starts from the first (16 searches fewer in trim_dc). A DC sweep of the temperature from -40 C to
+  85 C did not converge at its second point, so the temperature holds stay separate operating
+  points.
+- **trim_dc split.** The ±2 LSB and temperature-hold sections are the bench trim_hold, so a failed
+  point there no longer voids vout_error, trim_span and offset_untrimmed.

@@ -1,0 +1,63 @@
+# ANCREL benches
+
+Every bench is a plain ngspice deck in `tb/` that signoff runs at each corner of the
+configuration, with the corner's models, supply `{vdd}`, logic supply `{vddl}` and temperature.
+Sources have real impedances and edges: VDDH through 1 ohm, VREF through 1 kohm with 10 pF
+(cap_cmim) at the pin, VSEL at VDDH level through 1 kohm with 10 ns edges, the 1.2 V logic
+through 1 kohm or through the sequencer's kit buffers, and the output loaded by 50 pF of cap_cmim
+beside a PWL current load with 10 ns edges. The drawn core is simulated from its extracted
+netlist (capacitance only); the other blocks are schematics with estimated wire loads.
+
+## Whole circuit with the sequencer
+
+The sequencer (`rtl/ancrel_seq.sv`) runs in Icarus through ngspice's d_cosim
+(`tb/inc/seq_logic.inc`). Its inputs are read by kit buffers and an adc_bridge with one threshold
+at VDDL/2; its outputs leave through dac_bridges with 2 ns edges into kit buffers that drive the
+macro's pins. VDDL is up in 1 us and RST_N rises at 2 us, once VDDL is in range.
+
+| bench | what it runs | figures |
+|---|---|---|
+| function | VDDH ramps to `{vdd}` in 10 us; after PGOOD, from 70 us every code holds 3 us, 1.5 us at no load and 1.5 us at 500 uA; VOUT is averaged over the last 0.3 us of each half | err_abs_mv (worst of the 32 levels), t_pgood_us |
+| power_up | code 8 from a 10 us VDDH ramp; code 15 at 500 uA (85 to 90 us); code 0 (90 to 95 us); VDDH dips to 2.5 V (95 to 101 us); after PGOOD again, codes 8, 15 at 500 uA and 0 | t_pgood_us, t_settle_us (last exit of the 1 % band), err_abs_mv, t_recover_us, pgood_drop_us (PGOOD below VDDL/2 after VDDH passes 2.81 V), vref_dist_mv (VREF at the exit from calibration) |
+| vref_absent | VREF at 0 V, and VREF 20 us late, at code 15 | VOUT, Iu, ok and PGOOD while VREF is absent; PGOOD time and error after it arrives |
+| late_vddl | VDDL 20 us after VDDH, the sequencer's registers started from random values by a testbench wrapper | VOUT before VDDL, PGOOD low until calibrated, then a normal calibration |
+
+## Whole circuit without the sequencer
+
+`tb/inc/macro_dc.inc` drives the logic pins from static sources at VDDL level through 1 kohm
+and sets the code, the trim code, cal and the load from parameters.
+
+| bench | what it runs | figures |
+|---|---|---|
+| trim_dc | offset and span at code 0 (trim 32, 0, 63); the trim search with settled .op decisions (cal = 1, bits 5 to 0, each kept where VOUT > VDDH/2); every code at 0 and 500 uA (a two-point DC sweep of the load per code) | offset_untrimmed_mv, trim_span_mv, trim_found, err_abs_mv |
+| trim_hold | the same search; the found code moved by -2 and +2 LSB at codes 0 and 15, both loads; the found code held at -40 C and 85 C | err_pm2_mv, err_tdrift_mv |
+| loop_ac | Tian's probe at the amplifier's feedback input (ancrel_loop), at `{code}` and `{iload}` | pm_deg, ugb_mhz |
+| load_step | code 15, 0 to 500 uA at 2 us and back to 0 at 5 us, 10 ns edges | droop_mv, settle_ns, overshoot_mv, release_settle_ns |
+| code_step | code 0 to 15 at 2 us, no load | settle_ns (into 10 mV) |
+| iq | code 15, no load, VDDH current averaged from 10 to 20 us of a transient | ivddh_ua |
+| psrr | code 8, 1 V AC on the VDDH source | psrr_db at 1 MHz |
+
+## Blocks
+
+| bench | what it runs | figures |
+|---|---|---|
+| ugen_ac | Middlebrook's double injection across the generator's gate resistor; each output loaded by a diode stand-in of its next stage | pm_deg, iu_ua, copy ratios, vs_err_mv |
+| ugen_start | VDDH ramp of `{tramp}`, then a dip to 1.5 V | settle_err_pct and dip_err_pct 20 us after each |
+| bod | VDDH triangle from `{vdd}` to 2.5 V and back in 2 ms; then VREF at 0 V and ramping | fall_v, rise_v, hyst_mv, ok_novref, vref_th_v, idd_ua |
+| fbdac_dc | DAC sink currents at codes 0, 1, 8, 15 against the reference; capacitance at fb | ratio15, cfb_ff, rfix_kohm |
+| ea_ol | the core in its follower loop with a DAC stand-in: loop gain, load step, supply current | pm_deg, droop_mv, iq_ua, cfb_core_ff |
+| trim_sweep | the core's trim span, step and polarity over every code | lsb_mv, span_hi_mv, span_lo_mv |
+| ls_tb | the shifters' up and down paths, the non-overlap gaps, VDDH or VDDL absent | gap_on_ns, gap_off_ns, forced states |
+| core_trim | the drawn core alone (signoff/ancrel_core.toml), loop closed, trim at 32, 0 and 63 | span_mv |
+
+## Layout rules
+
+`layout/rules.py` measures two of the kit's rules on the core's GDS: every part of an N+ area
+outside an NWell within 20 um of a contacted substrate tie (LU.b), and the spacing beside wide
+lines on Metal1 to Metal5 and TopMetal2. It prints `lub_violations` and `wide_space_violations`.
+
+## Crossings
+
+`make crossings` runs the block benches at the crossings of the specification's ranges (slow and
+cold; fast and hot at 3.0 V; slow MOS with fast passives and the reverse), with the configuration
+`signoff/crossings/ancrel_crossings.toml`, and records the figures in `doc/crossings.md`.

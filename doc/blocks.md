@@ -1,0 +1,110 @@
+# ANCREL blocks
+
+This page describes how each block of the macro works. The netlists in `ip/` carry the reason
+for each device size beside the device; the limits are the specification's. Currents are
+typical, with Iu = 1 uA (0.69 uA at slow, 1.53 uA at fast, because Rset follows rhigh's sheet
+spread and temperature coefficient).
+
+## Unit-current generator (ancrel_ugen)
+
+An NMOS-input OTA drives a small hv NMOS follower whose source holds VREF across Rset, twelve
+rhigh units in series, each the Rfix unit of the feedback DAC. The follower's drain current Iu
+comes from a cascoded PMOS diode whose gate is taken from the cascode drain. The matched PMOS
+copies hang on that diode node, which is a low-impedance node outside the OTA loop, and are
+cascoded like the diode, so every unit sits at the same drain voltage. Each matched unit is its
+own instance, so it draws its own mismatch.
+
+| output | current | next stage |
+|---|---|---|
+| idac | 4 Iu | feedback DAC reference |
+| ibea | 10 Iu | error amplifier bias |
+| ibtrm | 4 Iu | trim DAC reference |
+| ibbod | 2 Iu | brown-out detector bias |
+
+The OTA tail is an Iu copy (self-biased). A static start-up branch with no stored charge senses
+the Rset voltage, pulls the PMOS diode on while that voltage is low, and turns off once Iu flows,
+so the generator also restarts after a supply dip. The start-up current is enabled by VREF, so
+that with VREF absent no current is injected and every copy stays near zero.
+
+## Feedback DAC (ancrel_fbdac)
+
+Rfix, one rhigh unit of the same geometry as the Rset units, runs from VOUT to the amplifier's
+feedback node fb, with Cff of about 1 pF (cap_cmim) across it. The DAC sinks code × Iu from fb,
+so VOUT = Vfb + Rfix · code · Iu = 1.2 V · (1 + code / 12).
+
+The 4 Iu reference enters at the iref pin, which is the cascode-bias node. It flows through a
+bias resistor Rb into the common drain of four reference cascodes, whose drain is also the gate
+of the four reference units. The reference is therefore a cascoded diode under the sinks' own
+cascode bias, and reference and sinks share their drain voltage. The cascode bias is
+4 Iu · Rb = 0.4 V · Rb / R_unit, the same at every corner. Fifteen unit sinks, each with its own
+cascode, form the bits of 1, 2, 4 and 8 units. Each bit's current is steered to fb (VSEL bit 1)
+or to VDDH (bit 0) through a small NMOS pair, so the sinks never turn off. The VSEL pins are
+VDDH-level inputs; their complements come from small hv inverters inside the block.
+
+## Error amplifier (ancrel_ea)
+
+A PMOS-input folded cascode (NMOS folding sinks with NMOS cascodes, a wide-swing PMOS cascode
+mirror load) drives a push-pull hv output stage through a Monticelli class-AB control (a
+floating NMOS/PMOS pair between the two output gates). Miller capacitors Cc with nulling
+resistors Rz run from VOUT to each output gate through transmission gates controlled by cca and
+ccb. In calibration the gates open and the Cc-Rz branches are held at the class-AB replica gate
+voltages by two minimum-size switches on cal and calb, so no node floats and the capacitors
+reconnect with about the charge they carry in regulation. The input mux connects the inverting
+input to fb in regulation (calb) and to VREF in calibration (cal), with non-overlapping phases.
+The folding nodes tp (output branch) and tn (mirror branch) take the trim currents.
+
+| current (typical) | value |
+|---|---|
+| ib | 10 uA |
+| first stage and class-AB control | 38 uA |
+| output stage at rest | 170 uA at code 0, 205 to 220 uA at code 15 |
+
+## Offset-trim DAC (ancrel_trim)
+
+The 4 Iu reference sinks into a diode of 43 unit devices (1.5 um × 20 um), so one unit carries
+about 93 nA. Bit k is 2^k units, whose current is steered by a pair of NMOS switches to tn (t_k
+= 1, lowers VOUT) or to tp (tb_k = 1, raises VOUT). All 63 units always flow, so the folding
+branches keep their current at every code. The input-referred step is about 1.75 mV and the span
+about ±55 mV at typical. A rising code lowers VOUT in calibration; the reset code 100000 is the
+middle of the range. In the drawn core each bit is an array of unit devices around the
+reference diode.
+
+## Brown-out detector (ancrel_bod)
+
+ok (VDDH level) is 1 when VDDH is above the brown-out trip, VREF is present and the comparator is
+biased. A divider of 40 matched rhigh units (4 um × 150 um) feeds the comparator's tap:
+
+| state | tap | trip |
+|---|---|---|
+| ok = 1 (hysteresis unit shorted) | 17/39 VDDH | falling, 1.2 V × 39/17 = 2.753 V |
+| ok = 0 | 17/40 VDDH | rising, 1.2 V × 40/17 = 2.824 V |
+
+Both trips are ratios of identical units, so rhigh's spread and temperature cancel. The
+comparator is an NMOS pair (10 um × 4 um) with a PMOS mirror load, then a PMOS common-source stage
+and VDDH inverters; its tail and second stage are copies of the 2 Iu bias. A VREF-present sense,
+an hv NMOS with its gate on VREF fed through 3 MOhm of rhigh, in series with a copy of the bias
+diode, goes low only when VREF is above about 0.9 V and the bias flows; ok = comparator AND
+VREF-present. The block draws about 6 uA at 3.3 V.
+
+## Level shifters (ancrel_ls)
+
+Up-shifters move trim[5:0] and cal from VDDL to VDDH. Each bit is a cross-coupled shifter: hv
+NMOS pull-downs driven by the input and by its VDDL inverter, weak hv PMOS cross-coupled loads and
+VDDH output inverters. A VDDL-present sense (an hv NMOS gate on VDDL with a 5 MOhm rhigh pull-up)
+forces cal = 0 and the trim to 100000 while VDDL is absent.
+
+cal leaves the block as non-overlapping pairs from a feed-forward generator: cal is the request
+AND its copy delayed by one RC (100 kOhm rhigh, 1 pF cap_cmim, about 100 ns at typical), calb is
+the NOR of the two, so the mux breaks before it makes. A second delay of calb times cca, so the
+Miller switches reconnect after the mux. The generator has no loop, so its DC state is unique.
+
+Down-shifters are non-inverting. cmp_l is 1 when VOUT > VDDH/2 and cal is 1: a VDDH NAND of VOUT
+and cal, an inverter, then a VDDL-supplied hv inverter and a VDDL inverter. In regulation the
+NAND's NMOS stack is off, so VOUT draws no crowbar current. ok_l follows ok and is 0 when VDDH
+is absent. The block draws about 0.6 uA from VDDH (the VDDL-present sense).
+
+## Top level (ancrel)
+
+`ip/ancrel.sp` wires the blocks and carries the wire-load estimates of the long top-level routes.
+`ancrel_loop` is the whole macro with the amplifier's feedback input brought out apart from the
+feedback node, so that the loop_ac bench can break the loop there; `ancrel` joins the two.
