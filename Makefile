@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 JOBS ?= $(shell nproc)
 
-.PHONY: all rtl layout layout-png sim test pytest signoff pending crossings clean
+.PHONY: all rtl layout layout-png sim test pytest signoff pending crossings mode-corners clean
 
 all: rtl
 
@@ -17,7 +17,11 @@ build/ancrel_seq.vvp: rtl/ancrel_seq.sv
 	@mkdir -p build
 	iverilog -g2012 -Wall -o $@ $<
 
-rtl: build/ancrel_seq.vvp
+build/seq_random.vvp: tb/seq_random.sv rtl/ancrel_seq.sv
+	@mkdir -p build
+	iverilog -g2012 -Wall -s seq_random -o $@ tb/seq_random.sv rtl/ancrel_seq.sv
+
+rtl: build/ancrel_seq.vvp build/seq_random.vvp
 
 # the drawn core (GDS built here, never committed) and its picture
 KLAYOUT_ENV := KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout
@@ -59,7 +63,18 @@ test: rtl pytest pending signoff
 # doc/crossings.md, written whether the rows pass or not.
 crossings: rtl layout
 	-signoff run signoff/crossings/ancrel_crossings.toml -j $(JOBS) 2>&1 | tee build/crossings.log
-	python3 scripts/record_crossings.py build/signoff/ancrel_crossings/spec doc/crossings.md
+	python3 scripts/record_runs.py doc/crossings.md "ANCREL crossings" \
+	  "Written by make crossings from one signoff run of signoff/crossings/ancrel_crossings.toml: each block's shortest bench at the crossings of the specification's ranges, schematic blocks with the extracted core." \
+	  build/signoff/ancrel_crossings/spec
+
+# The late-supply mode cases at slow and fast, which CI runs at typical only (90 us of
+# co-simulation each); the record is doc/mode_corners.md.
+mode-corners: rtl layout
+	-signoff sim signoff/ancrel.toml late_vddl --corner slow,fast -j 2 --out build/mode_corners_vddl
+	-signoff sim signoff/ancrel.toml vref_absent --corner slow,fast --at tvref=30u --at vlow=0 -j 2 --out build/mode_corners_vref
+	python3 scripts/record_runs.py doc/mode_corners.md "ANCREL late-supply cases at slow and fast" \
+	  "Written by make mode-corners: late_vddl and vref_absent (VREF 20 us late) at the slow and fast corners, schematic blocks with the extracted core." \
+	  build/mode_corners_vddl/spec build/mode_corners_vref/spec
 
 clean:
 	rm -rf build

@@ -50,8 +50,8 @@ yet is in ``signoff/pending``.
      - PGOOD is a timer: with CLK stopped a brown-out never lowers it.
      - serious
      - pgood = register AND ok_l.
-     - power_up (pgood_drop: delay from the VDDH trip to PGOOD low); clock-stopped case in the
-       sequencer bench (listed).
+     - power_up (pgood_drop: delay from VDDH passing 2.81 V to PGOOD low); clock-stopped case
+       in the sequencer bench (listed).
    * - R7
      - Brown-out recovery never runs on transistors; the generator's restart is unproven.
      - serious
@@ -96,8 +96,10 @@ yet is in ``signoff/pending``.
    * - Case 3
      - With VDDL last, nothing guarantees a sequencer reset.
      - serious
-     - Pin rule: RST_N held low until VDDL is in range, at every VDDL rise.
-     - late_vddl (random register start, RST_N held low).
+     - Pin rule: RST_N held low until VDDL is in range, at every VDDL rise; PGOOD is also gated
+       by the reset level, so a register that powers up set cannot show.
+     - late_vddl (random register start, RST_N held low; typ in CI, slow and fast by make
+       mode-corners).
    * - F1
      - CI took 53 to 64 minutes on 8 cores.
      - moderate
@@ -115,7 +117,8 @@ yet is in ``signoff/pending``.
    * - F3
      - pgood_in_dip is blind while PGOOD should be falling.
      - moderate
-     - Measured from the VDDH trip: delay from VDDH crossing 2.75 V to PGOOD crossing VDDL/2.
+     - Measured from the trip: delay from VDDH passing 2.81 V (the top of the falling-trip
+       window) to PGOOD crossing VDDL/2, at most 2 us.
      - power_up (pgood_drop).
    * - F4
      - Timed SAR decisions may end 2 to 3.6 LSB from balance at slow.
@@ -126,8 +129,11 @@ yet is in ``signoff/pending``.
      - With VREF absent the start-up stays on and every Iu copy runs about 5 times high, so VOUT
        can reach VDDH at high codes.
      - serious
-     - The start-up current is enabled through a device gated by VREF.
-     - vref_absent (vout_max with VREF at 0 and late); bod part 2.
+     - A second start-up sense on the copies' own bias turns the start-up down once the copies
+       carry about 0.6 Iu, so they stay near 0.6 uA with VREF at 0 V or low (a series device on
+       VREF alone was not enough: the copies ran 5 times high up to VREF = 0.6 V).
+     - vref_absent (vout_without_vref, iu_without_vref, ok and PGOOD with VREF at 0 V and 0.6 V;
+       VREF 20 us late); ugen_start, ugen_ac.
    * - F6
      - The planned Cff fault no longer fails phase_margin (60.4 to 76.8 degrees).
      - fault design

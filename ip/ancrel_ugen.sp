@@ -1,21 +1,10 @@
-* ancrel_ugen: unit-current generator, Iu = Vref / Rset = 1 uA typical (0.69 uA slow, 1.53 uA fast).
-* An NMOS-input OTA drives a small hv NMOS follower (MF) whose source holds Vref across Rset, twelve
-* rhigh units in series, each the Rfix unit of the fbdac. MF's drain current Iu comes from a
-* cascoded PMOS diode (gate taken from the cascode drain nd). The matched PMOS copies hang on nd, a
-* low-impedance node outside the OTA loop (R10), and are cascoded like the diode, so every unit sits
-* at the same Vds (R2). Every matched unit is its own instance (own mismatch draw).
-*   idac  = 4 Iu  (fbdac iref)     ibea = 10 Iu (ea ib)
-*   ibtrm = 4 Iu  (trim ib)        ibbod = 2 Iu (bod ib)
-* Each output is a cascoded PMOS source; its current holds within 0.01 % for pin voltages from
-* 0.6 V up to VDDH - 0.6 V (checked at slow, 3.0 V, and typical).
-* The OTA tail is an Iu copy (self-biased); a static start-up branch (no stored charge) senses the
-* Rset voltage, turns the PMOS diode on while vs is low and turns off once Iu flows, so it also restarts
-* after a supply dip (R7).
+* ancrel_ugen: unit-current generator
 .subckt ancrel_ugen vddh vss vref idac ibea ibtrm ibbod
 
 * ---- OTA: NMOS pair, PMOS mirror load, output ng. Non-inverting input vref, inverting input vs.
-* Pair 24u x 4u = 96 um2 each: sigma(dVt) = 7 mV um / sqrt(96 um2) = 0.71 mV; weak inversion at 0.5 uA.
-XM1 na vref tail vss sg13_hv_nmos w=24u l=4u ng=1   ; pair, vref side: 96 um2 for 0.71 mV sigma
+* Pair 24u x 4u = 96 um2 each: sigma(Vt) = 7 mV um / sqrt(96 um2) = 0.71 mV a device, 1.01 mV the pair;
+* weak inversion at 0.5 uA.
+XM1 na vref tail vss sg13_hv_nmos w=24u l=4u ng=1   ; pair, vref side: 96 um2, sigma(Vt) 0.71 mV a device
 XM2 ng vs tail vss sg13_hv_nmos w=24u l=4u ng=1     ; pair, Rset side: matched to XM1
 * Load in strong inversion (Vov about 0.45 V): gm about 0.15 of the pair's, so its 1.0 mV sigma
 * adds 0.15 mV at the input; 20 um2 keeps the mirror pole (about 4 MHz) above the loop crossover.
@@ -119,10 +108,13 @@ XNS vbpc vbn vss vss sg13_hv_nmos w=2u l=8u ng=1    ; its 1 Iu sink, a copy of t
 * follower's drain) keeps its headroom; the PMOS copies then bias the OTA tail through vbn and the
 * OTA drives the follower on. XS4 biases the cascode-bias diode before its own Iu sink runs. Once vs
 * passes the sense device's threshold (0.6 to 0.75 V) XSD pulls su to ground and both turn off; the
-* OTA takes vs to Vref. No capacitor holds state: after a dip su returns at once (R7).
+* OTA takes vs to Vref. XSD2 turns the start-up down once the copies themselves run, so without Vref
+* (vs held at 0 V) every copy stays near 0.6 Iu instead of 5 Iu (F5). No capacitor holds state:
+* after a dip su returns at once (R7).
 XSP su vss vddh vddh sg13_hv_pmos w=0.5u l=100u ng=1 ; weak pull-up, 0.2 to 0.5 uA over corners
 XSC su su vss vss sg13_hv_nmos w=1u l=10u ng=1       ; clamp diode, the start-up current's reference
 XSD su vs vss vss sg13_hv_nmos w=1u l=2u ng=1        ; sense: at vs = Vref it sinks >> the pull-up
+XSD2 su vbn vss vss sg13_hv_nmos w=1u l=6u ng=1     ; copy sense, 2/3 the W/L of XNB: copies near 0.6 uA without Vref; l=4u thins the start-up margin
 XS3 nd su vss vss sg13_hv_nmos w=10u l=10u ng=1      ; 10x XSC: about 3 uA from nd, bounded
 XS4 vbpc su vss vss sg13_hv_nmos w=2u l=10u ng=1     ; 2x XSC: biases the cascode-bias diode XPB
 .ends ancrel_ugen

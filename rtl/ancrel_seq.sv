@@ -1,16 +1,4 @@
-// ANCREL sequencer: power-up and brown-out offset calibration of the error amplifier.
-//
-// Modes (architecture, "Modes"):
-//   OFF   reset held (rst_n low or vddh_ok low): cal 0, trim 100000, pgood 0
-//   BIAS  BIAS_CYCLES after reset release, so that Iu and every bias settle (R7)
-//   CAL   cal 1: successive approximation on trim from bit 5 to bit 0, BIT_CYCLES a trial;
-//         cmp = 1 (VOUT high) means more trim is needed, so the trial bit stays 1
-//   CLOSE cal 0 again, loop closed on the final code, CLOSE_CYCLES to settle
-//   RUN   pgood register set; pgood = register AND vddh_ok, so it falls without the clock (R6)
-//
-// Reset is rst_n AND vddh_ok, asserted at once and released through two flops (R4).
-// cmp comes from the VDDH domain through a level shifter and is synchronised by two flops.
-// Clock: 10 MHz. All counts are parameters.
+// ANCREL sequencer
 `timescale 1ns / 1ps
 
 module ancrel_seq #(
@@ -112,6 +100,8 @@ module ancrel_seq #(
     end
   end
 
-  assign pgood = pgood_reg & vddh_ok;
+  // gated by the reset itself too: a flop that powers up set is cleared only by a reset edge in
+  // simulation, while on silicon the low reset level holds it
+  assign pgood = pgood_reg & arst_n;
 
 endmodule

@@ -31,7 +31,10 @@ rs3 vsel3_s vsel3 1k
 xcl vout 0 cap_cmim w=182.6u l=182.6u
 iload vout 0 pulse 0 500u {t0+slot/2} 10n 10n {slot/2-10n} {slot}
 
+* KLU, and ngspice's analog time-step tolerance restored beside the co-simulated logic, for run time
+.options klu
 .control
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 * vectors made before the first analysis live in the constants plot, seen from every later plot

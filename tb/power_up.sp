@@ -24,7 +24,10 @@ rs2 vsel2_s vsel2 1k
 rs3 vsel3_s vsel3 1k
 xcl vout 0 cap_cmim w=182.6u l=182.6u
 iload vout 0 pwl 0 0 86u 0 86.01u 500u 90u 500u 90.01u 0 156u 0 156.01u 500u 160u 500u 160.01u 0
+* KLU, and ngspice's analog time-step tolerance restored beside the co-simulated logic, for run time
+.options klu
 .control
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 * vectors made before the first analysis live in the constants plot, seen from every later plot

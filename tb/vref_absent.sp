@@ -1,0 +1,78 @@
+ANCREL vref_absent: VREF absent, low or late
+.param tvref=30u vlow=0
+.param tstop={tvref < 1m ? 90u : 20u}
+.include ../ip/ancrel.sp
+.include inc/seq_logic.inc
+xdut vddh 0 vddl vref vout vsel3 vsel2 vsel1 vsel0
++ trim_l5 trim_l4 trim_l3 trim_l2 trim_l1 trim_l0 cal_l cmp_l ok_l ancrel
+
+* supplies, RST_N released once VDDL is in range
+vddh_src vddh_s 0 pwl 0 0 10u {vdd}
+rvddh vddh_s vddh 1
+vddl_src vddl_s 0 pwl 0 0 1u {vddl}
+rvddl vddl_s vddl 1
+vclk clk_src 0 pulse 0 {vddl} 100n 2n 2n 48n 100n
+vrst rstn_src 0 pwl 0 0 2u 0 2.002u {vddl}
+
+* VREF at vlow until tvref, then 1.2 V with a 1 us edge at the source
+vref_src vref_s 0 pwl 0 {vlow} {tvref} {vlow} {tvref + 1u} 1.2
+rvref vref_s vref 1k
+xcref vref 0 cap_cmim w=81.65u l=81.65u
+
+* code 15: VSEL follows VDDH
+vsel_src vsel_s 0 pwl 0 0 10u {vdd}
+rs0 vsel_s vsel0 1k
+rs1 vsel_s vsel1 1k
+rs2 vsel_s vsel2 1k
+rs3 vsel_s vsel3 1k
+
+* 50 pF, 500 uA from 12 to 17 us
+xcl vout 0 cap_cmim w=182.6u l=182.6u
+iload vout 0 pwl 0 0 12u 0 12.01u 500u 17u 500u 17.01u 0
+
+* Iu: a bench copy of one generator unit, cascoded like the others, into an ammeter
+xpiu xiu xdut.xloop.xugen.nd vddh vddh sg13_hv_pmos w=6u l=24u ng=1
+xqiu niu xdut.xloop.xugen.vbpc xiu vddh sg13_hv_pmos w=4u l=1u ng=1
+vmiu niu 0 0
+
+.tran 5n {tstop}
+* KLU, and ngspice's analog time-step tolerance restored beside the co-simulated logic, for run time
+.options klu
+.control
+set xtrtol=7
+save v(vout) v(pgood) v(vref) v(cal_l) v(vddl) v(xdut.xloop.ok) i(vmiu)
+run
+echo "vref_absent: transient done"
+
+* figures while VREF is absent; ok once VDDH is up, and over the ramp apart
+meas tran vddl_run find v(vddl) at=15u
+let vhalf = vddl_run / 2
+meas tran vref_low find v(vref) at=15u
+let vlow_hi = vref_low + 0.1
+let vref_end = v(vref)[length(v(vref)) - 1]
+let t_absent = 19.9u
+if vref_end > 1.0
+  meas tran t_vref when v(vref)=$&vlow_hi rise=1
+  let t_absent = t_vref
+end
+meas tran vout_max_v max v(vout) from=0 to=$&t_absent
+meas tran ok_ramp_max_v max v(xdut.xloop.ok) from=0 to=10u
+meas tran ok_max_v max v(xdut.xloop.ok) from=10u to=$&t_absent
+meas tran pgood_max_v max v(pgood) from=0 to=$&t_absent
+meas tran iu_avg avg i(vmiu) from=18u to=19.5u
+let iu_ua = iu_avg * 1e6
+print iu_ua
+
+* late VREF: arrival, PGOOD and the settled error
+if vref_end > 1.0
+  meas tran t_cal when v(cal_l)=$&vhalf rise=1
+  meas tran vout_arrive_v max v(vout) from=$&t_vref to=$&t_cal
+  meas tran t_pg when v(pgood)=$&vhalf rise=1
+  let t_pgood_us = (t_pg - t_vref) * 1e6
+  print t_pgood_us
+  meas tran vout_set avg v(vout) from=86u to=89.9u
+  let err_after_mv = abs(vout_set - 2.7) * 1e3
+  print err_after_mv
+end
+.endc
+.end

@@ -103,6 +103,21 @@ and cal, an inverter, then a VDDL-supplied hv inverter and a VDDL inverter. In r
 NAND's NMOS stack is off, so VOUT draws no crowbar current. ok_l follows ok and is 0 when VDDH
 is absent. The block draws about 0.6 uA from VDDH (the VDDL-present sense).
 
+## Sequencer (rtl/ancrel_seq.sv)
+
+| mode | entered when | cal | trim | pgood |
+|---|---|---|---|---|
+| OFF | RST_N low or ok low | 0 | 100000 | 0 |
+| BIAS | reset released through two flops | 0 | 100000 | 0 |
+| CAL | 200 cycles later, so that Iu and every bias have settled | 1 | SAR from 100000, bit 5 to 0, 32 cycles a trial | 0 |
+| CLOSE | SAR done | 0 | final | 0 |
+| RUN | 100 cycles later | 0 | final | 1 |
+
+In a trial the bit is set, 32 cycles pass and cmp is read through a two-flop synchroniser: cmp =
+1 (VOUT high) means more trim is needed, so the bit stays 1. The reset is RST_N AND ok, asserted
+at once and released through two flops. PGOOD is its register AND RST_N AND ok, so it falls
+without the clock. The clock is 10 MHz; every count is a parameter.
+
 ## Top level (ancrel)
 
 `ip/ancrel.sp` wires the blocks and carries the wire-load estimates of the long top-level routes.

@@ -123,3 +123,34 @@ schematic simulations (signoff sim at the corner named), unless a line says othe
   points.
 - **trim_dc split.** The ±2 LSB and temperature-hold sections are the bench trim_hold, so a failed
   point there no longer voids vout_error, trim_span and offset_untrimmed.
+
+## Corners stage: VREF absent (F5) and the late supplies
+
+- **F5 shows with VREF low, not at 0 V.** With VREF at 0 V the first cut kept VOUT at 1.31 V even
+  with 5.2 uA copies, because the amplifier holds fb at 0 V and the DAC's sinks have no headroom.
+  With VREF present but low (0.6 V) it put VOUT at VDDH, 3.30 V, with Iu at 4.7 uA (vref_absent,
+  typ). A series device gated by VREF would not help there: the copies ran 5 times high for any
+  VREF up to about 0.6 V, where such a gate is fully on. Fix: a second start-up sense (XSD2) on the
+  copies' own bias vbn turns the start-up down once the copies carry about 0.6 Iu; VOUT then stays
+  at 1.43 V (VREF 0 V) and 1.71 V (VREF 0.6 V) at typ, 1.37 and 1.96 V at slow.
+- **Two start-up variants failed before that one.** XS3's source on vs: the start-up current fell
+  to vs/Rset, about 0.15 uA, and ugen_start failed at slow (100 %). XSD's gate on vbn alone: the
+  start-up switched off at 0.2 uA and the OTA slewed its 1.5 pF on it (1.29 % at typ, 4.2 % at
+  slow). A copy sense of l = 4 um passed with 0.46 % at slow; l = 6 um keeps more margin.
+- **A sequencer register that powers up set is cleared only by a reset edge in simulation.** In an
+  Icarus test from a random state, PGOOD = register AND ok rose while RST_N was still low, because
+  the reset is modelled on its falling edge and it started low. On silicon the low reset level
+  holds the flop. Fix: PGOOD is also gated by the reset level (RST_N AND ok).
+- **A second model of the same name is ignored.** ngspice keeps the first `.model` of a name, so
+  the late-VDDL deck defines the random-start sequencer before it includes the logic fragment.
+- **Whole-circuit runs with the extracted core are slow.** The function bench took 39 minutes at
+  typ (schematic first stage: 22 minutes); the absent-VREF case 13 minutes at typ and 39 at slow
+  for 40 us. About 12,000 time points in the first 12 us, most of the time in loading the 400 MOS
+  models, with ngspice's time-step tolerance cut to 1 for the co-simulated logic. Fix: KLU and
+  `set xtrtol=7` in the whole-circuit decks (first 12 us of function: 270 s, 210 s with KLU alone, 209 s with xtrtol = 7 alone; both together not timed apart), the absent-VREF cases
+  stop at 20 us, and the two 90 us late-supply cases run at typ in CI and at slow and fast by
+  `make mode-corners`. A looser reltol (1e-3) was faster still but was not taken, for accuracy.
+- **Sparse pivoting.** At every operating point of the macro, ngspice's Sparse solver spent 21 of
+  its 32 s in factorisation, rejecting pivots below the default pivtol of 1e-13 during gmin
+  stepping. With pivtol = 1e-20 in the configuration the same point took 8.7 s with the same
+  solution, at slow and at typ (where KLU had failed).
