@@ -37,7 +37,7 @@ let k = 0
 let mk = 0
 let ik = 0
 let vhalf = 0
-save v(vout) v(pgood) v(vref) v(cal_l) v(vddl)
+save v(vout) v(pgood) v(vref) v(cal_l) v(vddl) v(vddh)
 tran 5n 165u
 * logic threshold: half the VDDL of this corner (braces are not expanded in .control)
 meas tran vddl_run find v(vddl) at=50u
