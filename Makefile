@@ -21,7 +21,12 @@ build/seq_random.vvp: tb/seq_random.sv rtl/ancrel_seq.sv
 	@mkdir -p build
 	iverilog -g2012 -Wall -s seq_random -o $@ tb/seq_random.sv rtl/ancrel_seq.sv
 
-rtl: build/ancrel_seq.vvp build/seq_random.vvp
+# the timed-calibration bench starts from the settled operating point, so a 2 us bias wait will do
+build/ancrel_seq_bias20.vvp: rtl/ancrel_seq.sv
+	@mkdir -p build
+	iverilog -g2012 -Wall -P ancrel_seq.BIAS_CYCLES=20 -o $@ $<
+
+rtl: build/ancrel_seq.vvp build/seq_random.vvp build/ancrel_seq_bias20.vvp
 
 # the drawn core (GDS built here, never committed) and its picture
 KLAYOUT_ENV := KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout
@@ -67,7 +72,7 @@ crossings: rtl layout
 	  "Written by make crossings from one signoff run of signoff/crossings/ancrel_crossings.toml: each block's shortest bench at the crossings of the specification's ranges, schematic blocks with the extracted core." \
 	  build/signoff/ancrel_crossings/spec
 
-# The late-supply mode cases at slow and fast, which CI runs at typical only (90 us of
+# The late-supply mode cases at slow and fast, which CI runs at typical only (100 us of
 # co-simulation each); the record is doc/mode_corners.md.
 mode-corners: rtl layout
 	-signoff sim signoff/ancrel.toml late_vddl --corner slow,fast -j 2 --out build/mode_corners_vddl

@@ -90,9 +90,9 @@ yet is in ``signoff/pending``.
    * - Case 2
      - Mismatch runs score a settled trim search, never the sequencer's timed decisions.
      - moderate
-     - Timed calibration with offsets that balance just above codes 16 and 48 (listed, not
-       built); the ±2 LSB residual stands in.
-     - trim_hold (trim_residual).
+     - Timed calibration with offsets that balance just above codes 16 and 48 at every corner;
+       the ±2 LSB residual is kept beside it.
+     - cal_timed (cal_timed_code, cal_timed_error); trim_hold (trim_residual).
    * - Case 3
      - With VDDL last, nothing guarantees a sequencer reset.
      - serious
@@ -122,9 +122,13 @@ yet is in ``signoff/pending``.
      - power_up (pgood_drop).
    * - F4
      - Timed SAR decisions may end 2 to 3.6 LSB from balance at slow.
-     - moderate
-     - Decided by the timed calibration case (listed, not built).
-     - seq_timed_cal_offsets (listed).
+     - serious
+     - Confirmed: 8 LSB at slow (a trial after two decisions high started with the output gates
+       at the rail). Every trial now closes the loop for 10 cycles before its 32 open ones; the
+       worst case left is 5 LSB at slow (6 mV at VOUT), from the kick to the upper rail at each
+       rise of cal and the DAC's recovery after fb sat at 0 V (pending; three attempts in the
+       failure notes, "Corners stage: timed calibration").
+     - cal_timed at every corner (cal_timed_code, cal_timed_error).
    * - F5
      - With VREF absent the start-up stays on and every Iu copy runs about 5 times high, so VOUT
        can reach VDDH at high codes.

@@ -2,7 +2,9 @@
 .subckt ancrel_fbdac vddh vss out fb iref s3 s2 s1 s0
 
 * ---- Rfix and Cff
-XRF out fb vss rhigh w=3u l=214.6u                  ; Rfix: the Rset unit, 100 kOhm, 644 um2
+* Rfix is the Rset unit (1297 um2, 0.145 % against Rset); its substrate capacitance is about 60 fF,
+* half of fb's.
+XRF out fb vss rhigh w=4.24u l=305.8u               ; Rfix: the Rset unit, 100 kOhm, 1297 um2
 * Cff: 26u x 26u = 676 um2 at 1.5 fF/um2 = 1.0 pF; top plate (PLUS) on fb, the bottom plate with its
 * larger substrate capacitance on out, which the ea drives.
 XCF fb out cap_cmim w=26u l=26u                     ; Cff, 1.0 pF, Rfix * Cff = 100 ns
@@ -10,7 +12,9 @@ XCW1 fb vss cparasitic c=20f                        ; wire load estimate: fb rou
 
 * ---- Reference and cascode bias
 * Unit: w=4u l=40u (160 um2), Vov about 0.45 V at 1 uA: sigma(dVt) 0.55 mV * gm/Id 4.4 /V = 0.24 %,
-* beta 0.04 %; 4 reference units against 15 sinks: 0.24 % * sqrt(1/4 + 1/15) = 0.14 %.
+* beta 0.04 %; 4 reference units against 15 sinks: 0.24 % * sqrt(1/4 + 1/15) = 0.14 %. Not larger:
+* the 19 gates on m recover from the sinks' collapse in calibration through the reference diode's
+* gm, and four times the area gave a 2 us tail in VOUT after every calibration.
 * Rb: 98 kOhm of rhigh, so 4 Iu * Rb is about 0.4 V: unit Vds about 0.65 V, above Vov 0.45 V.
 XRB iref m vss rhigh w=1u l=72u                     ; cascode-bias resistor, 0.4 V at 4 Iu
 XCR1 m iref xr1 vss sg13_hv_nmos w=4u l=2u ng=1     ; reference cascode 1 (same as the sink cascodes)

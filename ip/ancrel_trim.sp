@@ -1,7 +1,7 @@
 * ancrel_trim: offset-trim current DAC
 .subckt ancrel_trim vddh vss ib t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 tp tn
-XMD  ib ib vss vss sg13_hv_nmos w=1.5u l=20u ng=1 m=43   $ reference diode, 43 units: 4 uA in, Vgs ~0.75 V
-* unit: w=1.5u l=20u (30 um2): 93 nA at Vov ~0.15 V, sigma(I) ~1 % per unit; saturated down to
+XMD  ib ib vss vss sg13_hv_nmos w=1.5u l=20u ng=1 m=45   $ reference diode, 45 units: 4 uA in, Vgs ~0.75 V; 45 keeps the step under 2.1 mV fast and hot at 3.0 V
+* unit: w=1.5u l=20u (30 um2): 89 nA at Vov ~0.15 V, sigma(I) ~1 % per unit; saturated down to
 * ~0.25 V so it works from the folding nodes at ~0.35 V; L=20u keeps the diode/unit Vds error small
 XMU0 n0 ib vss vss sg13_hv_nmos w=1.5u l=20u ng=1 m=1    $ bit 0, 1 unit
 XMU1 n1 ib vss vss sg13_hv_nmos w=1.5u l=20u ng=1 m=2    $ bit 1, 2 units

@@ -2,10 +2,10 @@
 .subckt ancrel_ugen vddh vss vref idac ibea ibtrm ibbod
 
 * ---- OTA: NMOS pair, PMOS mirror load, output ng. Non-inverting input vref, inverting input vs.
-* Pair 24u x 4u = 96 um2 each: sigma(Vt) = 7 mV um / sqrt(96 um2) = 0.71 mV a device, 1.01 mV the pair;
-* weak inversion at 0.5 uA.
-XM1 na vref tail vss sg13_hv_nmos w=24u l=4u ng=1   ; pair, vref side: 96 um2, sigma(Vt) 0.71 mV a device
-XM2 ng vs tail vss sg13_hv_nmos w=24u l=4u ng=1     ; pair, Rset side: matched to XM1
+* Pair 48u x 8u = 384 um2 each: sigma(Vt) = 7 mV um / sqrt(384 um2) = 0.36 mV a device, 0.51 mV the
+* pair, 0.04 % of VREF and so of the gain; weak inversion at 0.5 uA.
+XM1 na vref tail vss sg13_hv_nmos w=48u l=8u ng=1   ; pair, vref side: 384 um2, sigma(Vt) 0.36 mV a device
+XM2 ng vs tail vss sg13_hv_nmos w=48u l=8u ng=1     ; pair, Rset side: matched to XM1
 * Load in strong inversion (Vov about 0.45 V): gm about 0.15 of the pair's, so its 1.0 mV sigma
 * adds 0.15 mV at the input; 20 um2 keeps the mirror pole (about 4 MHz) above the loop crossover.
 XM3 na na vddh vddh sg13_hv_pmos w=2u l=10u ng=1    ; mirror diode, long L for low gm and high ro
@@ -20,80 +20,85 @@ XRG ng ngf vss rhigh w=1u l=4u                      ; loop-probe point, electric
 
 * ---- Follower and Rset
 XMF nd ngf vs vss sg13_hv_nmos w=4u l=1u ng=1       ; follower: small (gate ~10 fF), weak inversion, gm ~30 uS
-XR1 vs r1 vss rhigh w=3u l=214.6u                   ; Rset unit 1 of 12: the Rfix unit, 100 kOhm, 644 um2
-XR2 r1 r2 vss rhigh w=3u l=214.6u                   ; Rset unit 2
-XR3 r2 r3 vss rhigh w=3u l=214.6u                   ; Rset unit 3
-XR4 r3 r4 vss rhigh w=3u l=214.6u                   ; Rset unit 4
-XR5 r4 r5 vss rhigh w=3u l=214.6u                   ; Rset unit 5
-XR6 r5 r6 vss rhigh w=3u l=214.6u                   ; Rset unit 6
-XR7 r6 r7 vss rhigh w=3u l=214.6u                   ; Rset unit 7
-XR8 r7 r8 vss rhigh w=3u l=214.6u                   ; Rset unit 8
-XR9 r8 r9 vss rhigh w=3u l=214.6u                   ; Rset unit 9
-XR10 r9 r10 vss rhigh w=3u l=214.6u                 ; Rset unit 10
-XR11 r10 r11 vss rhigh w=3u l=214.6u                ; Rset unit 11
-XR12 r11 vss vss rhigh w=3u l=214.6u                ; Rset unit 12, to ground
+* Unit 4.24u x 305.8u (1297 um2): 5 %um / sqrt(1297 um2) = 0.14 % a unit, so Rfix against the twelve
+* is 0.145 %, the gain's largest part; a larger Rfix would put fb over its capacitance budget.
+XR1 vs r1 vss rhigh w=4.24u l=305.8u                ; Rset unit 1 of 12: the Rfix unit, 100 kOhm, 1297 um2
+XR2 r1 r2 vss rhigh w=4.24u l=305.8u                ; Rset unit 2
+XR3 r2 r3 vss rhigh w=4.24u l=305.8u                ; Rset unit 3
+XR4 r3 r4 vss rhigh w=4.24u l=305.8u                ; Rset unit 4
+XR5 r4 r5 vss rhigh w=4.24u l=305.8u                ; Rset unit 5
+XR6 r5 r6 vss rhigh w=4.24u l=305.8u                ; Rset unit 6
+XR7 r6 r7 vss rhigh w=4.24u l=305.8u                ; Rset unit 7
+XR8 r7 r8 vss rhigh w=4.24u l=305.8u                ; Rset unit 8
+XR9 r8 r9 vss rhigh w=4.24u l=305.8u                ; Rset unit 9
+XR10 r9 r10 vss rhigh w=4.24u l=305.8u              ; Rset unit 10
+XR11 r10 r11 vss rhigh w=4.24u l=305.8u             ; Rset unit 11
+XR12 r11 vss vss rhigh w=4.24u l=305.8u             ; Rset unit 12, to ground
 XCW1 vs vss cparasitic c=20f                        ; wire load estimate: Rset array to OTA and follower
 
-* ---- PMOS unit: w=6u l=24u (144 um2), Vov about 0.55 V at 1 uA, gm/Id about 3.5 /V:
-*      sigma = sqrt((4.5 mV um/12 um * 3.5/V)^2 + (0.4 %um/12 um)^2) = 0.135 % a unit, so
-*      idac (4 units) against the 1-unit diode: 0.135 % * sqrt(1 + 1/4) = 0.15 %.
+* ---- PMOS units: W/L 1/4, Vov about 0.55 V at 1 uA, gm/Id about 3.5 /V, so
+*      sigma = sqrt((4.5 mV um * 3.5/V)^2 + (0.4 %um)^2) / sqrt(W L).
+* The master and the four idac units set the gain (idac against Iu): w=12u l=48u (576 um2),
+* 0.07 % a unit, idac against the diode 0.075 %. The bias copies need a few percent only:
+* w=2.9u l=12u (35 um2), 0.3 % a unit, whose small gates keep the load on nd, and so the
+* generator's settling, low. 2.9 um in place of 3 um takes out the 3.4 % that the short length adds.
 * Cascode: w=4u l=1u, near weak inversion at 1 uA (Vdsat about 0.15 V), one per unit so that all
 * cascodes run at the same current density and every unit drain xN sits at the same voltage.
 * Diode (master), its gate nd from the cascode drain:
-XP0 x0 nd vddh vddh sg13_hv_pmos w=6u l=24u ng=1    ; master unit, carries Iu of the follower
+XP0 x0 nd vddh vddh sg13_hv_pmos w=12u l=48u ng=1   ; master unit, carries Iu: precision unit, 576 um2
 XQ0 nd vbpc x0 vddh sg13_hv_pmos w=4u l=1u ng=1     ; master cascode
 XCW2 nd vss cparasitic c=20f                        ; wire load estimate: nd gate line along 22 units
 XCW3 vbpc vss cparasitic c=20f                      ; wire load estimate: cascode gate line
 * idac = 4 Iu: the precision copy (fbdac reference)
-XP1 x1 nd vddh vddh sg13_hv_pmos w=6u l=24u ng=1    ; idac unit 1
+XP1 x1 nd vddh vddh sg13_hv_pmos w=12u l=48u ng=1   ; idac unit 1: precision unit, 576 um2
 XQ1 idac vbpc x1 vddh sg13_hv_pmos w=4u l=1u ng=1   ; idac cascode 1
-XP2 x2 nd vddh vddh sg13_hv_pmos w=6u l=24u ng=1    ; idac unit 2
+XP2 x2 nd vddh vddh sg13_hv_pmos w=12u l=48u ng=1   ; idac unit 2: precision unit, 576 um2
 XQ2 idac vbpc x2 vddh sg13_hv_pmos w=4u l=1u ng=1   ; idac cascode 2
-XP3 x3 nd vddh vddh sg13_hv_pmos w=6u l=24u ng=1    ; idac unit 3
+XP3 x3 nd vddh vddh sg13_hv_pmos w=12u l=48u ng=1   ; idac unit 3: precision unit, 576 um2
 XQ3 idac vbpc x3 vddh sg13_hv_pmos w=4u l=1u ng=1   ; idac cascode 3
-XP4 x4 nd vddh vddh sg13_hv_pmos w=6u l=24u ng=1    ; idac unit 4
+XP4 x4 nd vddh vddh sg13_hv_pmos w=12u l=48u ng=1   ; idac unit 4: precision unit, 576 um2
 XQ4 idac vbpc x4 vddh sg13_hv_pmos w=4u l=1u ng=1   ; idac cascode 4
 XCW4 idac vss cparasitic c=30f                      ; wire load estimate: route to the fbdac
 * ibea = 10 Iu
-XP5 x5 nd vddh vddh sg13_hv_pmos w=6u l=24u ng=1    ; ibea unit 1
+XP5 x5 nd vddh vddh sg13_hv_pmos w=2.9u l=12u ng=1   ; ibea unit 1
 XQ5 ibea vbpc x5 vddh sg13_hv_pmos w=4u l=1u ng=1   ; ibea cascode 1
-XP6 x6 nd vddh vddh sg13_hv_pmos w=6u l=24u ng=1    ; ibea unit 2
+XP6 x6 nd vddh vddh sg13_hv_pmos w=2.9u l=12u ng=1   ; ibea unit 2
 XQ6 ibea vbpc x6 vddh sg13_hv_pmos w=4u l=1u ng=1   ; ibea cascode 2
-XP7 x7 nd vddh vddh sg13_hv_pmos w=6u l=24u ng=1    ; ibea unit 3
+XP7 x7 nd vddh vddh sg13_hv_pmos w=2.9u l=12u ng=1   ; ibea unit 3
 XQ7 ibea vbpc x7 vddh sg13_hv_pmos w=4u l=1u ng=1   ; ibea cascode 3
-XP8 x8 nd vddh vddh sg13_hv_pmos w=6u l=24u ng=1    ; ibea unit 4
+XP8 x8 nd vddh vddh sg13_hv_pmos w=2.9u l=12u ng=1   ; ibea unit 4
 XQ8 ibea vbpc x8 vddh sg13_hv_pmos w=4u l=1u ng=1   ; ibea cascode 4
-XP9 x9 nd vddh vddh sg13_hv_pmos w=6u l=24u ng=1    ; ibea unit 5
+XP9 x9 nd vddh vddh sg13_hv_pmos w=2.9u l=12u ng=1   ; ibea unit 5
 XQ9 ibea vbpc x9 vddh sg13_hv_pmos w=4u l=1u ng=1   ; ibea cascode 5
-XP10 x10 nd vddh vddh sg13_hv_pmos w=6u l=24u ng=1  ; ibea unit 6
+XP10 x10 nd vddh vddh sg13_hv_pmos w=2.9u l=12u ng=1 ; ibea unit 6
 XQ10 ibea vbpc x10 vddh sg13_hv_pmos w=4u l=1u ng=1 ; ibea cascode 6
-XP11 x11 nd vddh vddh sg13_hv_pmos w=6u l=24u ng=1  ; ibea unit 7
+XP11 x11 nd vddh vddh sg13_hv_pmos w=2.9u l=12u ng=1 ; ibea unit 7
 XQ11 ibea vbpc x11 vddh sg13_hv_pmos w=4u l=1u ng=1 ; ibea cascode 7
-XP12 x12 nd vddh vddh sg13_hv_pmos w=6u l=24u ng=1  ; ibea unit 8
+XP12 x12 nd vddh vddh sg13_hv_pmos w=2.9u l=12u ng=1 ; ibea unit 8
 XQ12 ibea vbpc x12 vddh sg13_hv_pmos w=4u l=1u ng=1 ; ibea cascode 8
-XP13 x13 nd vddh vddh sg13_hv_pmos w=6u l=24u ng=1  ; ibea unit 9
+XP13 x13 nd vddh vddh sg13_hv_pmos w=2.9u l=12u ng=1 ; ibea unit 9
 XQ13 ibea vbpc x13 vddh sg13_hv_pmos w=4u l=1u ng=1 ; ibea cascode 9
-XP14 x14 nd vddh vddh sg13_hv_pmos w=6u l=24u ng=1  ; ibea unit 10
+XP14 x14 nd vddh vddh sg13_hv_pmos w=2.9u l=12u ng=1 ; ibea unit 10
 XQ14 ibea vbpc x14 vddh sg13_hv_pmos w=4u l=1u ng=1 ; ibea cascode 10
 XCW5 ibea vss cparasitic c=30f                      ; wire load estimate: route to the ea
 * ibtrm = 4 Iu
-XP15 x15 nd vddh vddh sg13_hv_pmos w=6u l=24u ng=1  ; ibtrm unit 1
+XP15 x15 nd vddh vddh sg13_hv_pmos w=2.9u l=12u ng=1 ; ibtrm unit 1
 XQ15 ibtrm vbpc x15 vddh sg13_hv_pmos w=4u l=1u ng=1 ; ibtrm cascode 1
-XP16 x16 nd vddh vddh sg13_hv_pmos w=6u l=24u ng=1  ; ibtrm unit 2
+XP16 x16 nd vddh vddh sg13_hv_pmos w=2.9u l=12u ng=1 ; ibtrm unit 2
 XQ16 ibtrm vbpc x16 vddh sg13_hv_pmos w=4u l=1u ng=1 ; ibtrm cascode 2
-XP17 x17 nd vddh vddh sg13_hv_pmos w=6u l=24u ng=1  ; ibtrm unit 3
+XP17 x17 nd vddh vddh sg13_hv_pmos w=2.9u l=12u ng=1 ; ibtrm unit 3
 XQ17 ibtrm vbpc x17 vddh sg13_hv_pmos w=4u l=1u ng=1 ; ibtrm cascode 3
-XP18 x18 nd vddh vddh sg13_hv_pmos w=6u l=24u ng=1  ; ibtrm unit 4
+XP18 x18 nd vddh vddh sg13_hv_pmos w=2.9u l=12u ng=1 ; ibtrm unit 4
 XQ18 ibtrm vbpc x18 vddh sg13_hv_pmos w=4u l=1u ng=1 ; ibtrm cascode 4
 XCW6 ibtrm vss cparasitic c=30f                     ; wire load estimate: route to the trim DAC
 * ibbod = 2 Iu
-XP19 x19 nd vddh vddh sg13_hv_pmos w=6u l=24u ng=1  ; ibbod unit 1
+XP19 x19 nd vddh vddh sg13_hv_pmos w=2.9u l=12u ng=1 ; ibbod unit 1
 XQ19 ibbod vbpc x19 vddh sg13_hv_pmos w=4u l=1u ng=1 ; ibbod cascode 1
-XP20 x20 nd vddh vddh sg13_hv_pmos w=6u l=24u ng=1  ; ibbod unit 2
+XP20 x20 nd vddh vddh sg13_hv_pmos w=2.9u l=12u ng=1 ; ibbod unit 2
 XQ20 ibbod vbpc x20 vddh sg13_hv_pmos w=4u l=1u ng=1 ; ibbod cascode 2
 XCW7 ibbod vss cparasitic c=30f                     ; wire load estimate: route to the bod
 * Internal bias copy: 1 Iu into the NMOS diode vbn (OTA tail and cascode-bias sink)
-XP21 x21 nd vddh vddh sg13_hv_pmos w=6u l=24u ng=1  ; bias unit, same unit so the diode sees Iu
+XP21 x21 nd vddh vddh sg13_hv_pmos w=2.9u l=12u ng=1  ; bias unit: Iu into the vbn diode
 XQ21 vbn vbpc x21 vddh sg13_hv_pmos w=4u l=1u ng=1  ; bias cascode
 XNB vbn vbn vss vss sg13_hv_nmos w=2u l=8u ng=1     ; NMOS bias diode, Vov about 0.3 V at 1 uA
 

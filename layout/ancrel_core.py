@@ -112,7 +112,8 @@ for s in slots:
         pairs.append((s, mirror))
         seen |= {s, mirror}
 owner = {}
-queue = [("XMD", "XMU0")] + [("XMD",) * 2] * 21 + [("XMU5",) * 2] * 16 + [("XMU4",) * 2] * 8 + [("XMU3",) * 2] * 4
+diode_pairs = (int(devices["XMD"][2]["m"]) - 1) // 2  # the diode is odd: one unit pairs with bit 0
+queue = [("XMD", "XMU0")] + [("XMD",) * 2] * diode_pairs + [("XMU5",) * 2] * 16 + [("XMU4",) * 2] * 8 + [("XMU3",) * 2] * 4
 queue += [("XMU2",) * 2] * 2 + [("XMU1",) * 2]
 for (a, b), (first, second) in zip(pairs, queue):
     owner[a], owner[b] = first, second

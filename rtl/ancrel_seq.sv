@@ -2,9 +2,10 @@
 `timescale 1ns / 1ps
 
 module ancrel_seq #(
-    parameter int BIAS_CYCLES  = 200,
-    parameter int BIT_CYCLES   = 32,
-    parameter int CLOSE_CYCLES = 100
+    parameter int BIAS_CYCLES    = 200,
+    parameter int RECLOSE_CYCLES = 10,
+    parameter int BIT_CYCLES     = 32,
+    parameter int CLOSE_CYCLES   = 100
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -16,7 +17,11 @@ module ancrel_seq #(
 );
 
   localparam logic [5:0] TRIM_RESET = 6'b100000;
-  localparam int CW = $clog2(BIAS_CYCLES > CLOSE_CYCLES ? BIAS_CYCLES + 1 : CLOSE_CYCLES + 1);
+  localparam int TRIAL_CYCLES = RECLOSE_CYCLES + BIT_CYCLES;
+  localparam int LONGEST = BIAS_CYCLES > CLOSE_CYCLES ?
+      (BIAS_CYCLES > TRIAL_CYCLES ? BIAS_CYCLES : TRIAL_CYCLES) :
+      (CLOSE_CYCLES > TRIAL_CYCLES ? CLOSE_CYCLES : TRIAL_CYCLES);
+  localparam int CW = $clog2(LONGEST + 1);
 
   typedef enum logic [1:0] {
     S_BIAS  = 2'd0,
@@ -63,27 +68,30 @@ module ancrel_seq #(
           if (count == CW'(BIAS_CYCLES - 1)) begin
             state   <= S_CAL;
             count   <= '0;
-            cal     <= 1'b1;
             bit_idx <= 3'd5;
             trim    <= TRIM_RESET;  // trial of bit 5; lower bits cleared before the first trial
           end else begin
             count <= count + 1'b1;
           end
         end
+        // Each trial first closes the loop for RECLOSE_CYCLES, so that the output stage leaves the
+        // rail of the last decision (the precharged Miller capacitors pull its gates back), then
+        // opens it for BIT_CYCLES and reads cmp.
         S_CAL: begin
-          if (count == CW'(BIT_CYCLES - 1)) begin
+          if (count == CW'(TRIAL_CYCLES - 1)) begin
             count <= '0;
-            // Decide the trial bit: keep it on cmp = 1 (VOUT high: more trim needed).
+            cal   <= 1'b0;
+            // decide the trial bit: keep it on cmp = 1 (VOUT high: more trim needed)
             trim[bit_idx] <= cmp_sync[1];
             if (bit_idx == 3'd0) begin
               state <= S_CLOSE;
-              cal   <= 1'b0;
             end else begin
               trim[bit_idx-1] <= 1'b1;  // next trial bit
               bit_idx         <= bit_idx - 1'b1;
             end
           end else begin
             count <= count + 1'b1;
+            if (count == CW'(RECLOSE_CYCLES - 1)) cal <= 1'b1;
           end
         end
         S_CLOSE: begin

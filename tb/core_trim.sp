@@ -52,7 +52,7 @@ Xcore vddh 0 inp fb out cal calb cca ccb t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 t
 
 * next stage as the fbdac: Rfix, Cff (top plate on fb), its switches' load on fb; 50 pF at out
 * With no DAC current the loop is a follower, so VOUT moves by the input-referred trim.
-XRF out fb 0 rhigh w=3u l=214.6u
+XRF out fb 0 rhigh w=4.24u l=305.8u
 XCF fb out cap_cmim w=26u l=26u
 XCWdac fb 0 cparasitic c=140f                              $ fbdac switches at code 0, estimate
 XCL out 0 cap_cmim w=182.6u l=182.6u

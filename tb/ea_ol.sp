@@ -12,18 +12,18 @@ Cref inp 0 10p
 * Iu: 1.2 V across 12 series rhigh units (the Rset of the macro), sensed by Vset
 Vsetsrc rs0 0 1.2
 Vset rs0 rs1 0
-XRs1 rs1 rs2 0 rhigh w=3u l=214.6u
-XRs2 rs2 rs3 0 rhigh w=3u l=214.6u
-XRs3 rs3 rs4 0 rhigh w=3u l=214.6u
-XRs4 rs4 rs5 0 rhigh w=3u l=214.6u
-XRs5 rs5 rs6 0 rhigh w=3u l=214.6u
-XRs6 rs6 rs7 0 rhigh w=3u l=214.6u
-XRs7 rs7 rs8 0 rhigh w=3u l=214.6u
-XRs8 rs8 rs9 0 rhigh w=3u l=214.6u
-XRs9 rs9 rs10 0 rhigh w=3u l=214.6u
-XRs10 rs10 rs11 0 rhigh w=3u l=214.6u
-XRs11 rs11 rs12 0 rhigh w=3u l=214.6u
-XRs12 rs12 0 0 rhigh w=3u l=214.6u
+XRs1 rs1 rs2 0 rhigh w=4.24u l=305.8u
+XRs2 rs2 rs3 0 rhigh w=4.24u l=305.8u
+XRs3 rs3 rs4 0 rhigh w=4.24u l=305.8u
+XRs4 rs4 rs5 0 rhigh w=4.24u l=305.8u
+XRs5 rs5 rs6 0 rhigh w=4.24u l=305.8u
+XRs6 rs6 rs7 0 rhigh w=4.24u l=305.8u
+XRs7 rs7 rs8 0 rhigh w=4.24u l=305.8u
+XRs8 rs8 rs9 0 rhigh w=4.24u l=305.8u
+XRs9 rs9 rs10 0 rhigh w=4.24u l=305.8u
+XRs10 rs10 rs11 0 rhigh w=4.24u l=305.8u
+XRs11 rs11 rs12 0 rhigh w=4.24u l=305.8u
+XRs12 rs12 0 0 rhigh w=4.24u l=305.8u
 * bench current mirrors: 10 Iu into ibea, 4 Iu into ibtrm (PMOS copies from VDDH)
 Fea pbe 0 Vset 10
 XMbe1 pbe pbe vddh vddh sg13_hv_pmos w=20u l=2u ng=2
@@ -58,7 +58,7 @@ Xcore vddc 0 inp fbc out cal calb cca ccb t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 
 Vinj fbc fbn DC 0 AC 1
 Iinj 0 fbn DC 0 AC 0
 * feedback network: Rfix || Cff, DAC stand-in (code x Iu) with its capacitance estimate
-XRF out fbn 0 rhigh w=3u l=214.6u
+XRF out fbn 0 rhigh w=4.24u l=305.8u
 XCF out fbn cap_cmim w=25.8u l=25.8u
 Fdac fbn 0 Vset {code}
 XCWdac fbn 0 cparasitic c=140f

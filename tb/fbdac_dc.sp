@@ -8,7 +8,7 @@ Rdd vdd_src vddh 1
 
 * iref: bench source through a PMOS mirror
 Vrep rp0 0 0.1
-XRrep rp0 0 0 rhigh w=3u l=214.6u
+XRrep rp0 0 0 rhigh w=4.24u l=305.8u
 Fib 0 pd Vrep 4
 XPD pd pd vddh vddh sg13_hv_pmos w=24u l=24u ng=1
 XPC irm pd vddh vddh sg13_hv_pmos w=24u l=24u ng=1

@@ -1,5 +1,5 @@
 ANCREL function: the whole circuit with its sequencer powers up, calibrates, then holds every code
-.param t0=70u slot=3u
+.param t0=72u slot=3u
 .include ../ip/ancrel.sp
 .include inc/seq_logic.inc
 
@@ -49,7 +49,7 @@ let ik = 0
 let vhalf = 0
 let trim_code = 0
 save v(vout) v(pgood) v(vddl) v(trim_l5) v(trim_l4) v(trim_l3) v(trim_l2) v(trim_l1) v(trim_l0)
-tran 5n 118u 0 25n
+tran 5n 120u 0 25n
 * logic threshold: half the VDDL of this corner (braces are not expanded in .control)
 meas tran vddl_run find v(vddl) at=50u
 let vhalf = vddl_run / 2
@@ -57,12 +57,12 @@ meas tran t_pgood_s when v(pgood)=$&vhalf rise=1
 let t_pgood_us = t_pgood_s * 1e6
 print t_pgood_us
 * the trim code that the sequencer found, read from the trim pins at 68 us
-meas tran b5 find v(trim_l5) at=68u
-meas tran b4 find v(trim_l4) at=68u
-meas tran b3 find v(trim_l3) at=68u
-meas tran b2 find v(trim_l2) at=68u
-meas tran b1 find v(trim_l1) at=68u
-meas tran b0 find v(trim_l0) at=68u
+meas tran b5 find v(trim_l5) at=71u
+meas tran b4 find v(trim_l4) at=71u
+meas tran b3 find v(trim_l3) at=71u
+meas tran b2 find v(trim_l2) at=71u
+meas tran b1 find v(trim_l1) at=71u
+meas tran b0 find v(trim_l0) at=71u
 let trim_code = 32 * (b5 gt vhalf) + 16 * (b4 gt vhalf) + 8 * (b3 gt vhalf) + 4 * (b2 gt vhalf) + 2 * (b1 gt vhalf) + (b0 gt vhalf)
 print trim_code
 while n < 16

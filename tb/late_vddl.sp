@@ -32,7 +32,7 @@ xcl vout 0 cap_cmim w=182.6u l=182.6u
 .control
 set xtrtol=7
 save v(vout) v(pgood) v(cal_l) v(vddl) v(trim_l5) v(trim_l4) v(trim_l3) v(trim_l2) v(trim_l1) v(trim_l0)
-tran 5n 90u
+tran 5n 100u
 echo "late_vddl: transient done"
 meas tran vddl_run find v(vddl) at=40u
 let vhalf = vddl_run / 2
@@ -58,15 +58,15 @@ print dev_arrive_mv
 meas tran t_pg when v(pgood)=$&vhalf rise=1 td=$&t_cal
 let t_pgood_us = (t_pg - 30u) * 1e6
 print t_pgood_us
-meas tran vout_set avg v(vout) from=86u to=89.9u
+meas tran vout_set avg v(vout) from=96u to=99.9u
 let err_after_mv = abs(vout_set - 2.0) * 1e3
 print err_after_mv
-meas tran b5 find v(trim_l5) at=89u
-meas tran b4 find v(trim_l4) at=89u
-meas tran b3 find v(trim_l3) at=89u
-meas tran b2 find v(trim_l2) at=89u
-meas tran b1 find v(trim_l1) at=89u
-meas tran b0 find v(trim_l0) at=89u
+meas tran b5 find v(trim_l5) at=99u
+meas tran b4 find v(trim_l4) at=99u
+meas tran b3 find v(trim_l3) at=99u
+meas tran b2 find v(trim_l2) at=99u
+meas tran b1 find v(trim_l1) at=99u
+meas tran b0 find v(trim_l0) at=99u
 let trim_code = 32*(b5 gt vhalf) + 16*(b4 gt vhalf) + 8*(b3 gt vhalf) + 4*(b2 gt vhalf) + 2*(b1 gt vhalf) + (b0 gt vhalf)
 print trim_code
 .endc

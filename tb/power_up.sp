@@ -14,16 +14,16 @@ vclk clk_src 0 pulse 0 {vddl} 100n 2n 2n 48n 100n
 vrst rstn_src 0 pwl 0 0 2u 0 2.002u {vddl}
 * VSEL at VDDH level through 1 kohm, 10 ns edges; vsel3 follows VDDH while it ramps and dips
 vs3 vsel3_s 0 pwl 0 0 10u {vdd} 90u {vdd} 90.01u 0 95u 0 95.01u {vdd} 96u 2.5 100u 2.5 101u {vdd}
-+ 160u {vdd} 160.01u 0
-vs2 vsel2_s 0 pwl 0 0 85u 0 85.01u {vdd} 90u {vdd} 90.01u 0 155u 0 155.01u {vdd} 160u {vdd} 160.01u 0
-vs1 vsel1_s 0 pwl 0 0 85u 0 85.01u {vdd} 90u {vdd} 90.01u 0 155u 0 155.01u {vdd} 160u {vdd} 160.01u 0
-vs0 vsel0_s 0 pwl 0 0 85u 0 85.01u {vdd} 90u {vdd} 90.01u 0 155u 0 155.01u {vdd} 160u {vdd} 160.01u 0
++ 172u {vdd} 172.01u 0
+vs2 vsel2_s 0 pwl 0 0 85u 0 85.01u {vdd} 90u {vdd} 90.01u 0 167u 0 167.01u {vdd} 172u {vdd} 172.01u 0
+vs1 vsel1_s 0 pwl 0 0 85u 0 85.01u {vdd} 90u {vdd} 90.01u 0 167u 0 167.01u {vdd} 172u {vdd} 172.01u 0
+vs0 vsel0_s 0 pwl 0 0 85u 0 85.01u {vdd} 90u {vdd} 90.01u 0 167u 0 167.01u {vdd} 172u {vdd} 172.01u 0
 rs0 vsel0_s vsel0 1k
 rs1 vsel1_s vsel1 1k
 rs2 vsel2_s vsel2 1k
 rs3 vsel3_s vsel3 1k
 xcl vout 0 cap_cmim w=182.6u l=182.6u
-iload vout 0 pwl 0 0 86u 0 86.01u 500u 90u 500u 90.01u 0 156u 0 156.01u 500u 160u 500u 160.01u 0
+iload vout 0 pwl 0 0 86u 0 86.01u 500u 90u 500u 90.01u 0 168u 0 168.01u 500u 172u 500u 172.01u 0
 * KLU, and ngspice's analog time-step tolerance restored beside the co-simulated logic, for run time
 .options klu
 .control
@@ -38,13 +38,14 @@ let mk = 0
 let ik = 0
 let vhalf = 0
 save v(vout) v(pgood) v(vref) v(cal_l) v(vddl) v(vddh)
-tran 5n 165u
+tran 5n 177u
 * logic threshold: half the VDDL of this corner (braces are not expanded in .control)
 meas tran vddl_run find v(vddl) at=50u
 let vhalf = vddl_run / 2
 meas tran t_pg when v(pgood)=$&vhalf rise=1
 meas tran t_pg2 when v(pgood)=$&vhalf rise=2
-meas tran t_calx when v(cal_l)=$&vhalf fall=1
+* the sixth fall of cal ends the calibration: the loop closes after every trial
+meas tran t_calx when v(cal_l)=$&vhalf fall=6
 * PGOOD's fall timed from VDDH passing the top of the falling-trip window
 meas tran t_trip when v(vddh)=2.81 fall=1
 meas tran t_pgfall when v(pgood)=$&vhalf fall=1
@@ -65,9 +66,9 @@ print vref_dist_mv
 meas tran va avg v(vout) from=83u to=84.8u
 meas tran vb avg v(vout) from=89u to=89.9u
 meas tran vc avg v(vout) from=94u to=94.9u
-meas tran vd avg v(vout) from=153u to=154.9u
-meas tran ve avg v(vout) from=159u to=159.9u
-meas tran vf avg v(vout) from=164u to=164.9u
+meas tran vd avg v(vout) from=165u to=166.9u
+meas tran ve avg v(vout) from=171u to=171.9u
+meas tran vf avg v(vout) from=176u to=176.9u
 let measured[0] = va
 let measured[1] = vb
 let measured[2] = vc

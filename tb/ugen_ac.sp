@@ -29,18 +29,18 @@ XLB nbo nbo 0 0 sg13_hv_nmos w=2u l=2u ng=1
 * bench copy of Rset at v(vs), for Iu
 Erep rep 0 xdut.vs 0 1
 Vmrep rep rp0 0
-XQ1 rp0 rp1 0 rhigh w=3u l=214.6u
-XQ2 rp1 rp2 0 rhigh w=3u l=214.6u
-XQ3 rp2 rp3 0 rhigh w=3u l=214.6u
-XQ4 rp3 rp4 0 rhigh w=3u l=214.6u
-XQ5 rp4 rp5 0 rhigh w=3u l=214.6u
-XQ6 rp5 rp6 0 rhigh w=3u l=214.6u
-XQ7 rp6 rp7 0 rhigh w=3u l=214.6u
-XQ8 rp7 rp8 0 rhigh w=3u l=214.6u
-XQ9 rp8 rp9 0 rhigh w=3u l=214.6u
-XQ10 rp9 rp10 0 rhigh w=3u l=214.6u
-XQ11 rp10 rp11 0 rhigh w=3u l=214.6u
-XQ12 rp11 0 0 rhigh w=3u l=214.6u
+XQ1 rp0 rp1 0 rhigh w=4.24u l=305.8u
+XQ2 rp1 rp2 0 rhigh w=4.24u l=305.8u
+XQ3 rp2 rp3 0 rhigh w=4.24u l=305.8u
+XQ4 rp3 rp4 0 rhigh w=4.24u l=305.8u
+XQ5 rp4 rp5 0 rhigh w=4.24u l=305.8u
+XQ6 rp5 rp6 0 rhigh w=4.24u l=305.8u
+XQ7 rp6 rp7 0 rhigh w=4.24u l=305.8u
+XQ8 rp7 rp8 0 rhigh w=4.24u l=305.8u
+XQ9 rp8 rp9 0 rhigh w=4.24u l=305.8u
+XQ10 rp9 rp10 0 rhigh w=4.24u l=305.8u
+XQ11 rp10 rp11 0 rhigh w=4.24u l=305.8u
+XQ12 rp11 0 0 rhigh w=4.24u l=305.8u
 
 .control
 save v(vref) v(ndac) v(xdut.ng) v(xdut.ngf) v(xdut.vs) i(vz) i(vmdac) i(vmea) i(vmtr) i(vmbo) i(vmrep)

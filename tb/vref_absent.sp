@@ -1,6 +1,6 @@
 ANCREL vref_absent: VREF absent, low or late
 .param tvref=30u vlow=0
-.param tstop={tvref < 1m ? 90u : 20u}
+.param tstop={tvref < 1m ? 100u : 20u}
 .include ../ip/ancrel.sp
 .include inc/seq_logic.inc
 xdut vddh 0 vddl vref vout vsel3 vsel2 vsel1 vsel0
@@ -70,7 +70,7 @@ if vref_end > 1.0
   meas tran t_pg when v(pgood)=$&vhalf rise=1
   let t_pgood_us = (t_pg - t_vref) * 1e6
   print t_pgood_us
-  meas tran vout_set avg v(vout) from=86u to=89.9u
+  meas tran vout_set avg v(vout) from=96u to=99.9u
   let err_after_mv = abs(vout_set - 2.7) * 1e3
   print err_after_mv
 end

@@ -1,0 +1,181 @@
+#!/usr/bin/env python3
+"""ANCREL timed calibration with a planted offset"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+CORE_PATH = "n.xdut.xloop.xcore"
+FRACTION = 0.3
+SETTLED_FROM_US = 38.5
+
+
+class BenchError(Exception):
+    """A figure that can't be measured from what the decks printed."""
+
+
+# ---- the input pair's half in the core's netlist ----------------------------------------------
+
+def read_subckts(text):
+    """{name: (ports, [instance lines as token lists])} of a SPICE netlist, names in lower case."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    subckts, current = {}, None
+    for line in lines:
+        tokens = line.lower().split()
+        if tokens[0] == ".subckt":
+            current = tokens[1]
+            subckts[current] = ([t for t in tokens[2:] if "=" not in t], [])
+        elif tokens[0] == ".ends":
+            current = None
+        elif current and tokens[0].startswith("x"):
+            subckts[current][1].append(tokens)
+    return subckts
+
+
+def pair_paths(text, top="ancrel_core", gate="inp", drain="tp", model="sg13_hv_pmos"):
+    """ngspice paths of the transistors in `top` with their gate on `gate` and a channel end on
+    `drain`, followed through sub-circuits, so that the schematic and the extraction both serve."""
+    subckts = read_subckts(text)
+    if top not in subckts:
+        raise BenchError(f"no sub-circuit {top} in the netlist")
+    found = []
+
+    def walk(name, netmap, path):
+        ports, instances = subckts[name]
+        for tokens in instances:
+            nets = [t for t in tokens[1:] if "=" not in t]
+            cell, pins = nets[-1], nets[:-1]
+            mapped = [netmap.get(pin, f"{path}/{pin}") for pin in pins]
+            if cell in subckts:
+                child_ports = subckts[cell][0]
+                if len(child_ports) != len(mapped):
+                    raise BenchError(f"{tokens[0]}: {len(mapped)} pins on {cell} of {len(child_ports)} ports")
+                walk(cell, dict(zip(child_ports, mapped)), f"{path}.{tokens[0]}")
+            elif cell == model and len(mapped) == 4:
+                d, g, s = mapped[:3]
+                if g == gate and drain in (d, s):
+                    found.append(f"{path}.{tokens[0]}.n{model}")
+
+    walk(top, {port: port for port in subckts[top][0]} | {gate: gate, drain: drain}, CORE_PATH)
+    if not found:
+        raise BenchError(f"no {model} in {top} with its gate on {gate} and a channel end on {drain}")
+    return found
+
+
+# ---- decks and their printed figures -----------------------------------------------------------
+
+def read_figures(text, names):
+    """{name: float} of ngspice's `name = number` lines, the last of each; every name must be there.
+    ngspice prefixes a vector of another plot with the plot's name (const.bracket_ok, op32.op_code)."""
+    values = {}
+    for match in re.finditer(r"^\s*(?:\w+\.)?([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", text, re.MULTILINE):
+        values[match.group(1).lower()] = match.group(2)
+    figures = {}
+    for name in names:
+        if name not in values:
+            raise BenchError(f"the deck printed no {name}")
+        try:
+            figures[name] = float(values[name])
+        except ValueError:
+            raise BenchError(f"{name} = {values[name]} is not a number") from None
+        if not math.isfinite(figures[name]):
+            raise BenchError(f"{name} is {values[name]}")
+    return figures
+
+
+def planted_offset(d_code, d_next, fraction):
+    """The pair offset that balances `fraction` of an LSB above the code balanced at d_code."""
+    if d_code == d_next:
+        raise BenchError("the two balancing offsets are equal: the trim did not move the balance")
+    return d_code + fraction * (d_next - d_code)
+
+
+def run_deck(deck, run_dir, name, settings, header, netlist):
+    """Write deck into run_dir with the corner's header, the cells and the settings, run ngspice."""
+    text = (ROOT / "tb" / deck).read_text()
+    title, body = text.split("\n", 1)
+    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    body = body.replace(".include ../ip/", f".include {ROOT}/ip/").replace("$ROOT", str(ROOT))
+    seq = (ROOT / "tb/inc/seq_logic.inc").read_text().replace("$ROOT", str(ROOT))
+    (run_dir / "seq_logic.inc").write_text(seq)
+    body = body.replace(".include inc/seq_logic.inc", ".include seq_logic.inc")
+    body = body.replace(".include inc/", f".include {ROOT}/tb/inc/")
+    for marker, line in settings.items():
+        if marker not in body:
+            raise BenchError(f"{deck}: no line '{marker}' to set")
+        body = body.replace(marker, line)
+    includes = f".include {header}\n.include {netlist}\n.include {pdk / STDCELLS}\n"
+    path = run_dir / f"{name}.sp"
+    path.write_text(f"{title}\n{includes}{body}")
+    print(f"cal_timed: running {path.name}", file=sys.stderr, flush=True)
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=run_dir, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (run_dir / f"{name}.log").write_text(log)
+    if result.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted|Simulation interrupted", log, re.M):
+        raise BenchError(f"{path.name} failed; see {name}.log")
+    return log
+
+
+def main():
+    try:
+        run_dir = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        target = int(float(os.environ["SIGNOFF_BAL"]))
+    except (KeyError, ValueError) as error:
+        print(f"cal_timed: needs SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_BAL: {error}", file=sys.stderr)
+        return 1
+    try:
+        pair = pair_paths(Path(netlist).read_text())
+        print(f"cal_timed: {len(pair)} pair devices take the offset", file=sys.stderr)
+        pair_line = "set pair = ( " + " ".join(pair) + " )"
+
+        # balance the target code in .op, plant the offset just above it
+        log = run_deck("cal_timed_dc.sp", run_dir, "settled", {
+            "set pair = ( )": pair_line,
+            "let target = 0": f"let target = {target}",
+            "let frac = 0": f"let frac = {FRACTION}",
+        }, header, netlist)
+        settled = read_figures(log, ["bracket_ok", "d_code_mv", "d_next_mv", "d_set_mv", "op_code"])
+        if settled["bracket_ok"] != 1:
+            raise BenchError("the offset range of the search does not bracket the balance")
+        d_set = planted_offset(settled["d_code_mv"], settled["d_next_mv"], FRACTION) / 1e3
+
+        # the sequencer's timed search on the same offset
+        log = run_deck("cal_timed_tran.sp", run_dir, "timed", {
+            "set pair = ( )": pair_line,
+            "let d_set = 0": f"let d_set = {d_set:.9g}",
+        }, header, netlist)
+        timed = read_figures(log, ["timed_code", "t_cal_exit_us", "err_mv"])
+        if timed["t_cal_exit_us"] > SETTLED_FROM_US - 10:
+            raise BenchError(f"calibration ended at {timed['t_cal_exit_us']:.2f} us, too late for the settled "
+                             f"window from {SETTLED_FROM_US} us")
+    except (BenchError, OSError) as error:
+        print(f"cal_timed: {error}", file=sys.stderr)
+        return 1
+
+    print(f"balance_code = {target + FRACTION}")
+    print(f"offset_mv = {d_set * 1e3:.4f}")
+    print(f"lsb_mv = {abs(settled['d_next_mv'] - settled['d_code_mv']):.4f}")
+    print(f"op_code = {settled['op_code']:.0f}")
+    print(f"timed_code = {timed['timed_code']:.0f}")
+    print(f"code_err_lsb = {abs(timed['timed_code'] - settled['op_code']):.0f}")
+    print(f"t_cal_exit_us = {timed['t_cal_exit_us']:.3f}")
+    print(f"err_mv = {timed['err_mv']:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

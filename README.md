@@ -10,8 +10,13 @@ sheet spread and temperature coefficient cancel. A SystemVerilog sequencer, cloc
 cancels the amplifier's offset at power-up and after each brown-out by a successive-approximation
 search on a 6-bit trim current, then closes the loop and raises PGOOD.
 
-This is the first stage of the design: every block is a first-cut transistor circuit (schematic),
-measured on every transistor row at the typical, slow and fast corners; nothing is drawn yet.
+This is the second stage of the design. Every block is a transistor circuit. The core (the error
+amplifier with its offset trim, Miller capacitors and their switches) is drawn, DRC and LVS clean,
+and every bench simulates its extracted netlist (capacitance only); the other blocks are
+schematics with estimated wire loads. The real-number model, the sequencer's own bench, reset
+test and OpenROAD flow, and the datasheet come in the next stage (see `signoff/pending`).
+
+![the drawn core](doc/core_layout.png)
 
 ## Block diagram
 
@@ -31,73 +36,22 @@ measured on every transistor row at the typical, slow and fast corners; nothing 
  [seq] SystemVerilog, 10 MHz: CLK, RST_N in; PGOOD out
 ```
 
-Files: `ip/ancrel_ugen.sp`, `ip/ancrel_fbdac.sp`, `ip/ancrel_ea.sp`, `ip/ancrel_trim.sp`,
-`ip/ancrel_bod.sp`, `ip/ancrel_ls.sp` (the six blocks, hand-written SPICE, a comment beside each
-device giving the reason for its size); `ip/ancrel_core.sp` (ea + trim) and `ip/ancrel.sp` (the
-top level, wiring only); `rtl/ancrel_seq.sv` (the sequencer); benches in `tb/`.
+## Files
+
+| folder | contents |
+|---|---|
+| `ip/` | the six blocks as hand-written SPICE sub-circuits (ugen, fbdac, ea, trim, bod, ls), a comment beside each device giving the reason for its size; `ancrel_core.sp` (ea + trim, the schematic of the drawn core) and `ancrel.sp` (the top level, wiring and wire loads) |
+| `rtl/` | `ancrel_seq.sv`, the sequencer |
+| `layout/` | `ancrel_core.py` draws the core with the kit's PCells; `plot_core.py` makes its picture; `rules.py` measures LU.b and the wide-metal spacing on its GDS |
+| `tb/` | the benches (plain ngspice decks), their fragments in `tb/inc/`, the measurement scripts `measure.py` and `cal_timed.py`, and `seq_random.sv` (a testbench wrapper that starts the sequencer from random register values) |
+| `tests/` | tests of the measurement and rule scripts; `tests/faults/` holds the planted faults, patches that signoff applies to a copy |
+| `signoff/` | `ancrel.toml` (the macro), `ancrel_core.toml` (the drawn core alone), `ancrel.limits.toml` (the locked limits), `crossings/`, and `pending`, the list of open items |
+| `doc/` | how the blocks work (`blocks.md`), the benches (`benches.md`), design failures with cause and fix (`failures.md`), the review table (`design_review.rst`), the records of the runs outside CI (`crossings.md`, `mode_corners.md`) |
+| `scripts/` | the README's table of results, the function plot and the records of the make targets |
 
 ## Results
 
-Every figure below is from the schematic: the first-cut transistor netlists with estimated wire
-loads, no model and no extracted layout. The table was typed out by `scripts/results_table.py`
-from the `spec/values.csv` of one whole `signoff run signoff/ancrel.toml` in a fresh clone (the CI
-rehearsal of 2026-12-23, 64 minutes on 8 cores); "typical" is the typ corner (the range over the
-fixed-seed mismatch samples where a row has them), "every corner run" spans typ, slow and fast.
-Limits are the specification's (locked) and, for the rows after psrr, the project's own.
-
-| row | limit | typical | every corner run | netlist | status |
-|---|---|---|---|---|---|
-| vout_error | ≤ 25 mV | - | - | - | pending: not measured |
-| offset_untrimmed | reported | - | - | - | reported (stretch) |
-| trim_span | ≥ 30 mV | - | - | - | pending: not measured |
-| load_droop | ≤ 300 mV | 78.06 | 69.23 to 84.17 | schematic | met |
-| load_settle | ≤ 500 ns | 80.5 | 57.5 to 94.5 | schematic | met |
-| phase_margin | ≥ 50 deg | 85.93 to 93.75 | 80.37 to 102.3 | schematic | met |
-| pgood_time | ≤ 80 us | - | - | - | not measured |
-| startup_settle | ≤ 80 us | - | - | - | not measured |
-| bod_fall | 2.69 to 2.81 V | 2.748 to 2.758 | 2.748 to 2.759 | schematic | met |
-| bod_hyst | 30 to 120 mV | 74 to 74.51 | 73.19 to 74.51 | schematic | met |
-| bod_rise | ≤ 2.95 V | 2.822 to 2.833 | 2.821 to 2.833 | schematic | met |
-| iq | ≤ 600 uA | 286.2 | 286.2 | schematic | met |
-| model_agree | ≤ 5 mV | - | - | - | pending: not measured |
-| function_typ | ≤ 25 mV | - | - | - | not measured |
-| regulation | ≤ 25 mV | - | - | - | not measured |
-| ugen_pm | ≥ 50 deg | 73.66 | 70.8 to 75.68 | schematic | met |
-| ugen_startup | ≤ 1 % | 6.759e-06 to 0.1537 | 1.975e-06 to 0.3458 | schematic | met |
-| seq_bench | ≤ 0 | - | - | - | pending: not measured |
-| seq_reset | ≤ 0 | - | - | - | pending: not measured |
-| seq_route | ≤ 0 | - | - | - | pending: not measured |
-| seq_setup | ≥ 0 ns | - | - | - | pending: not measured |
-| seq_hold | ≥ 0 ns | - | - | - | pending: not measured |
-| code_step | ≤ 1000 ns | 568.6 | 487.5 to 929.4 | schematic | met (stretch) |
-| psrr | ≥ 25 dB | 21.27 | 18.99 to 24.22 | schematic | missed (stretch) |
-| recovery_time | ≤ 80 us | - | - | - | not measured |
-| pgood_in_dip | ≤ 0.1 V | - | - | - | not measured |
-| vref_at_cal_exit | ≤ 10 mV | - | - | - | not measured |
-| ugen_dip | ≤ 1 % | 0.007111 to 0.009854 | 0.007111 to 0.01418 | schematic | met |
-| dac_copy | 0.9985 to 1.0015 | 1 | 1 to 1 | schematic | met |
-| fb_capacitance | ≤ 180 fF | 109.1 | 109 to 110.5 | schematic | met |
-| cal_gap_on | ≥ 20 ns | 88.51 | 51.56 to 144.1 | schematic | met |
-| cal_gap_off | ≥ 20 ns | 74.51 | 45.73 to 115.1 | schematic | met |
-| ok_without_vref | ≤ 0.1 V | 7.509e-10 | 1.95e-12 to 9.133e-08 | schematic | met |
-| trim_lsb | ≤ 2.1 mV | 1.705 | 1.361 to 2.065 | schematic | met |
-| trim_residual | ≤ 25 mV | 4.224 to 16.43 | 4.224 to 16.43 | schematic | pending: met |
-| trim_drift | ≤ 25 mV | 1.655 to 16.73 | 1.655 to 16.73 | schematic | pending: met |
-
-Not in the table, because that run's signoff voided them: **function_typ** and the power_up rows.
-The function deck's last diagnostic line held a `>` that ngspice took as a redirection, and the
-power_up post command passed `v(vout)` to bash unquoted; both are mended since, and the next whole
-run measures them through signoff. The same
-command lines, run by hand on that run's files: function_typ **0.77 mV** (PGOOD at 59.0 us, every
-code 0..15 at 0 and 500 uA within 0.8 mV; plot below); power_up at typ / slow / fast:
-pgood_time 59.0 / 60.2 / 58.8 us, startup_settle 51.2 / 53.0 / 50.6 us, regulation 0.75 / 1.02 /
-0.67 mV, recovery_time 49.7 / 50.5 / 49.3 us, vref_at_cal_exit 0.85 / 0.73 / 1.00 mV, PGOOD in the
-dip below 11 uV. vout_error met in every completed trim_dc sample but one: 25.2 mV at slow
-(sample 8), and 4 of 10 fast samples were voided by a failed operating point; both are on the
-pending list with their cause.
-
-![function bench at typical](doc/function_typ.png)
-
+The table of results comes from this stage's whole run in a fresh clone; until it is written here, `signoff/pending` lists what is not met.
 
 ## Pins
 
@@ -106,8 +60,9 @@ code pins, asynchronous); CLK, RST_N (VDDL level); PGOOD (VDDL level: trimmed, l
 above the brown-out trip and Vref present). Supplies may come up in either order, with one rule:
 **RST_N must be held low until VDDL is in range, at every rise of VDDL** (the sequencer's flops
 have no supply before then, and RST_N is their only reset that VDDL-side logic can give). During
-calibration (about 20 us at every power-up and after every brown-out) VOUT is not regulated and
-swings between the rails through the load, and PGOOD is low.
+calibration (about 25 us at every power-up and after every brown-out) VOUT is not regulated: in
+each of the six trials it returns towards its set value for 1 us and then swings towards a rail
+through the load for 3.2 us. PGOOD is low until 10 us after the calibration ends.
 
 ## Commands
 
@@ -115,9 +70,21 @@ swings between the rails through the load, and PGOOD is low.
                  # (the function bench: power-up, calibration, every code at 0 and 500 uA)
     make test    # the tests: the measurement code's tests, then signoff's whole run
 
-`make test` is what `.ci/run` runs, after it installs what the project uses. Both need the tools
-of this machine: ngspice 45 with d_cosim and Icarus's ivlng, Icarus Verilog, python3 with pytest,
-the IHP SG13G2 kit in `$PDK_ROOT`, and **signoff**, the project's sign-off command, which the
-project needs and does not contain. signoff's last line is its verdict, and only **SIGNOFF PASS**
-is signed off; SIGNOFF OPEN means that everything that failed is on the list of open items,
-`signoff/pending`, which `make test` prints.
+`make sim` runs one co-simulation of 118 us on one core and takes about SIMTIME minutes.
+`make test` takes about TESTTIME minutes on 8 cores (the CI run named under Results); its longest
+single runs are the whole-circuit transients (power_up at slow, about 37 minutes). `make test` is
+what `.ci/run` runs, after it installs what the project uses. Both need the tools of this machine:
+ngspice 45 with d_cosim and Icarus's ivlng, Icarus Verilog, KLayout with its Python module,
+python3 with pytest, the IHP SG13G2 kit in `$PDK_ROOT`, and **signoff**, the project's sign-off
+command, which the project needs and does not contain. signoff's last line is its verdict, and
+only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed is on the list
+of open items, `signoff/pending`, which `make test` prints.
+
+Other targets, outside CI, write their records into `doc/`:
+
+| target | what it does | record |
+|---|---|---|
+| `make layout` | draws the core (`build/layout/ancrel_core.gds`, never committed) | |
+| `make layout-png` | the picture of the drawn core | `doc/core_layout.png` |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges | `doc/crossings.md` |
+| `make mode-corners` | the late-supply cases at slow and fast | `doc/mode_corners.md` |

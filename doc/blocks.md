@@ -12,7 +12,9 @@ rhigh units in series, each the Rfix unit of the feedback DAC. The follower's dr
 comes from a cascoded PMOS diode whose gate is taken from the cascode drain. The matched PMOS
 copies hang on that diode node, which is a low-impedance node outside the OTA loop, and are
 cascoded like the diode, so every unit sits at the same drain voltage. Each matched unit is its
-own instance, so it draws its own mismatch.
+own instance, so it draws its own mismatch. The diode and the four idac units set the output's
+gain, so they are about sixteen times the area of the bias copies, whose small gates keep the
+generator's settling short.
 
 | output | current | next stage |
 |---|---|---|
@@ -61,13 +63,14 @@ The folding nodes tp (output branch) and tn (mirror branch) take the trim curren
 
 ## Offset-trim DAC (ancrel_trim)
 
-The 4 Iu reference sinks into a diode of 43 unit devices (1.5 um × 20 um), so one unit carries
-about 93 nA. Bit k is 2^k units, whose current is steered by a pair of NMOS switches to tn (t_k
-= 1, lowers VOUT) or to tp (tb_k = 1, raises VOUT). All 63 units always flow, so the folding
-branches keep their current at every code. The input-referred step is about 1.75 mV and the span
-about ±55 mV at typical. A rising code lowers VOUT in calibration; the reset code 100000 is the
-middle of the range. In the drawn core each bit is an array of unit devices around the
-reference diode.
+The 4 Iu reference sinks into a diode of 45 unit devices (1.5 um × 20 um), so one unit carries
+about 89 nA. Bit k is 2^k units, whose current is steered by a pair of NMOS switches to tn (t_k =
+1, lowers VOUT) or to tp (tb_k = 1, raises VOUT). All 63 units always flow, so the folding
+branches keep their current at every code. The input-referred step is about 1.62 mV and the span
+about ±50 mV at typical (trim_sweep, typ, extracted core); the step grows to 2.02 mV fast and hot
+at 3.0 V (trim_sweep at the crossing fast_hot_3v0). A rising code lowers VOUT in calibration; the
+reset code 100000 is the middle of the range. In the drawn core the 108 units fill a 6 × 18 array,
+placed in point-symmetric pairs about its centre, with the diode and bit 0 nearest the centre.
 
 ## Brown-out detector (ancrel_bod)
 
@@ -109,14 +112,18 @@ is absent. The block draws about 0.6 uA from VDDH (the VDDL-present sense).
 |---|---|---|---|---|
 | OFF | RST_N low or ok low | 0 | 100000 | 0 |
 | BIAS | reset released through two flops | 0 | 100000 | 0 |
-| CAL | 200 cycles later, so that Iu and every bias have settled | 1 | SAR from 100000, bit 5 to 0, 32 cycles a trial | 0 |
+| CAL | 200 cycles later, so that Iu and every bias have settled | 0 for 10 cycles, then 1 for 32, in every trial | SAR from 100000, bit 5 to 0, 42 cycles a trial | 0 |
 | CLOSE | SAR done | 0 | final | 0 |
 | RUN | 100 cycles later | 0 | final | 1 |
 
-In a trial the bit is set, 32 cycles pass and cmp is read through a two-flop synchroniser: cmp =
-1 (VOUT high) means more trim is needed, so the bit stays 1. The reset is RST_N AND ok, asserted
-at once and released through two flops. PGOOD is its register AND RST_N AND ok, so it falls
-without the clock. The clock is 10 MHz; every count is a parameter.
+In a trial the bit is set and the loop is first closed for 10 cycles, so that the output stage
+leaves the rail where the last decision drove it: the precharged Miller capacitors reconnect and
+pull its gates back to their regulating point. Then cal opens the loop for 32 cycles and cmp is
+read through a two-flop synchroniser: cmp = 1 (VOUT high) means more trim is needed, so the bit
+stays 1. Without the closed phase, a trial that followed two decisions to the same side started
+from gates at the rail and could not cross VDDH/2 in 32 cycles at slow. The reset is RST_N AND ok,
+asserted at once and released through two flops. PGOOD is its register AND RST_N AND ok, so it
+falls without the clock. The clock is 10 MHz; every count is a parameter.
 
 ## Top level (ancrel)
 

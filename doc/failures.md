@@ -154,3 +154,83 @@ schematic simulations (signoff sim at the corner named), unless a line says othe
   its 32 s in factorisation, rejecting pivots below the default pivtol of 1e-13 during gmin
   stepping. With pivtol = 1e-20 in the configuration the same point took 8.7 s with the same
   solution, at slow and at typ (where KLU had failed).
+
+## Corners stage: crossings
+
+- **trim_lsb missed fast and hot at 3.0 V.** make crossings gave a mean trim step of 2.137 mV at
+  the crossing fast_hot_3v0 (ff, 85 C, 3.0 V, res and cap bcs; limit 2.1 mV), with 2.065 mV at
+  the fast corner itself. Cause: at 85 C and low passives Iu is at its highest (1.53 uA), so each
+  trim unit carries its most current, while the input pair's gm per current is at its lowest.
+  Fix: the trim's reference diode has 45 units in place of 43, so a unit carries 4/45 of 4 Iu;
+  the step is 2.023 mV at fast_hot_3v0 and 1.618 mV at typ, and the smallest span side 40.1 mV at
+  slow_cold (trim_sweep, extracted core). The 108 units now fill the 6 × 18 array of the drawn
+  core; the layout script takes the diode's unit count from the netlist.
+
+## Gain error (ancrel_ugen, ancrel_fbdac)
+
+- **Gain error 0.76 % at code 15 in mismatch sample 9** (gain_parts, typ, 10 samples; schematic
+  generator and DAC with the extracted core). The Rfix drop at code 15 was 1.5 V × 1.0076, so 11.4
+  mV of sample 9's 12.81 mV error at code 15 after the trim (trim_dc, typ, same samples) grows with
+  the code, and the offset trim cannot remove it. gain_parts splits the error into four ratios,
+  whose sum stays within 0.003 % of it. Their spreads (one sigma over the 10 samples, typ) were:
+  idac against 4 Iu 0.21 %, the code-15 sinks against 15/4 idac 0.14 %, Rfix against an Rset unit
+  0.13 %, the generator OTA's offset 0.09 %. In sample 9 all four were positive (0.16 to 0.22 %). At
+  slow the two MOS ratios spread more (0.26 and 0.18 %) and sample 9 reached 0.85 %. Cause: the
+  copy's single 144 um2 PMOS diode and the DAC's 160 um2 units were sized for about 0.15 % each,
+  which leaves no room when four parts add. Fix: the diode and the four idac units at four times the
+  area (12u × 48u), the DAC's 19 units at four times the area (8u × 80u), the OTA pair at four times
+  the area (48u × 8u), and the Rset and Rfix unit at twice the area (4.24u × 305.8u; four times
+  would put fb near 200 fF by the twofold step, over its 180 fF budget). After: spreads 0.10, 0.07,
+  0.09 and 0.05 % at typ, gain error from -0.25 to +0.44 % at typ, -0.29 to +0.48 % at slow and
+  -0.22 to +0.41 % at fast, the worst being sample 9 at every corner (gain_parts, schematic).
+  vout_error over the same 10 samples went from 1.55 to 12.81 mV to 0.99 to 7.91 mV, sample 9 at
+  code 15 being the worst both times (trim_dc, typ); slow and fast were not rerun with trim_dc. Side
+  effects at typ: the generator's phase margin 64.6 against 73.7 degrees (60.5 at fast), fb
+  capacitance 136 against 109 fF, regulation-loop phase margin unchanged within 0.6 degrees
+  (ugen_ac, fbdac_dc, loop_ac).
+- **Larger idac units slowed the generator's settling.** With the diode and idac units enlarged and
+  the 17 bias copies left at 6u × 24u, idac was 1.18 % short 20 us after a 10 us ramp (ugen_start,
+  typ, against 0.08 % before), because the diode node carried more gate capacitance for the same
+  diode gm. Fix: the bias copies at 2.9u × 12u; settle_err_pct 0.03 % at typ, 0.08 % at slow. The
+  shorter length had put them 3.4 % high (ugen_ac, ibea_ratio 1.034), which the width of 2.9 um in
+  place of 3 um takes out (1.0006).
+
+- **The DAC at four times the area slowed VOUT after every calibration.** In cal_timed at fast,
+  VOUT at code 15 was still 12 mV high 5 us after the last trial (about 2 us time constant),
+  against about 0.6 us with the 160 um2 units (attempts 2 and 3 of the timed calibration below).
+  Cause: the sinks collapse while VOUT is low in calibration, and the 19 gates on the mirror node,
+  4 times larger, recover through the reference diode's gm. Fix: the DAC's units back at
+  4u × 40u; the other three enlarged parts stay. The DAC part's spread is again about 0.14 % at
+  typ, so sample 9's gain error rises by about 0.1 % from the 0.44 % above; the whole run measures
+  it (gain_parts and vout_error).
+
+## Corners stage: timed calibration (F4)
+
+All figures from cal_timed (signoff sim at the corner named; schematic blocks with the extracted
+core), with the input pair's inp half offset so that the settled .op search balances 0.3 LSB above
+code 16 or 48, at code 15. Three sequencer timings were tried; cal_timed_code (found code within
+1 LSB of the settled search) is still missed at slow and stays on the pending list.
+
+- **Attempt 1, 32 open cycles a trial: 8 LSB from balance at slow.** Above code 48, the trial of
+  code 56 (7.7 LSB below balance) followed two decisions high, which had left both output gates
+  near 0.1 V. The PMOS gate rose at about 0.6 V/us and VOUT crossed VDDH/2 3.4 us into the trial,
+  after the decision: found 56 against 48 (VOUT error 10.6 mV). At typ and slow above code 16 it
+  ended 1 LSB low.
+- **Attempt 2, the loop closed for 10 cycles before each 32-cycle trial.** The precharged Miller
+  capacitors pull the gates back, so slow above code 48 ended 1 LSB off and fast 0, but slow above
+  code 16 ended at 21 against 16 (VOUT error 3.4 mV after PGOOD). A waveform of that run shows
+  two causes. At every rise of cal the output is kicked to the upper rail within 0.2 us (the
+  Miller switches and the mux switch onto high-impedance gates), so a trial starts high. After a
+  decision low, the closed loop pulls VOUT from 0 V at about 1.9 V/us and overshoots to the upper
+  rail, because the DAC's sinks, collapsed while fb sat at 0 V, draw extra current until they
+  recover. The trials 3.7 and 4.7 LSB below balance then read high.
+- **Attempt 3, 24 closed cycles and CLOSE cut to 60: no better.** Slow above code 16 again ended at
+  21. This run used the DAC with four times the unit area (gain_parts below), and VOUT after the
+  last trial took about 2 us more to settle (still 12 mV high 5 us after the calibration at fast),
+  because the 19 larger gates on the DAC's mirror node recover through the reference diode's gm.
+- Kept: 10 closed and 32 open cycles a trial, CLOSE 100 cycles, so PGOOD comes 6 us later than
+  with the first sequencer; the DAC back at its 160 um2 units. The whole-circuit benches moved
+  their later events to leave room (function codes from 72 us, power_up's second half 12 us later,
+  the late-supply cases to 100 us), and cal_timed starts from the settled operating point with a
+  20-cycle bias wait. Not yet tried: a trial start without the kick (the order or size of the
+  switches at the gates), and a DAC that keeps its sinks in saturation while VOUT is low.
