@@ -40,7 +40,7 @@ set wr_vecnames
 * vectors made before the first analysis live in the constants plot, seen from every later plot
 let measured = vector(32)
 let ideal = vector(32)
-let t0 = 70u
+let t0 = 72u
 let slot = 3u
 let n = 0
 let k = 0
@@ -56,7 +56,7 @@ let vhalf = vddl_run / 2
 meas tran t_pgood_s when v(pgood)=$&vhalf rise=1
 let t_pgood_us = t_pgood_s * 1e6
 print t_pgood_us
-* the trim code that the sequencer found, read from the trim pins at 68 us
+* the trim code that the sequencer found, read from the trim pins at 71 us
 meas tran b5 find v(trim_l5) at=71u
 meas tran b4 find v(trim_l4) at=71u
 meas tran b3 find v(trim_l3) at=71u
