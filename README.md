@@ -16,6 +16,8 @@ and every bench simulates its extracted netlist (capacitance only); the other bl
 schematics with estimated wire loads. The real-number model, the sequencer's own bench, reset
 test and OpenROAD flow, and the datasheet come in the next stage (see `signoff/pending`).
 
+The drawn core measures 197.1 um × 323.3 um (63,737 um², `make layout`).
+
 ![the drawn core](doc/core_layout.png)
 
 ## Block diagram
@@ -46,7 +48,7 @@ test and OpenROAD flow, and the datasheet come in the next stage (see `signoff/p
 | `tb/` | the benches (plain ngspice decks), their fragments in `tb/inc/`, the measurement scripts `measure.py` and `cal_timed.py`, and `seq_random.sv` (a testbench wrapper that starts the sequencer from random register values) |
 | `tests/` | tests of the measurement and rule scripts; `tests/faults/` holds the planted faults, patches that signoff applies to a copy |
 | `signoff/` | `ancrel.toml` (the macro), `ancrel_core.toml` (the drawn core alone), `ancrel.limits.toml` (the locked limits), `crossings/`, and `pending`, the list of open items |
-| `doc/` | how the blocks work (`blocks.md`), the benches (`benches.md`), design failures with cause and fix (`failures.md`), the review table (`design_review.rst`), the records of the runs outside CI (`crossings.md`, `mode_corners.md`) |
+| `doc/` | how the blocks work (`blocks.md`), the benches (`benches.md`), design failures with cause and fix (`failures.md`), the review table (`design_review.rst`), the record of the crossings run outside CI (`crossings.md`) |
 | `scripts/` | the README's table of results, the function plot and the records of the make targets |
 
 ## Results
@@ -70,7 +72,7 @@ through the load for 3.2 us. PGOOD is low until 10 us after the calibration ends
                  # (the function bench: power-up, calibration, every code at 0 and 500 uA)
     make test    # the tests: the measurement code's tests, then signoff's whole run
 
-`make sim` runs one co-simulation of 118 us on one core and takes about SIMTIME minutes.
+`make sim` runs one co-simulation of 120 us on one core and takes about SIMTIME minutes.
 `make test` takes about TESTTIME minutes on 8 cores (the CI run named under Results); its longest
 single runs are the whole-circuit transients (power_up at slow, about 37 minutes). `make test` is
 what `.ci/run` runs, after it installs what the project uses. Both need the tools of this machine:
@@ -87,4 +89,4 @@ Other targets, outside CI, write their records into `doc/`:
 | `make layout` | draws the core (`build/layout/ancrel_core.gds`, never committed) | |
 | `make layout-png` | the picture of the drawn core | `doc/core_layout.png` |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges | `doc/crossings.md` |
-| `make mode-corners` | the late-supply cases at slow and fast | `doc/mode_corners.md` |
+| `make mode-corners` | the late-supply cases at slow and fast | `doc/mode_corners.md` (not yet written for the present sequencer timing) |

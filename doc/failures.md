@@ -234,3 +234,11 @@ code 16 or 48, at code 15. Three sequencer timings were tried; cal_timed_code (f
   the late-supply cases to 100 us), and cal_timed starts from the settled operating point with a
   20-cycle bias wait. Not yet tried: a trial start without the kick (the order or size of the
   switches at the gates), and a DAC that keeps its sinks in saturation while VOUT is low.
+
+## Corners stage: whole-run rehearsal
+
+- **function measured each code one slot early.** The codes' start moved from 70 to 72 us in the
+  deck's parameters, but the measurement loop in its control section kept its own copy of the
+  start (braces are not expanded there), so the first CI rehearsal of this stage gave
+  function_typ 99.3 mV: every level was measured at the previous code. The same run's waveform,
+  measured at the right times, gave 0.84 mV. Fix: the control section's start is 72 us too.
