@@ -103,8 +103,10 @@ yet is in ``signoff/pending``.
    * - F1
      - CI took 53 to 64 minutes on 8 cores.
      - moderate
-     - Operating points without the transient fallback; trim_dc split; whole-circuit runs
-       stopped where their figures end; longer sweeps as make targets.
+     - Operating points without the transient fallback (none in any trim_dc run); trim_dc
+       split; whole-circuit runs stopped where their figures end; longer sweeps as make targets.
+       Not met: the benches added in this stage keep the whole run well over 30 minutes
+       (pending, ci_time).
      - CI wall time in a fresh clone (README).
    * - F2
      - Operating points came from ngspice's transient fallback, so trim_dc errors jumped between

@@ -53,7 +53,45 @@ The drawn core measures 197.1 um × 323.3 um (63,737 um², `make layout`).
 
 ## Results
 
-The table of results comes from this stage's whole run in a fresh clone; until it is written here, `signoff/pending` lists what is not met.
+The figures below come from this stage's whole run in a fresh clone (`.ci/run` with an empty HOME,
+started 2026-12-24 09:02 UTC on 8 cores), read from the logs of its runs that had ended after 58
+minutes, when this page was written; the run was still going (trim_hold, gain_parts, cal_timed and
+the rest of the mode cases had not ended). Every figure is from the leaf blocks' schematics (ugen,
+fbdac, bod, ls, with estimated wire loads) around the drawn core's extraction (capacitance only).
+The ranges span the typ, slow and fast corners and, where the row has them, the 10 fixed-seed
+mismatch samples. Limits are the specification's, and for the last four rows the project's own.
+What is not met is listed in `signoff/pending`.
+
+| row | limit | figure in that run | status |
+|---|---|---|---|
+| function_typ | ≤ 25 mV | 0.84 mV (PGOOD at 65.2 us, trim code 31) | met |
+| vout_error | ≤ 25 mV | 0.71 to 10.33 mV (30 runs, no transient fallback) | met |
+| trim_span | ≥ 30 mV | 37.7 to 63.0 mV | met |
+| offset_untrimmed | reported | -4.95 to 0.34 mV | reported |
+| regulation | ≤ 25 mV | 0.62 to 3.22 mV | met |
+| pgood_time | ≤ 80 us | 65.2 to 66.4 us | met |
+| startup_settle | ≤ 80 us | 57.2 to 58.8 us | met |
+| load_droop | ≤ 300 mV | 75.6 to 89.8 mV | met |
+| load_settle | ≤ 500 ns | 49.5 to 95.5 ns | met |
+| phase_margin | ≥ 50 deg | 67.4 to 93.7 deg (codes 0 and 15, 0 and 500 uA) | met |
+| bod_fall | 2.69 to 2.81 V | 2.745 to 2.757 V | met |
+| bod_hyst | 30 to 120 mV | 73.3 to 74.6 mV | met |
+| bod_rise | ≤ 2.95 V | 2.819 to 2.832 V | met |
+| iq | ≤ 600 uA | 291.4 uA (typ) | met |
+| ugen_pm | ≥ 50 deg | 60.5 to 67.2 deg | met |
+| code_step | ≤ 1000 ns (stretch) | 528 to 948 ns | met |
+| psrr | ≥ 25 dB (stretch) | 18.7 to 24.4 dB | missed (stretch, pending) |
+| recovery_time | ≤ 80 us | 55.3 to 56.5 us | met |
+| pgood_drop | ≤ 2 us | 0.67 to 1.19 us | met |
+| vref_at_cal_exit | ≤ 10 mV | 0.71 to 0.89 mV | met |
+| release_overshoot, release_settle | ≤ 300 mV, ≤ 500 ns | 64.9 to 69.8 mV, 56.5 to 99.5 ns | met |
+
+The drawn core alone (`signoff/ancrel_core.toml`) ended SIGNOFF PASS in a run of this session
+(DRC 0, LVS match, trim span 37.5 to 60.3 mV). The timed calibration (cal_timed) ended 5 LSB from
+balance at slow with the offset above code 16 in its runs during the design (pending), with VOUT
+within 6.3 mV of its code-15 value. The crossings are recorded in `doc/crossings.md`.
+
+![function bench at typical](doc/function_typ.png)
 
 ## Pins
 
@@ -72,9 +110,10 @@ through the load for 3.2 us. PGOOD is low until 10 us after the calibration ends
                  # (the function bench: power-up, calibration, every code at 0 and 500 uA)
     make test    # the tests: the measurement code's tests, then signoff's whole run
 
-`make sim` runs one co-simulation of 120 us on one core and takes about SIMTIME minutes.
-`make test` takes about TESTTIME minutes on 8 cores (the CI run named under Results); its longest
-single runs are the whole-circuit transients (power_up at slow, about 37 minutes). `make test` is
+`make sim` runs one co-simulation of 120 us on one core and took 31.5 minutes as the function bench of that run, beside the other runs.
+`make test` takes well over an hour on 8 cores (the first rehearsal of this stage was stopped at 33
+minutes for a bench error; the second was still running after 58 minutes); its longest single runs
+are the whole-circuit transients (function and power_up, 25 to 40 minutes each). `make test` is
 what `.ci/run` runs, after it installs what the project uses. Both need the tools of this machine:
 ngspice 45 with d_cosim and Icarus's ivlng, Icarus Verilog, KLayout with its Python module,
 python3 with pytest, the IHP SG13G2 kit in `$PDK_ROOT`, and **signoff**, the project's sign-off

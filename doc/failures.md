@@ -218,7 +218,7 @@ code 16 or 48, at code 15. Three sequencer timings were tried; cal_timed_code (f
   ended 1 LSB low.
 - **Attempt 2, the loop closed for 10 cycles before each 32-cycle trial.** The precharged Miller
   capacitors pull the gates back, so slow above code 48 ended 1 LSB off and fast 0, but slow above
-  code 16 ended at 21 against 16 (VOUT error 3.4 mV after PGOOD). A waveform of that run shows
+  code 16 ended at 21 against 16 (VOUT error 6.3 mV). A waveform of that run shows
   two causes. At every rise of cal the output is kicked to the upper rail within 0.2 us (the
   Miller switches and the mux switch onto high-impedance gates), so a trial starts high. After a
   decision low, the closed loop pulls VOUT from 0 V at about 1.9 V/us and overshoots to the upper
