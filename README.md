@@ -87,9 +87,9 @@ What is not met is listed in `signoff/pending`.
 | release_overshoot, release_settle | ≤ 300 mV, ≤ 500 ns | 64.9 to 69.8 mV, 56.5 to 99.5 ns | met |
 
 The drawn core alone (`signoff/ancrel_core.toml`) ended SIGNOFF PASS in a run of this session
-(DRC 0, LVS match, trim span 37.5 to 60.3 mV). The timed calibration (cal_timed) ended 5 LSB from
-balance at slow with the offset above code 16 in its runs during the design (pending), with VOUT
-within 6.3 mV of its code-15 value. The crossings are recorded in `doc/crossings.md`.
+(DRC 0, LVS match, trim span 37.5 to 60.3 mV). In the same whole run the timed calibration (cal_timed)
+ended 5 LSB from balance at typ and slow with the offset above code 16 (pending), with VOUT within
+7.2 mV of its code-15 value, and within 1 LSB in the other four cases. The crossings are recorded in `doc/crossings.md`.
 
 ![function bench at typical](doc/function_typ.png)
 
