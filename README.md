@@ -54,9 +54,9 @@ The drawn core measures 197.1 um × 323.3 um (63,737 um², `make layout`).
 ## Results
 
 The figures below come from this stage's whole run in a fresh clone (`.ci/run` with an empty HOME,
-started 2026-12-24 09:02 UTC on 8 cores), read from the logs of its runs that had ended after 58
-minutes, when this page was written; the run was still going (trim_hold, gain_parts, cal_timed and
-the rest of the mode cases had not ended). Every figure is from the leaf blocks' schematics (ugen,
+started 2026-12-24 09:02 UTC on 8 cores), read from the logs of its runs that had ended after 58 to
+68 minutes, when this page was written; the run was still going (trim_hold, gain_parts and the
+late-supply cases had not ended, so its verdict line is not known here). Every figure is from the leaf blocks' schematics (ugen,
 fbdac, bod, ls, with estimated wire loads) around the drawn core's extraction (capacitance only).
 The ranges span the typ, slow and fast corners and, where the row has them, the 10 fixed-seed
 mismatch samples. Limits are the specification's, and for the last four rows the project's own.
