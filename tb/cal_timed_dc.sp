@@ -1,4 +1,4 @@
-ANCREL cal_timed, settled part: the pair offsets that balance a trim code
+ANCREL cal_timed, settled offset search
 .include ../ip/ancrel.sp
 .include inc/macro_dc.inc
 xdut vddh 0 vddl vref vout vsel3 vsel2 vsel1 vsel0

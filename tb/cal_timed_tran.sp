@@ -1,4 +1,4 @@
-ANCREL cal_timed: calibration from the settled point with a planted pair offset
+ANCREL cal_timed, timed calibration
 .include ../ip/ancrel.sp
 * Define the short-bias sequencer before the fragment: ngspice keeps the first model of a name.
 .model seq_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/ancrel_seq_bias20.vvp"]

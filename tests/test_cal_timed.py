@@ -1,4 +1,4 @@
-"""Tests of the timed-calibration bench script tb/cal_timed.py: pair lookup, printed figures, offset."""
+"""Tests of the timed-calibration bench script"""
 
 import sys
 from pathlib import Path
