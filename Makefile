@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 JOBS ?= $(shell nproc)
 
-.PHONY: all rtl layout layout-png sim test pytest signoff pending crossings mode-corners clean
+.PHONY: all rtl layout layout-png sim test pytest signoff pending crossings clean
 
 all: rtl
 
@@ -72,14 +72,6 @@ crossings: rtl layout
 	  "Written by make crossings from one signoff run of signoff/crossings/ancrel_crossings.toml: each block's shortest bench at the crossings of the specification's ranges, schematic blocks with the extracted core." \
 	  build/signoff/ancrel_crossings/spec
 
-# The late-supply mode cases at slow and fast, which CI runs at typical only (100 us of
-# co-simulation each); the record is doc/mode_corners.md.
-mode-corners: rtl layout
-	-signoff sim signoff/ancrel.toml late_vddl --corner slow,fast -j 2 --out build/mode_corners_vddl
-	-signoff sim signoff/ancrel.toml vref_absent --corner slow,fast --at tvref=30u --at vlow=0 -j 2 --out build/mode_corners_vref
-	python3 scripts/record_runs.py doc/mode_corners.md "ANCREL late-supply cases at slow and fast" \
-	  "Written by make mode-corners: late_vddl and vref_absent (VREF 20 us late) at the slow and fast corners, schematic blocks with the extracted core." \
-	  build/mode_corners_vddl/spec build/mode_corners_vref/spec
 
 clean:
 	rm -rf build

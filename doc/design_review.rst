@@ -98,15 +98,14 @@ yet is in ``signoff/pending``.
      - serious
      - Pin rule: RST_N held low until VDDL is in range, at every VDDL rise; PGOOD is also gated
        by the reset level, so a register that powers up set cannot show.
-     - late_vddl (random register start, RST_N held low; typ in CI, slow and fast by make
-       mode-corners).
+     - late_vddl (random register start, RST_N held low), every corner in CI.
    * - F1
      - CI took 53 to 64 minutes on 8 cores.
      - moderate
      - Operating points without the transient fallback (none in any trim_dc run); trim_dc
        split; whole-circuit runs stopped where their figures end; longer sweeps as make targets.
-       Not met: the benches added in this stage keep the whole run well over 30 minutes
-       (pending, ci_time).
+       CLK into the logic without a kit buffer (whole-circuit runs 6 to 11 minutes at typ instead
+       of 31 to 52). Not met: the whole run stays over 30 minutes (pending, ci_time).
      - CI wall time in a fresh clone (README).
    * - F2
      - Operating points came from ngspice's transient fallback, so trim_dc errors jumped between
@@ -143,8 +142,12 @@ yet is in ``signoff/pending``.
    * - F6
      - The planned Cff fault no longer fails phase_margin (60.4 to 76.8 degrees).
      - fault design
-     - The planted fault swaps the Miller switch controls cca and ccb at the ea.
-     - [[fault]] miller_controls_swapped, failing spec:phase_margin.
+     - The planted fault inverts the controls of the ea's Miller branches (cca with ccb at the
+       transmission gates, cal with calb at the precharge switches). Swapping cca and ccb alone
+       left the Cc-Rz nodes floating, and 3 of 12 loop_ac points at slow had no operating point,
+       so the row had no value and the fault was not counted caught in CI.
+     - [[fault]] miller_controls_swapped, failing spec:phase_margin (-47.7 to -21.1 degrees at
+       slow, loop_ac on a patched copy).
    * - F7
      - Only the load's rising step is timed.
      - moderate

@@ -80,4 +80,12 @@ XO1P ok okb vddh vddh sg13_hv_pmos w=4u l=0.4u ng=1 $ output driver: ok to the l
 XO1N ok okb vss vss sg13_hv_nmos w=2u l=0.45u ng=1 $ output driver NMOS
 XCW4 ok vss cparasitic c=20f $ wire load estimate: the ok line to the level shifter
 
+* ---- wire load estimates on the internal nets (without them the trip's edge had no time scale:
+* ngspice's step fell to 1e-19 s in the bod bench, slow sample 6) ----
+XCW5 o1 vss cparasitic c=5f $ wire load estimate: first-stage output to the second stage (about 25 um)
+XCW6 o2 vss cparasitic c=5f $ wire load estimate: second-stage output to the inverter
+XCW7 cmp vss cparasitic c=5f $ wire load estimate: cmp to the NAND
+XCW8 h vss cparasitic c=10f $ wire load estimate: the string's top to the hysteresis switch (about 50 um)
+XCW9 okb vss cparasitic c=5f $ wire load estimate: okb to the output driver and the hysteresis switch
+XCW10 vd vss cparasitic c=5f $ wire load estimate: the Vref-present sense node to its inverter
 .ends ancrel_bod

@@ -12,7 +12,6 @@ ROOT = Path(__file__).resolve().parents[1]
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 CORE_PATH = "n.xdut.xloop.xcore"
 FRACTION = 0.3
-SETTLED_FROM_US = 38.5
 
 
 class BenchError(Exception):
@@ -96,11 +95,15 @@ def read_figures(text, names):
     return figures
 
 
-def planted_offset(d_code, d_next, fraction):
-    """The pair offset that balances `fraction` of an LSB above the code balanced at d_code."""
+def check_offset(d_code, d_next, d_set, fraction):
+    """The settled deck's planted offset, checked to lie `fraction` of an LSB from the code's
+    balance towards the next code's. Returns d_set."""
     if d_code == d_next:
         raise BenchError("the two balancing offsets are equal: the trim did not move the balance")
-    return d_code + fraction * (d_next - d_code)
+    if not math.isclose((d_set - d_code) / (d_next - d_code), fraction, rel_tol=1e-6):
+        raise BenchError(f"the planted offset {d_set} mV is not {fraction} LSB above the balance "
+                         f"({d_code} mV, next {d_next} mV)")
+    return d_set
 
 
 def run_deck(deck, run_dir, name, settings, header, netlist):
@@ -109,9 +112,10 @@ def run_deck(deck, run_dir, name, settings, header, netlist):
     title, body = text.split("\n", 1)
     pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     body = body.replace(".include ../ip/", f".include {ROOT}/ip/").replace("$ROOT", str(ROOT))
-    seq = (ROOT / "tb/inc/seq_logic.inc").read_text().replace("$ROOT", str(ROOT))
-    (run_dir / "seq_logic.inc").write_text(seq)
-    body = body.replace(".include inc/seq_logic.inc", ".include seq_logic.inc")
+    if ".include inc/seq_logic.inc" in body:
+        seq = (ROOT / "tb/inc/seq_logic.inc").read_text().replace("$ROOT", str(ROOT))
+        (run_dir / "seq_logic.inc").write_text(seq)
+        body = body.replace(".include inc/seq_logic.inc", ".include seq_logic.inc")
     body = body.replace(".include inc/", f".include {ROOT}/tb/inc/")
     for marker, line in settings.items():
         if marker not in body:
@@ -151,17 +155,17 @@ def main():
         settled = read_figures(log, ["bracket_ok", "d_code_mv", "d_next_mv", "d_set_mv", "op_code"])
         if settled["bracket_ok"] != 1:
             raise BenchError("the offset range of the search does not bracket the balance")
-        d_set = planted_offset(settled["d_code_mv"], settled["d_next_mv"], FRACTION) / 1e3
+        d_set = check_offset(settled["d_code_mv"], settled["d_next_mv"], settled["d_set_mv"], FRACTION) / 1e3
 
         # the sequencer's timed search on the same offset
         log = run_deck("cal_timed_tran.sp", run_dir, "timed", {
             "set pair = ( )": pair_line,
             "let d_set = 0": f"let d_set = {d_set:.9g}",
         }, header, netlist)
-        timed = read_figures(log, ["timed_code", "t_cal_exit_us", "err_mv"])
-        if timed["t_cal_exit_us"] > SETTLED_FROM_US - 10:
+        timed = read_figures(log, ["timed_code", "t_cal_exit_us", "close_us", "settled_from_us", "err_mv"])
+        if timed["t_cal_exit_us"] + timed["close_us"] > timed["settled_from_us"]:
             raise BenchError(f"calibration ended at {timed['t_cal_exit_us']:.2f} us, too late for the settled "
-                             f"window from {SETTLED_FROM_US} us")
+                             f"window from {timed['settled_from_us']} us")
     except (BenchError, OSError) as error:
         print(f"cal_timed: {error}", file=sys.stderr)
         return 1

@@ -29,8 +29,8 @@ rs3 vsel_s vsel3 1k
 * 50 pF, no load current
 xcl vout 0 cap_cmim w=182.6u l=182.6u
 
-* KLU, and ngspice's analog time-step tolerance restored beside the co-simulated logic, for run time
-.options klu
+* ngspice's analog time-step tolerance restored beside the co-simulated logic, for run time. No KLU
+* here: with it the operating point at typ above code 48 failed in every method, Sparse found it
 .control
 set xtrtol=7
 * the input-pair half on inp and its offset, written in by tb/cal_timed.py
@@ -58,8 +58,12 @@ let timed_code = 32 * (b5 gt vhalf) + 16 * (b4 gt vhalf) + 8 * (b3 gt vhalf) + 4
 let t_cal_exit_us = t_calx * 1e6
 print timed_code t_cal_exit_us
 
-* settled error at code 15 once PGOOD is up
-meas tran vout_run avg v(vout) from=38.5u to=40u
+* settled error at code 15 once PGOOD is up, CLOSE (100 cycles, 10 us) after the calibration
+let close_us = 10
+let settled_from = 38.5u
+let settled_from_us = settled_from * 1e6
+print close_us settled_from_us
+meas tran vout_run avg v(vout) from=$&settled_from to=40u
 let err_mv = abs(vout_run - 2.7) * 1e3
 print err_mv
 .endc

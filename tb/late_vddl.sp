@@ -6,12 +6,13 @@ ANCREL late_vddl: VDDL 20 us after VDDH is up, sequencer from a random state
 xdut vddh 0 vddl vref vout vsel3 vsel2 vsel1 vsel0
 + trim_l5 trim_l4 trim_l3 trim_l2 trim_l1 trim_l0 cal_l cmp_l ok_l ancrel
 
-* supplies: VDDL from 30 us, RST_N released 1.5 us after VDDL is in range
+* supplies: VDDL from 30 us, RST_N released 1.5 us after VDDL is in range; CLK from 31 us, as its
+* oscillator runs from VDDL too
 vddh_src vddh_s 0 pwl 0 0 10u {vdd}
 rvddh vddh_s vddh 1
 vddl_src vddl_s 0 pwl 0 0 30u 0 31u {vddl}
 rvddl vddl_s vddl 1
-vclk clk_src 0 pulse 0 {vddl} 100n 2n 2n 48n 100n
+vclk clk_src 0 pulse 0 {vddl} 31u 2n 2n 48n 100n
 vrst rstn_src 0 pwl 0 0 32.5u 0 32.502u {vddl}
 vref_src vref_s 0 dc 1.2
 rvref vref_s vref 1k

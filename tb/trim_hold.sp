@@ -66,7 +66,9 @@ end
 let err_pm2_mv = err_pm2 * 1e3
 print err_pm2_mv
 
-* hold the found code at -40 C and 85 C: the trim follows Iu and the pair's gm, the offset hardly moves
+* hold the found code at -40 C and 85 C: the trim follows Iu and the pair's gm, the offset hardly moves.
+* Each end is reached by a temperature sweep from 27 C in two steps, each point starting from the
+* last: a cold start at -40 C with the load failed its operating point (typ sample 1, failure notes)
 alterparam trim=$&found
 let c = 0
 while c <= 15
@@ -76,15 +78,13 @@ while c <= 15
     let il = 500u * ld
     alterparam iload=$&il
     reset
-    option temp=-40
-    op
-    let e = abs(v(vout) - 1.2 - 0.1 * c)
+    dc temp 27 -40 -33.5
+    let e = abs(v(vout)[2] - 1.2 - 0.1 * c)
     if e > err_tdrift
       let err_tdrift = e
     end
-    option temp=85
-    op
-    let e = abs(v(vout) - 1.2 - 0.1 * c)
+    dc temp 27 85 29
+    let e = abs(v(vout)[2] - 1.2 - 0.1 * c)
     if e > err_tdrift
       let err_tdrift = e
     end

@@ -78,18 +78,28 @@ def test_figures_missing_or_garbled_fail(log):
 
 
 @pytest.mark.parametrize("d_code,d_next", [(-30.0, -28.0), (28.0, 30.0), (-28.0, -30.0)])
-def test_planted_offset_between_balances(d_code, d_next):
+def test_offset_between_balances(d_code, d_next):
     print("offset: 0.3 LSB from the code's balance towards the next, either slope")
-    d = cal_timed.planted_offset(d_code, d_next, 0.3)
-    assert d == pytest.approx(d_code + 0.3 * (d_next - d_code))
-    assert abs(d - d_code) == pytest.approx(0.6)
-    assert min(d_code, d_next) < d < max(d_code, d_next)
+    d_set = d_code + 0.3 * (d_next - d_code)
+    assert cal_timed.check_offset(d_code, d_next, d_set, 0.3) == d_set
+    assert abs(d_set - d_code) == pytest.approx(0.6)
 
 
-def test_planted_offset_equal_balances_fail():
+@pytest.mark.parametrize("d_code,d_next,d_set", [
+    (-30.0, -28.0, -28.6),   # 0.3 LSB from the next code's balance: the ends swapped
+    (-30.0, -28.0, -30.6),   # 0.3 LSB on the wrong side
+    (-30.0, -28.0, -28.8),   # 0.6 LSB: twice the fraction
+])
+def test_offset_off_the_fraction_fails(d_code, d_next, d_set):
+    print("offset: a planted offset that is not 0.3 LSB above the balance")
+    with pytest.raises(cal_timed.BenchError):
+        cal_timed.check_offset(d_code, d_next, d_set, 0.3)
+
+
+def test_offset_equal_balances_fail():
     print("offset: a trim that does not move the balance")
     with pytest.raises(cal_timed.BenchError):
-        cal_timed.planted_offset(1.0, 1.0, 0.3)
+        cal_timed.check_offset(1.0, 1.0, 1.0, 0.3)
 
 
 def test_missing_environment_fails(monkeypatch, capsys):

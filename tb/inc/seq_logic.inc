@@ -1,22 +1,24 @@
 * ANCREL bench fragment: the sequencer (rtl/ancrel_seq.sv in Icarus through d_cosim) on the macro's
 * logic pins, with real edges and real cells on both sides. Included by the whole-circuit decks.
 * Nodes it uses: vddl (the 1.2 V supply), trim_l5..0, cal_l, cmp_l, ok_l (the macro's logic pins),
-* clk_src and rstn_src (the bench's sources for CLK and RST_N, before their 1 kohm), pgood (out).
+* clk_src (the bench's CLK source) and rstn_src (its RST_N source, before the 1 kohm), pgood (out).
 *
 * The sequencer's inputs are read by kit buffers (the load on cmp_l and ok_l) and an adc_bridge with
 * one threshold at VDDL/2, so that no edge passes through an unknown state; its outputs leave through
 * dac_bridges with 2 ns edges into kit buffers that drive the macro's pins, as the routed logic will.
+* CLK is the one input read without a kit buffer: the bench's pulse (2 ns edges) goes straight into
+* the bridge. CLK reaches no analog block, and through a buffer its 20 edges a microsecond set the
+* analog time step: the first 15 us of power_up at typ took 156 s with the buffer and 47 s without
+* (failure notes, "CI time").
 .model seq_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/ancrel_seq.vvp"]
 .model seq_in adc_bridge in_low={vddl/2} in_high={vddl/2} rise_delay=0.1n fall_delay=0.1n
 .model seq_out dac_bridge out_low=0 out_high={vddl} t_rise=2n t_fall=2n
-* CLK and RST_N pins: bench sources through 1 kohm into the input buffers
-rclk clk_src clk_pin 1k
+* RST_N pin: the bench source through 1 kohm into the input buffer
 rrst rstn_src rstn_pin 1k
-xbclk clk_b clk_pin vddl 0 sg13g2_buf_1
 xbrst rstn_b rstn_pin vddl 0 sg13g2_buf_1
 xbcmp cmp_b cmp_l vddl 0 sg13g2_buf_1
 xbok ok_b ok_l vddl 0 sg13g2_buf_1
-aseq_in [clk_b rstn_b ok_b cmp_b] [d_clk d_rstn d_ok d_cmp] seq_in
+aseq_in [clk_src rstn_b ok_b cmp_b] [d_clk d_rstn d_ok d_cmp] seq_in
 aseq [d_clk d_rstn d_ok d_cmp] [d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_cal d_pgood] seq_vlog
 aseq_out [d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_cal d_pgood] [q_t5 q_t4 q_t3 q_t2 q_t1 q_t0 q_cal q_pgood] seq_out
 * output drivers of the logic onto the macro's pins

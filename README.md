@@ -128,4 +128,3 @@ Other targets, outside CI, write their records into `doc/`:
 | `make layout` | draws the core (`build/layout/ancrel_core.gds`, never committed) | |
 | `make layout-png` | the picture of the drawn core | `doc/core_layout.png` |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges | `doc/crossings.md` |
-| `make mode-corners` | the late-supply cases at slow and fast | `doc/mode_corners.md` (not yet written for the present sequencer timing) |

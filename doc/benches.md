@@ -13,7 +13,10 @@ netlist (capacitance only); the other blocks are schematics with estimated wire 
 The sequencer (`rtl/ancrel_seq.sv`) runs in Icarus through ngspice's d_cosim
 (`tb/inc/seq_logic.inc`). Its inputs are read by kit buffers and an adc_bridge with one threshold
 at VDDL/2; its outputs leave through dac_bridges with 2 ns edges into kit buffers that drive the
-macro's pins. VDDL is up in 1 us and RST_N rises at 2 us, once VDDL is in range.
+macro's pins. CLK, a 10 MHz pulse with 2 ns edges, goes into the bridge without a buffer: it
+reaches no analog block, and a buffer's switching at each edge had set the analog time step. VDDL
+is up in 1 us and RST_N rises at 2 us, once VDDL is in range (in late_vddl, VDDL comes at 30 us,
+CLK at 31 us and RST_N at 32.5 us). Each of these benches runs at every corner in CI.
 
 | bench | what it runs | figures |
 |---|---|---|
@@ -31,7 +34,7 @@ and sets the code, the trim code, cal and the load from parameters.
 | bench | what it runs | figures |
 |---|---|---|
 | trim_dc | offset and span at code 0 (trim 32, 0, 63); the trim search with settled .op decisions (cal = 1, bits 5 to 0, each kept where VOUT > VDDH/2); every code at 0 and 500 uA (a two-point DC sweep of the load per code) | offset_untrimmed_mv, trim_span_mv, trim_found, err_abs_mv |
-| trim_hold | the same search; the found code moved by -2 and +2 LSB at codes 0 and 15, both loads; the found code held at -40 C and 85 C | err_pm2_mv, err_tdrift_mv |
+| trim_hold | the same search; the found code moved by -2 and +2 LSB at codes 0 and 15, both loads; the found code held at -40 C and 85 C, each reached by a DC sweep of the temperature from 27 C in two steps | err_pm2_mv, err_tdrift_mv |
 | loop_ac | Tian's probe at the amplifier's feedback input (ancrel_loop), at `{code}` and `{iload}` | pm_deg, ugb_mhz |
 | load_step | code 15, 0 to 500 uA at 2 us and back to 0 at 5 us, 10 ns edges | droop_mv, settle_ns, overshoot_mv, release_settle_ns |
 | code_step | code 0 to 15 at 2 us, no load | settle_ns (into 10 mV) |

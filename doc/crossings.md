@@ -13,8 +13,8 @@ Written by make crossings from one signoff run of signoff/crossings/ancrel_cross
 | trim_span_lo | at least 30 | 40.114 | mV | slow_cold | 40.114 | 62.694 | met |
 | cal_gap_on | at least 20 | 51.994 | ns | fast_hot_3v0 | 51.994 | 144.09 | met on the schematic |
 | cal_gap_off | at least 20 | 46.61 | ns | fast_hot_3v0 | 46.61 | 115.06 | met on the schematic |
-| bod_fall | at least 2.69, at most 2.81 | 2.7529 | V | fast_hot_3v0 | 2.7505 | 2.7529 | met on the schematic |
-| bod_hyst | at least 30, at most 120 | 71.68 | mV | fast_hot_3v0 | 71.68 | 76.801 | met on the schematic |
+| bod_fall | at least 2.69, at most 2.81 | 2.7528 | V | fast_hot_3v0 | 2.7502 | 2.7528 | met on the schematic |
+| bod_hyst | at least 30, at most 120 | 71.893 | mV | fast_hot_3v0 | 71.893 | 77.458 | met on the schematic |
 | ok_without_vref | at most 0.1 | 9.1337e-08 | V | ff_passives_wcs | 1.9501e-12 | 9.1337e-08 | met on the schematic |
 
 | row | where | value | netlist |
@@ -58,11 +58,11 @@ Written by make crossings from one signoff run of signoff/crossings/ancrel_cross
 | bod_fall | slow_cold | 2.752 V | schematic |
 | bod_fall | fast_hot_3v0 | 2.753 V | schematic |
 | bod_fall | ss_passives_bcs | 2.753 V | schematic |
-| bod_fall | ff_passives_wcs | 2.751 V | schematic |
-| bod_hyst | slow_cold | 73.41 mV | schematic |
-| bod_hyst | fast_hot_3v0 | 71.68 mV | schematic |
-| bod_hyst | ss_passives_bcs | 71.78 mV | schematic |
-| bod_hyst | ff_passives_wcs | 76.8 mV | schematic |
+| bod_fall | ff_passives_wcs | 2.75 V | schematic |
+| bod_hyst | slow_cold | 73.79 mV | schematic |
+| bod_hyst | fast_hot_3v0 | 71.89 mV | schematic |
+| bod_hyst | ss_passives_bcs | 71.99 mV | schematic |
+| bod_hyst | ff_passives_wcs | 77.46 mV | schematic |
 | ok_without_vref | slow_cold | 1.95e-12 V | schematic |
 | ok_without_vref | fast_hot_3v0 | 7.366e-08 V | schematic |
 | ok_without_vref | ss_passives_bcs | 1.95e-12 V | schematic |

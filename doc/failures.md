@@ -242,3 +242,68 @@ code 16 or 48, at code 15. Three sequencer timings were tried; cal_timed_code (f
   start (braces are not expanded there), so the first CI rehearsal of this stage gave
   function_typ 99.3 mV: every level was measured at the previous code. The same run's waveform,
   measured at the right times, gave 0.84 mV. Fix: the control section's start is 72 us too.
+
+## Corners stage: the whole run in CI (commit f0fafd5)
+
+CI ended SIGNOFF FAIL after 5,603 s. The figures below come from signoff sim runs of the named
+bench on the present design (schematic blocks with the extracted core) unless a CI run is named.
+
+- **regulation and possibly vout_error read as unmeasured.** power_up printed its error in mV,
+  0.72 mV at typ, which signoff's unit check takes for a value with a lost prefix (it asks for
+  as_printed when a figure is far below its limit); trim_dc's trimmed samples print errors near
+  0.7 mV too. Fix: power_up, trim_dc and trim_hold list their mV figures as printed, as function
+  already did.
+- **trim_hold, typ sample 1: no operating point at -40 C, code 0, 500 uA.** Dynamic and true gmin
+  stepping, source stepping and the transient op all failed (the Miller nodes singular during
+  source stepping), in the CI rehearsal of 7c27b01. Fix: each end of the temperature hold is
+  reached by a DC sweep of the temperature from 27 C in two steps (27, -6.5, -40 C and 27, 56,
+  85 C), each point starting from the last. The whole sweep from -40 to 85 C had failed at its
+  second point (the note on operating points above); the short steps from 27 C converge. The same
+  sample then gave err_tdrift_mv = 2.57 mV.
+- **bod, slow sample 6: time step too small.** In part 2, with VREF ramping, ngspice's step fell
+  to 1.25e-19 s at 175.4 us ("trouble with node vh") as the comparator's first stage switched.
+  The same point failed with trapezoidal integration, with KLU and with pivtol 1e-13, so it was no
+  solver setting. The block carried wire-load estimates on four nets only. Fix: estimates on the
+  six internal nets that switch (5 fF each, 10 fF on the string's top); the run then passed, and
+  all 33 bod runs met their rows.
+- **miller_controls_swapped not counted caught.** With cca and ccb swapped, both halves of each
+  Miller switch are off in regulation and the precharge switches are off too, so the Cc-Rz nodes
+  float. At slow, 3 of the 12 loop_ac operating points then failed, the row had no value, and
+  signoff does not count a row with no value as failed. The product never leaves these nodes
+  floating. Fix, in the planted bug only: it now inverts every control of the Miller branches
+  (cca with ccb at the transmission gates, cal with calb at the precharge switches), a polarity
+  slip of the same kind that holds the branches at the replica voltages in regulation. loop_ac at
+  slow on a patched copy: phase margin -47.7 to -21.1 degrees (limit 50), every point measured.
+- **CI time: the clock's kit buffer.** The whole-circuit runs took 31 (function) to 52 minutes
+  (power_up at fast) in the rehearsal of 7c27b01. The bench's 10 MHz CLK went through 1 kohm into
+  a kit buffer before the logic's bridge, and its 20 edges a microsecond, each switching that
+  buffer's transistors, set the analog time step. First 15 us of power_up at typ, ngspice alone:
+  156 s as it was; 149 s and 147 s with a maximum step of 25 ns and 100 ns (no gain); 47 s with
+  the pulse straight into the bridge; 33 s with an XSPICE digital oscillator, which however left
+  two "time reversal" errors in the co-simulation (the analog step rejected after the logic had
+  taken a clock edge), so it was not kept. Fix: CLK is the bench's pulse straight into the bridge;
+  in late_vddl it starts when VDDL is in range. Whole runs at typ: power_up 11 minutes, function
+  6.5, late_vddl 6. The late-supply cases now run at every corner in CI, and make mode-corners is
+  gone.
+- **Not kept: `noopiter`.** Skipping ngspice's first plain Newton attempt saved 6 % of a trim_dc
+  run (178 s against 190 s at typ sample 1).
+
+- **cal_timed at typ above code 48: no operating point with KLU.** After the clock change, the
+  timed deck's operating point failed in every method (NaN in the resistors' inner nodes); the
+  same deck without `.options klu` found it with Sparse at the first gmin stepping (VOUT 2.776 V).
+  KLU had failed at an operating point before (the note on operating points above). Fix: the timed
+  deck runs on Sparse; the other whole-circuit decks keep KLU, whose points all converged in these
+  runs.
+## Corners stage: VREF 20 us late at slow
+
+- **VOUT peaks at 2.852 V (limit 2.725 V) at slow when VREF arrives 20 us after VDDH.** First seen
+  when the late-supply cases came into CI at every corner (vref_absent, signoff sim: 2.698 V at
+  typ, 2.699 V at fast). A rerun of the slow case to 40 us, saving the DAC's nodes, shows VOUT
+  held near 0 V while VREF is absent, then rising from 0 V at about 1.6 V/us once VREF is up
+  (30.1 us), crossing 2.7 V and peaking 2.6 us later. Meanwhile fb lags (0.62 V when VOUT is at
+  2.36 V, a drop of 1.74 V against 1.50 V set across Rfix) and the DAC's reference line (the
+  cascode gates) rises from 1.38 to 1.50 V: the sinks, collapsed while fb sat at 0 V, draw extra
+  current until they recover, and that recovery is slowest at slow. Iu stays at its bounded
+  0.59 uA through the overshoot and settles over the next 10 us. Not mended in this stage; listed
+  in signoff/pending with its figure. It shares its cause with the timed calibration's misses
+  above; the untried fix for both is a DAC that keeps its sinks saturated while VOUT is low.
