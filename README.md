@@ -54,42 +54,86 @@ The drawn core measures 197.1 um × 323.3 um (63,737 um², `make layout`).
 ## Results
 
 The figures below come from this stage's whole run in a fresh clone (`.ci/run` with an empty HOME,
-started 2026-12-24 09:02 UTC on 8 cores), read from the logs of its runs that had ended after 58 to
-68 minutes, when this page was written; the run was still going (trim_hold, gain_parts and the
-late-supply cases had not ended, so its verdict line is not known here). Every figure is from the leaf blocks' schematics (ugen,
-fbdac, bod, ls, with estimated wire loads) around the drawn core's extraction (capacitance only).
-The ranges span the typ, slow and fast corners and, where the row has them, the 10 fixed-seed
-mismatch samples. Limits are the specification's, and for the last four rows the project's own.
-What is not met is listed in `signoff/pending`.
+commit 8d504b7, started 2026-12-24 15:07 UTC on 8 cores, 52 minutes, verdict SIGNOFF OPEN: every
+failed item is on the pending list; both planted faults caught), typed out by
+`scripts/results_table.py` from its `spec/values.csv`. Every figure is from the leaf blocks'
+schematics (ugen, fbdac, bod, ls, with estimated wire loads) around the drawn core's extraction
+(capacitance only), which signoff's table calls "schematic" as some blocks are schematics; the
+rows marked "configured" ran on the extracted core alone (trim_lsb) or count shapes in its GDS
+(latchup_ties, wide_spacing). "typical" is the typical corner (its range over the mismatch
+samples where the row has them), "every corner run" spans typ, slow and fast and their samples.
+Limits are the specification's, and from cal_timed_code on the project's own. What is not met is
+listed in `signoff/pending`.
 
-| row | limit | figure in that run | status |
-|---|---|---|---|
-| function_typ | ≤ 25 mV | 0.84 mV (PGOOD at 65.2 us, trim code 31) | met |
-| vout_error | ≤ 25 mV | 0.71 to 10.33 mV (30 runs, no transient fallback) | met |
-| trim_span | ≥ 30 mV | 37.7 to 63.0 mV | met |
-| offset_untrimmed | reported | -4.95 to 0.34 mV | reported |
-| regulation | ≤ 25 mV | 0.62 to 3.22 mV | met |
-| pgood_time | ≤ 80 us | 65.2 to 66.4 us | met |
-| startup_settle | ≤ 80 us | 57.2 to 58.8 us | met |
-| load_droop | ≤ 300 mV | 75.6 to 89.8 mV | met |
-| load_settle | ≤ 500 ns | 49.5 to 95.5 ns | met |
-| phase_margin | ≥ 50 deg | 67.4 to 93.7 deg (codes 0 and 15, 0 and 500 uA) | met |
-| bod_fall | 2.69 to 2.81 V | 2.745 to 2.757 V | met |
-| bod_hyst | 30 to 120 mV | 73.3 to 74.6 mV | met |
-| bod_rise | ≤ 2.95 V | 2.819 to 2.832 V | met |
-| iq | ≤ 600 uA | 291.4 uA (typ) | met |
-| ugen_pm | ≥ 50 deg | 60.5 to 67.2 deg | met |
-| code_step | ≤ 1000 ns (stretch) | 528 to 948 ns | met |
-| psrr | ≥ 25 dB (stretch) | 18.7 to 24.4 dB | missed (stretch, pending) |
-| recovery_time | ≤ 80 us | 55.3 to 56.5 us | met |
-| pgood_drop | ≤ 2 us | 0.67 to 1.19 us | met |
-| vref_at_cal_exit | ≤ 10 mV | 0.71 to 0.89 mV | met |
-| release_overshoot, release_settle | ≤ 300 mV, ≤ 500 ns | 64.9 to 69.8 mV, 56.5 to 99.5 ns | met |
+| row | limit | typical | every corner run | netlist | status |
+|---|---|---|---|---|---|
+| function_typ | ≤ 25 mV | 0.84 | 0.84 | schematic | met |
+| regulation | ≤ 25 mV | 0.72 | 0.62 to 3.22 | schematic | met |
+| pgood_time | ≤ 80 us | 65.2 | 65.2 to 66.4 | schematic | met |
+| startup_settle | ≤ 80 us | 57.18 | 57.18 to 58.84 | schematic | met |
+| seq_route | ≤ 0 | - | - | - | pending: not measured |
+| seq_setup | ≥ 0 ns | - | - | - | pending: not measured |
+| seq_hold | ≥ 0 ns | - | - | - | pending: not measured |
+| seq_bench | ≤ 0 | - | - | - | pending: not measured |
+| seq_reset | ≤ 0 | - | - | - | pending: not measured |
+| vout_error | ≤ 25 mV | 0.71 to 8.12 | 0.71 to 10.33 | schematic | met |
+| offset_untrimmed | reported | - | -6.774 to 2.588 | schematic | reported (stretch) |
+| trim_span | ≥ 30 mV | 47.69 to 52.68 | 37.72 to 63.02 | schematic | met |
+| load_droop | ≤ 300 mV | 83.59 | 75.59 to 89.82 | schematic | met |
+| load_settle | ≤ 500 ns | 74.5 | 49.5 to 95.5 | schematic | met |
+| phase_margin | ≥ 50 deg | 76.02 to 84.23 | 67.42 to 93.69 | schematic | met |
+| bod_fall | 2.69 to 2.81 V | 2.745 to 2.757 | 2.745 to 2.757 | schematic | met |
+| bod_hyst | 30 to 120 mV | 74.49 to 75.05 | 73.62 to 75.05 | schematic | met |
+| bod_rise | ≤ 2.95 V | 2.82 to 2.831 | 2.819 to 2.832 | schematic | met |
+| iq | ≤ 600 uA | 291.4 | 291.4 | schematic | met |
+| model_agree | ≤ 5 mV | - | - | - | pending: not measured |
+| ugen_pm | ≥ 50 deg | 64.62 | 60.48 to 67.22 | schematic | met |
+| ugen_startup | ≤ 1 % | 1.133e-05 to 0.02902 | 3.785e-06 to 0.07879 | schematic | met |
+| code_step | ≤ 1000 ns | 749.9 | 528.1 to 947.5 | schematic | met (stretch) |
+| psrr | ≥ 25 dB | 21.14 | 18.72 to 24.35 | schematic | missed (stretch) |
+| cal_timed_code | ≤ 1 LSB | 1 to 5 | 0 to 5 | schematic | pending: missed |
+| cal_timed_error | ≤ 25 mV | 1.027 to 7.164 | 0.935 to 7.164 | schematic | met |
+| vout_without_vref | ≤ 2.7 V | 1.428 to 1.72 | 1.367 to 1.948 | schematic | met |
+| iu_without_vref | ≤ 1 uA | 0.6468 | 0.591 to 0.7099 | schematic | met |
+| ok_vref_absent | ≤ 0.1 V | 9.806e-07 to 9.813e-07 | 7.793e-07 to 1.248e-06 | schematic | met |
+| pgood_vref_absent | ≤ 0.1 V | 0.02718 | 0.02718 to 0.03502 | schematic | met |
+| vref_late_vout | ≤ 2.725 V | 2.698 | 2.698 to 2.852 | schematic | pending: missed |
+| vref_late_pgood_time | ≤ 80 us | 56.51 | 56.51 to 57.71 | schematic | met |
+| vref_late_error | ≤ 25 mV | 3.611 | 0.279 to 3.611 | schematic | met |
+| late_vddl_pgood_low | ≤ 0.1 V | 0.02716 | 0.02716 to 0.03516 | schematic | met |
+| late_vddl_pgood_time | ≤ 80 us | 57.9 | 57.9 to 57.9 | schematic | met |
+| late_vddl_error | ≤ 25 mV | 0.675 | 0.441 to 3.093 | schematic | met |
+| late_vddl_untrimmed | reported | -1.19 | -1.587 to 0.712 | schematic | reported (stretch) |
+| recovery_time | ≤ 80 us | 55.7 | 55.3 to 56.6 | schematic | met |
+| pgood_drop | ≤ 2 us | 0.9621 | 0.6802 to 1.224 | schematic | met |
+| vref_at_cal_exit | ≤ 10 mV | 0.788 | 0.712 to 0.891 | schematic | met |
+| release_overshoot | ≤ 300 mV | 67.8 | 64.87 to 69.8 | schematic | met |
+| release_settle | ≤ 500 ns | 77.5 | 56.5 to 99.5 | schematic | met |
+| ugen_dip | ≤ 1 % | 0.04475 to 0.05731 | 0.02441 to 0.07498 | schematic | met |
+| dac_copy | 0.9985 to 1.0015 | 1 | 1 to 1 | schematic | met |
+| fb_capacitance | ≤ 180 fF | 140.8 | 140.7 to 142.2 | schematic | met |
+| cal_gap_on | ≥ 20 ns | 88.51 | 51.56 to 144.1 | schematic | met |
+| cal_gap_off | ≥ 20 ns | 74.51 | 45.72 to 115.1 | schematic | met |
+| ok_without_vref | ≤ 0.1 V | 7.511e-10 | 1.95e-12 to 9.134e-08 | schematic | met |
+| trim_lsb | ≤ 2.1 mV | 1.618 | 1.293 to 1.958 | configured | met |
+| trim_residual | ≤ 25 mV | 3.436 to 11.24 | 3.436 to 11.24 | schematic | met |
+| trim_drift | ≤ 25 mV | 0.9457 to 8.425 | 0.9457 to 8.425 | schematic | met |
+| latchup_ties | ≤ 0 | 0 | 0 | configured | met |
+| wide_spacing | ≤ 0 | 0 | 0 | configured | met |
+| gain_error | -0.4 to 0.4 % | -0.2627 to 0.5323 | -0.2627 to 0.5323 | schematic | missed (stretch) |
+| gain_part_rfix | reported | -0.1772 to 0.1331 | -0.1772 to 0.1331 | schematic | reported (stretch) |
+| gain_part_vos | reported | -0.06095 to 0.09443 | -0.06095 to 0.09443 | schematic | reported (stretch) |
+| gain_part_copy | reported | -0.07153 to 0.2857 | -0.07153 to 0.2857 | schematic | reported (stretch) |
+| gain_part_dac | reported | -0.181 to 0.2663 | -0.181 to 0.2663 | schematic | reported (stretch) |
+| gain_parts_sum | reported | -0.2629 to 0.5313 | -0.2629 to 0.5313 | schematic | reported (stretch) |
 
-The drawn core alone (`signoff/ancrel_core.toml`) ended SIGNOFF PASS in a run of this session
-(DRC 0, LVS match, trim span 37.5 to 60.3 mV). In the same whole run the timed calibration (cal_timed)
-ended 5 LSB from balance at typ and slow with the offset above code 16 (pending), with VOUT within
-7.2 mV of its code-15 value, and within 1 LSB in the other four cases. The crossings are recorded in `doc/crossings.md`.
+The drawn core alone (`signoff/ancrel_core.toml`) ended SIGNOFF PASS in the same run (DRC 0, LVS
+match, core area 63,737 um²). The crossings are recorded in `doc/crossings.md` (make crossings on
+the circuits of commit 8d504b7, SIGNOFF PASS).
+
+The function bench of that run (typical corner, schematic blocks with the extracted core), plotted
+by `scripts/plot_function.py`: power-up, the six calibration trials, PGOOD at 65.2 us, then every
+code at no load and 500 uA.
 
 ![function bench at typical](doc/function_typ.png)
 
@@ -110,10 +154,12 @@ through the load for 3.2 us. PGOOD is low until 10 us after the calibration ends
                  # (the function bench: power-up, calibration, every code at 0 and 500 uA)
     make test    # the tests: the measurement code's tests, then signoff's whole run
 
-`make sim` runs one co-simulation of 120 us on one core and took 31.5 minutes as the function bench of that run, beside the other runs.
-`make test` takes well over an hour on 8 cores (the first rehearsal of this stage was stopped at 33
-minutes for a bench error; the second was still running after 58 minutes); its longest single runs
-are the whole-circuit transients (function and power_up, 25 to 40 minutes each). `make test` is
+`make sim` runs one co-simulation of 120 us on one core: 8 minutes as the function bench of the
+whole run above, beside the other runs (6.5 minutes with three other runs beside it).
+`make test` took 52 minutes on 8 cores in that run (`.ci/run` in a fresh clone with an empty
+HOME), over the 30-minute aim (pending, ci_time): the 30 trim_dc runs (5 to 6 minutes each, every
+one a series of .op searches) fill the cores for 27 minutes, and power_up (16 minutes at each
+corner), cal_timed (8 minutes a case) and the late-supply cases follow. `make test` is
 what `.ci/run` runs, after it installs what the project uses. Both need the tools of this machine:
 ngspice 45 with d_cosim and Icarus's ivlng, Icarus Verilog, KLayout with its Python module,
 python3 with pytest, the IHP SG13G2 kit in `$PDK_ROOT`, and **signoff**, the project's sign-off

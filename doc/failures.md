@@ -284,7 +284,8 @@ bench on the present design (schematic blocks with the extracted core) unless a 
   taken a clock edge), so it was not kept. Fix: CLK is the bench's pulse straight into the bridge;
   in late_vddl it starts when VDDL is in range. Whole runs at typ: power_up 11 minutes, function
   6.5, late_vddl 6. The late-supply cases now run at every corner in CI, and make mode-corners is
-  gone.
+  gone. The next whole run (commit 8d504b7, fresh clone, empty HOME) took 52 minutes, 27 of them
+  filled by the 30 trim_dc runs; still over the 30-minute aim.
 - **Not kept: `noopiter`.** Skipping ngspice's first plain Newton attempt saved 6 % of a trim_dc
   run (178 s against 190 s at typ sample 1).
 
