@@ -1,5 +1,6 @@
 * ANCREL bench fragment: the sequencer (rtl/ancrel_seq.sv in Icarus through d_cosim) on the macro's
-* logic pins, with real edges and real cells on both sides. Included by the whole-circuit decks.
+* logic pins, with real edges and kit cells on both sides (CLK excepted, below). Included by the
+* whole-circuit decks.
 * Nodes it uses: vddl (the 1.2 V supply), trim_l5..0, cal_l, cmp_l, ok_l (the macro's logic pins),
 * clk_src (the bench's CLK source) and rstn_src (its RST_N source, before the 1 kohm), pgood (out).
 *
