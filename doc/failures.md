@@ -308,3 +308,11 @@ bench on the present design (schematic blocks with the extracted core) unless a 
   0.59 uA through the overshoot and settles over the next 10 us. Not mended in this stage; listed
   in signoff/pending with its figure. It shares its cause with the timed calibration's misses
   above; the untried fix for both is a DAC that keeps its sinks saturated while VOUT is low.
+- **Attempt 1, 10 pF on the DAC's unit gate line (a scratch copy, not kept): 2.797 V.** A
+  cap_cmim of 81.65 um square from the gate line of the 19 DAC units to VSS, to hold that line
+  against the charge the recovering sinks push into it. vref_absent at slow with VREF 30 us late
+  (signoff sim, schematic blocks with the extracted core): VOUT's peak fell from 2.852 to 2.797 V
+  (2.788 V with VREF at 0.6 V before it arrives), still above 2.725 V; cal_timed at slow above
+  code 16 was unchanged (5 LSB, 6.04 mV). So the gate line's kick is part of the overshoot, not
+  all of it, and it is not what moves the timed search. Not kept: it misses the row and costs
+  6,700 um2.
