@@ -1,4 +1,4 @@
-ANCREL bod: brown-out trips and VREF-present threshold
+ANCREL bod: brown-out trips
 
 .param tri=1 vrefa=1.2
 

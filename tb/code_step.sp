@@ -1,4 +1,4 @@
-ANCREL code_step: output code 0 -> 15 at no load, settling into 10 mV
+ANCREL code_step: code 0 to 15
 .include ../ip/ancrel.sp
 .include inc/macro_dc.inc
 xdut vddh 0 vddl vref vout vsel3 vsel2 vsel1 vsel0

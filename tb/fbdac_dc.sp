@@ -1,4 +1,4 @@
-ANCREL fbdac_dc: DAC sink currents and fb capacitance
+ANCREL fbdac_dc: DAC currents
 
 .param c0=0 c1=0 c2=0 c3=0
 .param code={c0 + 2*c1 + 4*c2 + 8*c3}

@@ -1,4 +1,4 @@
-ANCREL function: the whole circuit with its sequencer powers up, calibrates, then holds every code
+ANCREL function: whole circuit with its sequencer
 .param t0=72u slot=3u
 .include ../ip/ancrel.sp
 .include inc/seq_logic.inc

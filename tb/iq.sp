@@ -1,4 +1,4 @@
-ANCREL iq: quiescent supply current at code 15, no load
+ANCREL iq: quiescent current
 .include ../ip/ancrel.sp
 .include inc/macro_dc.inc
 .param code=15

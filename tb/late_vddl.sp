@@ -1,4 +1,4 @@
-ANCREL late_vddl: VDDL 20 us after VDDH is up, sequencer from a random state
+ANCREL late_vddl: VDDL late
 .include ../ip/ancrel.sp
 * Define the random-state sequencer before the fragment: ngspice keeps the first model of a name.
 .model seq_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq_random.vvp"]

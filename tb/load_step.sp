@@ -1,4 +1,4 @@
-ANCREL load_step: 0 -> 500 uA load step and release, 10 ns edges, code 15
+ANCREL load_step: load step and release
 .include ../ip/ancrel.sp
 .include inc/macro_dc.inc
 .param code=15

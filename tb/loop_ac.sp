@@ -1,4 +1,4 @@
-ANCREL loop_ac: regulation-loop gain by Tian's probe at the error amplifier's feedback input
+ANCREL loop_ac: regulation-loop gain
 .include ../ip/ancrel.sp
 .include inc/macro_dc.inc
 .param vi=0 ii=0

@@ -1,4 +1,4 @@
-ANCREL power_up: supply ramp, calibration, regulation, a brown-out dip and the recovery
+ANCREL power_up: power-up and brown-out
 .include ../ip/ancrel.sp
 .include inc/seq_logic.inc
 xdut vddh 0 vddl vref vout vsel3 vsel2 vsel1 vsel0

@@ -1,4 +1,4 @@
-ANCREL psrr: supply rejection at 1 MHz, code 8
+ANCREL psrr: supply rejection
 .include ../ip/ancrel.sp
 .include inc/macro_dc.inc
 .param code=8

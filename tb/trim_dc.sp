@@ -1,4 +1,4 @@
-ANCREL trim_dc: offset-trim search in .op, then every code at no load and 500 uA
+ANCREL trim_dc: trim search and every code
 .include ../ip/ancrel.sp
 .include inc/macro_dc.inc
 xdut vddh 0 vddl vref vout vsel3 vsel2 vsel1 vsel0

@@ -1,4 +1,4 @@
-ANCREL trim_hold: found trim moved by 2 LSB, and held over temperature
+ANCREL trim_hold: trim moved and held
 .include ../ip/ancrel.sp
 .include inc/macro_dc.inc
 xdut vddh 0 vddl vref vout vsel3 vsel2 vsel1 vsel0

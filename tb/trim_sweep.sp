@@ -1,4 +1,4 @@
-ANCREL trim_sweep: trim span, step and polarity of the core
+ANCREL trim_sweep: trim span and step
 .param b5=1 b4=0 b3=0 b2=0 b1=0 b0=0 calrun=0
 
 Vsup vsup 0 {vdd}

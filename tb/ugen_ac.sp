@@ -1,4 +1,4 @@
-ANCREL ugen_ac: generator loop gain, Iu and copy ratios
+ANCREL ugen_ac: generator loop gain
 
 * supplies with real source impedance
 Vdd vdd_src 0 {vdd}

@@ -1,4 +1,4 @@
-ANCREL ugen_start: generator start-up and restart after a dip
+ANCREL ugen_start: generator start-up
 
 .param tramp=10u
 .param t1={1u + tramp}

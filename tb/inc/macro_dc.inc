@@ -1,8 +1,4 @@
-* ANCREL bench fragment: supplies, reference, output load and static logic for the benches that run
-* the macro without its sequencer (loop_ac, load_step, iq, code_step, psrr, trim_dc). The deck sets
-* the parameters code (0..15), trim (0..63), cal (0/1) and iload, and instantiates the macro with
-* the nodes below. Logic levels come from VDDL-level sources through 1 kohm, VSEL from VDDH-level
-* ones, as the sequencer's buffers and a user's code register would drive them.
+* ANCREL bench fragment: the macro without its sequencer
 .param code=0 trim=32 cal=0 iload=0
 .func bit(x, k) {floor(x / pwr(2, k)) - 2 * floor(x / pwr(2, k + 1))}
 * supplies through their source impedance

@@ -1,16 +1,4 @@
-* ANCREL bench fragment: the sequencer (rtl/ancrel_seq.sv in Icarus through d_cosim) on the macro's
-* logic pins, with real edges and kit cells on both sides (CLK excepted, below). Included by the
-* whole-circuit decks.
-* Nodes it uses: vddl (the 1.2 V supply), trim_l5..0, cal_l, cmp_l, ok_l (the macro's logic pins),
-* clk_src (the bench's CLK source) and rstn_src (its RST_N source, before the 1 kohm), pgood (out).
-*
-* The sequencer's inputs are read by kit buffers (the load on cmp_l and ok_l) and an adc_bridge with
-* one threshold at VDDL/2, so that no edge passes through an unknown state; its outputs leave through
-* dac_bridges with 2 ns edges into kit buffers that drive the macro's pins, as the routed logic will.
-* CLK is the one input read without a kit buffer: the bench's pulse (2 ns edges) goes straight into
-* the bridge. CLK reaches no analog block, and through a buffer its 20 edges a microsecond set the
-* analog time step: the first 15 us of power_up at typ took 156 s with the buffer and 47 s without
-* (failure notes, "CI time").
+* ANCREL bench fragment: the sequencer in co-simulation
 .model seq_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/ancrel_seq.vvp"]
 .model seq_in adc_bridge in_low={vddl/2} in_high={vddl/2} rise_delay=0.1n fall_delay=0.1n
 .model seq_out dac_bridge out_low=0 out_high={vddl} t_rise=2n t_fall=2n

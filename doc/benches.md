@@ -8,13 +8,22 @@ through 1 kohm or through the sequencer's kit buffers, and the output loaded by 
 beside a PWL current load with 10 ns edges. The drawn core is simulated from its extracted
 netlist (capacitance only); the other blocks are schematics with estimated wire loads.
 
+The benches that run the macro without its sequencer (loop_ac, load_step, iq, code_step, psrr,
+trim_dc, trim_hold) include `tb/inc/macro_dc.inc`: the deck sets the parameters code (0..15),
+trim (0..63), cal (0/1) and iload, and the fragment drives the pins from VDDL-level sources (trim,
+cal) and VDDH-level sources (VSEL) through 1 kohm, as the sequencer's buffers and a user's code
+register would, with kit buffers loading cmp_l and ok_l.
+
 ## Whole circuit with the sequencer
 
 The sequencer (`rtl/ancrel_seq.sv`) runs in Icarus through ngspice's d_cosim
 (`tb/inc/seq_logic.inc`). Its inputs are read by kit buffers and an adc_bridge with one threshold
 at VDDL/2; its outputs leave through dac_bridges with 2 ns edges into kit buffers that drive the
-macro's pins. CLK, a 10 MHz pulse with 2 ns edges, goes into the bridge without a buffer: it
-reaches no analog block, and a buffer's switching at each edge had set the analog time step. VDDL
+macro's pins. The fragment uses the nodes vddl, the macro's logic pins (trim_l5..0, cal_l, cmp_l,
+ok_l), the bench's sources clk_src and rstn_src, and gives pgood. CLK, a 10 MHz pulse with 2 ns
+edges, goes into the bridge without a buffer: it reaches no analog block, and a buffer's switching
+at each edge had set the analog time step (the first 15 us of power_up at typ: 156 s with the
+buffer, 47 s without, ngspice alone). VDDL
 is up in 1 us and RST_N rises at 2 us, once VDDL is in range (in late_vddl, VDDL comes at 30 us,
 CLK at 31 us and RST_N at 32.5 us). Each of these benches runs at every corner in CI.
 
