@@ -316,3 +316,32 @@ bench on the present design (schematic blocks with the extracted core) unless a 
   code 16 was unchanged (5 LSB, 6.04 mV). So the gate line's kick is part of the overshoot, not
   all of it, and it is not what moves the timed search. Not kept: it misses the row and costs
   6,700 um2.
+- **Attempt 2, a keeper on each bit's steered node (not kept): 2.814 V.** An hv NMOS of 8u × 2u per
+  bit from VDDH to d0 to d3, its gate on a line of two stacked 2u × 2u diodes fed by a 1u × 50u PMOS
+  with its gate on VSS, so that the line falls with the threshold from 1.89 V at slow to 1.59 V at
+  fast. While VREF is absent it holds the steered nodes at 0.86 V and the unit drains at 0.51 V (0 V
+  before); in regulation it moves ratio15 by 0.0006 % at most (fbdac_dc at typ, slow and fast).
+  vref_absent at slow with VREF 30 us late (signoff sim, schematic blocks with the extracted core):
+  2.814 V against 2.852 V. The peak 2.6 us after VREF's arrival is gone, but a second one 8 us after
+  it remains, and the unmended design has it too (2.814 V at 38.2 us, behind the first). It is the
+  generator's. A scratch rerun to 55 us shows the bench's copy of Iu rising from 0.59 to 0.760 uA at
+  37.0 us, as the OTA brings vs up to Vref and the start-up turns off (su low at 35.5 us), then
+  settling to 0.697 uA over the next 10 us: 9 % high when VOUT peaks, while the DAC's nodes sit at
+  their regulated levels. The copies' gate line nd falls 18 mV below its settled level and takes
+  about 10 us to return. cal_timed at slow above code 16 was unchanged (5 LSB, 6.05 mV), so the
+  sinks' collapse is not what moves the timed search either. Not kept: it misses the row, fb's
+  capacitance rose from 141 to 142 fF to 162 to 163 fF, and in code_step, whose VSEL pins sit at
+  VDDH/2 (each pin driven by two 1 kohm sources), the keepers hold the steered nodes at 0.84 V,
+  where the half-driven fb switches (gate at 1.5 V) are off, so VOUT stayed at 1.2 V (scratch copy
+  at slow). A keeper on a steered node takes the bit's current whenever that bit's VSEL high level
+  falls well short of VDDH.
+- **Attempt 3, one keeper on fb (not kept): 2.814 V.** The same bias line and one 16u × 2u keeper
+  from VDDH to fb in place of the four. It holds fb at 0.82 V at slow while VREF is absent, adds one
+  source to fb (151 to 153 fF) and leaks 38 pA into fb at fast (fbdac_dc). vref_absent: 2.814 V at
+  slow, equal to attempt 2 within 0.1 mV, 2.698 V at typ and 2.699 V at fast. cal_timed at slow
+  above code 16 was unchanged (5 LSB, 6.05 mV). loop_ac at slow was unchanged within 0.1 degree. Not
+  kept: besides the row, code_step at slow settled in 1,381 ns against 948 ns (limit 1,000 ns). The
+  keeper holds fb at 0.88 V or more through the step (0.51 V before), and VOUT now approaches from
+  below (2.661 V 1 us after the step, against 2.706 V before) and creeps up as the DAC's unit gate
+  line, which the step pulled down by 4 mV, recovers. A DAC change alone cannot meet the row: the
+  generator's Iu must first settle without its 9 % rise after a late VREF.
