@@ -80,7 +80,8 @@ yet is in ``signoff/pending``.
    * - R13
      - No Cff meets both the feedback factor and the code-step time at slow.
      - serious
-     - Cp at fb of at most 0.25 pF; Cff about 1 pF.
+     - Cp at fb of at most 0.25 pF; Cff about 1 pF. With its pins driven rail to rail the code
+       step takes 1,311 ns at slow (stretch, pending).
      - fbdac_dc (fb_capacitance); loop_ac; code_step (stretch).
    * - Case 1
      - The trim is found once but its input-referred worth follows temperature.
@@ -105,7 +106,9 @@ yet is in ``signoff/pending``.
      - Operating points without the transient fallback (none in any trim_dc run); trim_dc
        split; whole-circuit runs stopped where their figures end; longer sweeps as make targets.
        CLK into the logic without a kit buffer (whole-circuit runs 6 to 11 minutes at typ instead
-       of 31 to 52). Not met: the whole run stays over 30 minutes (pending, ci_time).
+       of 31 to 52); maximum time steps of 25 ns in the whole-circuit decks and 1 us in bod.
+       Not met: the whole run stays over 30 minutes, held by the cold operating points of
+       trim_dc (pending, ci_time; three attempts in the failure notes).
      - CI wall time in a fresh clone (README).
    * - F2
      - Operating points came from ngspice's transient fallback, so trim_dc errors jumped between
@@ -126,9 +129,9 @@ yet is in ``signoff/pending``.
      - serious
      - Confirmed: 8 LSB at slow (a trial after two decisions high started with the output gates
        at the rail). Every trial now closes the loop for 10 cycles before its 32 open ones; the
-       worst case left is 5 LSB at slow (6 mV at VOUT), from the kick to the upper rail at each
-       rise of cal and the DAC's recovery after fb sat at 0 V (pending; three attempts in the
-       failure notes, "Corners stage: timed calibration").
+       worst case left is 5 LSB at slow (6 mV at VOUT), with VOUT kicked to the upper rail at
+       each rise of cal; DAC keepers that hold its sinks saturated did not move it (pending; three
+       attempts in the failure notes, "Corners stage: timed calibration").
      - cal_timed at every corner (cal_timed_code, cal_timed_error).
    * - F5
      - With VREF absent the start-up stays on and every Iu copy runs about 5 times high, so VOUT
@@ -137,8 +140,11 @@ yet is in ``signoff/pending``.
      - A second start-up sense on the copies' own bias turns the start-up down once the copies
        carry about 0.6 Iu, so they stay near 0.6 uA with VREF at 0 V or low (a series device on
        VREF alone was not enough: the copies ran 5 times high up to VREF = 0.6 V).
+       Not met: with VREF 20 us late VOUT peaks at 2.852 V at slow, from the DAC's recovery
+       and then the generator's Iu rising 9 % as its start-up turns off (pending after three
+       attempts).
      - vref_absent (vout_without_vref, iu_without_vref, ok and PGOOD with VREF at 0 V and 0.6 V;
-       VREF 20 us late); ugen_start, ugen_ac.
+       vref_late_vout and the rest with VREF 20 us late); ugen_start, ugen_ac.
    * - F6
      - The planned Cff fault no longer fails phase_margin (60.4 to 76.8 degrees).
      - fault design

@@ -28,7 +28,8 @@ XLS vh vl 0 0 0 0 0 0 0 0 0 ok
 
 .control
 save v(vh) v(ok) v(vref) i(vmh) i(vmib)
-tran 100n 2060u
+* steps of 1 us at most: the ramps take 1 ms, and ngspice refines the step where ok switches
+tran 1u 2060u
 meas tran fall_v find v(vh) when v(ok)=1.25 fall=1
 meas tran rise_v find v(vh) when v(ok)=1.25 rise=1 td=1030u
 let hyst_mv = (rise_v - fall_v)*1000
@@ -43,7 +44,7 @@ meas tran ok_2v5_max_v max v(ok) from=1020u to=1040u
 alterparam tri=0
 alterparam vrefa=0
 reset
-tran 100n 240u
+tran 1u 240u
 meas tran ok_novref find v(ok) at=18u
 meas tran vref_th_v find v(vref) when v(ok)=1.65 rise=1
 echo "vref_th_v = $&vref_th_v"

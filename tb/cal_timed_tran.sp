@@ -42,7 +42,7 @@ foreach dev $pair
   alter $dev delvto = $&d_set
 end
 save v(vout) v(pgood) v(vddl) v(cal_l) v(trim_l5) v(trim_l4) v(trim_l3) v(trim_l2) v(trim_l1) v(trim_l0)
-tran 5n 40u
+tran 5n 40u 0 25n
 
 * the code that the sequencer found, read at the pins after calibration
 meas tran vddl_run find v(vddl) at=20u

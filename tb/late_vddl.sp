@@ -33,7 +33,7 @@ xcl vout 0 cap_cmim w=182.6u l=182.6u
 .control
 set xtrtol=7
 save v(vout) v(pgood) v(cal_l) v(vddl) v(trim_l5) v(trim_l4) v(trim_l3) v(trim_l2) v(trim_l1) v(trim_l0)
-tran 5n 100u
+tran 5n 100u 0 25n
 echo "late_vddl: transient done"
 meas tran vddl_run find v(vddl) at=40u
 let vhalf = vddl_run / 2

@@ -38,7 +38,7 @@ let mk = 0
 let ik = 0
 let vhalf = 0
 save v(vout) v(pgood) v(vref) v(cal_l) v(vddl) v(vddh)
-tran 5n 177u
+tran 5n 177u 0 25n
 * logic threshold: half the VDDL of this corner (braces are not expanded in .control)
 meas tran vddl_run find v(vddl) at=50u
 let vhalf = vddl_run / 2

@@ -35,7 +35,7 @@ xpiu xiu xdut.xloop.xugen.nd vddh vddh sg13_hv_pmos w=6u l=24u ng=1
 xqiu niu xdut.xloop.xugen.vbpc xiu vddh sg13_hv_pmos w=4u l=1u ng=1
 vmiu niu 0 0
 
-.tran 5n {tstop}
+.tran 5n {tstop} 0 25n
 * KLU, and ngspice's analog time-step tolerance restored beside the co-simulated logic, for run time
 .options klu
 .control

@@ -305,9 +305,10 @@ bench on the present design (schematic blocks with the extracted core) unless a 
   2.36 V, a drop of 1.74 V against 1.50 V set across Rfix) and the DAC's reference line (the
   cascode gates) rises from 1.38 to 1.50 V: the sinks, collapsed while fb sat at 0 V, draw extra
   current until they recover, and that recovery is slowest at slow. Iu stays at its bounded
-  0.59 uA through the overshoot and settles over the next 10 us. Not mended in this stage; listed
-  in signoff/pending with its figure. It shares its cause with the timed calibration's misses
-  above; the untried fix for both is a DAC that keeps its sinks saturated while VOUT is low.
+  0.59 uA up to the first peak. Not mended in this stage; listed in signoff/pending with its
+  figure. Attempts 2 and 3 below removed that first peak and found a second one behind it, 8 us
+  after VREF arrives, which comes from the generator; neither they nor the timed calibration's
+  figures support the first guess of a shared cause with the timed calibration's misses.
 - **Attempt 1, 10 pF on the DAC's unit gate line (a scratch copy, not kept): 2.797 V.** A
   cap_cmim of 81.65 um square from the gate line of the 19 DAC units to VSS, to hold that line
   against the charge the recovering sinks push into it. vref_absent at slow with VREF 30 us late
@@ -345,3 +346,49 @@ bench on the present design (schematic blocks with the extracted core) unless a 
   below (2.661 V 1 us after the step, against 2.706 V before) and creeps up as the DAC's unit gate
   line, which the step pulled down by 4 mV, recovers. A DAC change alone cannot meet the row: the
   generator's Iu must first settle without its 9 % rise after a late VREF.
+
+## Corners stage: CI time, second pass
+
+The whole run of commit 8d504b7 took 52 minutes; its runs summed to about 390 core-minutes, 147 of
+them in the 30 trim_dc runs, each 25 operating points from a cold start (about 1,900 Newton
+iterations under dynamic gmin stepping, 8 to 12 s). The figures below come from ngspice on copies
+of that run's trim_dc deck at typ sample 1, or from signoff sim where named.
+
+- **Attempt 1, DC sweeps that start each point from the last (not kept).** The shared fragment's
+  code and trim sources became behavioural sources decoding one swept level each. A sweep of all
+  64 trim codes at cal = 0 took 12 s (10 s for its first point, 2 s for the other 63), against
+  three cold points for the offset and span. But every code step failed its Newton iterations from
+  the previous point and fell back to a cold start: 16 fallbacks for the 32 points of the code
+  and load sweep in either nesting order, 29 with the VSEL levels ramped over eighth-code steps, so
+  the run took as long as before. A side find: decoding the level with floor() flickered between
+  two codes during the iterations (31.999 against 32), which lost the operating point in cal; half
+  an LSB of offset in the decoder removed it. Not kept, since it saves only the span's two points.
+- **Attempt 2, KLU and a gmin-stepping factor of 3 (not kept).** A cold point took 2.5 s against
+  7.7 s, but in trim_dc (signoff sim, two samples at each corner) 8 of 25 points failed at typ and
+  3 at slow, and KLU alone failed at typ and slow and put fast sample 2 on a wrong point (15.1 mV
+  error). The same KLU failure had been seen before (the note on operating points above).
+- **Attempt 3, node sets from a converged point (not kept).** With all 281 macro nodes set from a
+  converged point the same point took 25 iterations (0.9 s). Any smaller set (every block but the
+  core, the core alone, the generator, the shifters, the bod) or the nodes of a neighbouring code
+  left the search at 1,700 to 2,900 iterations.
+- **Kept: maximum time steps.** ngspice takes the maximum step from the printing step when none is
+  given, so power_up, late_vddl, vref_absent and the timed calibration ran at 5 ns at most; they now
+  allow 25 ns, as function did. power_up at typ: 10 minutes instead of 16 (beside other runs), the
+  same figures within one clock cycle (pgood_time 65.30 against 65.20 us, regulation 0.72 mV).
+  vref_absent at slow, VREF 30 us late: 2.8520 V against 2.8522 V. bod's supply ramps are 1 ms
+  long, so it steps at 1 us at most instead of 100 ns: all 33 runs in 7.6 core-minutes instead of
+  40, every trip within 0.1 mV of the last whole run (signoff sim build/w_bod1u).
+- **Not met: the whole run stays over 30 minutes** (pending, ci_time), with the trim_dc points as
+  they are.
+
+## Corners stage: code_step drove its pins at half VDDH
+
+- **code_step misses its stretch limit at slow once its pins are driven properly: 1,311 ns.** The
+  bench stepped each VSEL pin through 1 kohm while the shared fragment's code-0 source still held
+  it through another 1 kohm, so the pins went to VDDH/2 and the DAC's switches were half driven
+  (found in a helper's run of the keeper attempts above). Fix: the bench's step drives nets of its
+  own, one 1 kohm source a pin, rail to rail. code_step then gives 552 to 1,311 ns (typ 857, slow
+  1,311, fast 552; signoff sim build/w_cs) against 528 to 948 ns before. At slow VOUT slews at
+  about 1.7 V/us, overshoots to 2.750 V and returns with a tail (13 mV high 1.2 us after the step)
+  as the DAC recovers from fb's dip. It is a stretch row, so it is listed in signoff/pending
+  (code_step_stretch) and gates nothing.
