@@ -54,7 +54,7 @@ The drawn core measures 197.1 um × 323.3 um (63,737 um², `make layout`).
 ## Results
 
 The figures below come from this stage's whole run in a fresh clone (`.ci/run` with an empty HOME,
-commit 8d504b7, started 2026-12-24 15:07 UTC on 8 cores, 52 minutes, verdict SIGNOFF OPEN: every
+commit 99b4b6f, started 2026-12-24 19:26 UTC on 8 cores, 46 minutes, verdict SIGNOFF OPEN: every
 failed item is on the pending list; both planted faults caught), typed out by
 `scripts/results_table.py` from its `spec/values.csv`. Every figure is from the leaf blocks'
 schematics (ugen, fbdac, bod, ls, with estimated wire loads) around the drawn core's extraction
@@ -69,8 +69,8 @@ listed in `signoff/pending`.
 |---|---|---|---|---|---|
 | function_typ | ≤ 25 mV | 0.84 | 0.84 | schematic | met |
 | regulation | ≤ 25 mV | 0.72 | 0.62 to 3.22 | schematic | met |
-| pgood_time | ≤ 80 us | 65.2 | 65.2 to 66.4 | schematic | met |
-| startup_settle | ≤ 80 us | 57.18 | 57.18 to 58.84 | schematic | met |
+| pgood_time | ≤ 80 us | 65.3 | 65.3 to 66.4 | schematic | met |
+| startup_settle | ≤ 80 us | 57.28 | 57.28 to 58.84 | schematic | met |
 | seq_route | ≤ 0 | - | - | - | pending: not measured |
 | seq_setup | ≥ 0 ns | - | - | - | pending: not measured |
 | seq_hold | ≥ 0 ns | - | - | - | pending: not measured |
@@ -89,24 +89,24 @@ listed in `signoff/pending`.
 | model_agree | ≤ 5 mV | - | - | - | pending: not measured |
 | ugen_pm | ≥ 50 deg | 64.62 | 60.48 to 67.22 | schematic | met |
 | ugen_startup | ≤ 1 % | 1.133e-05 to 0.02902 | 3.785e-06 to 0.07879 | schematic | met |
-| code_step | ≤ 1000 ns | 749.9 | 528.1 to 947.5 | schematic | met (stretch) |
+| code_step | ≤ 1000 ns | 857 | 551.6 to 1311 | schematic | missed (stretch) |
 | psrr | ≥ 25 dB | 21.14 | 18.72 to 24.35 | schematic | missed (stretch) |
 | cal_timed_code | ≤ 1 LSB | 1 to 5 | 0 to 5 | schematic | pending: missed |
 | cal_timed_error | ≤ 25 mV | 1.027 to 7.164 | 0.935 to 7.164 | schematic | met |
 | vout_without_vref | ≤ 2.7 V | 1.428 to 1.72 | 1.367 to 1.948 | schematic | met |
 | iu_without_vref | ≤ 1 uA | 0.6468 | 0.591 to 0.7099 | schematic | met |
-| ok_vref_absent | ≤ 0.1 V | 9.806e-07 to 9.813e-07 | 7.793e-07 to 1.248e-06 | schematic | met |
-| pgood_vref_absent | ≤ 0.1 V | 0.02718 | 0.02718 to 0.03502 | schematic | met |
+| ok_vref_absent | ≤ 0.1 V | 9.805e-07 to 9.812e-07 | 7.795e-07 to 1.248e-06 | schematic | met |
+| pgood_vref_absent | ≤ 0.1 V | 0.02602 to 0.02602 | 0.02602 to 0.03447 | schematic | met |
 | vref_late_vout | ≤ 2.725 V | 2.698 | 2.698 to 2.852 | schematic | pending: missed |
 | vref_late_pgood_time | ≤ 80 us | 56.51 | 56.51 to 57.71 | schematic | met |
 | vref_late_error | ≤ 25 mV | 3.611 | 0.279 to 3.611 | schematic | met |
-| late_vddl_pgood_low | ≤ 0.1 V | 0.02716 | 0.02716 to 0.03516 | schematic | met |
+| late_vddl_pgood_low | ≤ 0.1 V | 0.02484 | 0.02484 to 0.03339 | schematic | met |
 | late_vddl_pgood_time | ≤ 80 us | 57.9 | 57.9 to 57.9 | schematic | met |
 | late_vddl_error | ≤ 25 mV | 0.675 | 0.441 to 3.093 | schematic | met |
-| late_vddl_untrimmed | reported | -1.19 | -1.587 to 0.712 | schematic | reported (stretch) |
+| late_vddl_untrimmed | reported | -1.192 | -1.591 to 0.705 | schematic | reported (stretch) |
 | recovery_time | ≤ 80 us | 55.7 | 55.3 to 56.6 | schematic | met |
-| pgood_drop | ≤ 2 us | 0.9621 | 0.6802 to 1.224 | schematic | met |
-| vref_at_cal_exit | ≤ 10 mV | 0.788 | 0.712 to 0.891 | schematic | met |
+| pgood_drop | ≤ 2 us | 0.9619 | 0.6801 to 1.224 | schematic | met |
+| vref_at_cal_exit | ≤ 10 mV | 0.787 | 0.712 to 0.892 | schematic | met |
 | release_overshoot | ≤ 300 mV | 67.8 | 64.87 to 69.8 | schematic | met |
 | release_settle | ≤ 500 ns | 77.5 | 56.5 to 99.5 | schematic | met |
 | ugen_dip | ≤ 1 % | 0.04475 to 0.05731 | 0.02441 to 0.07498 | schematic | met |
@@ -129,10 +129,11 @@ listed in `signoff/pending`.
 
 The drawn core alone (`signoff/ancrel_core.toml`) ended SIGNOFF PASS in the same run (DRC 0, LVS
 match, core area 63,737 um²). The crossings are recorded in `doc/crossings.md` (make crossings on
-the circuits of commit 8d504b7, SIGNOFF PASS).
+commit 8d504b7, SIGNOFF PASS). No circuit has changed since; the bod and code_step benches have,
+and the crossings were not rerun.
 
 The function bench of that run (typical corner, schematic blocks with the extracted core), plotted
-by `scripts/plot_function.py`: power-up, the six calibration trials, PGOOD at 65.2 us, then every
+by `scripts/plot_function.py`: power-up, the six calibration trials, PGOOD at 65.3 us, then every
 code at no load and 500 uA.
 
 ![function bench at typical](doc/function_typ.png)
@@ -154,12 +155,12 @@ through the load for 3.2 us. PGOOD is low until 10 us after the calibration ends
                  # (the function bench: power-up, calibration, every code at 0 and 500 uA)
     make test    # the tests: the measurement code's tests, then signoff's whole run
 
-`make sim` runs one co-simulation of 120 us on one core: 8 minutes as the function bench of the
-whole run above, beside the other runs (6.5 minutes with three other runs beside it).
-`make test` took 52 minutes on 8 cores in that run (`.ci/run` in a fresh clone with an empty
-HOME), over the 30-minute aim (pending, ci_time): the 30 trim_dc runs (5 to 6 minutes each, every
-one a series of .op searches) fill the cores for 27 minutes, and power_up (16 minutes at each
-corner), cal_timed (8 minutes a case) and the late-supply cases follow. `make test` is
+`make sim` runs one co-simulation of 120 us on one core: 6 minutes as the function bench of the
+whole run above, beside the other runs. `make test` took 46 minutes on 8 cores in that run
+(`.ci/run` in a fresh clone with an empty HOME), over the 30-minute aim (pending, ci_time): its
+runs add up to about 340 core-minutes, 131 of them in the 30 trim_dc runs (4 to 5 minutes each,
+every one a series of cold .op searches), then cal_timed (9 minutes a case), trim_hold, power_up
+(10 minutes at each corner) and the late-supply cases. `make test` is
 what `.ci/run` runs, after it installs what the project uses. Both need the tools of this machine:
 ngspice 45 with d_cosim and Icarus's ivlng, Icarus Verilog, KLayout with its Python module,
 python3 with pytest, the IHP SG13G2 kit in `$PDK_ROOT`, and **signoff**, the project's sign-off

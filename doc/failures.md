@@ -378,8 +378,10 @@ of that run's trim_dc deck at typ sample 1, or from signoff sim where named.
   vref_absent at slow, VREF 30 us late: 2.8520 V against 2.8522 V. bod's supply ramps are 1 ms
   long, so it steps at 1 us at most instead of 100 ns: all 33 runs in 7.6 core-minutes instead of
   40, every trip within 0.1 mV of the last whole run (signoff sim build/w_bod1u).
-- **Not met: the whole run stays over 30 minutes** (pending, ci_time), with the trim_dc points as
-  they are.
+- **Not met: the whole run stays over 30 minutes** (pending, ci_time). The whole run of commit
+  99b4b6f (fresh clone, empty HOME) took 46 minutes against 52, its runs 340 core-minutes against
+  390, with the same figures (SIGNOFF OPEN, both faults caught). trim_dc's cold points are as they
+  were: 131 core-minutes.
 
 ## Corners stage: code_step drove its pins at half VDDH
 
