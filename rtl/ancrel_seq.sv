@@ -18,9 +18,8 @@ module ancrel_seq #(
 
   localparam logic [5:0] TRIM_RESET = 6'b100000;
   localparam int TRIAL_CYCLES = RECLOSE_CYCLES + BIT_CYCLES;
-  localparam int LONGEST = BIAS_CYCLES > CLOSE_CYCLES ?
-      (BIAS_CYCLES > TRIAL_CYCLES ? BIAS_CYCLES : TRIAL_CYCLES) :
-      (CLOSE_CYCLES > TRIAL_CYCLES ? CLOSE_CYCLES : TRIAL_CYCLES);
+  localparam int BIAS_OR_CLOSE = BIAS_CYCLES > CLOSE_CYCLES ? BIAS_CYCLES : CLOSE_CYCLES;
+  localparam int LONGEST = BIAS_OR_CLOSE > TRIAL_CYCLES ? BIAS_OR_CLOSE : TRIAL_CYCLES;
   localparam int CW = $clog2(LONGEST + 1);
 
   typedef enum logic [1:0] {

@@ -162,9 +162,9 @@ def main():
             "set pair = ( )": pair_line,
             "let d_set = 0": f"let d_set = {d_set:.9g}",
         }, header, netlist)
-        timed = read_figures(log, ["timed_code", "t_cal_exit_us", "close_us", "settled_from_us", "err_mv"])
-        if timed["t_cal_exit_us"] + timed["close_us"] > timed["settled_from_us"]:
-            raise BenchError(f"calibration ended at {timed['t_cal_exit_us']:.2f} us, too late for the settled "
+        timed = read_figures(log, ["timed_code", "t_cal_exit_us", "t_pgood_us", "settled_from_us", "err_mv"])
+        if timed["t_pgood_us"] > timed["settled_from_us"]:
+            raise BenchError(f"PGOOD rose at {timed['t_pgood_us']:.2f} us, too late for the settled "
                              f"window from {timed['settled_from_us']} us")
     except (BenchError, OSError) as error:
         print(f"cal_timed: {error}", file=sys.stderr)
@@ -177,6 +177,7 @@ def main():
     print(f"timed_code = {timed['timed_code']:.0f}")
     print(f"code_err_lsb = {abs(timed['timed_code'] - settled['op_code']):.0f}")
     print(f"t_cal_exit_us = {timed['t_cal_exit_us']:.3f}")
+    print(f"t_pgood_us = {timed['t_pgood_us']:.3f}")
     print(f"err_mv = {timed['err_mv']:.3f}")
     return 0
 

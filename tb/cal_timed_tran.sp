@@ -58,11 +58,12 @@ let timed_code = 32 * (b5 gt vhalf) + 16 * (b4 gt vhalf) + 8 * (b3 gt vhalf) + 4
 let t_cal_exit_us = t_calx * 1e6
 print timed_code t_cal_exit_us
 
-* settled error at code 15 once PGOOD is up, CLOSE (100 cycles, 10 us) after the calibration
-let close_us = 10
+* settled error at code 15 once PGOOD is up
+meas tran t_pg when v(pgood)=$&vhalf rise=1
+let t_pgood_us = t_pg * 1e6
 let settled_from = 38.5u
 let settled_from_us = settled_from * 1e6
-print close_us settled_from_us
+print t_pgood_us settled_from_us
 meas tran vout_run avg v(vout) from=$&settled_from to=40u
 let err_mv = abs(vout_run - 2.7) * 1e3
 print err_mv

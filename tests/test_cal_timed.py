@@ -77,12 +77,14 @@ def test_figures_missing_or_garbled_fail(log):
         cal_timed.read_figures(log, ["op_code", "err_mv"])
 
 
-@pytest.mark.parametrize("d_code,d_next", [(-30.0, -28.0), (28.0, 30.0), (-28.0, -30.0)])
-def test_offset_between_balances(d_code, d_next):
+@pytest.mark.parametrize("d_code,d_next,d_set", [
+    (-30.0, -28.0, -29.4),
+    (28.0, 30.0, 28.6),
+    (-28.0, -30.0, -28.6),   # the balance falls with the code
+])
+def test_offset_between_balances(d_code, d_next, d_set):
     print("offset: 0.3 LSB from the code's balance towards the next, either slope")
-    d_set = d_code + 0.3 * (d_next - d_code)
     assert cal_timed.check_offset(d_code, d_next, d_set, 0.3) == d_set
-    assert abs(d_set - d_code) == pytest.approx(0.6)
 
 
 @pytest.mark.parametrize("d_code,d_next,d_set", [
