@@ -54,7 +54,7 @@ The drawn core measures 197.1 um × 323.3 um (63,737 um², `make layout`).
 ## Results
 
 The figures below come from this stage's whole run in a fresh clone (`.ci/run` with an empty HOME,
-commit 99b4b6f, started 2026-12-24 19:26 UTC on 8 cores, 46 minutes, verdict SIGNOFF OPEN: every
+commit 927fd96, started 2026-12-24 20:40 UTC on 8 cores, 53 minutes, verdict SIGNOFF OPEN: every
 failed item is on the pending list; both planted faults caught), typed out by
 `scripts/results_table.py` from its `spec/values.csv`. Every figure is from the leaf blocks'
 schematics (ugen, fbdac, bod, ls, with estimated wire loads) around the drawn core's extraction
@@ -155,10 +155,12 @@ through the load for 3.2 us. PGOOD is low until 10 us after the calibration ends
                  # (the function bench: power-up, calibration, every code at 0 and 500 uA)
     make test    # the tests: the measurement code's tests, then signoff's whole run
 
-`make sim` runs one co-simulation of 120 us on one core: 6 minutes as the function bench of the
-whole run above, beside the other runs. `make test` took 46 minutes on 8 cores in that run
-(`.ci/run` in a fresh clone with an empty HOME), over the 30-minute aim (pending, ci_time): its
-runs add up to about 340 core-minutes, 131 of them in the 30 trim_dc runs (4 to 5 minutes each,
+`make sim` runs one co-simulation of 120 us on one core: 6 to 8 minutes as the function bench of the
+whole run above, beside the other runs. `make test` took 53 minutes on 8 cores in that run
+(`.ci/run` in a fresh clone with an empty HOME), and 46 minutes in the run of commit 99b4b6f just
+before it, whose runs were the same and gave the same figures (each run took about 13 % longer
+the second time). Both are over the 30-minute aim (pending, ci_time): the runs add up to 340 to
+390 core-minutes, 131 to 145 of them in the 30 trim_dc runs (4 to 5 minutes each,
 every one a series of cold .op searches), then cal_timed (9 minutes a case), trim_hold, power_up
 (10 minutes at each corner) and the late-supply cases. `make test` is
 what `.ci/run` runs, after it installs what the project uses. Both need the tools of this machine:

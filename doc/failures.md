@@ -381,7 +381,8 @@ of that run's trim_dc deck at typ sample 1, or from signoff sim where named.
 - **Not met: the whole run stays over 30 minutes** (pending, ci_time). The whole run of commit
   99b4b6f (fresh clone, empty HOME) took 46 minutes against 52, its runs 340 core-minutes against
   390, with the same figures (SIGNOFF OPEN, both faults caught). trim_dc's cold points are as they
-  were: 131 core-minutes.
+  were: 131 core-minutes. The next whole run (commit 927fd96, the same runs and figures) took 53
+  minutes: every run took about 13 % longer, trim_dc 145 core-minutes.
 
 ## Corners stage: code_step drove its pins at half VDDH
 
