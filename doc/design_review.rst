@@ -81,7 +81,8 @@ yet is in ``signoff/pending``.
      - No Cff meets both the feedback factor and the code-step time at slow.
      - serious
      - Cp at fb of at most 0.25 pF; Cff about 1 pF. With its pins driven rail to rail the code
-       step takes 1,311 ns at slow (stretch, pending).
+       step takes 1,311 ns at slow (stretch, pending; whole run of 927fd96, schematic blocks
+       with the extracted core).
      - fbdac_dc (fb_capacitance); loop_ac; code_step (stretch).
    * - Case 1
      - The trim is found once but its input-referred worth follows temperature.
@@ -140,7 +141,8 @@ yet is in ``signoff/pending``.
      - A second start-up sense on the copies' own bias turns the start-up down once the copies
        carry about 0.6 Iu, so they stay near 0.6 uA with VREF at 0 V or low (a series device on
        VREF alone was not enough: the copies ran 5 times high up to VREF = 0.6 V).
-       Not met: with VREF 20 us late VOUT peaks at 2.852 V at slow, from the DAC's recovery
+       Not met: with VREF 20 us late VOUT peaks at 2.852 V at slow (whole run of 927fd96,
+       schematic blocks with the extracted core), from the DAC's recovery
        and then the generator's Iu rising 9 % as its start-up turns off (pending after three
        attempts).
      - vref_absent (vout_without_vref, iu_without_vref, ok and PGOOD with VREF at 0 V and 0.6 V;

@@ -106,6 +106,13 @@ def check_offset(d_code, d_next, d_set, fraction):
     return d_set
 
 
+def check_settled_window(t_pgood_us, settled_from_us):
+    """The settled error's window must start once PGOOD is up."""
+    if t_pgood_us > settled_from_us:
+        raise BenchError(f"PGOOD rose at {t_pgood_us:.2f} us, too late for the settled "
+                         f"window from {settled_from_us} us")
+
+
 def run_deck(deck, run_dir, name, settings, header, netlist):
     """Write deck into run_dir with the corner's header, the cells and the settings, run ngspice."""
     text = (ROOT / "tb" / deck).read_text()
@@ -163,9 +170,7 @@ def main():
             "let d_set = 0": f"let d_set = {d_set:.9g}",
         }, header, netlist)
         timed = read_figures(log, ["timed_code", "t_cal_exit_us", "t_pgood_us", "settled_from_us", "err_mv"])
-        if timed["t_pgood_us"] > timed["settled_from_us"]:
-            raise BenchError(f"PGOOD rose at {timed['t_pgood_us']:.2f} us, too late for the settled "
-                             f"window from {timed['settled_from_us']} us")
+        check_settled_window(timed["t_pgood_us"], timed["settled_from_us"])
     except (BenchError, OSError) as error:
         print(f"cal_timed: {error}", file=sys.stderr)
         return 1

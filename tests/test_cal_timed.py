@@ -104,6 +104,17 @@ def test_offset_equal_balances_fail():
         cal_timed.check_offset(1.0, 1.0, 1.0, 0.3)
 
 
+def test_settled_window_after_pgood():
+    print("window: PGOOD at 38.404 us, the settled window from 38.5 us")
+    cal_timed.check_settled_window(38.404, 38.5)
+
+
+def test_settled_window_before_pgood_fails():
+    print("window: PGOOD at 38.6 us, after the window's start")
+    with pytest.raises(cal_timed.BenchError):
+        cal_timed.check_settled_window(38.6, 38.5)
+
+
 def test_missing_environment_fails(monkeypatch, capsys):
     print("command: no signoff environment")
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_BAL"):
