@@ -39,6 +39,7 @@ meas tran iibm avg i(vmib) from=10u to=19u
 let idd_ua = (ipin + iibm)*1e6
 echo "idd_ua = $&idd_ua"
 meas tran ok_2v5_max_v max v(ok) from=1020u to=1040u
+wrdata $inputdir/bod.txt v(vh) v(ok)
 
 * ---- part 2: Vref absent, then ramping ----
 alterparam tri=0
