@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 JOBS ?= $(shell nproc)
 
-.PHONY: all rtl layout layout-png sim test pytest signoff pending crossings clean
+.PHONY: all rtl layout layout-png sim test pytest signoff pending crossings plots clean
 
 all: rtl
 
@@ -72,6 +72,18 @@ crossings: rtl layout
 	  "Written by make crossings from one signoff run of signoff/crossings/ancrel_crossings.toml: each block's shortest bench at the crossings of the specification's ranges, schematic blocks with the extracted core." \
 	  build/signoff/ancrel_crossings/spec
 
+
+# Datasheet plots from three benches at the typical corner, outside CI; the PNGs go into doc/.
+# bod runs without mismatch samples: its typical run still prints fall_v and rise_v.
+PLOTS := build/plots
+plots: rtl layout
+	signoff sim signoff/ancrel.toml load_step --corner typ --out $(PLOTS)/load_step -j 2
+	signoff sim signoff/ancrel.toml loop_ac --corner typ --at iload=0 --out $(PLOTS)/loop_ac -j 2
+	signoff sim signoff/ancrel.toml bod --corner typ --samples 0 --out $(PLOTS)/bod -j 2
+	python3 scripts/plot_benches.py load-step $(PLOTS)/load_step/spec/load_step/typ_vdd_3.0 doc/load_step_typ.png
+	python3 scripts/plot_benches.py loop-gain $(PLOTS)/loop_ac/spec/loop_ac/typ_code_0_iload_0.0 \
+	  $(PLOTS)/loop_ac/spec/loop_ac/typ_code_15_iload_0.0 doc/loop_gain_typ.png
+	python3 scripts/plot_benches.py bod $(PLOTS)/bod/spec/bod/typ doc/bod_trips_typ.png
 
 clean:
 	rm -rf build

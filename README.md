@@ -177,3 +177,4 @@ Other targets, outside CI, write their records into `doc/`:
 | `make layout` | draws the core (`build/layout/ancrel_core.gds`, never committed) | |
 | `make layout-png` | the picture of the drawn core | `doc/core_layout.png` |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges | `doc/crossings.md` |
+| `make plots` | the load_step, loop_ac (codes 0 and 15, no load) and bod benches at the typical corner, plotted by `scripts/plot_benches.py` | `doc/load_step_typ.png`, `doc/loop_gain_typ.png`, `doc/bod_trips_typ.png` |
