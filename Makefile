@@ -1,6 +1,7 @@
 # ANCREL: build the sequencer's simulation model, run the main job, run the tests.
 #   make sim    the whole circuit with its sequencer at the typical corner (function bench)
 #   make test   the measurement tests, then signoff's whole run on every configuration in signoff/
+#   make flow   the sequencer through the stock OpenROAD flow into build/flow (signoff's bench seq_flow)
 # Needs: ngspice (with d_cosim and Icarus's ivlng), iverilog, python3 with pytest, signoff, and the
 # IHP SG13G2 kit in $$PDK_ROOT.
 
@@ -9,7 +10,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 JOBS ?= $(shell nproc)
 
-.PHONY: all rtl layout layout-png sim test pytest signoff pending crossings clean
+.PHONY: all rtl layout layout-png sim flow test pytest signoff pending crossings clean
 
 all: rtl
 
@@ -44,6 +45,9 @@ layout-png: doc/core_layout.png
 
 sim: rtl layout
 	signoff sim signoff/ancrel.toml function --corner typ --out build/sim -j 1
+
+flow:
+	python3 flow/flow.py build/flow
 
 pytest:
 	python3 -m pytest -q tests
