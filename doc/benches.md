@@ -75,3 +75,48 @@ lines on Metal1 to Metal5 and TopMetal2. It prints `lub_violations` and `wide_sp
 `make crossings` runs the block benches at the crossings of the specification's ranges (slow and
 cold; fast and hot at 3.0 V; slow MOS with fast passives and the reverse), with the configuration
 `signoff/crossings/ancrel_crossings.toml`, and records the figures in `doc/crossings.md`.
+
+## Sequencer flow
+
+`flow/flow.py` takes the sequencer (`rtl/ancrel_seq.sv`, read by Yosys's slang front end) through
+the stock OpenROAD-flow-scripts flow of the ihp-sg13g2 platform, from synthesis to the routed and
+filled layout, and then times the routed design itself. You run it with `make flow`, which works
+in `build/flow`, or through signoff as the command bench seq_flow, which works in
+`$SIGNOFF_DIR/flow`. The script needs `$FLOW_HOME`, uses two cores and writes nothing into the
+source tree.
+
+The clock (clk) runs at 10 MHz. The flow repairs and times the platform's two library corners,
+slow (1.08 V, 125 C) and fast (1.32 V, -40 C), with a hold margin of 0.1 ns. The SDC
+(`flow/ancrel_seq.sdc`) derates every cell and net by 5 % (early 0.95, late 1.05) and gives clk an
+uncertainty of 0.2 ns for setup and 0.05 ns for hold. The outputs leave 20 ns of the period to
+the macro's level shifters. rst_n, vddh_ok and cmp are asynchronous, so they have no hold check,
+and their paths inside the block are bounded to 10 ns (to the registers, and from the reset
+inputs through the gate to pgood). Note that both corners read the flow's one nominal extraction
+(`6_final.spef`), so no RC corner is applied beyond the derate.
+
+After routing, OpenSTA reads the final database, SDC and SPEF at both corners, and the script
+prints these figures:
+
+| figure | meaning |
+|---|---|
+| route_violations | the detailed router's last violation count, which must equal the entries of its DRC report |
+| setup_slack_ns | worst setup and recovery slack over both corners, the 10 ns bounds included |
+| hold_slack_ns | worst hold and removal slack over both corners |
+| cells | instances of the routed design, fill cells left out |
+| area_um2 | the area of those instances |
+
+The script exits non-zero when a report, a figure or the derate in the final SDC is missing, or
+when check_setup finds the constraints incomplete. It reports each stage, the slack of each path
+group at each corner and any slew, capacitance or fanout violator on stderr.
+
+Run `signoff sim signoff/ancrel.toml seq_flow --out build/sf -j 1` on commit 4be25b9 gave these
+figures in 1 min 43 s (wall clock):
+
+| corner | setup slack (ns) | hold slack (ns) |
+|---|---|---|
+| slow | 9.2073 | 0.3742 |
+| fast | 9.5498 | 0.1292 |
+
+It routed with 0 violations, and the block has 168 cells in 2621.8 um2. The worst setup slack is
+that of the bound from the reset inputs to pgood. LVS of the logic is not done in this stage,
+because the flow's `make lvs` fails as installed.
