@@ -2,8 +2,8 @@
 #   make sim    the whole circuit with its sequencer at the typical corner (function bench)
 #   make test   the measurement tests, then signoff's whole run on every configuration in signoff/
 #   make flow   the sequencer through the stock OpenROAD flow into build/flow (signoff's bench seq_flow)
-# Needs: ngspice (with d_cosim and Icarus's ivlng), iverilog, python3 with pytest, signoff, and the
-# IHP SG13G2 kit in $$PDK_ROOT.
+# Needs: ngspice (with d_cosim and Icarus's ivlng), iverilog, python3 with pytest, signoff, the
+# IHP SG13G2 kit in $$PDK_ROOT, and for the flow OpenROAD-flow-scripts in $$FLOW_HOME.
 
 SHELL := /bin/bash
 CONFIGS := $(wildcard signoff/*.toml)
