@@ -10,7 +10,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 JOBS ?= $(shell nproc)
 
-.PHONY: all rtl layout layout-png sim flow test pytest signoff pending crossings plots clean
+.PHONY: all rtl layout layout-png sim flow test pytest signoff pending crossings plots model-temperature clean
 
 all: rtl
 
@@ -88,6 +88,11 @@ plots: rtl layout
 	python3 scripts/plot_benches.py loop-gain $(PLOTS)/loop_ac/spec/loop_ac/typ_code_0_iload_0.0 \
 	  $(PLOTS)/loop_ac/spec/loop_ac/typ_code_15_iload_0.0 doc/loop_gain_typ.png
 	python3 scripts/plot_benches.py bod $(PLOTS)/bod/spec/bod/typ doc/bod_trips_typ.png
+# The model's error over temperature with the trim code held, outside CI; the record is
+# doc/model_temperature.md, from the model's block runs at each temperature.
+model-temperature: rtl layout
+	signoff sim signoff/ancrel.toml model --corner typ --out build/records/model -j 1
+	python3 scripts/model_temperature.py build/records/model/spec/model/typ doc/model_temperature.md
 
 clean:
 	rm -rf build

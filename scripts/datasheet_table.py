@@ -1,0 +1,67 @@
+#!/usr/bin/env python3
+"""ANCREL datasheet's electrical characteristics"""
+
+import csv
+import statistics
+import sys
+
+from results_table import limit_text, pending_rows, rows, within
+
+# what each bench simulates, by the figure's bench
+SOURCES = {
+    "model": "model against schematic blocks with the extracted core",
+    "seq_tb": "sequencer RTL with the model, Icarus",
+    "seq_reset": "sequencer RTL, Icarus",
+    "seq_flow": "routed sequencer, OpenROAD",
+    "layout_rules": "drawn core's GDS",
+    "core_trim": "extracted core alone",
+}
+NETLIST_SOURCE = "schematic blocks with the extracted core"
+
+
+def number(value):
+    return f"{value:.4g}"
+
+
+def typical(entries):
+    """The typical corner's nominal run, or the median of its mismatch samples."""
+    nominal = [value for where, value in entries if where == "typ"]
+    if nominal:
+        return number(nominal[0])
+    samples = [value for where, value in entries if where.split()[0] == "typ"]
+    return number(statistics.median(samples)) + " (median)" if samples else "-"
+
+
+def status_of(row, values, listed):
+    if row.get("statistic") or not ("min" in row or "max" in row):
+        status = "reported"
+    elif not values:
+        status = "not measured"
+    else:
+        status = "met" if all(within(row, value) for value in values) else "missed"
+    if row.get("stretch"):
+        status += " (stretch)"
+    return ("pending: " if row["name"] in listed else "") + status
+
+
+def main(path):
+    listed = pending_rows()
+    entries = {}
+    with open(path, newline="") as handle:
+        for entry in csv.DictReader(handle):
+            entries.setdefault(entry["row"], []).append((entry["where"], float(entry["value"])))
+    print("| row | parameter | limit | min | typical | max | simulated on | status |")
+    print("|---|---|---|---|---|---|---|---|")
+    for row in rows():
+        got = entries.get(row["name"], [])
+        values = [value for _, value in got]
+        low, high = (number(min(values)), number(max(values))) if values else ("-", "-")
+        source = SOURCES.get(row["figure"].split(".")[0], NETLIST_SOURCE)
+        print(f"| {row['name']} | {row['about']} | {limit_text(row)} | {low} | {typical(got)} | {high} "
+              f"| {source} | {status_of(row, values, listed)} |")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        sys.exit("usage: datasheet_table.py SIGNOFF_RUN/spec/values.csv")
+    main(sys.argv[1])

@@ -64,6 +64,45 @@ and sets the code, the trim code, cal and the load from parameters.
 | ls_tb | the shifters' up and down paths, the non-overlap gaps, VDDH or VDDL absent | gap_on_ns, gap_off_ns, forced states |
 | core_trim | the drawn core alone (signoff/ancrel_core.toml), loop closed, trim at 32, 0 and 63 | span_mv |
 
+## Real-number model
+
+`model/ancrel_model.sv` holds the macro's equations with the pins of `ip/ancrel.sp` (reals for
+the supplies, VREF and VOUT) and one extra real input, `iload`, for the load's current:
+
+    Iu = VREF / Rset,   VOUT = VREF + (VOS - step x (trim - 32)) + Rfix x Iu x sum(W_k x VSEL_k) - Rout x iload
+
+VOUT moves towards that value with the loop's time constant, no faster than the measured slew
+rate, and stays between VSS and VDDH - 0.3 V. With cal high (and VDDL present), VOUT goes to a
+rail on the sign of the offset left by the trim, and cmp_l = VOUT > VDDH/2. ok_l is high while
+VDDH is above the brown-out trip (falling and rising trips kept apart) and VREF is above its
+present threshold. Without VDDL, cal is forced low, cmp_l and ok_l read 0, and the trim holds.
+
+The `model` bench (`tb/model_bench.py`) finds every parameter at the run's corner, from three
+short block runs. `tb/model_gen.sp` runs the generator into the DAC, with fb and out held by
+sources, and gives Iu (the DAC reference over 4), Rset = VREF / Iu, each bit's weight in Iu and
+Rfix. `tb/model_loop.sp` closes the core's follower loop on the DAC, biased by the generator,
+and gives the offset at trim 32, the trim step (trim 0 to 63), Rout at 500 uA, the time constant
+of a 100 mV code step and the slew rate of a 1.5 V step. `tb/bod.sp` gives the trips and the VREF
+threshold. The bench then runs `tb/model_tb.sv` in Icarus: the same settled trim search as
+trim_dc (each trial held 20 us), then every code at no load and 500 uA. It runs `tb/trim_dc.sp`
+on the transistor macro in its own folder and compares the two at each of the 32 points.
+
+| figure | meaning |
+|---|---|
+| err_max_mv | the largest difference between the model and the transistor macro (row model_agree) |
+| ideal_err_mv | the model's own largest error against 1.2 V + code x 100 mV (own row model_ideal) |
+| macro_err_mv | the transistor macro's largest error in the same run |
+| model_trim, macro_trim | the two searches' codes |
+| rset_ohm, rfix_ohm, w0 to w3, vos_v, trim_step_v, rout_ohm, tau_ns, slew_v_per_ns, bod_fall_v, bod_rise_v, vref_ok_v | the model's parameters |
+
+The planted fault `rset_eleven_units` builds Rset from eleven units. Iu is then 9 % high, and
+the model's own error reaches 137.3 mV at code 15 at typ (signoff sim of the model bench on a
+patched copy, schematic blocks with the extracted core), so model_ideal fails.
+
+`make model-temperature` repeats the model's block runs at -40 to 85 C at the typical process,
+holds the trim code found at 27 C, and records the model's error at every code in
+`doc/model_temperature.md`.
+
 ## Layout rules
 
 `layout/rules.py` measures two of the kit's rules on the core's GDS: every part of an N+ area

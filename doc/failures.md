@@ -395,3 +395,20 @@ of that run's trim_dc deck at typ sample 1, or from signoff sim where named.
   about 1.7 V/us, overshoots to 2.750 V and returns with a tail (13 mV high 1.2 us after the step)
   as the DAC recovers from fb's dip. It is a stretch row, so it is listed in signoff/pending
   (code_step_stretch) and gates nothing.
+
+## Model stage: the real-number model
+
+- **The model's first trial read no offset.** The offset left by the trim was computed in an
+  `always @*` block, which Icarus runs only on a change of its inputs. The trim starts at 100000
+  and the first trial is 100000 too, so the block never ran before that trial and the offset read
+  0: with any positive offset the search cleared bit 5 and ended at 31. Found by the model's own
+  test (an offset of 10.3 steps must end at code 42; it ended at 31). Fix: continuous assignments
+  of reals, which are evaluated at time 0. The first whole-corner runs of the model bench had
+  negative offsets at every corner, where the right answer also clears bit 5, so their figures
+  stand (model_agree 0.13 to 0.37 mV, signoff sim build/w_model and build/w_model2).
+- **bod.sp's operating point fails at the typical process at -10 C** ("timestep too small",
+  trouble with node vh), found when `make model-temperature` first ran every block of the model
+  at -40, -10, 27, 55 and 85 C. It passes at the three corners' own temperatures (-40, 27 and
+  85 C). Not mended: the temperature record takes the brown-out trips from the model bench's run
+  at 27 C instead, since they do not bear on VOUT. The brown-out bench has not been run at -10 C
+  otherwise; its trips there are unknown.

@@ -1,0 +1,197 @@
+# ANCREL datasheet
+
+ANCREL is a programmable regulator hard macro on IHP SG13G2 for an image sensor's pixel
+reset-drain rail. From a 3.0 to 3.6 V supply it sets VOUT from 1.2 V to 2.7 V in 100 mV steps,
+chosen by the four VSEL pins, within ±25 mV over corners and mismatch, into 50 pF and a load of
+0 to 500 uA. A sequencer on the 1.2 V supply, clocked at 10 MHz, cancels the error amplifier's
+offset at power-up and after every brown-out, then closes the loop and raises PGOOD.
+
+The output is not divided down. A 4-bit current DAC sinks code × Iu from the feedback node
+through Rfix, so the amplifier always runs as a unity-gain follower of VREF and
+
+    VOUT = VREF + Rfix · code · Iu,   Iu = VREF / Rset,   Rset = 12 Rfix
+         = VREF · (1 + code / 12) = 1.2 V + code · 100 mV
+
+Rfix and Rset are units of the same resistor, so its sheet spread and temperature coefficient
+cancel in VOUT. The loop's gain and phase do not change with the code.
+
+## Block diagram
+
+```
+ VDDH 3.0-3.6 V                                                          VDDL 1.2 V
+   |                                                                         |
+ VREF ─┬─► [ugen] OTA + NMOS follower: Vref on Rset = 12 units ─ cascoded PMOS copies of Iu
+       │                          ├─► idac 4 Iu ─► [fbdac] 4 b cascoded sinks, steered, sink code·Iu from FB
+       │                          ├─► ibea, ibtrm ─► [core = ea + trim]
+       │                          └─► ibbod ─► [bod] ── ok (VDDH good AND Vref present) ──┐
+       └──inp──► [ea] folded cascode ─► class-AB ─► VOUT ─┬─ 50 pF + 0..500 uA            │
+                   ▲ fb ◄── Rfix ‖ Cff ◄──────────────────┘                               │
+                   │ tp/tn ◄── [trim] 6 b steering                                        │
+ VSEL[3:0] (VDDH pins) ─► fbdac                                                            │
+ [ls] up: trim[5:0], cal (break-before-make, forced 0 without VDDL)  down: cmp, ok ◄──────┘
+        ▲▼ 1.2 V side
+ [seq] SystemVerilog, 10 MHz: CLK, RST_N in; PGOOD out
+```
+
+## Pins
+
+| pin | direction | level | function |
+|---|---|---|---|
+| VDDH | supply | 3.0 to 3.6 V | analog supply; the brown-out detector watches it |
+| VDDL | supply | 1.2 V ± 10 % | logic supply of the sequencer and the low side of the level shifters |
+| VSS | supply | 0 V | ground of both domains |
+| VREF | input | 1.2 V | reference from outside; the macro detects its absence |
+| VOUT | output | 1.2 to 2.7 V | the regulated rail; needs its 50 pF load capacitor |
+| VSEL[3:0] | input | VDDH | output code, binary, asynchronous, no level shifter |
+| CLK | input | VDDL | 10 MHz sequencer clock |
+| RST_N | input | VDDL | active-low reset of the sequencer |
+| PGOOD | output | VDDL | high when the macro is trimmed, its loop is closed, VDDH is above the brown-out trip and VREF is present |
+
+The supplies may come up in either order. Hold RST_N low until VDDL is in range, at every rise
+of VDDL: the sequencer's registers have no defined state before that, and RST_N is what resets
+them. While VDDL is absent, a VDDL-present sense on the VDDH side forces cal low, so the loop
+stays closed and VOUT stays regulated, with the amplifier's offset untrimmed. The sequencer
+releases its reset through two flops of its own, so RST_N may rise at any time once VDDL is up
+and CLK runs; the calibration then starts.
+
+VSEL has no register, so VOUT follows each bit as it arrives. Change the four bits together. A
+skew between the bits makes VOUT move towards the code seen in between. From the model's time
+constant (147 ns at typical, model bench run), a 10 ns skew at a change from 7 to 8 moves VOUT by
+about 45 mV for a moment before it settles on the new code.
+
+## Operation
+
+| mode | entered when | VOUT | PGOOD |
+|---|---|---|---|
+| OFF | RST_N low, or VDDH below the brown-out trip, or VREF absent | regulated on trim 100000 with VDDH and VREF up; below 2.7 V without VREF | 0 |
+| BIAS | reset released | regulated on trim 100000 | 0 |
+| CAL | 200 cycles (20 us) later, once Iu and every bias have settled | moves between the rails | 0 |
+| CLOSE | the search is done, 6 trials of 42 cycles (25.2 us) | regulated on the found trim | 0 |
+| RUN | 100 cycles (10 us) later | regulated | 1 |
+
+During calibration the loop is open in each trial. The amplifier's inputs are both held at VREF
+and its output acts as a comparator, so VOUT swings towards VDDH or VSS through your load for
+about 25 us. Nothing on the rail should depend on VOUT until PGOOD is high. A trial sets one trim
+bit, closes the loop for 10 cycles, opens it for 32 cycles and reads whether VOUT is above VDDH/2.
+If VOUT is high the bit is kept. The search runs from bit 5 to bit 0 and starts again after every
+reset and every brown-out.
+
+PGOOD means that the offset trim has been found, the loop is closed, VDDH is above the
+brown-out trip and VREF is present. It is the sequencer's register gated by RST_N and by the
+brown-out detector's output, so it falls without a clock edge. PGOOD does not watch VOUT. Below
+3.0 V a high code can drop out while PGOOD is still high, which is outside the supply range.
+
+From a 10 us VDDH ramp with VDDL, VREF and CLK present and RST_N high, PGOOD rises after
+65.3 to 66.4 us (pgood_time in the whole run named below). When VDDH falls below the trip, PGOOD
+falls within 1.3 us (pgood_drop), and the macro recalibrates once VDDH is back above the rising
+trip (recovery_time, at most 56.6 us in the same run).
+
+## Electrical characteristics
+
+The table is typed out by `scripts/datasheet_table.py` from the `spec/values.csv` of one whole
+sign-off run: `.ci/run` in a fresh clone of commit 927fd96, on 8 cores. That run came before the
+model and the sequencer's bench and flow, so their rows read "not measured" here. Each row's
+limit is the specification's, or the project's own from cal_timed_code on. Minimum and maximum
+span the typical, slow and fast corners and their mismatch samples. "typical" is the typical
+corner's nominal run, or the median of its samples where the row runs on samples only. Every
+row in that run simulated the generator, DAC, brown-out detector and level shifters as
+schematics with estimated wire loads, around the drawn core's extraction (capacitance only).
+
+| row | parameter | limit | min | typical | max | simulated on | status |
+|---|---|---|---|---|---|---|---|
+| function_typ | Whole circuit with its sequencer: calibrate, then every code at no load and 500 uA | ≤ 25 mV | 0.84 | 0.84 | 0.84 | schematic blocks with the extracted core | met |
+| regulation | Whole circuit with its sequencer, after power-up and after a brown-out: codes 8, 15 at 500 uA, and 0 | ≤ 25 mV | 0.62 | 0.72 | 3.22 | schematic blocks with the extracted core | met |
+| pgood_time | Power-good after a 10 us supply ramp, code 8 | ≤ 80 us | 65.3 | 65.3 | 66.4 | schematic blocks with the extracted core | met |
+| startup_settle | Output within 1% of its code-8 value after a 10 us supply ramp | ≤ 80 us | 57.28 | 57.28 | 58.84 | schematic blocks with the extracted core | met |
+| seq_route | Sequencer through the stock OpenROAD flow: routing violations | ≤ 0 | - | - | - | routed sequencer, OpenROAD | pending: not measured |
+| seq_setup | Worst setup slack at the slow and fast corners, 5% derate | ≥ 0 ns | - | - | - | routed sequencer, OpenROAD | pending: not measured |
+| seq_hold | Worst hold slack at the slow and fast corners, 5% derate | ≥ 0 ns | - | - | - | routed sequencer, OpenROAD | pending: not measured |
+| seq_bench | Self-checking sequencer bench around the model | ≤ 0 | - | - | - | sequencer RTL with the model, Icarus | pending: not measured |
+| seq_reset | Outputs unknown after reset, in Icarus | ≤ 0 | - | - | - | sequencer RTL, Icarus | pending: not measured |
+| vout_error | Output error after calibration, every code, at no load and at 500 uA | ≤ 25 mV | 0.71 | 2.825 (median) | 10.33 | schematic blocks with the extracted core | met |
+| offset_untrimmed | Error-amplifier input offset before trim (reported) | reported | -6.774 | - | 2.588 | schematic blocks with the extracted core | reported (stretch) |
+| trim_span | Offset-trim range, input-referred, the smaller of its two sides | ≥ 30 mV | 37.72 | 49.47 (median) | 63.02 | schematic blocks with the extracted core | met |
+| load_droop | Droop for a 0 to 500 uA load step (10 ns edges) at code 15, 3.0 V supply | ≤ 300 mV | 75.59 | 83.59 (median) | 89.82 | schematic blocks with the extracted core | met |
+| load_settle | Settling within 10 mV after the 0 to 500 uA load step, code 15, 3.0 V supply | ≤ 500 ns | 49.5 | 74.5 (median) | 95.5 | schematic blocks with the extracted core | met |
+| phase_margin | Regulation-loop phase margin at codes 0 and 15, no load and 500 uA | ≥ 50 deg | 67.42 | 80.74 (median) | 93.69 | schematic blocks with the extracted core | met |
+| bod_fall | Brown-out falling trip | 2.69 to 2.81 V | 2.745 | 2.753 (median) | 2.757 | schematic blocks with the extracted core | met |
+| bod_hyst | Brown-out rising trip above the falling trip | 30 to 120 mV | 73.62 | 74.71 (median) | 75.05 | schematic blocks with the extracted core | met |
+| bod_rise | Brown-out rising trip | ≤ 2.95 V | 2.819 | 2.827 (median) | 2.832 | schematic blocks with the extracted core | met |
+| iq | Quiescent supply current at code 15, no load | ≤ 600 uA | 291.4 | 291.4 | 291.4 | schematic blocks with the extracted core | met |
+| model_agree | Model's settled output against the transistors, every code, same corner | ≤ 5 mV | - | - | - | model against schematic blocks with the extracted core | not measured |
+| ugen_pm | Unit-current generator loop phase margin | ≥ 50 deg | 60.48 | 64.62 | 67.22 | schematic blocks with the extracted core | met |
+| ugen_startup | Unit current 20 us after a supply ramp ends, against its settled value | ≤ 1 % | 3.785e-06 | 0.01452 (median) | 0.07879 | schematic blocks with the extracted core | met |
+| code_step | Code 0 to 15 step, settling within 10 mV | ≤ 1000 ns | 551.6 | 857 | 1311 | schematic blocks with the extracted core | missed (stretch) |
+| psrr | Supply rejection at 1 MHz, code 8 | ≥ 25 dB | 18.72 | 21.14 | 24.35 | schematic blocks with the extracted core | missed (stretch) |
+| cal_timed_code | Sequencer's found trim code against the settled .op search, pair offsets 0.3 LSB above codes 16 and 48 (F4) | ≤ 1 LSB | 0 | 3 (median) | 5 | schematic blocks with the extracted core | pending: missed |
+| cal_timed_error | VOUT error at code 15 after that timed calibration, the vout_error limit (F4) | ≤ 25 mV | 0.935 | 4.095 (median) | 7.164 | schematic blocks with the extracted core | met |
+| model_ideal | Model's own worst error against 1.2 V + code x 100 mV, every code at both loads, the vout_error limit | ≤ 25 mV | - | - | - | model against schematic blocks with the extracted core | not measured |
+| vout_without_vref | Highest VOUT at code 15 with VREF held at 0 V or at 0.6 V, VDDH ramp and 500 uA phase included (R5, F5) | ≤ 2.7 V | 1.367 | 1.574 (median) | 1.948 | schematic blocks with the extracted core | met |
+| iu_without_vref | One generator copy with VREF at 0 V: the start-up stays bounded (F5) | ≤ 1 uA | 0.591 | 0.6468 (median) | 0.7099 | schematic blocks with the extracted core | met |
+| ok_vref_absent | Highest ok with VREF at 0 V or 0.6 V, once VDDH is up (R5) | ≤ 0.1 V | 7.795e-07 | 9.809e-07 (median) | 1.248e-06 | schematic blocks with the extracted core | met |
+| pgood_vref_absent | Highest PGOOD with VREF at 0 V or 0.6 V (R5) | ≤ 0.1 V | 0.02602 | 0.02602 (median) | 0.03447 | schematic blocks with the extracted core | met |
+| vref_late_vout | Highest VOUT at code 15 from a late VREF's arrival to calibration: the set value and the error limit (R5, F5) | ≤ 2.725 V | 2.698 | 2.698 (median) | 2.852 | schematic blocks with the extracted core | pending: missed |
+| vref_late_pgood_time | PGOOD after VREF arrives 20 us after VDDH is up, the pgood_time limit (R5) | ≤ 80 us | 56.51 | 56.51 (median) | 57.71 | schematic blocks with the extracted core | met |
+| vref_late_error | Settled VOUT error at code 15 after PGOOD, VREF 20 us late (R5) | ≤ 25 mV | 0.279 | 3.611 (median) | 3.611 | schematic blocks with the extracted core | met |
+| late_vddl_pgood_low | Highest PGOOD before calibration, VDDL 20 us after VDDH is up, sequencer from a random state (R4) | ≤ 0.1 V | 0.02484 | 0.02484 | 0.03339 | schematic blocks with the extracted core | met |
+| late_vddl_pgood_time | PGOOD after VDDL arrives, the pgood_time limit (R4) | ≤ 80 us | 57.9 | 57.9 | 57.9 | schematic blocks with the extracted core | met |
+| late_vddl_error | Settled VOUT error at code 8 after PGOOD, VDDL late (R4) | ≤ 25 mV | 0.441 | 0.675 | 3.093 | schematic blocks with the extracted core | met |
+| late_vddl_untrimmed | VOUT error at code 8 before VDDL arrives: regulated on the forced trim 100000 (R4, reported) | reported | -1.591 | -1.192 | 0.705 | schematic blocks with the extracted core | reported (stretch) |
+| recovery_time | PGOOD again after a brown-out dip to 2.5 V ends (R7), the pgood_time budget | ≤ 80 us | 55.3 | 55.7 | 56.6 | schematic blocks with the extracted core | met |
+| pgood_drop | PGOOD below VDDL/2 after VDDH falls through 2.81 V, the top of the falling-trip window, at 0.5 to 1.1 V/us (R6, F3) | ≤ 2 us | 0.6801 | 0.9619 | 1.224 | schematic blocks with the extracted core | met |
+| vref_at_cal_exit | VREF pin disturbance at the exit from calibration (R8) | ≤ 10 mV | 0.712 | 0.787 | 0.892 | schematic blocks with the extracted core | met |
+| release_overshoot | Overshoot for the 500 uA to 0 load release (10 ns edges) at code 15, 3.0 V supply (F7), the droop limit | ≤ 300 mV | 64.87 | 67.8 (median) | 69.8 | schematic blocks with the extracted core | met |
+| release_settle | Settling within 10 mV after the 500 uA to 0 load release, code 15, 3.0 V supply (F7) | ≤ 500 ns | 56.5 | 77.5 (median) | 99.5 | schematic blocks with the extracted core | met |
+| ugen_dip | Unit current 20 us after a VDDH dip to 1.5 V ends, against its settled value (R7) | ≤ 1 % | 0.02441 | 0.05103 (median) | 0.07498 | schematic blocks with the extracted core | met |
+| dac_copy | Code-15 sink current over 15/4 of the reference current, no mismatch (R2) | 0.9985 to 1.0015 | 1 | 1 | 1 | schematic blocks with the extracted core | met |
+| fb_capacitance | DAC and wiring capacitance at fb; with the ea's 70 fF at most 0.25 pF (R13) | ≤ 180 fF | 140.7 | 140.8 | 142.2 | schematic blocks with the extracted core | met |
+| cal_gap_on | Non-overlap of cal and calb entering calibration (R8) | ≥ 20 ns | 51.56 | 88.51 | 144.1 | schematic blocks with the extracted core | met |
+| cal_gap_off | Non-overlap of cal and calb leaving calibration (R8) | ≥ 20 ns | 45.72 | 74.51 | 115.1 | schematic blocks with the extracted core | met |
+| ok_without_vref | ok with VREF at 0 V (R5) | ≤ 0.1 V | 1.95e-12 | 7.511e-10 | 9.134e-08 | schematic blocks with the extracted core | met |
+| trim_lsb | Mean trim step, input-referred (R3) | ≤ 2.1 mV | 1.293 | 1.618 | 1.958 | schematic blocks with the extracted core | met |
+| trim_residual | Worst error at codes 0 and 15 with the found trim moved by -2 and +2 LSB (R11) | ≤ 25 mV | 3.436 | 5.412 (median) | 11.24 | schematic blocks with the extracted core | met |
+| trim_drift | Worst error at codes 0 and 15 with the found trim held at -40 C and at 85 C | ≤ 25 mV | 0.9457 | 2.889 (median) | 8.425 | schematic blocks with the extracted core | met |
+| latchup_ties | N+ areas outside NWell with a part farther than 20 um from a contacted substrate tie (LU.b), drawn core | ≤ 0 | 0 | 0 | 0 | drawn core's GDS | met |
+| wide_spacing | Spacing faults beside wide lines on Metal1 to Metal5 and TopMetal2, drawn core | ≤ 0 | 0 | 0 | 0 | drawn core's GDS | met |
+| gain_error | Rfix drop at code 15 against 1.5 V, trim 32, no load: the error that the offset trim cannot remove | -0.4 to 0.4 % | -0.2627 | 0.05684 (median) | 0.5323 | schematic blocks with the extracted core | missed (stretch) |
+| gain_part_rfix | Rfix against one Rset unit (the mean of the twelve), a part of gain_error (reported) | reported | -0.1772 | 0.02079 (median) | 0.1331 | schematic blocks with the extracted core | reported (stretch) |
+| gain_part_vos | Voltage across Rset against VREF, the generator OTA's offset, a part of gain_error (reported) | reported | -0.06095 | 0.002253 (median) | 0.09443 | schematic blocks with the extracted core | reported (stretch) |
+| gain_part_copy | The generator's idac against 4 Iu (the current in Rset), a part of gain_error (reported) | reported | -0.07153 | 0.0359 (median) | 0.2857 | schematic blocks with the extracted core | reported (stretch) |
+| gain_part_dac | The code-15 sink current (the current in Rfix) against 15/4 idac, a part of gain_error (reported) | reported | -0.181 | -0.01566 (median) | 0.2663 | schematic blocks with the extracted core | reported (stretch) |
+| gain_parts_sum | Sum of the four parts, which should stand within a few thousandths of a percent of gain_error (reported) | reported | -0.2629 | 0.05691 (median) | 0.5313 | schematic blocks with the extracted core | reported (stretch) |
+
+## Curves
+
+All plots are from the typical corner, schematic blocks with the extracted core, made by
+`make plots` and `scripts/plot_function.py` from the runs named in their titles.
+
+![function bench: power-up, calibration and every code](function_typ.png)
+
+![load step and release at code 15](load_step_typ.png)
+
+![loop gain and phase at codes 0 and 15](loop_gain_typ.png)
+
+![brown-out trips](bod_trips_typ.png)
+
+![the drawn core](core_layout.png)
+
+The drawn core (error amplifier, trim DAC and compensation) measures 197.1 um × 323.3 um. The
+generator, DAC, brown-out detector and level shifters are schematics with estimated wire loads.
+
+## Views
+
+| view | file | what it is for |
+|---|---|---|
+| transistor netlists | `ip/*.sp` | the macro's blocks; `ip/ancrel.sp` is the top level |
+| drawn core | `layout/ancrel_core.py` (GDS built by `make layout`) | the core's layout, DRC and LVS clean |
+| real-number model | `model/ancrel_model.sv` | the macro's equations with its pins, for your logic benches |
+| sequencer | `rtl/ancrel_seq.sv` | synthesisable SystemVerilog |
+
+The model takes the macro's pins with reals for VDDH, VSS, VDDL, VREF and VOUT, and one extra
+real input, `iload`, for the load current in amperes. Its parameters default to the typical
+design values. The model bench finds them at each corner from short block simulations and
+checks the model against the transistor macro (model_agree below).
+
+## Open items
+
+@@OPEN@@
