@@ -10,11 +10,13 @@ sheet spread and temperature coefficient cancel. A SystemVerilog sequencer, cloc
 cancels the amplifier's offset at power-up and after each brown-out by a successive-approximation
 search on a 6-bit trim current, then closes the loop and raises PGOOD.
 
-This is the second stage of the design. Every block is a transistor circuit. The core (the error
-amplifier with its offset trim, Miller capacitors and their switches) is drawn, DRC and LVS clean,
-and every bench simulates its extracted netlist (capacitance only); the other blocks are
-schematics with estimated wire loads. The real-number model, the sequencer's own bench, reset
-test and OpenROAD flow, and the datasheet come in the next stage (see `signoff/pending`).
+Every block is a transistor circuit. The core (the error amplifier with its offset trim, Miller
+capacitors and their switches) is drawn, DRC and LVS clean, and every bench simulates its
+extracted netlist (capacitance only); the other blocks are schematics with estimated wire loads.
+A real-number SystemVerilog model of the macro takes its parameters from block simulations at
+each corner and is checked against the transistors. The sequencer has a self-checking bench
+around the model, a reset test in Icarus, and goes through the kit's stock OpenROAD flow. The
+datasheet, written for integrators, is `doc/datasheet.md`.
 
 The drawn core measures 197.1 um × 323.3 um (63,737 um², `make layout`).
 
@@ -44,12 +46,14 @@ The drawn core measures 197.1 um × 323.3 um (63,737 um², `make layout`).
 |---|---|
 | `ip/` | the six blocks as hand-written SPICE sub-circuits (ugen, fbdac, ea, trim, bod, ls), a comment beside each device giving the reason for its size; `ancrel_core.sp` (ea + trim, the schematic of the drawn core) and `ancrel.sp` (the top level, wiring and wire loads) |
 | `rtl/` | `ancrel_seq.sv`, the sequencer |
+| `model/` | `ancrel_model.sv`, the real-number model of the macro |
+| `flow/` | the sequencer's OpenROAD flow: `flow.py`, its settings `config.mk` and constraints `ancrel_seq.sdc` |
 | `layout/` | `ancrel_core.py` draws the core with the kit's PCells; `plot_core.py` makes its picture; `rules.py` measures LU.b and the wide-metal spacing on its GDS |
-| `tb/` | the benches (plain ngspice decks), their fragments in `tb/inc/`, the measurement scripts `measure.py` and `cal_timed.py`, and `seq_random.sv` (a testbench wrapper that starts the sequencer from random register values) |
+| `tb/` | the benches (plain ngspice decks), their fragments in `tb/inc/`, the measurement scripts `measure.py`, `cal_timed.py` and `model_bench.py` (with `spice_deck.py`, which runs a deck at signoff's corner), the model's sweep `model_tb.sv` and its block decks `model_gen.sp` and `model_loop.sp`, and `seq_random.sv` (a testbench wrapper that starts the sequencer from random register values) |
 | `tests/` | tests of the measurement and rule scripts; `tests/faults/` holds the planted faults, patches that signoff applies to a copy |
 | `signoff/` | `ancrel.toml` (the macro), `ancrel_core.toml` (the drawn core alone), `ancrel.limits.toml` (the locked limits), `crossings/`, and `pending`, the list of open items |
-| `doc/` | how the blocks work (`blocks.md`), the benches (`benches.md`), design failures with cause and fix (`failures.md`), the review table (`design_review.rst`), the record of the crossings run outside CI (`crossings.md`) |
-| `scripts/` | the README's table of results, the function plot and the records of the make targets |
+| `doc/` | the datasheet (`datasheet.md`), how the blocks work (`blocks.md`), the benches (`benches.md`), design failures with cause and fix (`failures.md`), the review table (`design_review.rst`), the records of the make targets run outside CI (`crossings.md`, `model_temperature.md`) |
+| `scripts/` | the README's and the datasheet's tables of results, the plots, and the records of the make targets |
 
 ## Results
 

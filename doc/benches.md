@@ -148,7 +148,7 @@ The script exits non-zero when a report, a figure or the derate in the final SDC
 when check_setup finds the constraints incomplete. It reports each stage, the slack of each path
 group at each corner and any slew, capacitance or fanout violator on stderr.
 
-Run `signoff sim signoff/ancrel.toml seq_flow --out build/sf -j 1` on commit 4be25b9 gave these
+The run `signoff sim signoff/ancrel.toml seq_flow --out build/sf -j 1` on commit 4be25b9 gave these
 figures in 1 min 43 s (wall clock):
 
 | corner | setup slack (ns) | hold slack (ns) |

@@ -71,7 +71,10 @@ about 45 mV for a moment before it settles on the new code.
 
 During calibration the loop is open in each trial. The amplifier's inputs are both held at VREF
 and its output acts as a comparator, so VOUT swings towards VDDH or VSS through your load for
-about 25 us. Nothing on the rail should depend on VOUT until PGOOD is high. A trial sets one trim
+about 25 us, at every power-up and after every brown-out. The pixel array then sees its
+reset-drain rail as a square wave between about 0 V and VDDH, which is above the top code's
+2.7 V. Keep the array's reset switches off, and discard any frame, until PGOOD is high, and make
+sure that the devices on the rail stand VDDH. A trial sets one trim
 bit, closes the loop for 10 cycles, opens it for 32 cycles and reads whether VOUT is above VDDH/2.
 If VOUT is high the bit is kept. The search runs from bit 5 to bit 0 and starts again after every
 reset and every brown-out.
