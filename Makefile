@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 JOBS ?= $(shell nproc)
 
-.PHONY: all rtl layout layout-png sim test pytest signoff pending crossings plots clean
+.PHONY: all rtl layout layout-png sim test pytest signoff pending crossings plots records clean
 
 all: rtl
 
@@ -72,6 +72,10 @@ crossings: rtl layout
 	  "Written by make crossings from one signoff run of signoff/crossings/ancrel_crossings.toml: each block's shortest bench at the crossings of the specification's ranges, schematic blocks with the extracted core." \
 	  build/signoff/ancrel_crossings/spec
 
+# The sequencer around the model, outside CI: a timed calibration at every trim code and long
+# brown-out sequences; the record is doc/model_records.md, written whether they pass or not.
+records:
+	python3 scripts/model_records.py doc/model_records.md
 
 # Datasheet plots from three benches at the typical corner, outside CI; the PNGs go into doc/.
 # bod runs without mismatch samples: its typical run still prints fall_v and rise_v.
