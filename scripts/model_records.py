@@ -67,8 +67,8 @@ def bod_table(text):
     summary = fields(text, "bod_record dips=")
     if not rows or not summary or len(rows) != int(summary[0]["dips"]):
         raise SystemExit("model_records: the brown-out record is incomplete")
-    lines = ["| dip | depth (V) | bottom (us) | edges (us) | clock | ok fell | PGOOD fell with ok | recalibrated "
-             "| same code | edges before ok fell | release to PGOOD (us) | result |",
+    lines = ["| dip | depth (V) | bottom (us) | ramps (us) | clock | ok fell | PGOOD fell with ok | calibrations as expected "
+             "| same code | clock edges before ok fell | release to PGOOD (us) | result |",
              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     missed = 0
     for row in rows:
@@ -76,12 +76,13 @@ def bod_table(text):
         expected = total if float(row["depth_v"]) < 2.75 else "0"
         good = (tripped == expected and all(row[k].split("/")[0] == total
                                             for k in ("pgood_with_ok", "recalibrated", "same_code"))
-                and row["clock_edges_before_ok_fell"] == "0")
+                and row["clock_edges_before_ok_fell"] in ("0", "-1"))
         missed += not good
         recovery = float(row["release_to_pgood_us"])
+        edges = "-" if row["clock_edges_before_ok_fell"] == "-1" else row["clock_edges_before_ok_fell"]
         lines.append(f'| {row["dip"]} | {float(row["depth_v"]):.2f} | {float(row["length_us"]):g} '
                      f'| {float(row["edge_us"]):g} | {row["clock"]} | {row["tripped"]} | {row["pgood_with_ok"]} '
-                     f'| {row["recalibrated"]} | {row["same_code"]} | {row["clock_edges_before_ok_fell"]} '
+                     f'| {row["recalibrated"]} | {row["same_code"]} | {edges} '
                      f'| {f"{recovery:.2f}" if recovery else "-"} | {"as expected" if good else "miss"} |')
     first = ", ".join(f'{float(r["balance"]):.1f} to code {r["code"]}' for r in firsts)
     return rows, missed, first, lines
@@ -127,14 +128,14 @@ def main(out):
         "",
         "## Long brown-out sequences",
         "",
-        "Six offsets share one VDDH, which dips from 3.3 V to each depth, with linear edges, for each "
+        "Six offsets share one VDDH, which dips from 3.3 V to each depth on linear ramps, for each "
         "time at the bottom, first with the clock running and then with the clock stopped from 1 us "
         "before the dip until VDDH is at its bottom. A dip to 2.78 V stays inside the brown-out "
         "hysteresis and must not trip. For each dip the record gives the offsets whose ok fell, whose "
         "PGOOD fell at the same instant as ok (or stayed up with ok), that calibrated again (or not, "
         "where ok stayed up) and ended with PGOOD up on the code of their first calibration, the clock "
-        "edges between the dip's start and ok's fall, and the longest time from the reset release to "
-        "PGOOD.",
+        "edges between the dip's start and ok's fall (with the clock stopped), and the longest time from the reset "
+        "release to PGOOD.",
         "",
         f"First calibration: {first}. {len(dips) - dip_misses} of {len(dips)} dips went as expected.",
         "",

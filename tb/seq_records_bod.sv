@@ -129,7 +129,7 @@ module seq_records_bod;
       missed++;
     $display("bod_record dip=%0d depth_v=%.2f length_us=%.1f edge_us=%.1f clock=%s tripped=%0d/%0d pgood_with_ok=%0d/%0d recalibrated=%0d/%0d same_code=%0d/%0d clock_edges_before_ok_fell=%0d release_to_pgood_us=%.2f",
              dips, depth, length_us, edge_us, stop ? "stopped" : "running", tripped, N, with_ok, N,
-             recal, N, same, N, stop && trip_expected ? edges_at_ok_fall - edges_at_start : 0,
+             recal, N, same, N, stop && trip_expected ? edges_at_ok_fall - edges_at_start : -1,
              recovery_us);
     #5000;
   endtask
