@@ -39,24 +39,26 @@ yet is in ``signoff/pending``.
        may come up 1 and put a rail on VOUT.
      - serious
      - VDDL-present sense forces cal = 0; reset = RST_N AND ok with a two-flop release.
-     - ls_tb (cal with VDDL absent); late_vddl (VDDL 20 us after VDDH, random register start).
+     - ls_tb (cal with VDDL absent); late_vddl (VDDL 20 us after VDDH, random register start);
+       seq_tb case d (seq_bench); seq_reset.
    * - R5
      - A missing or late Vref is not detected; with Vref at 0 the start-up biases the
        comparator and ok reads 1.
      - serious
      - ok = comparator AND Vref-present, on a threshold near 0.9 V that does not come from Vref.
-     - bod (ok_without_vref); vref_absent (Vref at 0 and 20 us late).
+     - bod (ok_without_vref); vref_absent (Vref at 0 and 20 us late); seq_tb case e (seq_bench).
    * - R6
      - PGOOD is a timer: with CLK stopped a brown-out never lowers it.
      - serious
      - pgood = register AND ok_l.
-     - power_up (pgood_drop: delay from VDDH passing 2.81 V to PGOOD low); clock-stopped case
-       in the sequencer bench (listed).
+     - power_up (pgood_drop: delay from VDDH passing 2.81 V to PGOOD low); seq_tb case b, the
+       clock stopped (seq_bench); make records (brown-out sequences).
    * - R7
      - Brown-out recovery never runs on transistors; the generator's restart is unproven.
      - serious
      - BIAS waits 200 cycles; power_up ends with a dip to 2.5 V; ugen_start adds a dip to 1.5 V.
-     - power_up (recovery_time, regulation); ugen_start (ugen_dip).
+     - power_up (recovery_time, regulation); ugen_start (ugen_dip); seq_tb case c (seq_bench);
+       make records (brown-out sequences).
    * - R8
      - Leaving calibration shorts fb onto the VREF pin while both mux switches conduct.
      - serious

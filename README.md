@@ -178,3 +178,4 @@ Other targets, outside CI, write their records into `doc/`:
 | `make layout-png` | the picture of the drawn core | `doc/core_layout.png` |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges | `doc/crossings.md` |
 | `make plots` | the load_step, loop_ac (codes 0 and 15, no load) and bod benches at the typical corner, plotted by `scripts/plot_benches.py` | `doc/load_step_typ.png`, `doc/loop_gain_typ.png`, `doc/bod_trips_typ.png` |
+| `make records` | the sequencer around the real-number model: one timed calibration for offsets 0.3 LSB on each side of every trim code, and 56 brown-out dips with the clock running and stopped | `doc/model_records.md` |

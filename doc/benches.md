@@ -75,3 +75,71 @@ lines on Metal1 to Metal5 and TopMetal2. It prints `lub_violations` and `wide_sp
 `make crossings` runs the block benches at the crossings of the specification's ranges (slow and
 cold; fast and hot at 3.0 V; slow MOS with fast passives and the reverse), with the configuration
 `signoff/crossings/ancrel_crossings.toml`, and records the figures in `doc/crossings.md`.
+
+## Sequencer around the model
+
+The sequencer's own benches run in Icarus around the real-number model (`model/ancrel_model.sv`)
+and simulate no corner, so signoff runs each of them once, as a command bench with `no_corners`.
+Each sequencer is wired to its own model as on the macro (trim and cal into trim_l and cal_l,
+cmp_l and ok_l back into cmp and vddh_ok) inside a channel (`tb/seq_channel.sv`). The channel
+gives the model an offset of (balance - 32) × 1.7 mV, so that the trim balances where you choose
+(balance 16.3 lies 0.3 LSB above code 16), a VSEL code and a load. The supplies are linear ramps
+stepped every 10 ns, never jumps, and the clock runs at 10 MHz.
+
+Every channel judges each of its calibrations by itself:
+
+| check | passes when |
+|---|---|
+| BIAS | the first trial opens 212 cycles after the reset release (two synchroniser cycles, BIAS, RECLOSE) |
+| trials | there are six trials, each open for 32 cycles |
+| CLOSE | PGOOD rises 100 cycles after the last trial and 554 cycles after the reset release |
+| code | the found code lies within 1 LSB of the balance, and a later calibration finds the first one's code |
+| PGOOD | it is never high outside RUN, with ok low or during a trial |
+| VOUT | it stays within 25 mV of 1.2 V + VSEL × 100 mV while PGOOD is up |
+| trim | it does not move while PGOOD is up |
+
+VOUT is judged only once VDDH has been at 3.0 V or above for 5 us. A high code drops out while
+VDDH is below 3.0 V, outside the supply range, and PGOOD does not watch VOUT, so after such a dip
+VOUT slews back with PGOOD still up.
+
+`tb/seq_tb.sv` runs five cases at once, each group of channels on its own supplies:
+
+| case | what it runs | what it checks besides the channel's checks |
+|---|---|---|
+| a | 22 offsets balancing 0.3 LSB above or below codes from 0 to 63 (0.3, 0.7, 16.3, 48.3, 62.7 and 63.3 among them), VSEL 0 to 15, no load and 500 uA in turn; supplies up in 10 us, RST_N released at 12 us | each channel has calibrated once with PGOOD up at 80 us |
+| b | the same channels: the clock stops at 85 us, VDDH falls from 3.3 V to 2.5 V in 10 us from 90 us | ok falls within 20 ns of VDDH falling below 2.75 V, PGOOD falls at the same instant as ok, no clock edge in between, and trim, cal and PGOOD are at their reset values |
+| c | the clock runs again at 113 us, VDDH returns to 3.3 V in 10 us from 115 us | each channel has calibrated a second time, to its first code, with PGOOD up at 190 us |
+| d | 3 offsets; VDDH and VREF up in 10 us, VDDL from 30 to 40 us, RST_N held low until 42 us | ok stays 0 before VDDL; PGOOD, cal and the macro's cal stay 0 until RST_N rises; VOUT is regulated on the reset trim (within 5 mV of its set value plus the offset) at 28 us; then one normal calibration |
+| e | 4 offsets; VDDH and VDDL up in 10 us, RST_N at 12 us, VREF held at 0 V (two) or 0.6 V (two) until 110 us, then 1.2 V in 10 us | ok, PGOOD and cal stay 0 while VREF is low; then one normal calibration |
+
+The bench prints a line as each case starts and one for each calibration, a line beginning with
+`FAIL` for each failed check (with its case, balance, VSEL and time), and last `failures = N`.
+The bench's command compiles it with `iverilog -g2012` and runs it with `vvp`; a compile error,
+a crash or a run that ends without the `failures` line fails the bench. On commit 5c06d7d,
+`signoff sim signoff/ancrel.toml seq_tb --corner typ` gave failures = 0 (seq_bench) in 3 s.
+
+`tb/seq_reset.sv` is the reset test. Two sequencers start with every register unknown, as Icarus
+starts them, and the test first prints their outputs to show that all 8 output bits (trim, cal,
+pgood) are unknown; if they are not, it stops with an error and prints no figure. With the clock
+stopped, it then pulls RST_N low on the first and vddh_ok low on the second, then the other input
+on each, and at last runs the clock for 1 us. After each step it counts the output bits that are
+X or Z and prints the sum as `x_outputs = N`. On commit 5c06d7d, `signoff sim signoff/ancrel.toml
+seq_reset --corner typ` gave x_outputs = 0 (seq_reset) in under 1 s.
+
+The planted fault `tests/faults/sar_wrong_sign.patch` makes the SAR keep a trial bit when cmp
+reads 0. In a run of signoff's faults check alone on commit 5c06d7d, from a copy of
+`signoff/ancrel.toml` that lists only this fault, seq_tb gave failures = 102 with the fault, so
+seq_bench caught it.
+
+## Records of the sequencer around the model
+
+`make records` runs two longer benches in Icarus, outside CI, and `scripts/model_records.py`
+writes their record to `doc/model_records.md` whether their checks pass or not. Each sequencer
+keeps its real timing. `tb/seq_records_trim.sv` calibrates once for 128 offsets, balancing 0.3 LSB
+above and 0.3 LSB below every code from 0 to 63, and the record lists each found code against its
+balance. `tb/seq_records_bod.sv` puts six offsets through 56 dips of VDDH (seven depths from 2.78 V,
+inside the hysteresis, down to 0 V, with 0.5 to 50 us at the bottom, 1 us or 10 us ramps, and the
+clock running, then stopped) and records for each dip whether PGOOD fell with ok and whether each
+recovery calibrated again to the first code. In the run recorded on commit 3103378 (14 s), 128 of
+128 calibrations ended within 1 LSB of the balance and all 56 dips went as expected, with PGOOD
+back 55.31 to 55.40 us after the reset release.
