@@ -1,0 +1,42 @@
+"""Tests of the datasheet table and the temperature record's helpers"""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "tb"))
+import datasheet_table  # noqa: E402
+import model_temperature  # noqa: E402
+from spice_deck import BenchError  # noqa: E402
+
+
+def test_header_temperature_replaced():
+    header = "* typ\n.lib x mos_tt\n.temp 27\n.param vdd=3.3\n"
+    assert model_temperature.header_at(header, -40) == "* typ\n.lib x mos_tt\n.temp -40\n.param vdd=3.3\n"
+
+
+def test_header_without_temperature_fails():
+    with pytest.raises(BenchError):
+        model_temperature.header_at("* typ\n.param vdd=3.3\n", 85)
+
+
+def test_typical_is_the_nominal_run():
+    entries = [("slow", 9.0), ("typ sample 1", 4.0), ("typ", 2.5), ("fast", 1.0)]
+    assert datasheet_table.typical(entries) == "2.5"
+
+
+def test_typical_of_samples_is_their_median():
+    entries = [("typ sample 1", 1.0), ("slow sample 1", 50.0), ("typ sample 2", 7.0), ("typ sample 3", 3.0)]
+    assert datasheet_table.typical(entries) == "3 (median)"
+    assert datasheet_table.typical([("slow", 1.0)]) == "-"
+
+
+def test_status_in_both_orders():
+    row = {"name": "x", "max": 25}
+    assert datasheet_table.status_of(row, [3.0, 30.0], set()) == "missed"
+    assert datasheet_table.status_of(row, [30.0, 3.0], set()) == "missed"
+    assert datasheet_table.status_of(row, [3.0, 24.0], set()) == "met"
+    assert datasheet_table.status_of(row, [], {"x"}) == "pending: not measured"

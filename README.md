@@ -182,4 +182,6 @@ Other targets, outside CI, write their records into `doc/`:
 | `make layout-png` | the picture of the drawn core | `doc/core_layout.png` |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges | `doc/crossings.md` |
 | `make plots` | the load_step, loop_ac (codes 0 and 15, no load) and bod benches at the typical corner, plotted by `scripts/plot_benches.py` | `doc/load_step_typ.png`, `doc/loop_gain_typ.png`, `doc/bod_trips_typ.png` |
+| `make flow` | the sequencer through the stock OpenROAD flow into `build/flow` (signoff runs the same script as the bench seq_flow) | |
+| `make model-temperature` | the model's block runs at -40 to 85 C with the trim code held | `doc/model_temperature.md` |
 | `make records` | the sequencer around the real-number model: one timed calibration for offsets 0.3 LSB on each side of every trim code, and 56 brown-out dips with the clock running and stopped | `doc/model_records.md` |

@@ -197,4 +197,23 @@ checks the model against the transistor macro (model_agree below).
 
 ## Open items
 
-@@OPEN@@
+These rows are not met. Each is listed in `signoff/pending` with its best figure and what has
+been tried.
+
+- cal_timed_code: after the sequencer's timed calibration, the found trim code can lie up to
+  5 LSB from the settled balance (limit 1 LSB), at typical and slow with an offset just above
+  code 16. Each trial starts with VOUT kicked towards the upper rail, so a small offset below the
+  balance reads high. VOUT's error after such a calibration stays at 7.2 mV or less
+  (cal_timed_error), inside the ±25 mV output limit.
+- vref_late_vout: when VREF arrives 20 us after VDDH, VOUT at code 15 peaks at 2.852 V at slow
+  (limit 2.725 V) before it settles. PGOOD is low during the peak. Bring VREF up with VDDH, or
+  keep the rail's load off until PGOOD is high, if the array cannot stand that.
+- Stretch rows, which gate nothing: code_step (a 0 to 15 step settles in 1,311 ns at slow
+  against 1,000 ns), psrr (18.7 dB at 1 MHz at the worst corner against 25 dB) and gain_error
+  (0.53 % at code 15 in one mismatch sample against 0.4 %).
+
+Not done in this release: LVS of the sequencer's routed layout (the flow's own LVS step does not
+run with this kit's installation), and the layout of the generator, DAC, brown-out detector and
+level shifters, which are simulated as schematics with estimated wire loads. The model covers
+the DC function, first-order settling, calibration and brown-out; it has no supply rejection,
+noise or load-step transient.
