@@ -119,7 +119,7 @@ def worst(errors):
 
 # ---- the bench ----------------------------------------------------------------------------------
 
-def main():
+def main(with_macro):
     try:
         run_dir = Path(os.environ["SIGNOFF_DIR"])
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -141,30 +141,35 @@ def main():
 
         # the model, and the transistor macro after the same trim search
         model_trim, model = read_model_levels(run_model(run_dir, params))
-        log = run_deck("trim_dc.sp", run_dir, "macro", {}, header, netlist)
-        macro_trim = read_figures(log, ["trim_found"])["trim_found"]
-        macro = read_macro_levels(run_dir / "levels.txt")
+        if with_macro:
+            log = run_deck("trim_dc.sp", run_dir, "macro", {}, header, netlist)
+            macro_trim = read_figures(log, ["trim_found"])["trim_found"]
+            macro = read_macro_levels(run_dir / "levels.txt")
     except (BenchError, OSError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1
 
-    err_max, at = worst([m - t for m, t in zip(model, macro)])
     ideal_max, ideal_at = worst([m - ideal(k) for k, m in enumerate(model)])
-    macro_max, _ = worst([t - ideal(k) for k, t in enumerate(macro)])
     for name, value in params.items():
         print(f"{name.lower()} = {value:.6g}")
     print(f"iu_ua = {gen['iu_ua']:.5f}")
     print(f"w15 = {gen['w15']:.5f}")
     print(f"trim_step_mv = {loop['trim_step_v'] * 1e3:.4f}")
     print(f"model_trim = {model_trim}")
-    print(f"macro_trim = {macro_trim:.0f}")
-    print(f"err_max_mv = {err_max * 1e3:.3f}")
-    print(f"err_max_code = {at // 2}")
     print(f"ideal_err_mv = {ideal_max * 1e3:.3f}")
     print(f"ideal_err_code = {ideal_at // 2}")
-    print(f"macro_err_mv = {macro_max * 1e3:.3f}")
+    if with_macro:
+        err_max, at = worst([m - t for m, t in zip(model, macro)])
+        macro_max, _ = worst([t - ideal(k) for k, t in enumerate(macro)])
+        print(f"macro_trim = {macro_trim:.0f}")
+        print(f"err_max_mv = {err_max * 1e3:.3f}")
+        print(f"err_max_code = {at // 2}")
+        print(f"macro_err_mv = {macro_max * 1e3:.3f}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    if sys.argv[1:] not in ([], ["--model-only"]):
+        print("usage: model_bench.py [--model-only]", file=sys.stderr)
+        sys.exit(2)
+    sys.exit(main(with_macro=not sys.argv[1:]))

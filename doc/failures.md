@@ -412,3 +412,39 @@ of that run's trim_dc deck at typ sample 1, or from signoff sim where named.
   85 C). Not mended: the temperature record takes the brown-out trips from the model bench's run
   at 27 C instead, since they do not bear on VOUT. The brown-out bench has not been run at -10 C
   otherwise; its trips there are unknown.
+
+## Model stage: the whole run of commit 391ce23
+
+- **A planted fault's build failed, so the whole run failed** (SIGNOFF FAIL, faults 3 of 4).
+  signoff builds each fault's copy of the tree while the others build theirs; with the Rset
+  fault's `make layout` added, three copies drew the core at once. The kit's PCell library
+  writes its preprocessed bondpad code to TMPDIR (here /tmp) and deletes it after loading, so one
+  build deleted the file another was about to read (FileNotFoundError on
+  /tmp/bondpad_code_pre.py in the Miller fault's build). Fix: the layout rule gives KLayout a
+  TMPDIR inside the tree's own build folder. Three `make layout` in three copies at once then all
+  passed.
+- **The Rset fault added 10 minutes to the whole run.** signoff reruns a fault's row with two
+  jobs, one fault after another, and the model bench's row ran the transistor macro's sweep at
+  each corner (about 5 minutes a corner). Fix: the model's own error row (model_ideal) comes from
+  a bench of its own, model_own, which runs the same block runs and the model without the
+  transistor sweep (1 minute at typ, signoff sim build/w_mo); model_agree stays on the model
+  bench.
+
+## Model stage: CI time, a fourth attempt at the trim searches' operating points
+
+- **Attempt 4, not kept: each point from the last point's sources, and gmin stepping retuned.**
+  A helper's study in a separate clone (ngspice alone on copies of trim_dc's deck at typ) found
+  that every cold op in trim_dc first spends its 100 direct Newton iterations on a NaN at vddh,
+  then creeps through about 85 gmin steps while the generator starts up, the brown-out
+  comparator flips and the shifters' latches go rail to rail. `.option noopiter itl2=15`, with
+  the sources set by `alter` instead of `alterparam` and `reset` (a reset re-parses the deck),
+  cut the iterations at typ from 63,738 to 36,346 with the same figures. signoff sim of trim_dc
+  with that deck at every corner and sample (build/w_tdc_alter) gave the same levels as the whole
+  run of commit 391ce23 in 28 of 30 runs (every VOUT within 0.01 uV), but at slow samples 1 and 3
+  an op failed (gmin stepping, source stepping and ngspice's own transient op all failed) and the
+  runs did not finish in 30 minutes. The same option in trim_hold failed an op at slow sample 1;
+  in cal_timed's settled search it gave the same six results. None of it is kept, because a run
+  that stops on a failed op voids its rows. What did work in the study: node sets of all named
+  nodes, predicted for each code by superposition of its bits' solutions, converged in 16
+  iterations, but the deck would have to name about 190 nodes, some of them made by the
+  extraction.
