@@ -110,8 +110,9 @@ yet is in ``signoff/pending``.
        split; whole-circuit runs stopped where their figures end; longer sweeps as make targets.
        CLK into the logic without a kit buffer (whole-circuit runs 6 to 11 minutes at typ instead
        of 31 to 52); maximum time steps of 25 ns in the whole-circuit decks and 1 us in bod.
-       Not met: the whole run stays over 30 minutes, held by the cold operating points of
-       trim_dc (pending, ci_time; three attempts in the failure notes).
+       The Rset fault reruns a model-only bench. Not met: the whole run stays over 30 minutes
+       (54 minutes for commit 72c56dc), held by the cold operating points of trim_dc (pending,
+       ci_time; four attempts in the failure notes).
      - CI wall time in a fresh clone (README).
    * - F2
      - Operating points came from ngspice's transient fallback, so trim_dc errors jumped between

@@ -10,6 +10,7 @@ from results_table import limit_text, pending_rows, rows, within
 # what each bench simulates, by the figure's bench
 SOURCES = {
     "model": "model against schematic blocks with the extracted core",
+    "model_own": "model, from block runs on schematic blocks with the extracted core",
     "seq_tb": "sequencer RTL with the model, Icarus",
     "seq_reset": "sequencer RTL, Icarus",
     "seq_flow": "routed sequencer, OpenROAD",

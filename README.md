@@ -57,17 +57,20 @@ The drawn core measures 197.1 um × 323.3 um (63,737 um², `make layout`).
 
 ## Results
 
-The figures below come from this stage's whole run in a fresh clone (`.ci/run` with an empty HOME,
-commit 927fd96, started 2026-12-24 20:40 UTC on 8 cores, 53 minutes, verdict SIGNOFF OPEN: every
-failed item is on the pending list; both planted faults caught), typed out by
-`scripts/results_table.py` from its `spec/values.csv`. Every figure is from the leaf blocks'
-schematics (ugen, fbdac, bod, ls, with estimated wire loads) around the drawn core's extraction
-(capacitance only), which signoff's table calls "schematic" as some blocks are schematics; the
-rows marked "configured" ran on the extracted core alone (trim_lsb) or count shapes in its GDS
-(latchup_ties, wide_spacing). "typical" is the typical corner (its range over the mismatch
-samples where the row has them), "every corner run" spans typ, slow and fast and their samples.
-Limits are the specification's, and from cal_timed_code on the project's own. What is not met is
-listed in `signoff/pending`.
+The figures below come from the whole run in a fresh clone (`.ci/run` with an empty HOME, commit
+72c56dc, started 2026-12-25 00:52 UTC on 8 cores, 54 minutes, verdict SIGNOFF OPEN: every failed
+item is on the pending list; all four planted faults caught), typed out by
+`scripts/results_table.py` from its `spec/values.csv`. Every transistor figure is from the leaf
+blocks' schematics (ugen, fbdac, bod, ls, with estimated wire loads) around the drawn core's
+extraction (capacitance only), which signoff's table calls "schematic" as some blocks are
+schematics. model_agree compares the real-number model with that netlist, and model_ideal is the
+model's own error, its parameters taken from block runs on that netlist. The rows marked
+"configured" ran on the extracted core alone (trim_lsb), count shapes in its GDS (latchup_ties,
+wide_spacing), or are the sequencer's logic (seq_bench and seq_reset in Icarus around the model,
+seq_route, seq_setup and seq_hold from the OpenROAD flow). "typical" is the typical corner (its
+range over the mismatch samples where the row has them), "every corner run" spans typ, slow and
+fast and their samples. Limits are the specification's, and from cal_timed_code on the project's
+own. What is not met is listed in `signoff/pending`.
 
 | row | limit | typical | every corner run | netlist | status |
 |---|---|---|---|---|---|
@@ -75,11 +78,11 @@ listed in `signoff/pending`.
 | regulation | ≤ 25 mV | 0.72 | 0.62 to 3.22 | schematic | met |
 | pgood_time | ≤ 80 us | 65.3 | 65.3 to 66.4 | schematic | met |
 | startup_settle | ≤ 80 us | 57.28 | 57.28 to 58.84 | schematic | met |
-| seq_route | ≤ 0 | - | - | - | pending: not measured |
-| seq_setup | ≥ 0 ns | - | - | - | pending: not measured |
-| seq_hold | ≥ 0 ns | - | - | - | pending: not measured |
-| seq_bench | ≤ 0 | - | - | - | pending: not measured |
-| seq_reset | ≤ 0 | - | - | - | pending: not measured |
+| seq_route | ≤ 0 | 0 | 0 | configured | met |
+| seq_setup | ≥ 0 ns | 9.207 | 9.207 | configured | met |
+| seq_hold | ≥ 0 ns | 0.1292 | 0.1292 | configured | met |
+| seq_bench | ≤ 0 | 0 | 0 | configured | met |
+| seq_reset | ≤ 0 | 0 | 0 | configured | met |
 | vout_error | ≤ 25 mV | 0.71 to 8.12 | 0.71 to 10.33 | schematic | met |
 | offset_untrimmed | reported | - | -6.774 to 2.588 | schematic | reported (stretch) |
 | trim_span | ≥ 30 mV | 47.69 to 52.68 | 37.72 to 63.02 | schematic | met |
@@ -90,13 +93,14 @@ listed in `signoff/pending`.
 | bod_hyst | 30 to 120 mV | 74.49 to 75.05 | 73.62 to 75.05 | schematic | met |
 | bod_rise | ≤ 2.95 V | 2.82 to 2.831 | 2.819 to 2.832 | schematic | met |
 | iq | ≤ 600 uA | 291.4 | 291.4 | schematic | met |
-| model_agree | ≤ 5 mV | - | - | - | pending: not measured |
+| model_agree | ≤ 5 mV | 0.132 | 0.132 to 0.37 | schematic | met |
 | ugen_pm | ≥ 50 deg | 64.62 | 60.48 to 67.22 | schematic | met |
 | ugen_startup | ≤ 1 % | 1.133e-05 to 0.02902 | 3.785e-06 to 0.07879 | schematic | met |
 | code_step | ≤ 1000 ns | 857 | 551.6 to 1311 | schematic | missed (stretch) |
 | psrr | ≥ 25 dB | 21.14 | 18.72 to 24.35 | schematic | missed (stretch) |
 | cal_timed_code | ≤ 1 LSB | 1 to 5 | 0 to 5 | schematic | pending: missed |
 | cal_timed_error | ≤ 25 mV | 1.027 to 7.164 | 0.935 to 7.164 | schematic | met |
+| model_ideal | ≤ 25 mV | 0.976 | 0.708 to 1.728 | schematic | met |
 | vout_without_vref | ≤ 2.7 V | 1.428 to 1.72 | 1.367 to 1.948 | schematic | met |
 | iu_without_vref | ≤ 1 uA | 0.6468 | 0.591 to 0.7099 | schematic | met |
 | ok_vref_absent | ≤ 0.1 V | 9.805e-07 to 9.812e-07 | 7.795e-07 to 1.248e-06 | schematic | met |
@@ -159,17 +163,16 @@ through the load for 3.2 us. PGOOD is low until 10 us after the calibration ends
                  # (the function bench: power-up, calibration, every code at 0 and 500 uA)
     make test    # the tests: the measurement code's tests, then signoff's whole run
 
-`make sim` runs one co-simulation of 120 us on one core: 6 to 8 minutes as the function bench of the
-whole run above, beside the other runs. `make test` took 53 minutes on 8 cores in that run
-(`.ci/run` in a fresh clone with an empty HOME), and 46 minutes in the run of commit 99b4b6f just
-before it, whose runs were the same and gave the same figures (each run took about 13 % longer
-the second time). Both are over the 30-minute aim (pending, ci_time): the runs add up to 340 to
-390 core-minutes, 131 to 145 of them in the 30 trim_dc runs (4 to 5 minutes each,
-every one a series of cold .op searches), then cal_timed (9 minutes a case), trim_hold, power_up
-(10 minutes at each corner) and the late-supply cases. `make test` is
+`make sim` runs one co-simulation of 120 us on one core: 7 minutes as the function bench of the
+whole run above, beside the other runs. `make test` took 54 minutes on 8 cores in that run
+(`.ci/run` in a fresh clone with an empty HOME), over the 30-minute aim (pending, ci_time). Its
+runs add up to about 390 core-minutes (from the run folders' file times): 146 in the 30 trim_dc runs (every one a series of cold
+.op searches), 58 in cal_timed, 36 in power_up, 32 in trim_hold, 29 in vref_absent, 18 in the
+model bench and 17 in late_vddl; the four planted faults then took 3 minutes. `make test` is
 what `.ci/run` runs, after it installs what the project uses. Both need the tools of this machine:
 ngspice 45 with d_cosim and Icarus's ivlng, Icarus Verilog, KLayout with its Python module,
-python3 with pytest, the IHP SG13G2 kit in `$PDK_ROOT`, and **signoff**, the project's sign-off
+python3 with pytest, the IHP SG13G2 kit in `$PDK_ROOT`, OpenROAD-flow-scripts in `$FLOW_HOME`
+with OpenROAD and Yosys, and **signoff**, the project's sign-off
 command, which the project needs and does not contain. signoff's last line is its verdict, and
 only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed is on the list
 of open items, `signoff/pending`, which `make test` prints.

@@ -87,17 +87,24 @@ threshold. The bench then runs `tb/model_tb.sv` in Icarus: the same settled trim
 trim_dc (each trial held 20 us), then every code at no load and 500 uA. It runs `tb/trim_dc.sp`
 on the transistor macro in its own folder and compares the two at each of the 32 points.
 
+The bench `model_own` runs the same script with `--model-only`: the same block runs and the
+model's sweep, without the transistor macro. It carries the model's own error row, so that the
+planted Rset fault reruns only that (about 1 minute a corner instead of 5).
+
 | figure | meaning |
 |---|---|
 | err_max_mv | the largest difference between the model and the transistor macro (row model_agree) |
-| ideal_err_mv | the model's own largest error against 1.2 V + code x 100 mV (own row model_ideal) |
+| ideal_err_mv | the model's own largest error against 1.2 V + code x 100 mV (own row model_ideal, from model_own) |
 | macro_err_mv | the transistor macro's largest error in the same run |
 | model_trim, macro_trim | the two searches' codes |
 | rset_ohm, rfix_ohm, w0 to w3, vos_v, trim_step_v, rout_ohm, tau_ns, slew_v_per_ns, bod_fall_v, bod_rise_v, vref_ok_v | the model's parameters |
 
 The planted fault `rset_eleven_units` builds Rset from eleven units. Iu is then 9 % high, and
 the model's own error reaches 137.3 mV at code 15 at typ (signoff sim of the model bench on a
-patched copy, schematic blocks with the extracted core), so model_ideal fails.
+patched copy, schematic blocks with the extracted core), so model_ideal fails. In the whole run
+of commit 72c56dc signoff caught it with model_ideal at 118.7 to 138.2 mV over the three corners,
+and caught the other three planted faults too (seq_bench 102 failures, latchup_ties 16,
+phase_margin down to -47.7 deg).
 
 `make model-temperature` repeats the model's block runs at -40 to 85 C at the typical process,
 holds the trim code found at 27 C, and records the model's error at every code in

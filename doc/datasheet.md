@@ -92,13 +92,13 @@ trip (recovery_time, at most 56.6 us in the same run).
 ## Electrical characteristics
 
 The table is typed out by `scripts/datasheet_table.py` from the `spec/values.csv` of one whole
-sign-off run: `.ci/run` in a fresh clone of commit 927fd96, on 8 cores. That run came before the
-model and the sequencer's bench and flow, so their rows read "not measured" here. Each row's
-limit is the specification's, or the project's own from cal_timed_code on. Minimum and maximum
-span the typical, slow and fast corners and their mismatch samples. "typical" is the typical
-corner's nominal run, or the median of its samples where the row runs on samples only. Every
-row in that run simulated the generator, DAC, brown-out detector and level shifters as
-schematics with estimated wire loads, around the drawn core's extraction (capacitance only).
+sign-off run: `.ci/run` in a fresh clone of commit 72c56dc, on 8 cores, started 2026-12-25
+00:52 UTC. Each row's limit is the specification's, or the project's own from cal_timed_code on.
+Minimum and maximum span the typical, slow and fast corners and their mismatch samples.
+"typical" is the typical corner's nominal run, or the median of its samples where the row runs
+on samples only. The transistor rows simulated the generator, DAC, brown-out detector and level
+shifters as schematics with estimated wire loads, around the drawn core's extraction
+(capacitance only); the last column says what each row simulated.
 
 | row | parameter | limit | min | typical | max | simulated on | status |
 |---|---|---|---|---|---|---|---|
@@ -106,11 +106,11 @@ schematics with estimated wire loads, around the drawn core's extraction (capaci
 | regulation | Whole circuit with its sequencer, after power-up and after a brown-out: codes 8, 15 at 500 uA, and 0 | ≤ 25 mV | 0.62 | 0.72 | 3.22 | schematic blocks with the extracted core | met |
 | pgood_time | Power-good after a 10 us supply ramp, code 8 | ≤ 80 us | 65.3 | 65.3 | 66.4 | schematic blocks with the extracted core | met |
 | startup_settle | Output within 1% of its code-8 value after a 10 us supply ramp | ≤ 80 us | 57.28 | 57.28 | 58.84 | schematic blocks with the extracted core | met |
-| seq_route | Sequencer through the stock OpenROAD flow: routing violations | ≤ 0 | - | - | - | routed sequencer, OpenROAD | pending: not measured |
-| seq_setup | Worst setup slack at the slow and fast corners, 5% derate | ≥ 0 ns | - | - | - | routed sequencer, OpenROAD | pending: not measured |
-| seq_hold | Worst hold slack at the slow and fast corners, 5% derate | ≥ 0 ns | - | - | - | routed sequencer, OpenROAD | pending: not measured |
-| seq_bench | Self-checking sequencer bench around the model | ≤ 0 | - | - | - | sequencer RTL with the model, Icarus | pending: not measured |
-| seq_reset | Outputs unknown after reset, in Icarus | ≤ 0 | - | - | - | sequencer RTL, Icarus | pending: not measured |
+| seq_route | Sequencer through the stock OpenROAD flow: routing violations | ≤ 0 | 0 | 0 | 0 | routed sequencer, OpenROAD | met |
+| seq_setup | Worst setup slack at the slow and fast corners, 5% derate | ≥ 0 ns | 9.207 | 9.207 | 9.207 | routed sequencer, OpenROAD | met |
+| seq_hold | Worst hold slack at the slow and fast corners, 5% derate | ≥ 0 ns | 0.1292 | 0.1292 | 0.1292 | routed sequencer, OpenROAD | met |
+| seq_bench | Self-checking sequencer bench around the model | ≤ 0 | 0 | 0 | 0 | sequencer RTL with the model, Icarus | met |
+| seq_reset | Outputs unknown after reset, in Icarus | ≤ 0 | 0 | 0 | 0 | sequencer RTL, Icarus | met |
 | vout_error | Output error after calibration, every code, at no load and at 500 uA | ≤ 25 mV | 0.71 | 2.825 (median) | 10.33 | schematic blocks with the extracted core | met |
 | offset_untrimmed | Error-amplifier input offset before trim (reported) | reported | -6.774 | - | 2.588 | schematic blocks with the extracted core | reported (stretch) |
 | trim_span | Offset-trim range, input-referred, the smaller of its two sides | ≥ 30 mV | 37.72 | 49.47 (median) | 63.02 | schematic blocks with the extracted core | met |
@@ -121,14 +121,14 @@ schematics with estimated wire loads, around the drawn core's extraction (capaci
 | bod_hyst | Brown-out rising trip above the falling trip | 30 to 120 mV | 73.62 | 74.71 (median) | 75.05 | schematic blocks with the extracted core | met |
 | bod_rise | Brown-out rising trip | ≤ 2.95 V | 2.819 | 2.827 (median) | 2.832 | schematic blocks with the extracted core | met |
 | iq | Quiescent supply current at code 15, no load | ≤ 600 uA | 291.4 | 291.4 | 291.4 | schematic blocks with the extracted core | met |
-| model_agree | Model's settled output against the transistors, every code, same corner | ≤ 5 mV | - | - | - | model against schematic blocks with the extracted core | not measured |
+| model_agree | Model's settled output against the transistors, every code, same corner | ≤ 5 mV | 0.132 | 0.132 | 0.37 | model against schematic blocks with the extracted core | met |
 | ugen_pm | Unit-current generator loop phase margin | ≥ 50 deg | 60.48 | 64.62 | 67.22 | schematic blocks with the extracted core | met |
 | ugen_startup | Unit current 20 us after a supply ramp ends, against its settled value | ≤ 1 % | 3.785e-06 | 0.01452 (median) | 0.07879 | schematic blocks with the extracted core | met |
 | code_step | Code 0 to 15 step, settling within 10 mV | ≤ 1000 ns | 551.6 | 857 | 1311 | schematic blocks with the extracted core | missed (stretch) |
 | psrr | Supply rejection at 1 MHz, code 8 | ≥ 25 dB | 18.72 | 21.14 | 24.35 | schematic blocks with the extracted core | missed (stretch) |
 | cal_timed_code | Sequencer's found trim code against the settled .op search, pair offsets 0.3 LSB above codes 16 and 48 (F4) | ≤ 1 LSB | 0 | 3 (median) | 5 | schematic blocks with the extracted core | pending: missed |
 | cal_timed_error | VOUT error at code 15 after that timed calibration, the vout_error limit (F4) | ≤ 25 mV | 0.935 | 4.095 (median) | 7.164 | schematic blocks with the extracted core | met |
-| model_ideal | Model's own worst error against 1.2 V + code x 100 mV, every code at both loads, the vout_error limit | ≤ 25 mV | - | - | - | model against schematic blocks with the extracted core | not measured |
+| model_ideal | Model's own worst error against 1.2 V + code x 100 mV, every code at both loads, the vout_error limit | ≤ 25 mV | 0.708 | 0.976 | 1.728 | model, from block runs on schematic blocks with the extracted core | met |
 | vout_without_vref | Highest VOUT at code 15 with VREF held at 0 V or at 0.6 V, VDDH ramp and 500 uA phase included (R5, F5) | ≤ 2.7 V | 1.367 | 1.574 (median) | 1.948 | schematic blocks with the extracted core | met |
 | iu_without_vref | One generator copy with VREF at 0 V: the start-up stays bounded (F5) | ≤ 1 uA | 0.591 | 0.6468 (median) | 0.7099 | schematic blocks with the extracted core | met |
 | ok_vref_absent | Highest ok with VREF at 0 V or 0.6 V, once VDDH is up (R5) | ≤ 0.1 V | 7.795e-07 | 9.809e-07 (median) | 1.248e-06 | schematic blocks with the extracted core | met |
@@ -193,7 +193,7 @@ generator, DAC, brown-out detector and level shifters are schematics with estima
 The model takes the macro's pins with reals for VDDH, VSS, VDDL, VREF and VOUT, and one extra
 real input, `iload`, for the load current in amperes. Its parameters default to the typical
 design values. The model bench finds them at each corner from short block simulations and
-checks the model against the transistor macro (model_agree below).
+checks the model against the transistor macro (model_agree in the table above).
 
 ## Open items
 

@@ -448,3 +448,12 @@ of that run's trim_dc deck at typ sample 1, or from signoff sim where named.
   nodes, predicted for each code by superposition of its bits' solutions, converged in 16
   iterations, but the deck would have to name about 190 nodes, some of them made by the
   extraction.
+
+## Model stage: the whole run of commit 72c56dc
+
+The whole run in a fresh clone with an empty HOME took 3,216 s (54 minutes) and ended SIGNOFF OPEN
+on ancrel (spec 48 of 50; cal_timed_code and vref_late_vout, both pending after their attempts)
+and SIGNOFF PASS on ancrel_core. All four planted faults were caught in 162 s: Rset of eleven
+units by model_ideal (118.7 to 138.2 mV), the SAR's wrong sign by seq_bench (102 failures), the
+cut ties by latchup_ties (16) and the swapped Miller controls by phase_margin (down to
+-47.7 deg). The time is still over the 30-minute aim (pending, ci_time).
