@@ -55,9 +55,11 @@ releases its reset through two flops of its own, so RST_N may rise at any time o
 and CLK runs; the calibration then starts.
 
 VSEL has no register, so VOUT follows each bit as it arrives. Change the four bits together. A
-skew between the bits makes VOUT move towards the code seen in between. From the model's time
-constant (147 ns at typical, model bench run), a 10 ns skew at a change from 7 to 8 moves VOUT by
-about 45 mV for a moment before it settles on the new code.
+skew between the bits makes VOUT move towards the code seen in between for as long as the skew
+lasts. The model's typical parameters in the whole run named under Electrical characteristics
+(time constant 147 ns, slew rate 2.8 V/us) put a 10 ns skew at a change from 7 to 8, which passes
+through code 15 or code 0, at about 28 mV on VOUT for a moment. The transistor macro has not
+been simulated with a skew.
 
 ## Operation
 
@@ -74,10 +76,11 @@ and its output acts as a comparator, so VOUT swings towards VDDH or VSS through 
 about 25 us, at every power-up and after every brown-out. The pixel array then sees its
 reset-drain rail as a square wave between about 0 V and VDDH, which is above the top code's
 2.7 V. Keep the array's reset switches off, and discard any frame, until PGOOD is high, and make
-sure that the devices on the rail stand VDDH. A trial sets one trim
-bit, closes the loop for 10 cycles, opens it for 32 cycles and reads whether VOUT is above VDDH/2.
-If VOUT is high the bit is kept. The search runs from bit 5 to bit 0 and starts again after every
-reset and every brown-out.
+sure that the devices on the rail stand VDDH.
+
+A trial sets one trim bit, closes the loop for 10 cycles, opens it for 32 cycles and reads
+whether VOUT is above VDDH/2. If VOUT is high the bit is kept. The search runs from bit 5 to
+bit 0 and starts again after every reset and every brown-out.
 
 PGOOD means that the offset trim has been found, the loop is closed, VDDH is above the
 brown-out trip and VREF is present. It is the sequencer's register gated by RST_N and by the
@@ -165,8 +168,11 @@ shifters as schematics with estimated wire loads, around the drawn core's extrac
 
 ## Curves
 
-All plots are from the typical corner, schematic blocks with the extracted core, made by
-`make plots` and `scripts/plot_function.py` from the runs named in their titles.
+All plots are from the typical corner. The function plot is the function bench of the whole run
+named under Electrical characteristics (`scripts/plot_function.py`). The load step, loop gain
+and brown-out plots come from `make plots` on commit 150f7b3, whose circuits are those of this
+release; the first two simulate the schematic blocks with the extracted core, and the
+brown-out bench holds the generator, detector and level shifters only.
 
 ![function bench: power-up, calibration and every code](function_typ.png)
 
@@ -206,8 +212,8 @@ been tried.
   balance reads high. VOUT's error after such a calibration stays at 7.2 mV or less
   (cal_timed_error), inside the ±25 mV output limit.
 - vref_late_vout: when VREF arrives 20 us after VDDH, VOUT at code 15 peaks at 2.852 V at slow
-  (limit 2.725 V) before it settles. PGOOD is low during the peak. Bring VREF up with VDDH, or
-  keep the rail's load off until PGOOD is high, if the array cannot stand that.
+  (limit 2.725 V) before it settles. PGOOD is low during the peak. Bring VREF up no later than VDDH,
+  or make sure that the array stands 2.85 V on the rail until PGOOD is high.
 - Stretch rows, which gate nothing: code_step (a 0 to 15 step settles in 1,311 ns at slow
   against 1,000 ns), psrr (18.7 dB at 1 MHz at the worst corner against 25 dB) and gain_error
   (0.53 % at code 15 in one mismatch sample against 0.4 %).
