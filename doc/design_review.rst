@@ -2,7 +2,8 @@ ANCREL design review record
 ===========================
 
 Findings of the review of the plan (R1 to R13), of its second reading (cases 1 to 3) and of the
-review of the first cut (F1 to F7). Each row gives the failing case, its severity, the fix or the
+review of the first cut (F1 to F7), with the lesser remarks that the datasheet or a fault
+carries at the end. Each row gives the failing case, its severity, the fix or the
 reason for none, and the test or run that covers it in ``signoff run signoff/ancrel.toml`` (or the
 make target named). Figures of these runs are in the README's table of results; what is not met
 yet is in ``signoff/pending``.
@@ -164,3 +165,24 @@ yet is in ``signoff/pending``.
      - moderate
      - load_step also times the release.
      - load_step (release_overshoot, release_settle).
+   * - Plan, lesser
+     - VSEL is binary and asynchronous: a skew between the bits at a change from 7 to 8 moves
+       VOUT towards code 15 or 0 for a moment.
+     - minor
+     - Datasheet: change the four bits together. The model's typical time constant and slew
+       rate (whole run of 72c56dc) put a 10 ns skew at about 28 mV; the transistors have not
+       been simulated with a skew.
+     - doc/datasheet.md, Pins.
+   * - Plan and first cut, lesser
+     - Calibration puts a square wave between about 0 V and VDDH on the pixel rail for about
+       25 us at every power-up and brown-out.
+     - minor
+     - Datasheet: what the pixel array sees, and that its reset switches stay off and frames
+       are discarded until PGOOD is high.
+     - doc/datasheet.md, Operation; the function bench's plot.
+   * - Plan, lesser
+     - The Rset fault would rerun the 30 trim_dc runs and weigh on CI time.
+     - minor
+     - The fault plants Rset of eleven units and reruns the model's own error row (model_own,
+       three corners); the four faults took 162 s in the whole run of 72c56dc.
+     - [[fault]] rset_eleven_units, failing spec:model_ideal (118.7 to 138.2 mV).
