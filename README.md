@@ -165,7 +165,9 @@ through the load for 3.2 us. PGOOD is low until 10 us after the calibration ends
 
 `make sim` runs one co-simulation of 120 us on one core: 7 minutes as the function bench of the
 whole run above, beside the other runs. `make test` took 54 minutes on 8 cores in that run
-(`.ci/run` in a fresh clone with an empty HOME), over the 30-minute aim (pending, ci_time). Its
+(`.ci/run` in a fresh clone with an empty HOME), and 47 minutes in the run of commit 2f6c0b2
+after it (the same runs, a values.csv identical to the last digit), over the 30-minute aim
+(pending, ci_time). Its
 runs add up to about 390 core-minutes (from the run folders' file times): 146 in the 30 trim_dc runs (every one a series of cold
 .op searches), 58 in cal_timed, 36 in power_up, 32 in trim_hold, 29 in vref_absent, 18 in the
 model bench and 17 in late_vddl; the four planted faults then took 3 minutes. `make test` is

@@ -457,3 +457,6 @@ and SIGNOFF PASS on ancrel_core. All four planted faults were caught in 162 s: R
 units by model_ideal (118.7 to 138.2 mV), the SAR's wrong sign by seq_bench (102 failures), the
 cut ties by latchup_ties (16) and the swapped Miller controls by phase_margin (down to
 -47.7 deg). The time is still over the 30-minute aim (pending, ci_time).
+The next whole run (commit 2f6c0b2, documents and one label of the datasheet table's script on
+top) took 2,814 s (47 minutes) with a values.csv identical to the one above, the same verdicts
+and all four faults caught in 155 s.
