@@ -94,6 +94,7 @@ plots: rtl layout
 	python3 scripts/plot_benches.py loop-gain $(PLOTS)/loop_ac/spec/loop_ac/typ_code_0_iload_0.0 \
 	  $(PLOTS)/loop_ac/spec/loop_ac/typ_code_15_iload_0.0 doc/loop_gain_typ.png
 	python3 scripts/plot_benches.py bod $(PLOTS)/bod/spec/bod/typ doc/bod_trips_typ.png
+
 # The model's error over temperature with the trim code held, outside CI; the record is
 # doc/model_temperature.md, from the model's block runs at each temperature.
 model-temperature: rtl layout

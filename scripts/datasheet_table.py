@@ -5,7 +5,7 @@ import csv
 import statistics
 import sys
 
-from results_table import limit_text, pending_rows, rows, within
+from results_table import limit_text, pending_rows, rows, status_of
 
 # what each bench simulates, by the figure's bench
 SOURCES = {
@@ -31,18 +31,6 @@ def typical(entries):
         return number(nominal[0])
     samples = [value for where, value in entries if where.split()[0] == "typ"]
     return number(statistics.median(samples)) + " (median)" if samples else "-"
-
-
-def status_of(row, values, listed):
-    if row.get("statistic") or not ("min" in row or "max" in row):
-        status = "reported"
-    elif not values:
-        status = "not measured"
-    else:
-        status = "met" if all(within(row, value) for value in values) else "missed"
-    if row.get("stretch"):
-        status += " (stretch)"
-    return ("pending: " if row["name"] in listed else "") + status
 
 
 def main(path):

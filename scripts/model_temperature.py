@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tb"))
 import model_bench  # noqa: E402
-from spice_deck import BenchError, read_figures, run_deck  # noqa: E402
+from spice_deck import BenchError, read_figures  # noqa: E402
 
 TEMPS = (-40, -10, 27, 55, 85)
 TRIM_AT = 27
@@ -31,10 +31,7 @@ def block_runs(folder, netlist, header_text, temp, bod):
     header = run_dir / "header.spice"
     header.write_text(header_at(header_text, temp))
     vdd, vddl = model_bench.corner_supplies(header.read_text())
-    gen = read_figures(run_deck("model_gen.sp", run_dir, "gen", {}, header, netlist),
-                       ["iu_ua", "rset_ohm", "w0", "w1", "w2", "w3", "rfix_ohm"])
-    loop = read_figures(run_deck("model_loop.sp", run_dir, "loop", {}, header, netlist),
-                        ["vos_v", "trim_step_v", "rout_ohm", "tau_ns", "slew_v_per_us"])
+    gen, loop = model_bench.generator_and_loop(run_dir, header, netlist)
     return run_dir, gen, model_bench.model_parameters(gen, loop, bod, vdd, vddl)
 
 

@@ -56,6 +56,18 @@ def pending_rows():
     return names
 
 
+def status_of(row, values, listed):
+    """met, missed, reported or not measured over values, marked stretch and pending."""
+    stretch = " (stretch)" if row.get("stretch") else ""
+    if row.get("statistic") or not ("min" in row or "max" in row):
+        status = "reported" + stretch
+    elif not values:
+        status = "not measured"
+    else:
+        status = ("met" if all(within(row, value) for value in values) else "missed") + stretch
+    return ("pending: " if row["name"] in listed else "") + status
+
+
 def main(path):
     listed = pending_rows()
     values = {}
@@ -69,14 +81,7 @@ def main(path):
         typ = [value for where, value, _ in got if where.split()[0] == "typ"]
         every = [value for _, value, _ in got]
         netlist = ", ".join(sorted({net for _, _, net in got})) or "-"
-        if row.get("statistic") or not ("min" in row or "max" in row):
-            status = "reported" + (" (stretch)" if row.get("stretch") else "")
-        elif not every:
-            status = "not measured"
-        else:
-            status = ("met" if all(within(row, value) for value in every) else "missed") + (" (stretch)" if row.get("stretch") else "")
-        if row["name"] in listed:
-            status = "pending: " + status
+        status = status_of(row, every, listed)
         print(f"| {row['name']} | {limit_text(row)} | {span(typ) if typ else '-'} | {span(every) if every else '-'} | {netlist} | {status} |")
 
 

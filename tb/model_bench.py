@@ -24,6 +24,16 @@ def corner_supplies(header):
         raise BenchError("the header sets no numeric vdd and vddl") from None
 
 
+def generator_and_loop(run_dir, header, netlist):
+    """The figures of the generator-and-DAC and the loop block runs, each deck run in run_dir."""
+    gen = read_figures(run_deck("model_gen.sp", run_dir, "gen", {}, header, netlist),
+                       ["iu_ua", "rset_ohm", "i0_na", "w0", "w1", "w2", "w3", "w15", "rfix_ohm"])
+    loop = read_figures(run_deck("model_loop.sp", run_dir, "loop", {}, header, netlist),
+                        ["vos_v", "trim_step_v", "trim_step_lo_v", "trim_step_hi_v", "rout_ohm",
+                         "tau_ns", "slew_v_per_us"])
+    return gen, loop
+
+
 def model_parameters(gen, loop, bod, vdd, vddl):
     """The model's parameters, by name, from the three block runs' figures."""
     for name, value in (("iu_ua", gen["iu_ua"]), ("rfix_ohm", gen["rfix_ohm"]),
@@ -130,11 +140,7 @@ def main(with_macro):
         vdd, vddl = corner_supplies(Path(header).read_text())
 
         # block runs: generator and DAC, the loop's core, the brown-out detector
-        gen = read_figures(run_deck("model_gen.sp", run_dir, "gen", {}, header, netlist),
-                           ["iu_ua", "rset_ohm", "i0_na", "w0", "w1", "w2", "w3", "w15", "rfix_ohm"])
-        loop = read_figures(run_deck("model_loop.sp", run_dir, "loop", {}, header, netlist),
-                            ["vos_v", "trim_step_v", "trim_step_lo_v", "trim_step_hi_v", "rout_ohm",
-                             "tau_ns", "slew_v_per_us"])
+        gen, loop = generator_and_loop(run_dir, header, netlist)
         bod = read_figures(run_deck("bod.sp", run_dir, "bod", {}, header, netlist),
                            ["fall_v", "rise_v", "vref_th_v"])
         params = model_parameters(gen, loop, bod, vdd, vddl)

@@ -30,18 +30,20 @@ module seq_reset;
   int x_outputs = 0, before_r, before_o, n;
 
   // count what is unknown after a reset
-  task automatic count_r(input string when);
-    n = unknown(trim_r, cal_r, pgood_r);
+  task automatic count(input string which, input string when, input logic [5:0] trim,
+                       input logic cal, input logic pgood);
+    n = unknown(trim, cal, pgood);
     x_outputs += n;
-    $display("seq_reset: by RST_N, %s: trim %b cal %b pgood %b (%0d unknown)", when, trim_r, cal_r,
-             pgood_r, n);
+    $display("seq_reset: by %s, %s: trim %b cal %b pgood %b (%0d unknown)", which, when, trim, cal,
+             pgood, n);
+  endtask
+
+  task automatic count_r(input string when);
+    count("RST_N", when, trim_r, cal_r, pgood_r);
   endtask
 
   task automatic count_o(input string when);
-    n = unknown(trim_o, cal_o, pgood_o);
-    x_outputs += n;
-    $display("seq_reset: by vddh_ok, %s: trim %b cal %b pgood %b (%0d unknown)", when, trim_o, cal_o,
-             pgood_o, n);
+    count("vddh_ok", when, trim_o, cal_o, pgood_o);
   endtask
 
   initial begin
