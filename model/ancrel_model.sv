@@ -44,9 +44,10 @@ module ancrel_model #(
   assign vddl_ok = vddl > VDDL_OK_V;
   assign cal     = vddl_ok && cal_l === 1'b1;
 
-  // the shifters' latches hold the last trim while VDDL is absent
+  // the shifters force trim to 100000 while VDDL is absent
   always @(trim_l or vddl_ok)
-    if (vddl_ok && !$isunknown(trim_l)) trim = trim_l;
+    if (!vddl_ok) trim = 6'b100000;
+    else if (!$isunknown(trim_l)) trim = trim_l;
 
   // Iu = VREF / Rset; the DAC sinks the code's weights of Iu from fb
   real iu, idac;

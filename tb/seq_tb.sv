@@ -6,6 +6,7 @@ module seq_tb;
   localparam int NA = 22;  // calibration, brown-out and recovery
   localparam int ND = 3;   // VDDL late
   localparam int NE = 4;   // VREF absent, then late
+  localparam int NF = 4;   // VDDL lost after calibration
   localparam real BOD_FALL_V = 2.75;
   localparam real BOD_RISE_V = 2.82;
   localparam real TRIM_STEP_V = 1.7e-3;
@@ -56,6 +57,15 @@ module seq_tb;
     endcase
   endfunction
 
+  function automatic real balance_f(int i);
+    case (i)
+      0: return 16.3;
+      1: return 48.3;
+      2: return 0.7;
+      default: return 62.7;
+    endcase
+  endfunction
+
   int failures = 0;
 
   task automatic fail(input string what);
@@ -72,6 +82,7 @@ module seq_tb;
 
   // supplies of each group
   real vddh_a, vddl_a, vref_a, vddh_d, vddl_d, vref_d, vddh_e, vddl_e, vref_e[2];
+  real vddh_f, vddl_f, vref_f;
   supply_ramp src_vddh_a (.v(vddh_a));
   supply_ramp src_vddl_a (.v(vddl_a));
   supply_ramp src_vref_a (.v(vref_a));
@@ -82,22 +93,28 @@ module seq_tb;
   supply_ramp src_vddl_e (.v(vddl_e));
   supply_ramp src_vref_e0 (.v(vref_e[0]));
   supply_ramp src_vref_e6 (.v(vref_e[1]));
+  supply_ramp src_vddh_f (.v(vddh_f));
+  supply_ramp src_vddl_f (.v(vddl_f));
+  supply_ramp src_vref_f (.v(vref_f));
 
-  logic rst_n_a = 1'b0, rst_n_d = 1'b0, rst_n_e = 1'b0;
+  logic rst_n_a = 1'b0, rst_n_d = 1'b0, rst_n_e = 1'b0, rst_n_f = 1'b0;
   logic [7:0] phase_a = "a";
   logic quiet_a = 1'b0, quiet_d = 1'b1, quiet_e = 1'b1, no_ok_d = 1'b1, no_ok_e = 1'b1;
+  logic quiet_f = 1'b1, no_ok_f = 1'b0;
 
   // what each channel reports
   int fails_a[NA], cals_a[NA], code_a[NA], first_a[NA];
   int fails_d[ND], cals_d[ND], code_d[ND], first_d[ND];
   int fails_e[NE], cals_e[NE], code_e[NE], first_e[NE];
+  int fails_f[NF], cals_f[NF], code_f[NF], first_f[NF];
   logic pgood_a[NA], ok_a[NA], cal_a[NA], pgood_d[ND], ok_d[ND], cal_d[ND];
-  logic pgood_e[NE], ok_e[NE], cal_e[NE];
-  logic [5:0] trim_a[NA], trim_d[ND], trim_e[NE];
-  real vout_a[NA], vout_d[ND], vout_e[NE];
+  logic pgood_e[NE], ok_e[NE], cal_e[NE], pgood_f[NF], ok_f[NF], cal_f[NF];
+  logic [5:0] trim_a[NA], trim_d[ND], trim_e[NE], trim_f[NF];
+  real vout_a[NA], vout_d[ND], vout_e[NE], vout_f[NF];
   real rel_a[NA], okf_a[NA], pgf_a[NA], pgr_a[NA], below_a[NA];
   real rel_d[ND], okf_d[ND], pgf_d[ND], pgr_d[ND], below_d[ND];
   real rel_e[NE], okf_e[NE], pgf_e[NE], pgr_e[NE], below_e[NE];
+  real rel_f[NF], okf_f[NF], pgf_f[NF], pgr_f[NF], below_f[NF];
 
   for (genvar i = 0; i < NA; i++) begin : g_a
     seq_channel #(
@@ -143,6 +160,21 @@ module seq_tb;
     );
   end
 
+  // half of them at 500 uA
+  for (genvar i = 0; i < NF; i++) begin : g_f
+    seq_channel #(
+        .BAL(balance_f(i)), .VSEL(3 + 4 * i), .ILOAD(i % 2 == 1 ? 500.0e-6 : 0.0),
+        .TRIM_STEP_V(TRIM_STEP_V), .BOD_FALL_V(BOD_FALL_V), .BOD_RISE_V(BOD_RISE_V)
+    ) ch (
+        .vddh(vddh_f), .vddl(vddl_f), .vref(vref_f), .clk(clk_de), .rst_n(rst_n_f),
+        .phase(8'("f")), .quiet(quiet_f), .no_ok(no_ok_f), .failures(fails_f[i]),
+        .calibrations(cals_f[i]), .code(code_f[i]), .first_code(first_f[i]), .pgood(pgood_f[i]),
+        .ok(ok_f[i]), .cal(cal_f[i]), .trim(trim_f[i]), .vout(vout_f[i]), .t_release(rel_f[i]),
+        .t_ok_fall(okf_f[i]), .t_pgood_fall(pgf_f[i]), .t_pgood_rise(pgr_f[i]),
+        .t_below(below_f[i])
+    );
+  end
+
   // every channel of a group calibrated this many times, PGOOD up
   task automatic expect_calibrations(input byte group, input int want);
     case (group)
@@ -156,11 +188,16 @@ module seq_tb;
         if (cals_d[i] != want || pgood_d[i] !== 1'b1)
           fail($sformatf("case d, balance %.1f: %0d calibrations and PGOOD %b, want %0d and 1",
                          balance_d(i), cals_d[i], pgood_d[i], want));
-      default:
+      "e":
       for (int i = 0; i < NE; i++)
         if (cals_e[i] != want || pgood_e[i] !== 1'b1)
           fail($sformatf("case e, balance %.1f: %0d calibrations and PGOOD %b, want %0d and 1",
                          balance_e(i), cals_e[i], pgood_e[i], want));
+      default:
+      for (int i = 0; i < NF; i++)
+        if (cals_f[i] != want || pgood_f[i] !== 1'b1)
+          fail($sformatf("case f, balance %.1f: %0d calibrations and PGOOD %b, want %0d and 1",
+                         balance_f(i), cals_f[i], pgood_f[i], want));
     endcase
   endtask
 
@@ -255,15 +292,65 @@ module seq_tb;
     expect_calibrations("e", 1);
   endtask
 
+  // case f
+  task automatic run_f();
+    real t_loss, untrimmed;
+
+    $display("seq_tb: case f: supplies up in 10 us, RST_N at 12 us; VDDL lost from 85 to 87 us, RST_N low at 88 us; VDDL back from 105 to 115 us, RST_N at 117 us");
+    src_vddh_f.go(3.3, RAMP_NS);
+    src_vddl_f.go(1.2, RAMP_NS);
+    src_vref_f.go(1.2, RAMP_NS);
+    #12000;
+    quiet_f = 1'b0;
+    rst_n_f = 1'b1;
+    #68000;
+    expect_calibrations("f", 1);
+
+    // lose VDDL; RST_N follows it down once it is gone
+    #5000;
+    t_loss = $realtime;
+    src_vddl_f.go(0.0, 2000.0);
+    #3000;
+    rst_n_f = 1'b0;
+    quiet_f = 1'b1;
+    no_ok_f = 1'b1;
+
+    // VOUT on the forced trim 100000, PGOOD low
+    #12000;
+    for (int i = 0; i < NF; i++) begin
+      untrimmed = 1.2 + 0.1 * (3 + 4 * i) + (balance_f(i) - 32.0) * TRIM_STEP_V;
+      if (vout_f[i] > untrimmed + 0.005 || vout_f[i] < untrimmed - 0.005)
+        fail($sformatf("case f, balance %.1f: VOUT %.4f V without VDDL, not %.4f V on trim 100000",
+                       balance_f(i), vout_f[i], untrimmed));
+      if (pgood_f[i] !== 1'b0 || pgf_f[i] < t_loss)
+        fail($sformatf("case f, balance %.1f: PGOOD %b without VDDL, last fell at %.3f us",
+                       balance_f(i), pgood_f[i], pgf_f[i] / 1000.0));
+    end
+    $display("seq_tb: case f: without VDDL VOUT %.4f V (balance %.1f, vsel 3), PGOOD fell at %.3f us",
+             vout_f[0], balance_f(0), pgf_f[0] / 1000.0);
+
+    // VDDL back with RST_N low until it is in range, then a new calibration
+    #5000;
+    no_ok_f = 1'b0;
+    src_vddl_f.go(1.2, RAMP_NS);
+    #12000;
+    quiet_f = 1'b0;
+    rst_n_f = 1'b1;
+    #78000;
+    expect_calibrations("f", 2);
+  endtask
+
   initial begin
     fork
       run_a();
       run_d();
       run_e();
+      run_f();
     join
     for (int i = 0; i < NA; i++) failures += fails_a[i];
     for (int i = 0; i < ND; i++) failures += fails_d[i];
     for (int i = 0; i < NE; i++) failures += fails_e[i];
+    for (int i = 0; i < NF; i++) failures += fails_f[i];
     $display("seq_tb: done at %.1f us", $realtime / 1000.0);
     $display("failures = %0d", failures);
     $finish;

@@ -138,10 +138,12 @@ while c < 63
   let c = c + 1
 end
 let v32 = vc[32]
+let stmin_lsb = stmin / abs(lsb)
 echo "span_hi_mv = $&shi"
 echo "span_lo_mv = $&slo"
 echo "lsb_mv = $&lsb"
 echo "step_min_mv = $&stmin"
+echo "step_min_lsb = $&stmin_lsb"
 echo "step_max_mv = $&stmax"
 echo "vout32_v = $&v32"
 

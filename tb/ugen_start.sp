@@ -41,16 +41,69 @@ XQ11 rp10 rp11 0 rhigh w=4.24u l=305.8u
 XQ12 rp11 0 0 rhigh w=4.24u l=305.8u
 
 * coarse steps where nothing moves: the maximum step follows the ramp (tramp / 200, at most 1 us)
-.tran 0.1u {tstop} 0 {min(tramp / 200, 1u)}
-.save vmrep#branch vmdac#branch vddh
+.csparam tmax={min(tramp / 200, 1u)}
+.csparam tramp_end={t1}
+.csparam tdip_end={tdipend}
+.csparam tfinal={tstop}
 
-.meas tran iu_fin avg i(vmrep) from={tstop - 10u} to={tstop}
-.meas tran idac_fin avg i(vmdac) from={tstop - 10u} to={tstop}
-.meas tran iu_ramp find i(vmrep) at={t1 + 20u}
-.meas tran idac_ramp find i(vmdac) at={t1 + 20u}
-.meas tran iu_dip find i(vmrep) at={tdipend + 20u}
-.meas tran idac_dip find i(vmdac) at={tdipend + 20u}
-.meas tran iu_ua param='iu_fin * 1e6'
-.meas tran settle_err_pct param='max(abs(iu_ramp - iu_fin) / iu_fin, abs(idac_ramp - idac_fin) / idac_fin) * 100'
-.meas tran dip_err_pct param='max(abs(iu_dip - iu_fin) / iu_fin, abs(idac_dip - idac_fin) / idac_fin) * 100'
+.control
+* Rset's current is the r3_cmc body current of its first unit, counted from its far end
+save vmrep#branch vmdac#branch vref xdut.vs @n.xdut.xr1.nr1[ibody]
+tran 0.1u $&tfinal 0 $&tmax
+
+* settled values, and 20 us after the ramp and after the dip
+let tfrom = tfinal - 10u
+let tr = tramp_end + 20u
+let td = tdip_end + 20u
+meas tran iu_fin avg i(vmrep) from=$&tfrom to=$&tfinal
+meas tran idac_fin avg i(vmdac) from=$&tfrom to=$&tfinal
+meas tran iu_ramp find i(vmrep) at=$&tr
+meas tran idac_ramp find i(vmdac) at=$&tr
+meas tran iu_dip find i(vmrep) at=$&td
+meas tran idac_dip find i(vmdac) at=$&td
+
+* against the settled values
+let iu_ua = iu_fin * 1e6
+let settle_err_pct = abs(iu_ramp - iu_fin) / iu_fin * 100
+let idac_err = abs(idac_ramp - idac_fin) / idac_fin * 100
+if idac_err > settle_err_pct
+  let settle_err_pct = idac_err
+end
+let dip_err_pct = abs(iu_dip - iu_fin) / iu_fin * 100
+let idac_err = abs(idac_dip - idac_fin) / idac_fin * 100
+if idac_err > dip_err_pct
+  let dip_err_pct = idac_err
+end
+echo "iu_ua = $&iu_ua"
+echo "settle_err_pct = $&settle_err_pct"
+echo "dip_err_pct = $&dip_err_pct"
+
+* Rset from the same run: the voltage across the twelve units over their current, settled
+let irset = -@n.xdut.xr1.nr1[ibody]
+meas tran vs_end avg v(xdut.vs) from=$&tfrom to=$&tfinal
+meas tran irset_end avg irset from=$&tfrom to=$&tfinal
+let rset = vs_end / irset_end
+let rset_kohm = rset / 1000
+echo "rset_kohm = $&rset_kohm"
+
+* Iu in Rset and idac / 4 against VREF / Rset
+meas tran vref_ramp find v(vref) at=$&tr
+meas tran irset_ramp find irset at=$&tr
+meas tran vref_dip find v(vref) at=$&td
+meas tran irset_dip find irset at=$&td
+let iu_vref = vref_ramp / rset
+let settle_vref_err_pct = abs(irset_ramp / iu_vref - 1) * 100
+let idac_err = abs(idac_ramp / (4 * iu_vref) - 1) * 100
+if idac_err > settle_vref_err_pct
+  let settle_vref_err_pct = idac_err
+end
+let iu_vref = vref_dip / rset
+let dip_vref_err_pct = abs(irset_dip / iu_vref - 1) * 100
+let idac_err = abs(idac_dip / (4 * iu_vref) - 1) * 100
+if idac_err > dip_vref_err_pct
+  let dip_vref_err_pct = idac_err
+end
+echo "settle_vref_err_pct = $&settle_vref_err_pct"
+echo "dip_vref_err_pct = $&dip_vref_err_pct"
+.endc
 .end
