@@ -44,7 +44,8 @@ module seq_channel #(
     parameter real VREF_OK_V      = 0.9,
     parameter real VDDL_OK_V      = 0.8,
     parameter real VDDH_MIN_V     = 3.0,
-    parameter real VOUT_TOL_V     = 0.025
+    parameter real VOUT_TOL_V     = 0.025,
+    parameter bit  CLOCK_STOPS    = 1'b0   // the bench stops the clock within a calibration
 ) (
     input  real        vddh,
     input  real        vddl,
@@ -151,8 +152,8 @@ module seq_channel #(
       t_decision = $realtime;
       trials++;
       if (trials > 6) fail($sformatf("trial %0d: more than 6 in one calibration", trials));
-      if (t_decision - t_cal_rise < BIT_CYCLES * PERIOD - 1.0
-          || t_decision - t_cal_rise > BIT_CYCLES * PERIOD + 1.0)
+      if (!CLOCK_STOPS && (t_decision - t_cal_rise < BIT_CYCLES * PERIOD - 1.0
+          || t_decision - t_cal_rise > BIT_CYCLES * PERIOD + 1.0))
         fail($sformatf("trial %0d open for %.0f ns, not %0d cycles", trials,
                        t_decision - t_cal_rise, BIT_CYCLES));
     end
@@ -168,8 +169,8 @@ module seq_channel #(
         || t_pgood_rise - t_decision > CLOSE_CYCLES * PERIOD + 1.0)
       fail($sformatf("PGOOD rose %.2f us after the last trial, not %0d cycles (CLOSE)",
                      (t_pgood_rise - t_decision) / 1000.0, CLOSE_CYCLES));
-    if (t_pgood_rise - t_release <= (RELEASE_TO_PGOOD - 1) * PERIOD
-        || t_pgood_rise - t_release > RELEASE_TO_PGOOD * PERIOD + 1.0)
+    if (!CLOCK_STOPS && (t_pgood_rise - t_release <= (RELEASE_TO_PGOOD - 1) * PERIOD
+        || t_pgood_rise - t_release > RELEASE_TO_PGOOD * PERIOD + 1.0))
       fail($sformatf("PGOOD rose %.2f us after the reset release, not %0d cycles",
                      (t_pgood_rise - t_release) / 1000.0, RELEASE_TO_PGOOD));
     if ($isunknown(trim) || real'(code) < BAL - 1.0 || real'(code) > BAL + 1.0)

@@ -7,6 +7,7 @@ module seq_tb;
   localparam int ND = 3;   // VDDL late
   localparam int NE = 4;   // VREF absent, then late
   localparam int NF = 4;   // VDDL lost after calibration
+  localparam int NG = 2;   // clock stopped in a trial
   localparam real BOD_FALL_V = 2.75;
   localparam real BOD_RISE_V = 2.82;
   localparam real TRIM_STEP_V = 1.7e-3;
@@ -66,6 +67,10 @@ module seq_tb;
     endcase
   endfunction
 
+  function automatic real balance_g(int i);
+    return i == 0 ? 16.3 : 48.3;
+  endfunction
+
   int failures = 0;
 
   task automatic fail(input string what);
@@ -73,16 +78,17 @@ module seq_tb;
     $display("FAIL %s", what);
   endtask
 
-  // clocks: group a's stops for case b
-  logic clk_a = 1'b0, clk_de = 1'b0, clock_on_a = 1'b1;
+  // clocks: group a's stops for case b, group g's for case g
+  logic clk_a = 1'b0, clk_de = 1'b0, clk_g = 1'b0, clock_on_a = 1'b1, clock_on_g = 1'b1;
   real  t_edge_a = -1.0;
   always #50 clk_de = ~clk_de;
   always #50 clk_a = clock_on_a ? ~clk_a : 1'b0;
+  always #50 clk_g = clock_on_g ? ~clk_g : 1'b0;
   always @(posedge clk_a) t_edge_a = $realtime;
 
   // supplies of each group
   real vddh_a, vddl_a, vref_a, vddh_d, vddl_d, vref_d, vddh_e, vddl_e, vref_e[2];
-  real vddh_f, vddl_f, vref_f;
+  real vddh_f, vddl_f, vref_f, vddh_g, vddl_g, vref_g;
   supply_ramp src_vddh_a (.v(vddh_a));
   supply_ramp src_vddl_a (.v(vddl_a));
   supply_ramp src_vref_a (.v(vref_a));
@@ -96,25 +102,31 @@ module seq_tb;
   supply_ramp src_vddh_f (.v(vddh_f));
   supply_ramp src_vddl_f (.v(vddl_f));
   supply_ramp src_vref_f (.v(vref_f));
+  supply_ramp src_vddh_g (.v(vddh_g));
+  supply_ramp src_vddl_g (.v(vddl_g));
+  supply_ramp src_vref_g (.v(vref_g));
 
-  logic rst_n_a = 1'b0, rst_n_d = 1'b0, rst_n_e = 1'b0, rst_n_f = 1'b0;
+  logic rst_n_a = 1'b0, rst_n_d = 1'b0, rst_n_e = 1'b0, rst_n_f = 1'b0, rst_n_g = 1'b0;
   logic [7:0] phase_a = "a";
   logic quiet_a = 1'b0, quiet_d = 1'b1, quiet_e = 1'b1, no_ok_d = 1'b1, no_ok_e = 1'b1;
-  logic quiet_f = 1'b1, no_ok_f = 1'b0;
+  logic quiet_f = 1'b1, no_ok_f = 1'b0, quiet_g = 1'b1;
 
   // what each channel reports
   int fails_a[NA], cals_a[NA], code_a[NA], first_a[NA];
   int fails_d[ND], cals_d[ND], code_d[ND], first_d[ND];
   int fails_e[NE], cals_e[NE], code_e[NE], first_e[NE];
   int fails_f[NF], cals_f[NF], code_f[NF], first_f[NF];
+  int fails_g[NG], cals_g[NG], code_g[NG], first_g[NG];
   logic pgood_a[NA], ok_a[NA], cal_a[NA], pgood_d[ND], ok_d[ND], cal_d[ND];
   logic pgood_e[NE], ok_e[NE], cal_e[NE], pgood_f[NF], ok_f[NF], cal_f[NF];
-  logic [5:0] trim_a[NA], trim_d[ND], trim_e[NE], trim_f[NF];
-  real vout_a[NA], vout_d[ND], vout_e[NE], vout_f[NF];
+  logic pgood_g[NG], ok_g[NG], cal_g[NG], macro_cal_g[NG];
+  logic [5:0] trim_a[NA], trim_d[ND], trim_e[NE], trim_f[NF], trim_g[NG];
+  real vout_a[NA], vout_d[ND], vout_e[NE], vout_f[NF], vout_g[NG];
   real rel_a[NA], okf_a[NA], pgf_a[NA], pgr_a[NA], below_a[NA];
   real rel_d[ND], okf_d[ND], pgf_d[ND], pgr_d[ND], below_d[ND];
   real rel_e[NE], okf_e[NE], pgf_e[NE], pgr_e[NE], below_e[NE];
   real rel_f[NF], okf_f[NF], pgf_f[NF], pgr_f[NF], below_f[NF];
+  real rel_g[NG], okf_g[NG], pgf_g[NG], pgr_g[NG], below_g[NG];
 
   for (genvar i = 0; i < NA; i++) begin : g_a
     seq_channel #(
@@ -175,6 +187,22 @@ module seq_tb;
     );
   end
 
+  // trial and release times are not judged in ns: the clock stops
+  for (genvar i = 0; i < NG; i++) begin : g_g
+    seq_channel #(
+        .BAL(balance_g(i)), .VSEL(5 + 5 * i), .ILOAD(500.0e-6), .TRIM_STEP_V(TRIM_STEP_V),
+        .BOD_FALL_V(BOD_FALL_V), .BOD_RISE_V(BOD_RISE_V), .CLOCK_STOPS(1'b1)
+    ) ch (
+        .vddh(vddh_g), .vddl(vddl_g), .vref(vref_g), .clk(clk_g), .rst_n(rst_n_g),
+        .phase(8'("g")), .quiet(quiet_g), .no_ok(1'b0), .failures(fails_g[i]),
+        .calibrations(cals_g[i]), .code(code_g[i]), .first_code(first_g[i]), .pgood(pgood_g[i]),
+        .ok(ok_g[i]), .cal(cal_g[i]), .trim(trim_g[i]), .vout(vout_g[i]), .t_release(rel_g[i]),
+        .t_ok_fall(okf_g[i]), .t_pgood_fall(pgf_g[i]), .t_pgood_rise(pgr_g[i]),
+        .t_below(below_g[i])
+    );
+    assign macro_cal_g[i] = ch.model.cal;
+  end
+
   // every channel of a group calibrated this many times, PGOOD up
   task automatic expect_calibrations(input byte group, input int want);
     case (group)
@@ -193,6 +221,11 @@ module seq_tb;
         if (cals_e[i] != want || pgood_e[i] !== 1'b1)
           fail($sformatf("case e, balance %.1f: %0d calibrations and PGOOD %b, want %0d and 1",
                          balance_e(i), cals_e[i], pgood_e[i], want));
+      "g":
+      for (int i = 0; i < NG; i++)
+        if (cals_g[i] != want || pgood_g[i] !== 1'b1)
+          fail($sformatf("case g, balance %.1f: %0d calibrations and PGOOD %b, want %0d and 1",
+                         balance_g(i), cals_g[i], pgood_g[i], want));
       default:
       for (int i = 0; i < NF; i++)
         if (cals_f[i] != want || pgood_f[i] !== 1'b1)
@@ -340,17 +373,82 @@ module seq_tb;
     expect_calibrations("f", 2);
   endtask
 
+  // group g with the clock stopped in an open trial: VOUT at its rail, cal high, PGOOD low
+  task automatic expect_stuck(input string when);
+    for (int i = 0; i < NG; i++)
+      if (macro_cal_g[i] !== 1'b1 || pgood_g[i] !== 1'b0
+          || (vout_g[i] > 0.05 && vout_g[i] < vddh_g - 0.35))
+        fail($sformatf("case g, balance %.1f, %s: cal at the macro %b, PGOOD %b, VOUT %.4f V, want 1, 0 and a rail",
+                       balance_g(i), when, macro_cal_g[i], pgood_g[i], vout_g[i]));
+  endtask
+
+  // case g
+  task automatic run_g();
+    real untrimmed;
+
+    $display("seq_tb: case g: supplies up in 10 us, RST_N at 12 us; clock stopped from 35 to 85 us, in the first trial");
+    // every change of this case 25 ns off the clock's ticks, so none races an edge
+    #25;
+    src_vddh_g.go(3.3, RAMP_NS);
+    src_vddl_g.go(1.2, RAMP_NS);
+    src_vref_g.go(1.2, RAMP_NS);
+    #12000;
+    quiet_g = 1'b0;
+    rst_n_g = 1'b1;
+    #23000;
+    clock_on_g = 1'b0;
+    #5000;
+    expect_stuck("5 us into the stop");
+    #44000;
+    expect_stuck("49 us into the stop");
+    $display("seq_tb: case g: 49 us into the stop VOUT %.4f V (balance %.1f) and %.4f V (balance %.1f), PGOOD %b %b",
+             vout_g[0], balance_g(0), vout_g[1], balance_g(1), pgood_g[0], pgood_g[1]);
+    #1000;
+    clock_on_g = 1'b1;
+    #40000;
+    expect_calibrations("g", 1);
+
+    $display("seq_tb: case g: RST_N pulsed at 126 us; clock stopped from 150 us, RST_N low at 165 us, clock again at 180 us, RST_N at 181 us");
+    #1000;
+    rst_n_g = 1'b0;
+    #1000;
+    rst_n_g = 1'b1;
+    #23000;
+    clock_on_g = 1'b0;
+    #10000;
+    expect_stuck("10 us into the second stop");
+    #5000;
+    rst_n_g = 1'b0;
+    #10000;
+    for (int i = 0; i < NG; i++) begin
+      untrimmed = 1.2 + 0.1 * (5 + 5 * i) + (balance_g(i) - 32.0) * TRIM_STEP_V;
+      if (macro_cal_g[i] !== 1'b0 || pgood_g[i] !== 1'b0
+          || vout_g[i] > untrimmed + 0.005 || vout_g[i] < untrimmed - 0.005)
+        fail($sformatf("case g, balance %.1f, RST_N low, clock stopped: cal at the macro %b, PGOOD %b, VOUT %.4f V, want 0, 0, %.4f V",
+                       balance_g(i), macro_cal_g[i], pgood_g[i], vout_g[i], untrimmed));
+    end
+    $display("seq_tb: case g: RST_N low, clock stopped: VOUT %.4f V and %.4f V", vout_g[0], vout_g[1]);
+    #5000;
+    clock_on_g = 1'b1;
+    #1000;
+    rst_n_g = 1'b1;
+    #64000;
+    expect_calibrations("g", 2);
+  endtask
+
   initial begin
     fork
       run_a();
       run_d();
       run_e();
       run_f();
+      run_g();
     join
     for (int i = 0; i < NA; i++) failures += fails_a[i];
     for (int i = 0; i < ND; i++) failures += fails_d[i];
     for (int i = 0; i < NE; i++) failures += fails_e[i];
     for (int i = 0; i < NF; i++) failures += fails_f[i];
+    for (int i = 0; i < NG; i++) failures += fails_g[i];
     $display("seq_tb: done at %.1f us", $realtime / 1000.0);
     $display("failures = %0d", failures);
     $finish;
