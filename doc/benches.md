@@ -50,19 +50,46 @@ and sets the code, the trim code, cal and the load from parameters.
 | iq | code 15, no load, VDDH current averaged from 10 to 20 us of a transient | ivddh_ua |
 | psrr | code 8, 1 V AC on the VDDH source | psrr_db at 1 MHz |
 | gain_parts | code 15, no load, cal = 0, trim 32, one .op; each rhigh device's current is read from its flow vector | gain_err_pct (the Rfix drop against 1.5 V), rfix_rset_pct, ugen_vos_pct, copy_pct, dac_pct, parts_sum_pct |
+| fb_node | codes 0 and 15, no load; fb and VOUT driven by one 1 MHz source through 1 mF each, and the core's fb_ea reached from fb through a 0 V ammeter | cfb_node_ff (the larger code), cfb_core_ff, and cnode, ccore and cdac at each code |
+
+fb_node measures the whole feedback node as the loop sees it (R13's Cp). The two 1 mF capacitors
+are open at DC, so the loop sets every operating point, and at 1 MHz they tie fb and VOUT to one
+source. Rfix and Cff then carry no current, and the source's current into fb is the capacitance of
+fb and fb_ea to ground: the DAC's sinks and switches, Rfix's and Cff's own parasitics, the wire
+loads and the extracted core's input (the mux switch XMS1 and the input pair). The ammeter
+between fb and fb_ea gives the core's share. The DAC side measured there matches fbdac_dc's
+cfb_ff, which holds fb and out with ideal sources around the DAC alone.
 
 ## Blocks
 
 | bench | what it runs | figures |
 |---|---|---|
 | ugen_ac | Middlebrook's double injection across the generator's gate resistor; each output loaded by a diode stand-in of its next stage | pm_deg, iu_ua, copy ratios, vs_err_mv |
-| ugen_start | VDDH ramp of `{tramp}`, then a dip to 1.5 V | settle_err_pct and dip_err_pct 20 us after each |
+| ugen_start | VDDH ramp of `{tramp}`, then a dip to 1.5 V | settle_err_pct and dip_err_pct 20 us after each, against the settled Iu and idac; settle_vref_err_pct and dip_vref_err_pct at the same instants, Iu in Rset and idac / 4 against VREF / Rset; rset_kohm |
 | bod | VDDH triangle from `{vdd}` to 2.5 V and back in 2 ms; then VREF at 0 V and ramping | fall_v, rise_v, hyst_mv, ok_novref, vref_th_v, idd_ua |
 | fbdac_dc | DAC sink currents at codes 0, 1, 8, 15 against the reference; capacitance at fb | ratio15, cfb_ff, rfix_kohm |
 | ea_ol | the core in its follower loop with a DAC stand-in: loop gain, load step, supply current | pm_deg, droop_mv, iq_ua, cfb_core_ff |
-| trim_sweep | the core's trim span, step and polarity over every code | lsb_mv, span_hi_mv, span_lo_mv |
+| trim_sweep | the core's trim span, step and polarity over every code | lsb_mv, span_hi_mv, span_lo_mv, step_min_mv, step_max_mv, step_min_lsb (the smallest step over the mean, negative for a reversed polarity) |
 | ls_tb | the shifters' up and down paths, the non-overlap gaps, VDDH or VDDL absent | gap_on_ns, gap_off_ns, forced states |
 | core_trim | the drawn core alone (signoff/ancrel_core.toml), loop closed, trim at 32, 0 and 63 | span_mv |
+
+ugen_start judges the generator twice. ugen_startup and ugen_dip compare Iu and idac with their
+own settled values, which shows that the generator has settled but not where. ugen_startup_vref
+and ugen_dip_vref compare Iu in Rset and idac / 4 with VREF / Rset at the same instants. Rset is
+read in the same run: the settled voltage at vs (across the twelve units) over the settled body
+current of the first unit (the r3_cmc operating value ibody, saved in the transient). A generator
+that settles at a wrong current, or copies that carry a wrong share of it, fail these rows and
+pass the first two. The planted fault `tests/faults/ugen_copies_halved.patch` adds a second
+master unit, so idac is 2 Iu: at typ ugen_startup read 0 to 0.023 % and ugen_startup_vref 50.0 %
+(signoff sim of ugen_start on a patched copy, schematic).
+
+trim_sweep runs the extracted core alone, biased by bench copies of Iu, at every corner without
+mismatch. Its step at each code is VOUT at that code less VOUT at the next one, so a rising code
+lowers VOUT. step_min_lsb is the smallest of the 63 steps over the mean step's magnitude, which
+is negative if any step or the whole polarity is reversed. Row trim_step_min holds it to 0.5 LSB
+or more: a monotonic trim needs every step above 0, and half an LSB is kept for the mismatch that
+the row does not run (the major carry's is about 0.08 LSB one sigma, from sqrt(63) units of about
+1 % each).
 
 ## Real-number model
 
@@ -75,7 +102,8 @@ VOUT moves towards that value with the loop's time constant, no faster than the 
 rate, and stays between VSS and VDDH - 0.3 V. With cal high (and VDDL present), VOUT goes to a
 rail on the sign of the offset left by the trim, and cmp_l = VOUT > VDDH/2. ok_l is high while
 VDDH is above the brown-out trip (falling and rising trips kept apart) and VREF is above its
-present threshold. Without VDDL, cal is forced low, cmp_l and ok_l read 0, and the trim holds.
+present threshold. Without VDDL, cal is forced low, cmp_l and ok_l read 0, and the trim is
+forced to 100000, as the level shifters force it.
 
 The `model` bench (`tb/model_bench.py`) finds every parameter at the run's corner, from three
 short block runs. `tb/model_gen.sp` runs the generator into the DAC, with fb and out held by
@@ -193,7 +221,7 @@ VOUT is judged only once VDDH has been at 3.0 V or above for 5 us. A high code d
 VDDH is below 3.0 V, outside the supply range, and PGOOD does not watch VOUT, so after such a dip
 VOUT slews back with PGOOD still up.
 
-`tb/seq_tb.sv` runs five cases at once, each group of channels on its own supplies:
+`tb/seq_tb.sv` runs seven cases at once, each group of channels on its own supplies:
 
 | case | what it runs | what it checks besides the channel's checks |
 |---|---|---|
@@ -202,6 +230,8 @@ VOUT slews back with PGOOD still up.
 | c | the clock runs again at 113 us, VDDH returns to 3.3 V in 10 us from 115 us | each channel has calibrated a second time, to its first code, with PGOOD up at 190 us |
 | d | 3 offsets; VDDH and VREF up in 10 us, VDDL from 30 to 40 us, RST_N held low until 42 us | ok stays 0 before VDDL; PGOOD, cal and the macro's cal stay 0 until RST_N rises; VOUT is regulated on the reset trim (within 5 mV of its set value plus the offset) at 28 us; then one normal calibration |
 | e | 4 offsets; VDDH and VDDL up in 10 us, RST_N at 12 us, VREF held at 0 V (two) or 0.6 V (two) until 110 us, then 1.2 V in 10 us | ok, PGOOD and cal stay 0 while VREF is low; then one normal calibration |
+| f | 4 offsets (16.3, 48.3, 0.7, 62.7), VSEL 3, 7, 11, 15, no load and 500 uA in turn; supplies up in 10 us, RST_N at 12 us; VDDL falls to 0 V from 85 to 87 us and RST_N follows at 88 us; VDDL returns from 105 to 115 us, RST_N at 117 us | one calibration at 80 us; without VDDL, ok, PGOOD, cal and the macro's cal stay 0, PGOOD fell after VDDL began to fall, and VOUT at 100 us is regulated on the forced trim 100000 (within 5 mV of its set value plus the offset); then a second calibration to the first code |
+| g | 2 offsets (16.3, 48.3), VSEL 5 and 10 at 500 uA, on a clock of their own; supplies up in 10 us, RST_N at 12 us; the clock stops from 35 to 85 us, in the first trial's open phase; RST_N pulsed low at 126 us; the clock stops again from 150 us, RST_N falls at 165 us, the clock runs at 180 us and RST_N rises at 181 us | with the clock stopped, the macro's cal stays 1, PGOOD 0 and VOUT at a rail, 5 and 49 us into the first stop and 10 us into the second; the first calibration ends once the clock runs; RST_N low with the clock stopped puts the macro's cal at 0 and VOUT on the trim 100000 within 10 us; then a second calibration to the first code. The channels do not judge trial and release times in ns here |
 
 The bench prints a line as each case starts and one for each calibration, a line beginning with
 `FAIL` for each failed check (with its case, balance, VSEL and time), and last `failures = N`.

@@ -460,3 +460,31 @@ cut ties by latchup_ties (16) and the swapped Miller controls by phase_margin (d
 The next whole run (commit 2f6c0b2, documents and one label of the datasheet table's script on
 top) took 2,814 s (47 minutes) with a values.csv identical to the one above, the same verdicts
 and all four faults caught in 155 s.
+
+## Stage 4: the review's lesser findings (G4, G5, G6, the stopped clock)
+
+- **ugen_start ran its transient twice.** The first version kept the deck's `.tran` and `.meas`
+  lines and added a control block that called `run` for the new measures. In batch mode ngspice
+  then ran the transient a second time after the control block, and on that run every `param`
+  measure failed ("insertnumber: fails"), so settle_err_pct, the locked figure, had no value.
+  Fix: the analysis and every measure in the control block, with the times handed over by
+  `.csparam`. The locked figures keep their definitions; at each corner they agree with the old
+  deck's to within 3e-5 % (absolute), the difference between the two kinds of measure.
+- **Rset's flow vector is not kept in a transient.** gain_parts reads each rhigh unit's current
+  from its flow vector (`n.<unit>.nr1#flow(b_re1)`) after an operating point; saved by name in
+  ugen_start's transient it does not exist ("no such function"). The r3_cmc model's operating
+  value `ibody`, saved as `@n.xdut.xr1.nr1[ibody]`, is kept. It is counted from the unit's far
+  end, so Rset first read -1,200 kOhm; the deck negates it.
+- **seq_tb case f against the model as it was (G5).** Written first against the model that held
+  the last trim without VDDL, the case failed on all 4 channels: VOUT stayed on the calibrated
+  trim, 26.7 to 54.4 mV from its value on the forced trim 100000 (Icarus, commit cc7b28a's model).
+  With the model forcing 100000, as the shifters do, failures = 0.
+- **seq_tb case g's reset release raced a clock edge.** The first version changed RST_N and the
+  clock's enable on the clock's 50 ns ticks. After the clock ran again its edges had moved by
+  50 ns onto the release time, so the sequencer released one cycle early and the channels' BIAS
+  check counted 211 cycles (4 failures). Fix: every change of case g lies 25 ns off the ticks.
+- **The smallest trim step over a signed mean passed a reversed trim.** The first step_min_lsb
+  divided the smallest step by the signed mean step; with every step reversed both are negative
+  and the ratio stays positive. Fix: the ratio is taken over the mean's magnitude. This stage's
+  slow and fast runs of trim_sweep used the first version; their mean is positive, so the values
+  stand.
