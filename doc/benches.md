@@ -236,8 +236,9 @@ VOUT slews back with PGOOD still up.
 The bench prints a line as each case starts and one for each calibration, a line beginning with
 `FAIL` for each failed check (with its case, balance, VSEL and time), and last `failures = N`.
 The bench's command compiles it with `iverilog -g2012` and runs it with `vvp`; a compile error,
-a crash or a run that ends without the `failures` line fails the bench. On commit 5c06d7d,
-`signoff sim signoff/ancrel.toml seq_tb --corner typ` gave failures = 0 (seq_bench) in 3 s.
+a crash or a run that ends without the `failures` line fails the bench. With cases f and g,
+`signoff sim signoff/ancrel.toml seq_tb --corner typ` gave failures = 0 (seq_bench) in 3 s; the
+same cases failed 4 times on the model that held the last trim without VDDL (case f).
 
 `tb/seq_reset.sv` is the reset test. Two sequencers start with every register unknown, as Icarus
 starts them, and the test first prints their outputs to show that all 8 output bits (trim, cal,
@@ -250,7 +251,8 @@ seq_reset --corner typ` gave x_outputs = 0 (seq_reset) in under 1 s.
 The planted fault `tests/faults/sar_wrong_sign.patch` makes the SAR keep a trial bit when cmp
 reads 0. In a run of signoff's faults check alone on commit 5c06d7d, from a copy of
 `signoff/ancrel.toml` that lists only this fault, seq_tb gave failures = 102 with the fault, so
-seq_bench caught it.
+seq_bench caught it. With cases f and g the patched bench gives failures = 126 (Icarus on a
+patched copy).
 
 ## Records of the sequencer around the model
 
