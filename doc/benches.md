@@ -58,7 +58,11 @@ source. Rfix and Cff then carry no current, and the source's current into fb is 
 fb and fb_ea to ground: the DAC's sinks and switches, Rfix's and Cff's own parasitics, the wire
 loads and the extracted core's input (the mux switch XMS1 and the input pair). The ammeter
 between fb and fb_ea gives the core's share. The DAC side measured there matches fbdac_dc's
-cfb_ff, which holds fb and out with ideal sources around the DAC alone.
+cfb_ff, which holds fb and out with ideal sources around the DAC alone. On a scratch copy of the
+deck with 100 fF added from fb to ground, 50 fF from fb_ea to ground and 300 fF from fb to VOUT,
+cfb_node_ff rose by 150.00 fF and cfb_core_ff by 50.00 fF at typ (signoff sim, schematic blocks
+with the extracted core), so the method counts what lies to ground and leaves out what lies
+across Rfix and Cff.
 
 ## Blocks
 
