@@ -488,3 +488,35 @@ and all four faults caught in 155 s.
   and the ratio stays positive. Fix: the ratio is taken over the mean's magnitude. This stage's
   slow and fast runs of trim_sweep used the first version; their mean is positive, so the values
   stand.
+
+## Stage 4: CI time, the trim searches' operating points (G2)
+
+Runs on copies of trim_dc's deck at typ (ngspice alone, schematic blocks with the extracted core),
+then `signoff sim signoff/ancrel.toml trim_dc` at each corner without mismatch.
+
+- **Where the NaN at vddh comes from.** With `set ngdebug`, every cold operating point first
+  reports vddh as NaN; with vddh fed by an ideal source the NaN moves to vddl, the next node fed
+  through 1 ohm, so the whole solution vector is NaN, not one device's node. The r3_cmc resistors
+  warn that the voltage across their inner nodes exceeds vmax, whose default is 9.9e9 V: within a
+  few iterations the Newton updates run to 1e10 V and overflow. Neither the kit's PSP 103 nor its
+  r3_cmc Verilog-A code calls `$limit`, so ngspice has no junction or gate limiting for these
+  devices, and a chain of high-gain stages linearised at the all-zero guess amplifies the first
+  update without bound. Removing blocks narrows it to pairs of stages (in the shifters, a VDDH
+  inverter into the down-shifter's low-voltage inverter), but every block alone and many pairs
+  show it, so it is the missing limiting, not one device. No model or circuit was changed for it.
+- **Solver settings tried, none kept.** `.options nodedamping` (5.5 s against 7.3 s for the cold
+  point, the NaN stays), KLU (4.0 s, but it has failed and found a wrong point before), a shunt
+  on every node (rshunt 1e6 to 1e14), classic gmin stepping (every step count fails), source
+  stepping and the transient operating point (`optran`: NaN at the first step) all fail or leave
+  the dynamic gmin stepping as the only route.
+- **Continuation along a path.** A DC sweep whose points start from the last one's solution does
+  not overflow when the steps are small: the deck's pins are driven by B-sources that are
+  piecewise-linear in one path source, each state of the bench at a whole number and the pins
+  ramped between states. With 64 points between states and the codes in Gray order (one VSEL bit
+  at a time), the 32 code and load points need no new gmin stepping and take about 9 s, where 16
+  cold points took about 100 s. A trim step flips a level shifter's latch, which no step size
+  gets across (every trim step fell back to gmin stepping, which then cost more than a cold
+  point), so the offset, span and search points stay cold operating points, and so do trim_hold's
+  (its temperature sweeps along the path fell back at 36 points and took 4.6 minutes against
+  1.8). trim_dc at typ: 68 s against 180 s, the same trim, offset, span and 32 levels to the
+  10 uV that the levels file prints.
