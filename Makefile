@@ -10,7 +10,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 JOBS ?= $(shell nproc)
 
-.PHONY: all rtl layout layout-png sim flow test pytest signoff pending crossings plots model-temperature records clean
+.PHONY: all rtl layout layout-png sim flow test pytest signoff pending crossings modes plots model-temperature records clean
 
 all: rtl
 
@@ -77,6 +77,14 @@ crossings: rtl layout
 	python3 scripts/record_runs.py doc/crossings.md "ANCREL crossings" \
 	  "Written by make crossings from one signoff run of signoff/crossings/ancrel_crossings.toml: each block's shortest bench at the crossings of the specification's ranges, schematic blocks with the extracted core." \
 	  build/signoff/ancrel_crossings/spec
+
+# The mode benches (VREF absent or late, VDDL late) at every corner, outside CI; CI runs each of
+# their rows at its worst corner only. The record is doc/modes.md, written whether the rows pass or not.
+modes: rtl layout
+	-signoff sim signoff/ancrel.toml vref_absent late_vddl --corner typ,slow,fast --out build/modes -j $(JOBS) 2>&1 | tee build/modes.log
+	python3 scripts/record_runs.py doc/modes.md "ANCREL modes at every corner" \
+	  "Written by make modes from one signoff sim of the benches vref_absent and late_vddl at typ, slow and fast, schematic blocks with the extracted core. CI runs each of their rows at the corner named in signoff/ancrel.toml." \
+	  build/modes/spec
 
 # The sequencer around the model, outside CI: a timed calibration at every trim code and long
 # brown-out sequences; the record is doc/model_records.md, written whether they pass or not.

@@ -33,7 +33,8 @@ xcl vout 0 cap_cmim w=182.6u l=182.6u
 .control
 set xtrtol=7
 save v(vout) v(pgood) v(cal_l) v(vddl) v(trim_l5) v(trim_l4) v(trim_l3) v(trim_l2) v(trim_l1) v(trim_l0)
-tran 5n 100u 0 25n
+* stop 3 us after the error's window at slow, so the stop moves with the calibration's length
+tran 5n 93u 0 25n
 echo "late_vddl: transient done"
 meas tran vddl_run find v(vddl) at=40u
 let vhalf = vddl_run / 2
@@ -55,19 +56,21 @@ if dev_low_mv > dev_arrive_mv
 end
 print dev_arrive_mv
 
-* calibration, PGOOD from VDDL's arrival at 30 us, error and trim code after PGOOD
+* calibration, PGOOD from VDDL's arrival at 30 us, error and trim code 1 to 3 us after PGOOD
 meas tran t_pg when v(pgood)=$&vhalf rise=1 td=$&t_cal
 let t_pgood_us = (t_pg - 30u) * 1e6
 print t_pgood_us
-meas tran vout_set avg v(vout) from=96u to=99.9u
+let ta = t_pg + 1u
+let tb = t_pg + 3u
+meas tran vout_set avg v(vout) from=$&ta to=$&tb
 let err_after_mv = abs(vout_set - 2.0) * 1e3
 print err_after_mv
-meas tran b5 find v(trim_l5) at=99u
-meas tran b4 find v(trim_l4) at=99u
-meas tran b3 find v(trim_l3) at=99u
-meas tran b2 find v(trim_l2) at=99u
-meas tran b1 find v(trim_l1) at=99u
-meas tran b0 find v(trim_l0) at=99u
+meas tran b5 find v(trim_l5) at=$&tb
+meas tran b4 find v(trim_l4) at=$&tb
+meas tran b3 find v(trim_l3) at=$&tb
+meas tran b2 find v(trim_l2) at=$&tb
+meas tran b1 find v(trim_l1) at=$&tb
+meas tran b0 find v(trim_l0) at=$&tb
 let trim_code = 32*(b5 gt vhalf) + 16*(b4 gt vhalf) + 8*(b3 gt vhalf) + 4*(b2 gt vhalf) + 2*(b1 gt vhalf) + (b0 gt vhalf)
 print trim_code
 .endc

@@ -1,6 +1,7 @@
 ANCREL vref_absent: VREF absent, low or late
 .param tvref=30u vlow=0
-.param tstop={tvref < 1m ? 100u : 20u}
+* a late VREF's run stops 3 us after the error's window at slow, so it moves with the calibration's length
+.param tstop={tvref < 1m ? 93u : 20u}
 .include ../ip/ancrel.sp
 .include inc/seq_logic.inc
 xdut vddh 0 vddl vref vout vsel3 vsel2 vsel1 vsel0
@@ -70,7 +71,10 @@ if vref_end > 1.0
   meas tran t_pg when v(pgood)=$&vhalf rise=1
   let t_pgood_us = (t_pg - t_vref) * 1e6
   print t_pgood_us
-  meas tran vout_set avg v(vout) from=96u to=99.9u
+  * settled error, 1 to 3 us after PGOOD
+  let ta = t_pg + 1u
+  let tb = t_pg + 3u
+  meas tran vout_set avg v(vout) from=$&ta to=$&tb
   let err_after_mv = abs(vout_set - 2.7) * 1e3
   print err_after_mv
 end
