@@ -460,3 +460,43 @@ cut ties by latchup_ties (16) and the swapped Miller controls by phase_margin (d
 The next whole run (commit 2f6c0b2, documents and one label of the datasheet table's script on
 top) took 2,814 s (47 minutes) with a values.csv identical to the one above, the same verdicts
 and all four faults caught in 155 s.
+
+## Stage 4: whole-circuit transients on two cores (G2)
+
+The figures below are ngspice's CPU time on this machine beside other runs (signoff sim with
+-j 2 at most, or ngspice alone on copies of signoff's decks where named), schematic blocks with
+the extracted core.
+
+- **Kept: the mode rows at their worst corner.** vref_absent and late_vddl ran every case at
+  every corner in CI: 12 runs, 29 core-minutes in the whole run of commit 72c56dc. Each row now
+  runs at the corner where it stands nearest its limit (vref_late_vout missed at slow, the others
+  with wide margins), and `make modes` runs every corner outside CI into `doc/modes.md`. CI keeps
+  6 of the 12 runs. The late cases also stop 2 us after their error's window, which now lies 1 to
+  3 us after PGOOD (PGOOD comes 10 us after the loop closes) instead of at 96 to 99.9 us: 93 us
+  against 100 us, every figure the same to its printed digits at every corner.
+- **Not kept: a larger maximum step.** The co-simulated benches step at the clock's edges, not
+  at the maximum step: the first 30 us of power_up at typ (ngspice alone) took 7,713 time points
+  with 25 ns and 7,658 with 100 ns (55 s either way). Before calibration the run takes about 26
+  points a clock period, during it about 44 (20,831 points for 60 us).
+- **Not kept: the clock inside the logic simulation.** A wrapper that toggles the sequencer's
+  clock by Verilog delays, with the bench's CLK source held at 0, cut the first 30 us of power_up
+  at typ to 1,713 time points (16 s against 69 s, the same VOUT), but Icarus cannot go back when
+  ngspice rejects a step: at the first cal edges (39.5 and 42.7 us) the shim reported a time
+  reversal and the run stopped at 42.9 us. This is the digital oscillator's failure noted in the
+  corners stage.
+- **Not kept: a sine clock.** A 10 MHz sine from 0 to VDDL that crosses VDDL/2 where the pulse
+  did sets no breakpoints: the first 60 us of power_up at typ (ngspice alone) took 8,833 time
+  points against 20,831 (89 s against 173 s), with the same six trials, the same trim code and the
+  cal edges within 21 ns. But the whole power_up run at typ (signoff sim, build/w_pu_sine) stopped
+  at 85.28 us with "timestep too small" as VSEL stepped to code 15, with steps of up to 25 ns
+  around the step. power_up keeps the pulse.
+- **Kept as they are: power_up and function.** Their events (the code steps at 85 and 167 us, the
+  dip at 95 us, the code sweep from 72 us) are left where they are, with the slack for a longer
+  calibration, and each run already stops at the end of its last window, so only the time step
+  could be cut, which the two notes above did not do.
+- **Not kept: trim_sweep's 64 codes as operating points.** Each code's 1.5 us transient became an
+  .op with the trim bits' DC values (ngspice alone on a copy of the deck at typ): 114 s against
+  170 s, every op through gmin stepping, lsb_mv 1.6135 against 1.6177 and span_hi_mv 51.60 against
+  51.74 (both 0.26 % lower: the transient's window is not quite settled). Not taken in this stage,
+  since it moves a figure and saves about 1 core-minute a corner; the slow and fast ops were not
+  tried.
