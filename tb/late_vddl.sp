@@ -33,7 +33,7 @@ xcl vout 0 cap_cmim w=182.6u l=182.6u
 .control
 set xtrtol=7
 save v(vout) v(pgood) v(cal_l) v(vddl) v(trim_l5) v(trim_l4) v(trim_l3) v(trim_l2) v(trim_l1) v(trim_l0)
-* stop 3 us after the error's window at slow, so the stop moves with the calibration's length
+* stop 2.1 us after the error's window ends: the stop moves with the calibration's length
 tran 5n 93u 0 25n
 echo "late_vddl: transient done"
 meas tran vddl_run find v(vddl) at=40u

@@ -1,6 +1,6 @@
 ANCREL vref_absent: VREF absent, low or late
 .param tvref=30u vlow=0
-* a late VREF's run stops 3 us after the error's window at slow, so it moves with the calibration's length
+* a late VREF's run stops 2.2 us after the error's window ends at fast, the latest PGOOD: it moves with the calibration's length
 .param tstop={tvref < 1m ? 93u : 20u}
 .include ../ip/ancrel.sp
 .include inc/seq_logic.inc
