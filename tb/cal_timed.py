@@ -93,8 +93,12 @@ def main():
         run_dir = Path(os.environ["SIGNOFF_DIR"])
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         target = int(float(os.environ["SIGNOFF_BAL"]))
+        code = int(float(os.environ["SIGNOFF_CODE"]))
     except (KeyError, ValueError) as error:
-        print(f"cal_timed: needs SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_BAL: {error}", file=sys.stderr)
+        print(f"cal_timed: needs SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_BAL and SIGNOFF_CODE: {error}", file=sys.stderr)
+        return 1
+    if not 0 <= code <= 15:
+        print(f"cal_timed: code {code} is not 0 to 15", file=sys.stderr)
         return 1
     try:
         pair = pair_paths(Path(netlist).read_text())
@@ -106,6 +110,7 @@ def main():
             "set pair = ( )": pair_line,
             "let target = 0": f"let target = {target}",
             "let frac = 0": f"let frac = {FRACTION}",
+            "let vcode = 0": f"let vcode = {code}",
         }, header, netlist)
         settled = read_figures(log, ["bracket_ok", "d_code_mv", "d_next_mv", "d_set_mv", "op_code"])
         if settled["bracket_ok"] != 1:
@@ -116,6 +121,8 @@ def main():
         log = run_deck("cal_timed_tran.sp", run_dir, "timed", {
             "set pair = ( )": pair_line,
             "let d_set = 0": f"let d_set = {d_set:.9g}",
+            ".param vcode=15": f".param vcode={code}",
+            "let vcode_ctl = 15": f"let vcode_ctl = {code}",
         }, header, netlist)
         timed = read_figures(log, ["timed_code", "t_cal_exit_us", "t_pgood_us", "settled_from_us", "err_mv"])
         check_settled_window(timed["t_pgood_us"], timed["settled_from_us"])

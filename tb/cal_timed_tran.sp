@@ -19,12 +19,17 @@ vref_src vref_s 0 dc 1.2
 rvref vref_s vref 1k
 xcref vref 0 cap_cmim w=81.65u l=81.65u
 
-* code 15
-vsel_src vsel_s 0 dc {vdd}
-rs0 vsel_s vsel0 1k
-rs1 vsel_s vsel1 1k
-rs2 vsel_s vsel2 1k
-rs3 vsel_s vsel3 1k
+* the output code, written in by tb/cal_timed.py
+.param vcode=15
+.func bit(x, k) {floor(x / pwr(2, k)) - 2 * floor(x / pwr(2, k + 1))}
+vs0 vsel0_s 0 dc {vdd * bit(vcode, 0)}
+vs1 vsel1_s 0 dc {vdd * bit(vcode, 1)}
+vs2 vsel2_s 0 dc {vdd * bit(vcode, 2)}
+vs3 vsel3_s 0 dc {vdd * bit(vcode, 3)}
+rs0 vsel0_s vsel0 1k
+rs1 vsel1_s vsel1 1k
+rs2 vsel2_s vsel2 1k
+rs3 vsel3_s vsel3 1k
 
 * 50 pF, no load current
 xcl vout 0 cap_cmim w=182.6u l=182.6u
@@ -36,6 +41,7 @@ set xtrtol=7
 * the input-pair half on inp and its offset, written in by tb/cal_timed.py
 set pair = ( )
 let d_set = 0
+let vcode_ctl = 15
 let vhalf = 0
 let timed_code = 0
 foreach dev $pair
@@ -58,14 +64,15 @@ let timed_code = 32 * (b5 gt vhalf) + 16 * (b4 gt vhalf) + 8 * (b3 gt vhalf) + 4
 let t_cal_exit_us = t_calx * 1e6
 print timed_code t_cal_exit_us
 
-* settled error at code 15 once PGOOD is up
+* settled error at the code once PGOOD is up
 meas tran t_pg when v(pgood)=$&vhalf rise=1
 let t_pgood_us = t_pg * 1e6
 let settled_from = 38.5u
 let settled_from_us = settled_from * 1e6
 print t_pgood_us settled_from_us
 meas tran vout_run avg v(vout) from=$&settled_from to=40u
-let err_mv = abs(vout_run - 2.7) * 1e3
+let vset = 1.2 + 0.1 * vcode_ctl
+let err_mv = abs(vout_run - vset) * 1e3
 print err_mv
 .endc
 .end

@@ -117,7 +117,7 @@ def test_settled_window_before_pgood_fails():
 
 def test_missing_environment_fails(monkeypatch, capsys):
     print("command: no signoff environment")
-    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_BAL"):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_BAL", "SIGNOFF_CODE"):
         monkeypatch.delenv(name, raising=False)
     assert cal_timed.main() == 1
     assert "needs SIGNOFF_DIR" in capsys.readouterr().err
@@ -129,5 +129,15 @@ def test_missing_netlist_fails(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     monkeypatch.setenv("SIGNOFF_BAL", "16")
+    monkeypatch.setenv("SIGNOFF_CODE", "15")
     assert cal_timed.main() == 1
     assert "cells.spice" in capsys.readouterr().err
+
+
+def test_code_out_of_range_fails(monkeypatch, tmp_path, capsys):
+    print("command: an output code beyond 15")
+    for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "h"), ("SIGNOFF_NETLIST", "n"),
+                        ("SIGNOFF_BAL", "16"), ("SIGNOFF_CODE", "16")):
+        monkeypatch.setenv(name, value)
+    assert cal_timed.main() == 1
+    assert "code 16" in capsys.readouterr().err
