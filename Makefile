@@ -10,7 +10,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 JOBS ?= $(shell nproc)
 
-.PHONY: all rtl layout layout-png sim flow test pytest signoff pending crossings plots model-temperature records clean
+.PHONY: all rtl layout layout-png sim flow test pytest signoff pending crossings cal-records plots model-temperature records clean
 
 all: rtl
 
@@ -77,6 +77,14 @@ crossings: rtl layout
 	python3 scripts/record_runs.py doc/crossings.md "ANCREL crossings" \
 	  "Written by make crossings from one signoff run of signoff/crossings/ancrel_crossings.toml: each block's shortest bench at the crossings of the specification's ranges, schematic blocks with the extracted core." \
 	  build/signoff/ancrel_crossings/spec
+
+# The timed calibration at typ and fast over three mismatch samples, outside CI (CI runs it at
+# slow alone); the record is doc/cal_records.md, written whether the rows pass or not.
+cal-records: rtl layout
+	-signoff run signoff/records/ancrel_cal.toml -j $(JOBS) 2>&1 | tee build/cal-records.log
+	python3 scripts/record_runs.py doc/cal_records.md "ANCREL timed calibration over mismatch" \
+	  "Written by make cal-records from one signoff run of signoff/records/ancrel_cal.toml: cal_timed at typ and fast, three mismatch samples each, output codes 0 and 15, the pair offset 0.3 LSB above code 16; schematic blocks with the extracted core. CI runs the same bench at slow without mismatch." \
+	  build/signoff/ancrel_cal/spec
 
 # The sequencer around the model, outside CI: a timed calibration at every trim code and long
 # brown-out sequences; the record is doc/model_records.md, written whether they pass or not.

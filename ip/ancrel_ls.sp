@@ -69,21 +69,21 @@ XNC1 vddh vss ca cad calb ancrel_ls_nor2h $ calb = NOR(ca, ca delayed): falls wi
 XNC2 vddh vss cab cad_b cal ancrel_ls_nor2h $ cal = ca AND ca delayed: rises one delay after the request (calb already fell), falls with it
 XDC1 vddh vss ca cad cad_b ancrel_ls_dlyh $ the request delayed (cad) and inverted (cad_b): from ca, not from cal, so no loop
 XDC2 vddh vss calb calbd calbd_b ancrel_ls_dlyh $ calb delayed, and inverted for cca
-XNC3 vddh vss ca calbd_b cca ancrel_ls_nor2h $ cca = NOT ca AND calb delayed: falls with the request, rises a delay after calb
+XNC3 vddh vss cad calbd_b cca ancrel_ls_nor2h $ cca = NOT (ca delayed) AND calb delayed: falls as cal rises, so the Miller switches stay closed through the mux's gap (gp held at kp, gn on its Cc); rises a delay after calb
 XIC4 vddh vss cca ccb ancrel_ls_invh $ ccb = complement of cca (transmission-gate PMOS)
 XCW1 cal vss cparasitic c=20f $ wire load estimate: cal to the ea mux
 XCW2 calb vss cparasitic c=20f $ wire load estimate: calb to the ea mux
 XCW3 cca vss cparasitic c=20f $ wire load estimate: cca to the Miller switches
 XCW4 ccb vss cparasitic c=20f $ wire load estimate: ccb to the Miller switches
 
-* ---- cmp: VOUT reader (VDDH NAND gated by cal, then inverter), shifted down ----
-XRP1 nd out vddh vddh sg13_hv_pmos w=1u l=0.4u ng=1 $ NAND pull-up (out): sized with the stack for a threshold near VDDH/2
+* ---- cmp: fb reader (VDDH NAND gated by cal, then inverter), shifted down ----
+XRP1 nd out vddh vddh sg13_hv_pmos w=1u l=0.4u ng=1 $ NAND pull-up (out): weak against the stack, for a threshold near Vref (1.10 to 1.27 V over the corners)
 XRP2 nd cal vddh vddh sg13_hv_pmos w=1u l=0.4u ng=1 $ NAND pull-up (cal): holds nd high in regulation
-XRN1 nd out xr vss sg13_hv_nmos w=1u l=0.45u ng=1 $ NAND stack (out)
-XRN2 xr cal vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ NAND stack (cal): off in regulation, so no crowbar from out
+XRN1 nd out xr vss sg13_hv_nmos w=2u l=0.45u ng=1 $ NAND stack (out): 2 um with the 4 um below sets the threshold near Vref
+XRN2 xr cal vss vss sg13_hv_nmos w=4u l=0.45u ng=1 $ NAND stack (cal): off in regulation, so no crowbar from out
 XIR vddh vss nd cmph ancrel_ls_invh $ cmph = out high AND cal (VDDH level)
 XDR vddl vss cmph cmp_l ancrel_ls_dn $ down to VDDL, non-inverting
-XCW5 out vss cparasitic c=20f $ wire load estimate: the VOUT sense line
+XCW5 out vss cparasitic c=20f $ wire load estimate: the fb sense line
 
 * ---- ok: down to VDDL, non-inverting ----
 XDO vddl vss ok ok_l ancrel_ls_dn $ ok_l = ok; ok is at 0 V when VDDH is absent, so ok_l = 0

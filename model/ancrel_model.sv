@@ -64,7 +64,7 @@ module ancrel_model #(
   endfunction
 
   real target;
-  assign target = clip(cal ? vddh / 2.0 + GAIN_CAL * residual
+  assign target = clip(cal ? vref + RFIX_OHM * idac + GAIN_CAL * residual
                            : vref + residual + RFIX_OHM * idac - ROUT_OHM * iload,
                        vss, vddh - VDROP_V);
 
@@ -88,6 +88,7 @@ module ancrel_model #(
 
   // down-shifters: 0 while VDDL is absent
   assign ok_l  = vddl_ok && bod_high && vref > VREF_OK_V;
-  assign cmp_l = cal && vout > vddh / 2.0;
+  // the reader compares fb (VOUT less the drop across Rfix) with about Vref
+  assign cmp_l = cal && vout - RFIX_OHM * idac > vref;
 
 endmodule

@@ -15,9 +15,9 @@ CLOCK = 100e-9
 CASE_CYCLES = 10
 SETTER_CYCLES = 15
 SETTER_STEP = 12
-RECLOSE_CYCLES = 10
-BIT_CYCLES = 32
-READ_CYCLES = 30
+RECLOSE_CYCLES = 20
+BIT_CYCLES = 22
+READ_CYCLES = 20
 EDGE_LOGIC = 2e-9
 EDGE_PIN = 10e-9
 SETTLED_MARGIN_V = 0.2
@@ -41,11 +41,13 @@ class Pwl:
 
 
 def schedule(target, cases, answers):
-    """Sources and read times of every case. A setter trial drives VOUT to the rail opposite to
-    the trial code's settled answer, then one trial at the code and one at the next, whose answer
-    is the other, so that each starts from the rail that the last one left. Each trial recloses the
-    loop for RECLOSE_CYCLES, opens it for BIT_CYCLES and is read READ_CYCLES after cal rises, as the
-    sequencer's synchroniser reads it. Returns (sources text, [(read time, expected, name)], stop)."""
+    """Sources and read times of every case. The case changes with the loop closed; a setter trial
+    at a code far above the trial codes drives VOUT to the low rail. Then the trial code, which
+    must settle high, gets one trial (from the low rail) and the next code, which must settle low,
+    two (from the high rail, then from the low rail, whence the loop recloses through its slew and
+    the DAC's recovery). Each trial recloses the loop for RECLOSE_CYCLES, opens it for BIT_CYCLES and is
+    read READ_CYCLES after cal rises, as the sequencer's synchroniser reads it.
+    Returns (sources text, [(read time, expected, name)], stop time)."""
     trims = [Pwl((target >> bit) & 1) for bit in range(6)]
     cal = Pwl(0)
     vsel = [Pwl((cases[0][0] >> bit) & 1) for bit in range(4)]
@@ -58,8 +60,9 @@ def schedule(target, cases, answers):
             trims[bit].step(at, (code >> bit) & 1, EDGE_LOGIC)
 
     for n, (code, iload) in enumerate(cases):
-        if answers[(n, 0)] == answers[(n, 1)]:
-            raise BenchError(f"case {n}: codes {target} and {target + 1} have the same settled answer")
+        if (answers[(n, 0)], answers[(n, 1)]) != (1, 0):
+            raise BenchError(f"case {n}: codes {target} and {target + 1} settle "
+                             f"{answers[(n, 0)]} and {answers[(n, 1)]}, not high and low")
 
         # change the case with the loop closed
         cal.step(time, 0, EDGE_LOGIC)
@@ -69,20 +72,18 @@ def schedule(target, cases, answers):
         load.step(time, iload, EDGE_PIN)
         time += CASE_CYCLES * CLOCK
 
-        # the setter: a code far on the side opposite to the trial code's answer (more trim, VOUT low)
-        far = target + SETTER_STEP if answers[(n, 0)] else target - SETTER_STEP
-        set_trim(far, time)
+        # the setter: more trim lowers VOUT
+        set_trim(target + 1 + SETTER_STEP, time)
         cal.step(time, 1, EDGE_LOGIC)
         time += SETTER_CYCLES * CLOCK
 
-        # two trials, each started from the rail that the last one left
-        for offset in (0, 1):
+        for offset, start in ((0, "low"), (1, "high"), (1, "low")):
             cal.step(time, 0, EDGE_LOGIC)
             set_trim(target + offset, time)
             time += RECLOSE_CYCLES * CLOCK
             cal.step(time, 1, EDGE_LOGIC)
             reads.append((time + READ_CYCLES * CLOCK, answers[(n, offset)],
-                          f"code {code}, {iload * 1e6:g} uA, trim {target + offset}"))
+                          f"code {code}, {iload * 1e6:g} uA, trim {target + offset} from the {start} rail"))
             time += BIT_CYCLES * CLOCK
 
     lines = []

@@ -53,30 +53,37 @@ def test_settled_answers_bad_log_fails(log, count):
         cal_trial.settled_answers(log, count)
 
 
-def test_schedule_reads_and_setter_side():
-    print("schedule: read times and the setter's side, either answer")
+def test_schedule_reads_and_setter():
+    print("schedule: read times, expected answers and the setter's code")
     cases = [(0, 0.0), (15, 500e-6)]
-    answers = {(0, 0): 1, (0, 1): 0, (1, 0): 0, (1, 1): 1}
+    answers = {(0, 0): 1, (0, 1): 0, (1, 0): 1, (1, 1): 0}
     sources, reads, stop = cal_trial.schedule(32, cases, answers)
-    assert [r[0] for r in reads] == pytest.approx([6.5e-6, 10.7e-6, 17.4e-6, 21.6e-6])
-    assert [r[1] for r in reads] == [1, 0, 0, 1]
-    assert stop == pytest.approx(21.8e-6)
+    case = (10 + 15 + 3 * 42) * 100e-9
+    first = (10 + 15 + 20 + 20) * 100e-9
+    trial = 42 * 100e-9
+    assert [r[0] for r in reads] == pytest.approx([first, first + trial, first + 2 * trial,
+                                                   case + first, case + first + trial, case + first + 2 * trial])
+    assert [r[1] for r in reads] == [1, 0, 0, 1, 0, 0]
+    assert ["low", "high", "low"] == [r[2].split()[-2] for r in reads[:3]]
+    assert stop == pytest.approx(2 * case)
     lines = {line.split()[0]: line for line in sources.splitlines()}
-    # case 0 reads high at 32: its setter takes 44 (101100, VOUT low) at 1 us
-    assert "1e-06 {vddl*0} 1.002e-06 {vddl*1}" in lines["vt3"]
-    assert "1e-06 {vddl*0} 1.002e-06 {vddl*1}" in lines["vt2"]
-    # case 1 reads low at 32: its setter takes 20 (010100, VOUT high) at 11.9 us
-    assert "1.19e-05 {vddl*1} 1.1902e-05 {vddl*0}" in lines["vt5"]
-    assert "1.19e-05 {vddl*0} 1.1902e-05 {vddl*1}" in lines["vt4"]
-    # the second case's code and load come at 10.9 us
-    assert "1.09e-05 {vdd*0} 1.091e-05 {vdd*1}" in lines["vs3"]
-    assert lines["iload"] == "iload vout 0 pwl 0 {1*0} 1.09e-05 {1*0} 1.091e-05 {1*0.0005}"
+    # the setter takes 45 (101101, VOUT low) at 1 us: bits 0, 2 and 3 rise
+    for bit in (0, 2, 3):
+        assert "1e-06 {vddl*0} 1.002e-06 {vddl*1}" in lines[f"vt{bit}"]
+    assert "1e-06" not in lines["vt1"] and "1e-06" not in lines["vt5"]
+    # the second case's code and load come at 15.1 us
+    assert "1.51e-05 {vdd*0} 1.511e-05 {vdd*1}" in lines["vs3"]
+    assert lines["iload"] == "iload vout 0 pwl 0 {1*0} 1.51e-05 {1*0} 1.511e-05 {1*0.0005}"
 
 
-def test_schedule_same_answers_fail():
-    print("schedule: both codes with the same settled answer")
+@pytest.mark.parametrize("answers", [
+    {(0, 0): 1, (0, 1): 1},     # both high
+    {(0, 0): 0, (0, 1): 1},     # the trim's sign swapped
+])
+def test_schedule_wrong_settled_answers_fail(answers):
+    print("schedule: settled answers that are not high then low")
     with pytest.raises(cal_trial.BenchError):
-        cal_trial.schedule(32, [(0, 0.0)], {(0, 0): 1, (0, 1): 1})
+        cal_trial.schedule(32, [(0, 0.0)], answers)
 
 
 @pytest.mark.parametrize("levels, wrong", [

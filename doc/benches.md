@@ -25,7 +25,8 @@ edges, goes into the bridge without a buffer: it reaches no analog block, and a 
 at each edge had set the analog time step (the first 15 us of power_up at typ: 156 s with the
 buffer, 47 s without, ngspice alone). VDDL
 is up in 1 us and RST_N rises at 2 us, once VDDL is in range (in late_vddl, VDDL comes at 30 us,
-CLK at 31 us and RST_N at 32.5 us). Each of these benches runs at every corner in CI.
+CLK at 31 us and RST_N at 32.5 us). Each of these benches runs at every corner in CI, except
+cal_timed, which runs at slow.
 
 | bench | what it runs | figures |
 |---|---|---|
@@ -33,7 +34,7 @@ CLK at 31 us and RST_N at 32.5 us). Each of these benches runs at every corner i
 | power_up | code 8 from a 10 us VDDH ramp; code 15 at 500 uA (85 to 90 us); code 0 (90 to 95 us); VDDH dips to 2.5 V (95 to 101 us); after PGOOD again, codes 8 (to 167 us), 15 at 500 uA (167 to 172 us) and 0 | t_pgood_us, t_settle_us (last exit of the 1 % band), err_abs_mv, t_recover_us, pgood_drop_us (PGOOD below VDDL/2 after VDDH passes 2.81 V), vref_dist_mv (VREF at the exit from calibration) |
 | vref_absent | VREF at 0 V, and VREF 20 us late, at code 15 | VOUT, Iu, ok and PGOOD while VREF is absent; PGOOD time and error after it arrives |
 | late_vddl | VDDL 20 us after VDDH, the sequencer's registers started from random values by a testbench wrapper | VOUT before VDDL, PGOOD low until calibrated, then a normal calibration |
-| cal_timed | `tb/cal_timed.py` first balances codes `{bal}` and `{bal}` + 1 in .op by an offset on the input pair's inp half (PSP's delvto, bisected), plants the offset 0.3 LSB above `{bal}` and repeats the settled search; then the sequencer calibrates with that offset at code 15 and no load, from the operating point with the supplies up and RST_N released at 1 us (so it is built with a bias wait of 20 cycles, `build/ancrel_seq_bias20.vvp`) | op_code, timed_code, code_err_lsb, err_mv (VOUT at code 15 from 38.5 to 40 us, once PGOOD is up), lsb_mv, t_cal_exit_us, t_pgood_us |
+| cal_timed | `tb/cal_timed.py` first balances codes `{bal}` and `{bal}` + 1 in .op by an offset on the input pair's inp half (PSP's delvto, bisected), at output code `{code}` with cal = 1, plants the offset 0.3 LSB above `{bal}` and repeats the settled search; then the sequencer calibrates with that offset at code `{code}` and no load, from the operating point with the supplies up and RST_N released at 1 us (so it is built with a bias wait of 20 cycles, `build/ancrel_seq_bias20.vvp`). CI runs it at slow; `make cal-records` at typ and fast over three samples | op_code, timed_code, code_err_lsb, err_mv (VOUT against 1.2 V + code x 0.1 V from 38.5 to 40 us, once PGOOD is up), lsb_mv, t_cal_exit_us, t_pgood_us |
 
 ## Whole circuit without the sequencer
 
@@ -50,6 +51,7 @@ and sets the code, the trim code, cal and the load from parameters.
 | iq | code 15, no load, VDDH current averaged from 10 to 20 us of a transient | ivddh_ua |
 | psrr | code 8, 1 V AC on the VDDH source | psrr_db at 1 MHz |
 | gain_parts | code 15, no load, cal = 0, trim 32, one .op; each rhigh device's current is read from its flow vector | gain_err_pct (the Rfix drop against 1.5 V), rfix_rset_pct, ugen_vos_pct, copy_pct, dac_pct, parts_sum_pct |
+| cal_trial | `tb/cal_trial.py` finds the closed-loop offset at trim codes 32 and 33 (code 0, no load) and its slope in the pair's delvto, plants the offset halfway between their balances, and takes the settled answer of both codes in .op (cal = 1) for each case: codes 0 and 15 at 0 and 500 uA. A transient then drives trim, cal, VSEL and the load from PWL sources (trim and cal at VDDL level with 2 ns edges, VSEL at VDDH level with 10 ns edges, each through 1 kohm). Each case changes with the loop closed for 1 us, then a setter trial opens the loop for 1.5 us at a code 12 LSB to the side opposite to code 32's answer, then code 32 and code 33 each get one trial as the sequencer times it (10 cycles closed, 32 open, cmp_l read 30 cycles after cal rises). Each trial thus starts from the rail that the last one left, which is the rail of the other answer | wrong_decisions (cmp_l on the wrong side of VDDL/2, or within a quarter of VDDL of it), decisions, offset_mv, lsb_mv |
 
 ## Blocks
 

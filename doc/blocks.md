@@ -49,9 +49,12 @@ A PMOS-input folded cascode (NMOS folding sinks with NMOS cascodes, a wide-swing
 mirror load) drives a push-pull hv output stage through a Monticelli class-AB control (a
 floating NMOS/PMOS pair between the two output gates). Miller capacitors Cc with nulling
 resistors Rz run from VOUT to each output gate through transmission gates controlled by cca and
-ccb. In calibration the gates open and the Cc-Rz branches are held at the class-AB replica gate
-voltages by two minimum-size switches on cal and calb, so no node floats and the capacitors
-reconnect with about the charge they carry in regulation. The input mux connects the inverting
+ccb. In calibration the Cc-Rz branches are held at the class-AB replica gate voltages kp and kn
+by two minimum-size switches on cal and calb, so no node floats and the capacitors reconnect with
+about the charge they carry in regulation. The transmission gates open as cal rises, one delay
+after calb falls: through the mux's gap gp is held at kp through the closed gate and the
+precharge switch on calb, and gn keeps its Miller capacitor, so the open amplifier does not
+integrate the mux's charge into bare gates. The input mux connects the inverting
 input to fb in regulation (calb) and to VREF in calibration (cal), with non-overlapping phases.
 The folding nodes tp (output branch) and tn (mirror branch) take the trim currents.
 
@@ -98,12 +101,17 @@ forces cal = 0 and the trim to 100000 while VDDL is absent.
 
 cal leaves the block as non-overlapping pairs from a feed-forward generator: cal is the request
 AND its copy delayed by one RC (100 kOhm rhigh, 1 pF cap_cmim, about 100 ns at typical), calb is
-the NOR of the two, so the mux breaks before it makes. A second delay of calb times cca, so the
-Miller switches reconnect after the mux. The generator has no loop, so its DC state is unique.
+the NOR of the two, so the mux breaks before it makes. cca falls with the request's and calb's
+delayed copies, as cal rises, so the Miller switches stay closed through the gap. The delay of
+calb times cca's rise, so the Miller switches reconnect after the mux.
+The generator has no loop, so its DC state is unique.
 
-Down-shifters are non-inverting. cmp_l is 1 when VOUT > VDDH/2 and cal is 1: a VDDH NAND of VOUT
-and cal, an inverter, then a VDDL-supplied hv inverter and a VDDL inverter. In regulation the
-NAND's NMOS stack is off, so VOUT draws no crowbar current. ok_l follows ok and is 0 when VDDH
+Down-shifters are non-inverting. cmp_l is 1 when fb is above about VREF and cal is 1: a VDDH NAND
+of fb and cal, an inverter, then a VDDL-supplied hv inverter and a VDDL inverter. The NAND's
+threshold lies near VREF (1.10 V at slow, 1.18 V at typ, 1.27 V at fast). fb is VOUT less the
+DAC's drop across Rfix, so the reader compares VOUT with its own set value at every code, and a
+trial that starts at the set value favours neither answer. In regulation the NAND's NMOS stack
+is off, so fb draws no crowbar current; its gates and sense line add about 23 fF to fb. ok_l follows ok and is 0 when VDDH
 is absent. The block draws about 0.6 uA from VDDH (the VDDL-present sense).
 
 ## Sequencer (rtl/ancrel_seq.sv)
@@ -112,16 +120,18 @@ is absent. The block draws about 0.6 uA from VDDH (the VDDL-present sense).
 |---|---|---|---|---|
 | OFF | RST_N low or ok low | 0 | 100000 | 0 |
 | BIAS | reset released through two flops | 0 | 100000 | 0 |
-| CAL | 200 cycles later, so that Iu and every bias have settled | 0 for 10 cycles, then 1 for 32, in every trial | SAR from 100000, bit 5 to 0, 42 cycles a trial | 0 |
+| CAL | 200 cycles later, so that Iu and every bias have settled | 0 for 20 cycles, then 1 for 22, in every trial | SAR from 100000, bit 5 to 0, 42 cycles a trial | 0 |
 | CLOSE | SAR done | 0 | final | 0 |
 | RUN | 100 cycles later | 0 | final | 1 |
 
-In a trial the bit is set and the loop is first closed for 10 cycles, so that the output stage
+In a trial the bit is set and the loop is first closed for 20 cycles, so that the output stage
 leaves the rail where the last decision drove it: the precharged Miller capacitors reconnect and
-pull its gates back to their regulating point. Then cal opens the loop for 32 cycles and cmp is
-read through a two-flop synchroniser: cmp = 1 (VOUT high) means more trim is needed, so the bit
-stays 1. Without the closed phase, a trial that followed two decisions to the same side started
-from gates at the rail and could not cross VDDH/2 in 32 cycles at slow. The reset is RST_N AND ok,
+pull its gates back to their regulating point, and from the low rail at code 15 the loop has
+finished slewing (about 2 us at slow). Then cal opens the loop for 22 cycles and cmp is read
+through a two-flop synchroniser, 20 cycles after cal rises: cmp = 1 (VOUT above its set
+value) means more trim is needed, so the bit stays 1. Without the closed phase, a trial that
+followed two decisions to the same side started from gates at the rail and could not cross
+VDDH/2 in 32 cycles at slow. The reset is RST_N AND ok,
 asserted at once and released through two flops. PGOOD is its register AND RST_N AND ok, so it
 falls without the clock. The clock is 10 MHz; every count is a parameter.
 

@@ -460,3 +460,46 @@ cut ties by latchup_ties (16) and the swapped Miller controls by phase_margin (d
 The next whole run (commit 2f6c0b2, documents and one label of the datasheet table's script on
 top) took 2,814 s (47 minutes) with a values.csv identical to the one above, the same verdicts
 and all four faults caught in 155 s.
+
+## Stage 4: the timed calibration's bias (review G3)
+
+Figures from cal_trial and cal_timed (signoff sim at the corner named, no mismatch, schematic
+blocks with the extracted core). cal_trial plants the pair offset halfway between the balances of
+trim codes 32 and 33 (0.5 LSB from each) and counts wrong decisions from the rail that the last
+trial left, at codes 0 and 15, 0 and 500 uA. The sequencer timing was 10 closed and 32 open cycles
+a trial until attempt 4.
+
+- **Before: 4 wrong decisions of 16 at typ.** Every trial of code 33 at output code 15 read high
+  (both loads, started from either rail). The reader compared VOUT with VDDH/2, so at code 15 a
+  trial starts 1.05 V above the threshold, and every rise of cal kicked VOUT further up.
+- **Attempt 1, the Miller switches closed through the mux's gap (ancrel_ls): 2 wrong of 16 at
+  typ.** cca fell with the request, so in the gap (calb low, cal not yet high) inm floated and
+  both output gates were left without their Miller capacitors. cca now falls one RC delay after
+  the request (from the request delayed and calb delayed), as cal rises (15 ns before it at typ,
+  31 ns at slow, 7 ns at fast, ls_tb). Through the gap gp is held at the replica voltage kp by the
+  closed switch and the precharge switch on calb, and gn keeps its Miller capacitor. The first
+  try of this change added a second RC delay meant to open the switches a delay after cal rose;
+  ls_tb showed that calb's delayed copy still set the fall, so that delay was removed (the same
+  edge times within 0.1 ns). The two misses were code 33 at output code 15 again. A waveform
+  shows why: in the first 0.15 us after cal rises gp still dips by 40 mV and gn rises by 20 mV,
+  so VOUT rises by 0.3 to 0.45 V, and half an LSB then moves VOUT by only about 1.4 V in 2.8 us:
+  from 3.0 V it ends at 1.62 V, just short of VDDH/2. Kept, with attempt 2.
+- **Attempt 2, the reader on fb with a threshold near VREF (ancrel_ls, ip/ancrel.sp): the VSEL
+  code no longer matters.** fb is VOUT less the DAC's drop across Rfix, so a reader of fb compares
+  VOUT with its own set value at every code. The NAND's stack was resized (NMOS 2 um and 4 um,
+  PMOS 1 um): its threshold is 1.10, 1.18 and 1.27 V at slow, typ and fast. Without attempt 1:
+  typ 0 wrong of 8, slow 2 wrong of 8 (code 33 at output code 15, both loads). With attempt 1:
+  typ 0 of 16, slow 0 of 8, fast 0 of 8. The model's comparator follows (fb against VREF, and its
+  calibration level centred on the set value).
+- **Attempt 3, cal_timed with attempts 1 and 2 at slow: code 15 still 4 LSB off (found 20 against
+  16, err 4.8 mV); code 0 met (0 LSB, 0.37 mV).** The trial of code 20 (3.7 LSB above balance)
+  followed a low decision. In the 10 closed cycles VOUT climbed only from 0 V to 1.58 V (the loop
+  slews at about 1.5 V/us, and fb sat at 0.18 V with the DAC's sinks collapsed), so the trial
+  opened while the first stage was still driving gp down: gp fell to 1.5 V through the soft hold,
+  VOUT went to 3.0 V within 0.1 us and came back down only to 2.70 V (fb 1.22 V) by the read.
+  cal_trial had not caught it, because it started each trial from the rail opposite to its
+  answer only. Fix, in cal_trial: a third trial per case, of the code that settles low, from the
+  low rail.
+- **Attempt 4, 20 closed and 22 open cycles a trial (rtl/ancrel_seq.sv).** The trial keeps its 42
+  cycles, so the calibration's length, its exit and PGOOD keep their times; cmp is now read 20
+  cycles after cal rises. cal_timed at slow, code 15: found 16 against 16 (0 LSB, err 0.14 mV).
