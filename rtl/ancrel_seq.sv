@@ -3,8 +3,8 @@
 
 module ancrel_seq #(
     parameter int BIAS_CYCLES    = 200,
-    parameter int RECLOSE_CYCLES = 20,
-    parameter int BIT_CYCLES     = 22,
+    parameter int RECLOSE_CYCLES = 10,
+    parameter int BIT_CYCLES     = 32,
     parameter int CLOSE_CYCLES   = 100
 ) (
     input  logic       clk,
@@ -75,9 +75,7 @@ module ancrel_seq #(
         end
         // Each trial first closes the loop for RECLOSE_CYCLES, so that the output stage leaves the
         // rail of the last decision (the precharged Miller capacitors pull its gates back), then
-        // opens it for BIT_CYCLES and reads cmp. From the low rail at code 15 the loop slews for
-        // about 2 us at slow, so RECLOSE_CYCLES is 20: a trial opened while the loop still slews
-        // reads high.
+        // opens it for BIT_CYCLES and reads cmp.
         S_CAL: begin
           if (count == CW'(TRIAL_CYCLES - 1)) begin
             count <= '0;

@@ -58,8 +58,8 @@ def test_schedule_reads_and_setter():
     cases = [(0, 0.0), (15, 500e-6)]
     answers = {(0, 0): 1, (0, 1): 0, (1, 0): 1, (1, 1): 0}
     sources, reads, stop = cal_trial.schedule(32, cases, answers)
-    case = (10 + 15 + 3 * 42) * 100e-9
-    first = (10 + 15 + 20 + 20) * 100e-9
+    case = (5 + 10 + 3 * 42) * 100e-9
+    first = (5 + 10 + 10 + 30) * 100e-9
     trial = 42 * 100e-9
     assert [r[0] for r in reads] == pytest.approx([first, first + trial, first + 2 * trial,
                                                    case + first, case + first + trial, case + first + 2 * trial])
@@ -67,13 +67,13 @@ def test_schedule_reads_and_setter():
     assert ["low", "high", "low"] == [r[2].split()[-2] for r in reads[:3]]
     assert stop == pytest.approx(2 * case)
     lines = {line.split()[0]: line for line in sources.splitlines()}
-    # the setter takes 45 (101101, VOUT low) at 1 us: bits 0, 2 and 3 rise
+    # the setter takes 45 (101101, VOUT low) at 0.5 us: bits 0, 2 and 3 rise
     for bit in (0, 2, 3):
-        assert "1e-06 {vddl*0} 1.002e-06 {vddl*1}" in lines[f"vt{bit}"]
-    assert "1e-06" not in lines["vt1"] and "1e-06" not in lines["vt5"]
-    # the second case's code and load come at 15.1 us
-    assert "1.51e-05 {vdd*0} 1.511e-05 {vdd*1}" in lines["vs3"]
-    assert lines["iload"] == "iload vout 0 pwl 0 {1*0} 1.51e-05 {1*0} 1.511e-05 {1*0.0005}"
+        assert "5e-07 {vddl*0} 5.02e-07 {vddl*1}" in lines[f"vt{bit}"]
+    assert "5e-07" not in lines["vt1"] and "5e-07" not in lines["vt5"]
+    # the second case's code and load come at 14.1 us
+    assert "1.41e-05 {vdd*0} 1.411e-05 {vdd*1}" in lines["vs3"]
+    assert lines["iload"] == "iload vout 0 pwl 0 {1*0} 1.41e-05 {1*0} 1.411e-05 {1*0.0005}"
 
 
 @pytest.mark.parametrize("answers", [

@@ -51,7 +51,7 @@ and sets the code, the trim code, cal and the load from parameters.
 | iq | code 15, no load, VDDH current averaged from 10 to 20 us of a transient | ivddh_ua |
 | psrr | code 8, 1 V AC on the VDDH source | psrr_db at 1 MHz |
 | gain_parts | code 15, no load, cal = 0, trim 32, one .op; each rhigh device's current is read from its flow vector | gain_err_pct (the Rfix drop against 1.5 V), rfix_rset_pct, ugen_vos_pct, copy_pct, dac_pct, parts_sum_pct |
-| cal_trial | `tb/cal_trial.py` finds the closed-loop offset at trim codes 32 and 33 (code 0, no load) and its slope in the pair's delvto, plants the offset halfway between their balances, and takes the settled answer of both codes in .op (cal = 1) for each case: codes 0 and 15 at 0 and 500 uA. A transient then drives trim, cal, VSEL and the load from PWL sources (trim and cal at VDDL level with 2 ns edges, VSEL at VDDH level with 10 ns edges, each through 1 kohm). Each case changes with the loop closed for 1 us, then a setter trial opens the loop for 1.5 us at a code 12 LSB to the side opposite to code 32's answer, then code 32 and code 33 each get one trial as the sequencer times it (10 cycles closed, 32 open, cmp_l read 30 cycles after cal rises). Each trial thus starts from the rail that the last one left, which is the rail of the other answer | wrong_decisions (cmp_l on the wrong side of VDDL/2, or within a quarter of VDDL of it), decisions, offset_mv, lsb_mv |
+| cal_trial | `tb/cal_trial.py` finds the closed-loop offset at trim codes 32 and 33 (code 0, no load) and its slope in the pair's delvto, plants the offset halfway between their balances, and checks in .op (cal = 1) that code 32 settles high and code 33 low in each case: codes 0 and 15 at 0 and 500 uA. A transient then drives trim, cal, VSEL and the load from PWL sources (trim and cal at VDDL level with 2 ns edges, VSEL at VDDH level with 10 ns edges, each through 1 kohm). Each case changes with the loop closed for 0.5 us; a setter trial opens the loop for 1 us at code 45, which drives VOUT to the low rail; then code 32 gets one trial (from the low rail) and code 33 two (from the high rail that code 32 left, then from the low rail, whence the loop recloses through its slew). Each trial is timed as the sequencer times it: 10 cycles closed, 32 open, cmp_l read 30 cycles after cal rises. At most 10 ns a time step | wrong_decisions (cmp_l on the wrong side of VDDL/2, or within a quarter of VDDL of it), decisions (12), offset_mv, lsb_mv |
 
 ## Blocks
 

@@ -120,15 +120,14 @@ is absent. The block draws about 0.6 uA from VDDH (the VDDL-present sense).
 |---|---|---|---|---|
 | OFF | RST_N low or ok low | 0 | 100000 | 0 |
 | BIAS | reset released through two flops | 0 | 100000 | 0 |
-| CAL | 200 cycles later, so that Iu and every bias have settled | 0 for 20 cycles, then 1 for 22, in every trial | SAR from 100000, bit 5 to 0, 42 cycles a trial | 0 |
+| CAL | 200 cycles later, so that Iu and every bias have settled | 0 for 10 cycles, then 1 for 32, in every trial | SAR from 100000, bit 5 to 0, 42 cycles a trial | 0 |
 | CLOSE | SAR done | 0 | final | 0 |
 | RUN | 100 cycles later | 0 | final | 1 |
 
-In a trial the bit is set and the loop is first closed for 20 cycles, so that the output stage
+In a trial the bit is set and the loop is first closed for 10 cycles, so that the output stage
 leaves the rail where the last decision drove it: the precharged Miller capacitors reconnect and
-pull its gates back to their regulating point, and from the low rail at code 15 the loop has
-finished slewing (about 2 us at slow). Then cal opens the loop for 22 cycles and cmp is read
-through a two-flop synchroniser, 20 cycles after cal rises: cmp = 1 (VOUT above its set
+pull its gates back to their regulating point. Then cal opens the loop for 32 cycles and cmp is
+read through a two-flop synchroniser, 30 cycles after cal rises: cmp = 1 (VOUT above its set
 value) means more trim is needed, so the bit stays 1. Without the closed phase, a trial that
 followed two decisions to the same side started from gates at the rail and could not cross
 VDDH/2 in 32 cycles at slow. The reset is RST_N AND ok,

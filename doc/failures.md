@@ -500,6 +500,29 @@ a trial until attempt 4.
   cal_trial had not caught it, because it started each trial from the rail opposite to its
   answer only. Fix, in cal_trial: a third trial per case, of the code that settles low, from the
   low rail.
-- **Attempt 4, 20 closed and 22 open cycles a trial (rtl/ancrel_seq.sv).** The trial keeps its 42
-  cycles, so the calibration's length, its exit and PGOOD keep their times; cmp is now read 20
-  cycles after cal rises. cal_timed at slow, code 15: found 16 against 16 (0 LSB, err 0.14 mV).
+- **Attempt 4, 20 closed and 22 open cycles a trial (rtl/ancrel_seq.sv), not kept.** The trial
+  kept its 42 cycles, so the calibration's length and PGOOD kept their times, and cmp was read 20
+  cycles after cal rose. cal_timed at slow, code 15: found 16 against 16 (0 LSB, err 0.14 mV).
+  But cal_trial at slow then missed 4 of 12: at no load, code 33 read high from either rail at
+  codes 0 and 15. Half an LSB needs the 3 us that the 32 open cycles gave (0 of 8 at slow in
+  attempt 2).
+- **Attempt 5, 20 closed and 32 open cycles a trial (rtl/ancrel_seq.sv), not kept.** 52 cycles a
+  trial: the calibration took 31.2 us instead of 25.2 us and PGOOD came 6.0 us later. cal_trial:
+  0 wrong of 12 at typ, slow and fast. cal_timed at slow: code 0 met (0 LSB, 0.37 mV), code 15
+  5 LSB off (found 21 against 16, err 6.0 mV). A waveform of the code-15 run shows the cause that
+  is left: after a strong low decision (the trial of 24, 7.7 LSB above balance) the reclosed loop
+  lifts VOUT from 0 V to the upper rail within the 20 cycles, while fb is still 1.0 V against the
+  1.2 V it should show (the DAC's sinks, collapsed while fb sat at 0 V, still draw extra current).
+  The trial of 20 then opens with VOUT at 3.0 V and gp at 1.9 V; through the gap gp is pulled back
+  to 2.1 V, but 0.2 us after cal rises it has fallen to 1.3 V, as the first stage, saturated by the
+  slew, still drives it down. VOUT stays at the rail and fb reaches only 1.49 V, so the trial reads
+  high. A longer closed phase only moves the overshoot; the cause is the DAC's recovery after fb
+  sat at 0 V (the same one as in "Corners stage: VREF 20 us late at slow"). cal_trial's
+  trials from the low rail follow a weak decision (half an LSB) and do not meet this state.
+- Kept: attempts 1 and 2 (the Miller switches closed through the gap, the reader on fb) with the
+  sequencer's timing unchanged (10 closed and 32 open cycles, 42 a trial, calibration 25.2 us,
+  PGOOD at the same time). The bias of the start state is gone for the VSEL code and for the rail
+  that the last trial left (cal_wrong_decisions), but not for a trial that follows a strong low
+  decision at code 15: cal_timed_code stays pending. Next: keep the DAC's sinks out of collapse
+  while VOUT is low in calibration (for example fb clamped near VREF in calibration only, where a
+  keeper cannot hurt code_step), or end each trial before VOUT reaches the low rail.
