@@ -110,7 +110,6 @@ def main():
             "set pair = ( )": pair_line,
             "let target = 0": f"let target = {target}",
             "let frac = 0": f"let frac = {FRACTION}",
-            "let vcode = 0": f"let vcode = {code}",
         }, header, netlist)
         settled = read_figures(log, ["bracket_ok", "d_code_mv", "d_next_mv", "d_set_mv", "op_code"])
         if settled["bracket_ok"] != 1:

@@ -10,7 +10,6 @@ iload vout 0 dc {iload}
 set pair = ( )
 let target = 0
 let frac = 0
-let vcode = 0
 * vectors made before the first analysis live in the constants plot, seen from every later plot
 let dlim = 0.12
 let steps = 14
@@ -31,7 +30,6 @@ let weight = 32
 let trial = 0
 save v(vout) v(vddh)
 alterparam cal=1
-alterparam code=$&vcode
 
 * bisect the offset on the pair's half at which VOUT sits at VDDH/2, at codes target and target + 1
 while k < 2

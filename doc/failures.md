@@ -526,3 +526,8 @@ a trial until attempt 4.
   decision at code 15: cal_timed_code stays pending. Next: keep the DAC's sinks out of collapse
   while VOUT is low in calibration (for example fb clamped near VREF in calibration only, where a
   keeper cannot hurt code_step), or end each trial before VOUT reaches the low rail.
+- **cal_timed's settled search at code 15 lost its operating point in two of three typ samples
+  (make cal-records, first run).** The search had been moved to the output code of the timed run;
+  with mismatch, .op at cal = 1 and code 15 failed in every method (gmin, source stepping and the
+  transient op). Fix: the settled search stays at code 0, as before this stage; the timed run
+  takes the output code.
