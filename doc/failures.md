@@ -531,3 +531,8 @@ a trial until attempt 4.
   with mismatch, .op at cal = 1 and code 15 failed in every method (gmin, source stepping and the
   transient op). Fix: the settled search stays at code 0, as before this stage; the timed run
   takes the output code.
+- **Over mismatch the search still misses by up to 2 LSB (make cal-records, doc/cal_records.md).**
+  cal_timed at typ and fast, three samples each, codes 0 and 15, with attempts 1 and 2 and the
+  sequencer's timing unchanged: 0 to 2 LSB off, 2 LSB in 5 of 12 runs, now on the low side as
+  often as the high (typ code 0: found 14 against 16 in two samples); VOUT's error after it 0.21
+  to 8.03 mV. cal_timed_code stays pending.
