@@ -560,3 +560,79 @@ the extracted core.
   51.74 (both 0.26 % lower: the transient's window is not quite settled). Not taken in this stage,
   since it moves a figure and saves about 1 core-minute a corner; the slow and fast ops were not
   tried.
+
+## Stage 4: the timed calibration's bias (review G3)
+
+Figures from cal_trial and cal_timed (signoff sim at the corner named, no mismatch, schematic
+blocks with the extracted core). cal_trial plants the pair offset halfway between the balances of
+trim codes 32 and 33 (0.5 LSB from each) and counts wrong decisions from the rail that the last
+trial left, at codes 0 and 15, 0 and 500 uA. The sequencer timing was 10 closed and 32 open cycles
+a trial until attempt 4.
+
+- **Before: 4 wrong decisions of 16 at typ.** Every trial of code 33 at output code 15 read high
+  (both loads, started from either rail). The reader compared VOUT with VDDH/2, so at code 15 a
+  trial starts 1.05 V above the threshold, and every rise of cal kicked VOUT further up.
+- **Attempt 1, the Miller switches closed through the mux's gap (ancrel_ls): 2 wrong of 16 at
+  typ.** cca fell with the request, so in the gap (calb low, cal not yet high) inm floated and
+  both output gates were left without their Miller capacitors. cca now falls one RC delay after
+  the request (from the request delayed and calb delayed), as cal rises (15 ns before it at typ,
+  31 ns at slow, 7 ns at fast, ls_tb). Through the gap gp is held at the replica voltage kp by the
+  closed switch and the precharge switch on calb, and gn keeps its Miller capacitor. The first
+  try of this change added a second RC delay meant to open the switches a delay after cal rose;
+  ls_tb showed that calb's delayed copy still set the fall, so that delay was removed (the same
+  edge times within 0.1 ns). The two misses were code 33 at output code 15 again. A waveform
+  shows why: in the first 0.15 us after cal rises gp still dips by 40 mV and gn rises by 20 mV,
+  so VOUT rises by 0.3 to 0.45 V, and half an LSB then moves VOUT by only about 1.4 V in 2.8 us:
+  from 3.0 V it ends at 1.62 V, just short of VDDH/2. Kept, with attempt 2.
+- **Attempt 2, the reader on fb with a threshold near VREF (ancrel_ls, ip/ancrel.sp): the VSEL
+  code no longer matters.** fb is VOUT less the DAC's drop across Rfix, so a reader of fb compares
+  VOUT with its own set value at every code. The NAND's stack was resized (NMOS 2 um and 4 um,
+  PMOS 1 um): its threshold is 1.10, 1.18 and 1.27 V at slow, typ and fast. Without attempt 1:
+  typ 0 wrong of 8, slow 2 wrong of 8 (code 33 at output code 15, both loads). With attempt 1:
+  typ 0 of 16, slow 0 of 8, fast 0 of 8. The model's comparator follows (fb against VREF, and its
+  calibration level centred on the set value).
+- **Attempt 3, cal_timed with attempts 1 and 2 at slow: code 15 still 4 LSB off (found 20 against
+  16, err 4.8 mV); code 0 met (0 LSB, 0.37 mV).** The trial of code 20 (3.7 LSB above balance)
+  followed a low decision. In the 10 closed cycles VOUT climbed only from 0 V to 1.58 V (the loop
+  slews at about 1.5 V/us, and fb sat at 0.18 V with the DAC's sinks collapsed), so the trial
+  opened while the first stage was still driving gp down: gp fell to 1.5 V through the soft hold,
+  VOUT went to 3.0 V within 0.1 us and came back down only to 2.70 V (fb 1.22 V) by the read.
+  cal_trial had not caught it, because it started each trial from the rail opposite to its
+  answer only. Fix, in cal_trial: a third trial per case, of the code that settles low, from the
+  low rail.
+- **Attempt 4, 20 closed and 22 open cycles a trial (rtl/ancrel_seq.sv), not kept.** The trial
+  kept its 42 cycles, so the calibration's length and PGOOD kept their times, and cmp was read 20
+  cycles after cal rose. cal_timed at slow, code 15: found 16 against 16 (0 LSB, err 0.14 mV).
+  But cal_trial at slow then missed 4 of 12: at no load, code 33 read high from either rail at
+  codes 0 and 15. Half an LSB needs the 3 us that the 32 open cycles gave (0 of 8 at slow in
+  attempt 2).
+- **Attempt 5, 20 closed and 32 open cycles a trial (rtl/ancrel_seq.sv), not kept.** 52 cycles a
+  trial: the calibration took 31.2 us instead of 25.2 us and PGOOD came 6.0 us later. cal_trial:
+  0 wrong of 12 at typ, slow and fast. cal_timed at slow: code 0 met (0 LSB, 0.37 mV), code 15
+  5 LSB off (found 21 against 16, err 6.0 mV). A waveform of the code-15 run shows the cause that
+  is left: after a strong low decision (the trial of 24, 7.7 LSB above balance) the reclosed loop
+  lifts VOUT from 0 V to the upper rail within the 20 cycles, while fb is still 1.0 V against the
+  1.2 V it should show (the DAC's sinks, collapsed while fb sat at 0 V, still draw extra current).
+  The trial of 20 then opens with VOUT at 3.0 V and gp at 1.9 V; through the gap gp is pulled back
+  to 2.1 V, but 0.2 us after cal rises it has fallen to 1.3 V, as the first stage, saturated by the
+  slew, still drives it down. VOUT stays at the rail and fb reaches only 1.49 V, so the trial reads
+  high. A longer closed phase only moves the overshoot; the cause is the DAC's recovery after fb
+  sat at 0 V (the same one as in "Corners stage: VREF 20 us late at slow"). cal_trial's
+  trials from the low rail follow a weak decision (half an LSB) and do not meet this state.
+- Kept: attempts 1 and 2 (the Miller switches closed through the gap, the reader on fb) with the
+  sequencer's timing unchanged (10 closed and 32 open cycles, 42 a trial, calibration 25.2 us,
+  PGOOD at the same time). The bias of the start state is gone for the VSEL code and for the rail
+  that the last trial left (cal_wrong_decisions), but not for a trial that follows a strong low
+  decision at code 15: cal_timed_code stays pending. Next: keep the DAC's sinks out of collapse
+  while VOUT is low in calibration (for example fb clamped near VREF in calibration only, where a
+  keeper cannot hurt code_step), or end each trial before VOUT reaches the low rail.
+- **cal_timed's settled search at code 15 lost its operating point in two of three typ samples
+  (make cal-records, first run).** The search had been moved to the output code of the timed run;
+  with mismatch, .op at cal = 1 and code 15 failed in every method (gmin, source stepping and the
+  transient op). Fix: the settled search stays at code 0, as before this stage; the timed run
+  takes the output code.
+- **Over mismatch the search still misses by up to 2 LSB (make cal-records, doc/cal_records.md).**
+  cal_timed at typ and fast, three samples each, codes 0 and 15, with attempts 1 and 2 and the
+  sequencer's timing unchanged: 0 to 2 LSB off, 2 LSB in 5 of 12 runs, now on the low side as
+  often as the high (typ code 0: found 14 against 16 in two samples); VOUT's error after it 0.21
+  to 8.03 mV. cal_timed_code stays pending.
