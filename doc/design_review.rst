@@ -2,7 +2,7 @@ ANCREL design review record
 ===========================
 
 Findings of the review of the plan (R1 to R13), of its second reading (cases 1 to 3) and of the
-review of the first cut (F1 to F7), with the lesser remarks that the datasheet or a fault
+review of the first cut (F1 to F7) and of the built macro (G1 to G6), with the lesser remarks that the datasheet or a fault
 carries at the end. Each row gives the failing case, its severity, the fix or the
 reason for none, and the test or run that covers it in ``signoff run signoff/ancrel.toml`` (or the
 make target named). Figures of these runs are in the README's table of results; what is not met
@@ -186,3 +186,67 @@ yet is in ``signoff/pending``.
      - The fault plants Rset of eleven units and reruns the model's own error row (model_own,
        three corners); the four faults took 162 s in the whole run of 72c56dc.
      - [[fault]] rset_eleven_units, failing spec:model_ideal (118.7 to 138.2 mV).
+   * - G1
+     - A fresh machine without matplotlib failed ``.ci/run`` after 9 s: the plot tests import it
+       and CI installed only pytest and klayout.
+     - serious
+     - ``requirements.txt`` names every Python package the project imports; ``.ci/run`` installs
+       it into a virtual environment that it makes afresh at every run, so a missing entry fails
+       on every machine.
+     - ``.ci/run`` in a fresh clone (tests/test_plots.py imports matplotlib from the new
+       environment).
+   * - G2
+     - The whole run (about 390 core-minutes) cannot end within CI's 120 minutes on two cores.
+     - serious
+     - trim_dc sweeps its 32 code points along a path of ramped pins (codes in Gray order)
+       instead of 16 cold operating points; the cold points' NaN traced to the kit models'
+       missing Newton limiting (failure notes, stage 4). The mode rows and cal_timed run at
+       their worst corner in CI, their other corners by ``make modes`` and
+       ``make cal-records``. Not met: the two-core run stays over 75 minutes (pending, ci_time).
+     - ``taskset -c 0,1 bash .ci/run`` in a fresh clone (README, Commands); doc/modes.md,
+       doc/cal_records.md.
+   * - G3
+     - vout_error scored a settled .op search; the sequencer's timed search ended 5 LSB from it
+       (code 15, offset 0.3 LSB above code 16), and the bias depended on the code and corner.
+     - serious
+     - The reader compares fb with about VREF, so every trial starts at its own set value
+       whatever VSEL holds; the Miller switches stay closed through the mux's gap. Single
+       decisions from either rail are right at typ and slow; the timed search still ends 4 LSB
+       off at slow after a strong low decision (pending, cal_timed_code). vout_error still comes
+       from the settled search, and the documents say so.
+     - cal_trial (cal_wrong_decisions, every corner); cal_timed at slow, codes 0 and 15
+       (cal_timed_code, cal_timed_error); ``make cal-records`` (doc/cal_records.md).
+   * - G4
+     - ugen_startup compared Iu with its own final value, so a generator stuck at a partial
+       current passed.
+     - moderate
+     - ugen_start also compares Iu and idac/4 with VREF/Rset, Rset read in the same run, after
+       the ramp and after the dip (limit 1 %).
+     - ugen_start (ugen_startup_vref, ugen_dip_vref); [[fault]] ugen_copies_halved.
+   * - G5
+     - The model held the last trim while VDDL was absent, where the shifters force 100000.
+     - moderate
+     - The model forces trim 100000 without VDDL; seq_tb case f loses VDDL after calibration
+       and checks VOUT on the forced trim, PGOOD low and a new calibration to the same code.
+     - seq_tb (seq_bench); model_own (model_ideal).
+   * - G6
+     - fb_capacitance assumed 70 fF for the amplifier; trim_sweep held only the mean step, while
+       R3 asked for a monotonic trim.
+     - moderate
+     - fb_node measures the whole fb node with the extracted core (limit 0.25 pF);
+       trim_step_min holds the smallest step to half the mean step or more at every corner.
+     - fb_node (fb_node_capacitance); fbdac_dc (fb_capacitance); trim_sweep (trim_lsb,
+       trim_step_min).
+   * - Built macro, lesser
+     - With CLK stopped during calibration VOUT stays at a rail and PGOOD low, unbounded in time.
+     - minor
+     - None in the circuit. Datasheet: CLK must run until PGOOD rises; RST_N low closes the loop
+       on trim 100000 without a clock.
+     - seq_tb case g (seq_bench); doc/datasheet.md, Operation.
+   * - Built macro, lesser
+     - The core's layout script carries its own channel router (one Metal3 track per net and
+       channel, a Metal4 spine).
+     - minor
+     - None: it serves this core only and stays short, and blocks drawn later may share only
+       what the scripts repeat word for word (PCell calls, boxes, vias, ties).
+     - signoff/ancrel_core.toml (DRC, LVS); layout_rules.
