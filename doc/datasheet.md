@@ -52,7 +52,9 @@ of VDDL: the sequencer's registers have no defined state before that, and RST_N 
 them. While VDDL is absent, a VDDL-present sense on the VDDH side forces cal low, so the loop
 stays closed and VOUT stays regulated, with the amplifier's offset untrimmed. The sequencer
 releases its reset through two flops of its own, so RST_N may rise at any time once VDDL is up
-and CLK runs; the calibration then starts.
+and CLK runs; the calibration then starts. The same holds when VDDL is lost after calibration: the shifters force the
+trim back to 100000 and cal low, VOUT stays regulated with the offset untrimmed, and PGOOD is low.
+Hold RST_N low until VDDL is back in range, and the macro then calibrates again.
 
 VSEL has no register, so VOUT follows each bit as it arrives. Change the four bits together. A
 skew between the bits makes VOUT move towards the code seen in between for as long as the skew
@@ -79,8 +81,29 @@ reset-drain rail as a square wave between about 0 V and VDDH, which is above the
 sure that the devices on the rail stand VDDH.
 
 A trial sets one trim bit, closes the loop for 10 cycles, opens it for 32 cycles and reads
-whether VOUT is above VDDH/2. If VOUT is high the bit is kept. The search runs from bit 5 to
-bit 0 and starts again after every reset and every brown-out.
+whether VOUT is above its own set value. The reader compares fb, which is VOUT less the drop
+across Rfix, with about VREF, so each trial starts from the same point whatever code VSEL holds.
+If VOUT is high the bit is kept. The search runs from bit 5 to bit 0 and starts again after every
+reset and every brown-out.
+
+The output error figure (vout_error) comes from a settled search: each trial's decision is taken
+at the operating point, not after the 32 cycles that the sequencer allows. Single decisions
+timed as the sequencer times them are right from either rail at typ and slow (cal_wrong_decisions),
+but the whole timed search can end up to 4 LSB (about 6 mV at VOUT) from the settled one at slow,
+after a strong low decision (cal_timed_code, pending). The output error after such a
+calibration stays within 8.1 mV in every run made (cal_timed_error and `doc/cal_records.md`).
+
+The sequencer needs CLK from the release of RST_N until PGOOD rises, and nothing in the macro
+times out a stopped clock. If CLK stops during calibration, the sequencer stays in its step for as
+long as CLK is stopped. In the 32 open cycles of a trial VOUT stays at VDDH or VSS through your
+load, and in the 10 closed cycles it stays regulated on a partly found trim. PGOOD stays low in
+both cases, and when CLK runs again the search continues where it stopped. If PGOOD is still low
+more than 55.4 us after RST_N rose, with VDDH, VDDL and VREF in range, check CLK. To take VOUT off
+the rail without a clock, pull RST_N low: the reset acts at once, the loop closes and VOUT is
+regulated on trim 100000 with the offset untrimmed. Release RST_N once CLK runs again, and the
+calibration starts afresh. Once PGOOD is high CLK may stop; the trim and PGOOD hold, and PGOOD
+still falls at a brown-out or when VREF is lost, but the macro calibrates again only while CLK
+runs.
 
 PGOOD means that the offset trim has been found, the loop is closed, VDDH is above the
 brown-out trip and VREF is present. It is the sequencer's register gated by RST_N and by the
@@ -207,10 +230,11 @@ These rows are not met. Each is listed in `signoff/pending` with its best figure
 been tried.
 
 - cal_timed_code: after the sequencer's timed calibration, the found trim code can lie up to
-  5 LSB from the settled balance (limit 1 LSB), at typical and slow with an offset just above
-  code 16. Each trial starts with VOUT kicked towards the upper rail, so a small offset below the
-  balance reads high. VOUT's error after such a calibration stays at 7.2 mV or less
-  (cal_timed_error), inside the ±25 mV output limit.
+  4 LSB from the settled balance at slow (limit 1 LSB), with an offset just above code 16 at
+  code 15, and up to 2 LSB over mismatch at typical and fast. A trial that follows a strong low
+  decision opens while the loop still overshoots, as the DAC's sinks recover from fb at 0 V.
+  VOUT's error after such a calibration stays at 8.1 mV or less (cal_timed_error,
+  `doc/cal_records.md`), inside the ±25 mV output limit.
 - vref_late_vout: when VREF arrives 20 us after VDDH, VOUT at code 15 peaks at 2.852 V at slow
   (limit 2.725 V) before it settles. PGOOD is low during the peak. Bring VREF up no later than VDDH,
   or make sure that the array stands 2.85 V on the rail until PGOOD is high.
