@@ -24,8 +24,9 @@ the path with 64 points between states, so that each point starts from the last 
 instead of a cold start: a cold operating point of the macro needs about 70 dynamic gmin steps,
 because the kit's PSP and r3_cmc models have no Newton limiting (failure notes, stage 4). The
 levels agree with the cold points of the earlier deck to the 10 uV that the levels file prints
-(typ and slow, no mismatch). At slow about one code step in two still falls back to gmin
-stepping, so the sweep saves time at typ and fast only.
+(typ and slow, no mismatch). A step that the continuation does not get across falls back to a
+cold operating point: at slow about one code step in two does, and with mismatch at typ up to
+eight of the 31, so the sweep saves most at typ and fast without mismatch.
 
 ## Whole circuit with the sequencer
 

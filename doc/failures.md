@@ -520,6 +520,12 @@ then `signoff sim signoff/ancrel.toml trim_dc` at each corner without mismatch.
   (its temperature sweeps along the path fell back at 36 points and took 4.6 minutes against
   1.8). trim_dc at typ: 68 s against 180 s, the same trim, offset, span and 32 levels to the
   10 uV that the levels file prints.
+- **The path's saving shrinks with mismatch and at slow.** A fallback from the sweep is a whole
+  cold operating point (ngspice restarts from the junction guess), so every code step that the
+  continuation does not get across costs a cold point or more. At slow without mismatch about
+  one code step in two falls back (3.2 minutes, as before; 1/128 and 1/256 steps fell back as
+  often, since VOUT and the DAC's drain node jump within a few mV of VSEL there). In the whole
+  run's first typ samples 0 to 8 steps fell back, 67 to 244 s a run against about 180 s.
 
 ## Stage 4: whole-circuit transients on two cores (G2)
 
