@@ -35,7 +35,7 @@ The drawn core measures 197.1 um × 323.3 um (63,737 um², `make layout`).
                    ▲ fb ◄── Rfix ‖ Cff ◄──────────────────┘                               │
                    │ tp/tn ◄── [trim] 6 b steering                                        │
  VSEL[3:0] (VDDH pins) ─► fbdac                                                            │
- [ls] up: trim[5:0], cal (break-before-make, forced 0 without VDDL)  down: cmp, ok ◄──────┘
+ [ls] up: trim[5:0], cal (break-before-make, forced 0 without VDDL)  down: cmp (fb ≶ ~Vref), ok ◄┘
         ▲▼ 1.2 V side
  [seq] SystemVerilog, 10 MHz: CLK, RST_N in; PGOOD out
 ```
@@ -49,10 +49,11 @@ The drawn core measures 197.1 um × 323.3 um (63,737 um², `make layout`).
 | `model/` | `ancrel_model.sv`, the real-number model of the macro |
 | `flow/` | the sequencer's OpenROAD flow: `flow.py`, its settings `config.mk` and constraints `ancrel_seq.sdc` |
 | `layout/` | `ancrel_core.py` draws the core with the kit's PCells; `plot_core.py` makes its picture; `rules.py` measures LU.b and the wide-metal spacing on its GDS |
-| `tb/` | the benches (plain ngspice decks), their fragments in `tb/inc/`, the measurement scripts `measure.py`, `cal_timed.py` and `model_bench.py` (with `spice_deck.py`, which runs a deck at signoff's corner), the model's sweep `model_tb.sv` and its block decks `model_gen.sp` and `model_loop.sp`, the sequencer's benches around the model (`seq_tb.sv` with `seq_channel.sv`, `seq_reset.sv`, and the records' `seq_records_trim.sv` and `seq_records_bod.sv`), and `seq_random.sv` (a testbench wrapper that starts the sequencer from random register values) |
+| `tb/` | the benches (plain ngspice decks), their fragments in `tb/inc/` (`trim_dc_path.inc`, trim_dc's path sources, is typed out by `trim_dc_path.py`), the measurement scripts `measure.py`, `cal_timed.py`, `cal_trial.py` and `model_bench.py` (with `spice_deck.py`, which runs a deck at signoff's corner), the model's sweep `model_tb.sv` and its block decks `model_gen.sp` and `model_loop.sp`, the sequencer's benches around the model (`seq_tb.sv` with `seq_channel.sv`, `seq_reset.sv`, and the records' `seq_records_trim.sv` and `seq_records_bod.sv`), and `seq_random.sv` (a testbench wrapper that starts the sequencer from random register values) |
 | `tests/` | tests of the measurement and rule scripts; `tests/faults/` holds the planted faults, patches that signoff applies to a copy |
-| `signoff/` | `ancrel.toml` (the macro), `ancrel_core.toml` (the drawn core alone), `ancrel.limits.toml` (the locked limits), `crossings/`, and `pending`, the list of open items |
-| `doc/` | the datasheet (`datasheet.md`), how the blocks work (`blocks.md`), the benches (`benches.md`), design failures with cause and fix (`failures.md`), the review table (`design_review.rst`), the records of the make targets run outside CI (`crossings.md`, `model_temperature.md`) |
+| `signoff/` | `ancrel.toml` (the macro), `ancrel_core.toml` (the drawn core alone), `ancrel.limits.toml` (the locked limits), `crossings/` and `records/` (configurations of make targets outside CI), and `pending`, the list of open items |
+| `doc/` | the datasheet (`datasheet.md`), how the blocks work (`blocks.md`), the benches (`benches.md`), design failures with cause and fix (`failures.md`), the review table (`design_review.rst`), the records of the make targets run outside CI (`crossings.md`, `modes.md`, `cal_records.md`, `model_records.md`, `model_temperature.md`) |
+| `requirements.txt` | the Python packages that the scripts and tests import, which `.ci/run` installs into a new virtual environment |
 | `scripts/` | the README's and the datasheet's tables of results, the plots, and the records of the make targets |
 
 ## Results
@@ -155,7 +156,11 @@ above the brown-out trip and Vref present). Supplies may come up in either order
 have no supply before then, and RST_N is their only reset that VDDL-side logic can give). During
 calibration (about 25 us at every power-up and after every brown-out) VOUT is not regulated: in
 each of the six trials it returns towards its set value for 1 us and then swings towards a rail
-through the load for 3.2 us. PGOOD is low until 10 us after the calibration ends.
+through the load for 3.2 us. PGOOD is low until 10 us after the calibration ends. If VDDL is lost
+after calibration, the shifters force the trim back to 100000 and cal low: VOUT stays regulated
+with the offset untrimmed and PGOOD is low until VDDL returns and RST_N rises. CLK must run from
+the release of RST_N until PGOOD rises; with CLK stopped in a trial, VOUT stays at a rail and
+PGOOD low until CLK runs again or RST_N goes low.
 
 ## Commands
 
@@ -163,17 +168,23 @@ through the load for 3.2 us. PGOOD is low until 10 us after the calibration ends
                  # (the function bench: power-up, calibration, every code at 0 and 500 uA)
     make test    # the tests: the measurement code's tests, then signoff's whole run
 
-`make sim` runs one co-simulation of 120 us on one core: 7 minutes as the function bench of the
-whole run above, beside the other runs. `make test` took 54 minutes on 8 cores in that run
-(`.ci/run` in a fresh clone with an empty HOME), and 47 minutes in the run of commit 2f6c0b2
-after it (the same runs, a values.csv identical to the last digit), over the 30-minute aim
-(pending, ci_time). Its
-runs add up to about 390 core-minutes (from the run folders' file times): 146 in the 30 trim_dc runs (every one a series of cold
-.op searches), 58 in cal_timed, 36 in power_up, 32 in trim_hold, 29 in vref_absent, 18 in the
-model bench and 17 in late_vddl; the four planted faults then took 3 minutes. `make test` is
-what `.ci/run` runs, after it installs what the project uses. Both need the tools of this machine:
+`make sim` runs one co-simulation of 120 us on one core, about 5 minutes (the function bench of
+the whole run above). `make test` is what `.ci/run` runs. `.ci/run` first makes a new Python
+virtual environment in `.venv` and installs `requirements.txt` into it, so a package missing from
+that file fails every run, then checks the machine's tools and runs `make test`.
+
+On two cores (`.ci/run` under `taskset -c 2,3`, the same as `taskset -c 0,1`, in a fresh clone
+of commit 750b7ce with an empty HOME) the whole run was still in its last mismatch runs after
+100 minutes, so it is over the 75-minute aim (pending, ci_time); its first 21 minutes ran beside
+another CI run on two other cores. Its runs add up to well over 200 core-minutes (from the run
+folders' file times after 100 minutes: 79 in the 30 trim_dc runs, 40 in power_up, 18 in
+cal_trial, 17 in cal_timed, 9 in the model bench, 6 in bod). The results table below is still
+the one of commit 72c56dc's whole run on 8 cores (54 minutes), because this run had not ended
+when this README was written.
+
+Both commands need the tools of this machine:
 ngspice 45 with d_cosim and Icarus's ivlng, Icarus Verilog, KLayout with its Python module,
-python3 with pytest, the IHP SG13G2 kit in `$PDK_ROOT`, OpenROAD-flow-scripts in `$FLOW_HOME`
+python3 with venv, the IHP SG13G2 kit in `$PDK_ROOT`, OpenROAD-flow-scripts in `$FLOW_HOME`
 with OpenROAD and Yosys, and **signoff**, the project's sign-off
 command, which the project needs and does not contain. signoff's last line is its verdict, and
 only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed is on the list
@@ -187,6 +198,8 @@ Other targets, outside CI, write their records into `doc/`:
 | `make layout-png` | the picture of the drawn core | `doc/core_layout.png` |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges | `doc/crossings.md` |
 | `make plots` | the load_step, loop_ac (codes 0 and 15, no load) and bod benches at the typical corner, plotted by `scripts/plot_benches.py` | `doc/load_step_typ.png`, `doc/loop_gain_typ.png`, `doc/bod_trips_typ.png` |
+| `make modes` | vref_absent and late_vddl at typ, slow and fast (CI runs each of their rows at its worst corner) | `doc/modes.md` |
+| `make cal-records` | cal_timed at typ and fast over three mismatch samples, codes 0 and 15 (CI runs it at slow); run it with `JOBS=2` | `doc/cal_records.md` |
 | `make flow` | the sequencer through the stock OpenROAD flow into `build/flow` (signoff runs the same script as the bench seq_flow) | |
 | `make model-temperature` | the model's block runs at -40 to 85 C with the trim code held | `doc/model_temperature.md` |
 | `make records` | the sequencer around the real-number model: one timed calibration for offsets 0.3 LSB on each side of every trim code, and 56 brown-out dips with the clock running and stopped | `doc/model_records.md` |
