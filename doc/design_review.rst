@@ -198,10 +198,10 @@ yet is in ``signoff/pending``.
    * - G2
      - The whole run (about 390 core-minutes) cannot end within CI's 120 minutes on two cores.
      - serious
-     - trim_dc sweeps its 32 code points along a path of ramped pins (codes in Gray order)
-       instead of 16 cold operating points; the cold points' NaN traced to the kit models'
-       missing Newton limiting (failure notes, stage 4). The mode rows and cal_timed run at
-       their worst corner in CI, their other corners by ``make modes`` and
+     - The cold points' NaN traced to the kit models' missing Newton limiting (failure notes,
+       stage 4); a path of ramped pins for trim_dc's codes was tried and taken out after it lost
+       an operating point. The mode rows and cal_timed run at their worst corner in CI, their
+       other corners by ``make modes`` and
        ``make cal-records``. Not met: the two-core run stays over 75 minutes (pending, ci_time).
      - ``taskset -c 0,1 bash .ci/run`` in a fresh clone (README, Commands); doc/modes.md,
        doc/cal_records.md.

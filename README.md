@@ -49,7 +49,7 @@ The drawn core measures 197.1 um × 323.3 um (63,737 um², `make layout`).
 | `model/` | `ancrel_model.sv`, the real-number model of the macro |
 | `flow/` | the sequencer's OpenROAD flow: `flow.py`, its settings `config.mk` and constraints `ancrel_seq.sdc` |
 | `layout/` | `ancrel_core.py` draws the core with the kit's PCells; `plot_core.py` makes its picture; `rules.py` measures LU.b and the wide-metal spacing on its GDS |
-| `tb/` | the benches (plain ngspice decks), their fragments in `tb/inc/` (`trim_dc_path.inc`, trim_dc's path sources, is typed out by `trim_dc_path.py`), the measurement scripts `measure.py`, `cal_timed.py`, `cal_trial.py` and `model_bench.py` (with `spice_deck.py`, which runs a deck at signoff's corner), the model's sweep `model_tb.sv` and its block decks `model_gen.sp` and `model_loop.sp`, the sequencer's benches around the model (`seq_tb.sv` with `seq_channel.sv`, `seq_reset.sv`, and the records' `seq_records_trim.sv` and `seq_records_bod.sv`), and `seq_random.sv` (a testbench wrapper that starts the sequencer from random register values) |
+| `tb/` | the benches (plain ngspice decks), their fragments in `tb/inc/`, the measurement scripts `measure.py`, `cal_timed.py`, `cal_trial.py` and `model_bench.py` (with `spice_deck.py`, which runs a deck at signoff's corner), the model's sweep `model_tb.sv` and its block decks `model_gen.sp` and `model_loop.sp`, the sequencer's benches around the model (`seq_tb.sv` with `seq_channel.sv`, `seq_reset.sv`, and the records' `seq_records_trim.sv` and `seq_records_bod.sv`), and `seq_random.sv` (a testbench wrapper that starts the sequencer from random register values) |
 | `tests/` | tests of the measurement and rule scripts; `tests/faults/` holds the planted faults, patches that signoff applies to a copy |
 | `signoff/` | `ancrel.toml` (the macro), `ancrel_core.toml` (the drawn core alone), `ancrel.limits.toml` (the locked limits), `crossings/` and `records/` (configurations of make targets outside CI), and `pending`, the list of open items |
 | `doc/` | the datasheet (`datasheet.md`), how the blocks work (`blocks.md`), the benches (`benches.md`), design failures with cause and fix (`failures.md`), the review table (`design_review.rst`), the records of the make targets run outside CI (`crossings.md`, `modes.md`, `cal_records.md`, `model_records.md`, `model_temperature.md`) |
@@ -174,13 +174,15 @@ virtual environment in `.venv` and installs `requirements.txt` into it, so a pac
 that file fails every run, then checks the machine's tools and runs `make test`.
 
 On two cores (`.ci/run` under `taskset -c 2,3`, the same as `taskset -c 0,1`, in a fresh clone
-of commit 750b7ce with an empty HOME) the whole run was still in its last mismatch runs after
-100 minutes, so it is over the 75-minute aim (pending, ci_time); its first 21 minutes ran beside
-another CI run on two other cores. Its runs add up to well over 200 core-minutes (from the run
-folders' file times after 100 minutes: 79 in the 30 trim_dc runs, 40 in power_up, 18 in
-cal_trial, 17 in cal_timed, 9 in the model bench, 6 in bod). The results table below is still
-the one of commit 72c56dc's whole run on 8 cores (54 minutes), because this run had not ended
-when this README was written.
+of commit 750b7ce with an empty HOME) the whole run took more than 120 minutes, far over the
+75-minute aim (pending, ci_time); its first 21 minutes ran beside another CI run on two other
+cores. Its spec check alone took 7,141 s. Its runs add up to well over 200 core-minutes (from the
+run folders' file times: 79 in the 30 trim_dc runs, 40 in power_up, 18 in cal_trial, 17 in
+cal_timed, about 18 in trim_hold, 9 in the model bench, 6 in bod). That run used a trim_dc that
+swept its codes along a path of ramped pins; it lost an operating point at one sample and was
+taken out again, so trim_dc is back to its cold points. The results table below is still the one
+of commit 72c56dc's whole run on 8 cores (54 minutes); the 8-core time of this tree was not
+measured.
 
 Both commands need the tools of this machine:
 ngspice 45 with d_cosim and Icarus's ivlng, Icarus Verilog, KLayout with its Python module,

@@ -9,24 +9,10 @@ beside a PWL current load with 10 ns edges. The drawn core is simulated from its
 netlist (capacitance only); the other blocks are schematics with estimated wire loads.
 
 The benches that run the macro without its sequencer (loop_ac, load_step, iq, code_step, psrr,
-trim_hold) include `tb/inc/macro_dc.inc`: the deck sets the parameters code (0..15),
+trim_dc, trim_hold) include `tb/inc/macro_dc.inc`: the deck sets the parameters code (0..15),
 trim (0..63), cal (0/1) and iload, and the fragment drives the pins from VDDL-level sources (trim,
 cal) and VDDH-level sources (VSEL) through 1 kohm, as the sequencer's buffers and a user's code
 register would, with kit buffers loading cmp_l and ok_l.
-
-trim_dc includes `tb/inc/macro_path.inc` instead: the same pins and loads, but every pin and the
-load current follow one path source through piecewise-linear B-sources (`tb/inc/trim_dc_path.inc`,
-typed out by `tb/trim_dc_path.py`). Each state of the bench sits at a whole number of the path
-(0 to 2: closed loop at trim 32, 0 and 63; 3 + t: trim t in cal; from 100: every code in Gray
-order, each at both loads, at the trim set by the parameter trim_held). The offset, span and
-search points are cold operating points, set by `alter vpath`. The codes are one DC sweep along
-the path with 64 points between states, so that each point starts from the last one's solution
-instead of a cold start: a cold operating point of the macro needs about 70 dynamic gmin steps,
-because the kit's PSP and r3_cmc models have no Newton limiting (failure notes, stage 4). The
-levels agree with the cold points of the earlier deck to the 10 uV that the levels file prints
-(typ and slow, no mismatch). A step that the continuation does not get across falls back to a
-cold operating point: at slow about one code step in two does, and with mismatch at typ up to
-eight of the 31, so the sweep saves most at typ and fast without mismatch.
 
 ## Whole circuit with the sequencer
 
@@ -60,7 +46,7 @@ and sets the code, the trim code, cal and the load from parameters.
 
 | bench | what it runs | figures |
 |---|---|---|
-| trim_dc | offset and span at code 0 (trim 32, 0, 63); the trim search with settled .op decisions (cal = 1, bits 5 to 0, each kept where VOUT > VDDH/2); every code at 0 and 500 uA (one DC sweep along the path, codes in Gray order) | offset_untrimmed_mv, trim_span_mv, trim_found, err_abs_mv |
+| trim_dc | offset and span at code 0 (trim 32, 0, 63); the trim search with settled .op decisions (cal = 1, bits 5 to 0, each kept where VOUT > VDDH/2); every code at 0 and 500 uA (a two-point DC sweep of the load per code) | offset_untrimmed_mv, trim_span_mv, trim_found, err_abs_mv |
 | trim_hold | the same search; the found code moved by -2 and +2 LSB at codes 0 and 15, both loads; the found code held at -40 C and 85 C, each reached by a DC sweep of the temperature from 27 C in two steps | err_pm2_mv, err_tdrift_mv |
 | loop_ac | Tian's probe at the amplifier's feedback input (ancrel_loop), at `{code}` and `{iload}` | pm_deg, ugb_mhz |
 | load_step | code 15, 0 to 500 uA at 2 us and back to 0 at 5 us, 10 ns edges | droop_mv, settle_ns, overshoot_mv, release_settle_ns |

@@ -491,6 +491,10 @@ and all four faults caught in 155 s.
 
 ## Stage 4: CI time, the trim searches' operating points (G2)
 
+Not kept in the end: the path below lost an operating point at typ sample 2 in the whole run of
+commit 750b7ce (a fallback from the middle of a ramp: "Transient op failed, timestep too
+small"), so vout_error and trim_span had no value there. trim_dc is back to its cold points.
+
 Runs on copies of trim_dc's deck at typ (ngspice alone, schematic blocks with the extracted core),
 then `signoff sim signoff/ancrel.toml trim_dc` at each corner without mismatch.
 
