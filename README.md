@@ -174,8 +174,9 @@ virtual environment in `.venv` and installs `requirements.txt` into it, so a pac
 that file fails every run, then checks the machine's tools and runs `make test`.
 
 On two cores (`.ci/run` under `taskset -c 2,3`, the same as `taskset -c 0,1`, in a fresh clone
-of commit 750b7ce with an empty HOME) the whole run took more than 120 minutes, far over the
-75-minute aim (pending, ci_time); its first 21 minutes ran beside another CI run on two other
+of commit 750b7ce with an empty HOME) the whole run took about 125 minutes to its verdict on
+signoff/ancrel.toml (SIGNOFF FAIL, see below; five of five planted faults caught in 293 s), far
+over the 75-minute aim (pending, ci_time); its first 21 minutes ran beside another CI run on two other
 cores. Its spec check alone took 7,141 s. Its runs add up to well over 200 core-minutes (from the
 run folders' file times: 79 in the 30 trim_dc runs, 40 in power_up, 18 in cal_trial, 17 in
 cal_timed, about 18 in trim_hold, 9 in the model bench, 6 in bod). That run used a trim_dc that
