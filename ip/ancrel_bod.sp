@@ -81,11 +81,17 @@ XO1N ok okb vss vss sg13_hv_nmos w=2u l=0.45u ng=1 $ output driver NMOS
 XCW4 ok vss cparasitic c=20f $ wire load estimate: the ok line to the level shifter
 
 * ---- wire load estimates on the internal nets (without them the trip's edge had no time scale:
-* ngspice's step fell to 1e-19 s in the bod bench, slow sample 6) ----
+* ngspice's step fell to 1e-19 s in the bod bench, slow sample 6, and with only the first six at
+* the rising trip, typ samples 3 to 5) ----
 XCW5 o1 vss cparasitic c=5f $ wire load estimate: first-stage output to the second stage (about 25 um)
 XCW6 o2 vss cparasitic c=5f $ wire load estimate: second-stage output to the inverter
 XCW7 cmp vss cparasitic c=5f $ wire load estimate: cmp to the NAND
 XCW8 h vss cparasitic c=10f $ wire load estimate: the string's top to the hysteresis switch (about 50 um)
 XCW9 okb vss cparasitic c=5f $ wire load estimate: okb to the output driver and the hysteresis switch
 XCW10 vd vss cparasitic c=5f $ wire load estimate: the Vref-present sense node to its inverter
+XCW11 vpres vss cparasitic c=5f $ wire load estimate: vpres to the NAND (about 25 um)
+XCW12 xg vss cparasitic c=2f $ wire load estimate: the NAND's stack node
+XCW13 o1a vss cparasitic c=5f $ wire load estimate: the mirror's gate line
+XCW14 ntail vss cparasitic c=5f $ wire load estimate: the pair's tail
+XCW15 xv vss cparasitic c=2f $ wire load estimate: the Vref-present stack node
 .ends ancrel_bod

@@ -4,6 +4,9 @@ ANCREL bod: brown-out trips
 
 Vh vhs 0 PWL(0 {vdd} 20u {vdd} 1020u {vdd-tri*(vdd-2.5)} 1040u {vdd-tri*(vdd-2.5)} 2040u {vdd} 2060u {vdd})
 Rh vhs vh 1
+* the rail's decoupling, 100 pF (cap_cmim 258 um square): without any capacitance at vh the step
+* collapsed where ok rose, at typ samples 3 and 5
+XCh vh 0 cap_cmim w=258u l=258u
 Vmh vh vddh_b 0
 Vl vls 0 {vddl}
 Rl vls vl 1

@@ -7,7 +7,10 @@ import subprocess
 import sys
 from pathlib import Path
 
+from measure import MeasureError
 from spice_deck import ROOT, BenchError, read_figures, run_deck
+from trim_search import trim_dc
+from warm_op import WarmOps
 
 CODES = 16
 LOADS = ("0", "500u")
@@ -148,10 +151,10 @@ def main(with_macro):
         # the model, and the transistor macro after the same trim search
         model_trim, model = read_model_levels(run_model(run_dir, params))
         if with_macro:
-            log = run_deck("trim_dc.sp", run_dir, "macro", {}, header, netlist)
-            macro_trim = read_figures(log, ["trim_found"])["trim_found"]
+            ops = WarmOps("trim_macro.sp", run_dir, header, netlist)
+            macro_trim = trim_dc(ops, run_dir, vdd)["trim_found"]
             macro = read_macro_levels(run_dir / "levels.txt")
-    except (BenchError, OSError) as error:
+    except (BenchError, MeasureError, OSError, KeyError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1
 

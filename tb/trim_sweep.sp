@@ -1,5 +1,5 @@
 ANCREL trim_sweep: trim span and step
-.param b5=1 b4=0 b3=0 b2=0 b1=0 b0=0 calrun=0
+.param b5=1 b4=0 b3=0 b2=0 b1=0 b0=0 calrun=0 sweep=0 tcode=3u
 
 Vsup vsup 0 {vdd}
 Rsup vsup vddh 1
@@ -39,18 +39,31 @@ Rccb sccb ccb 1k
 Rcalb scalb calb 1k
 Rcal scal cal 1k
 * trim code bits (t = b, tb = not b), 20 ns edges from 0 at the start
-Vt5 st5 0 PWL(0 0 20n {vdd*b5})
-Vt4 st4 0 PWL(0 0 20n {vdd*b4})
-Vt3 st3 0 PWL(0 0 20n {vdd*b3})
-Vt2 st2 0 PWL(0 0 20n {vdd*b2})
-Vt1 st1 0 PWL(0 0 20n {vdd*b1})
-Vt0 st0 0 PWL(0 0 20n {vdd*b0})
-Vtb5 stb5 0 PWL(0 0 20n {vdd*(1-b5)})
-Vtb4 stb4 0 PWL(0 0 20n {vdd*(1-b4)})
-Vtb3 stb3 0 PWL(0 0 20n {vdd*(1-b3)})
-Vtb2 stb2 0 PWL(0 0 20n {vdd*(1-b2)})
-Vtb1 stb1 0 PWL(0 0 20n {vdd*(1-b1)})
-Vtb0 stb0 0 PWL(0 0 20n {vdd*(1-b0)})
+Vt5 st5 ct5 PWL(0 0 20n {vdd*b5})
+Vt4 st4 ct4 PWL(0 0 20n {vdd*b4})
+Vt3 st3 ct3 PWL(0 0 20n {vdd*b3})
+Vt2 st2 ct2 PWL(0 0 20n {vdd*b2})
+Vt1 st1 ct1 PWL(0 0 20n {vdd*b1})
+Vt0 st0 ct0 PWL(0 0 20n {vdd*b0})
+Vtb5 stb5 ctb5 PWL(0 0 20n {vdd*(1-b5)})
+Vtb4 stb4 ctb4 PWL(0 0 20n {vdd*(1-b4)})
+Vtb3 stb3 ctb3 PWL(0 0 20n {vdd*(1-b3)})
+Vtb2 stb2 ctb2 PWL(0 0 20n {vdd*(1-b2)})
+Vtb1 stb1 ctb1 PWL(0 0 20n {vdd*(1-b1)})
+Vtb0 stb0 ctb0 PWL(0 0 20n {vdd*(1-b0)})
+* with sweep = 1 the bits count from 0 to 63, one code every {tcode}: bit k toggles every 2^k codes
+Vc5 ct5 0 PULSE(0 {vdd*sweep} {32*tcode} 20n 20n {32*tcode-20n} {64*tcode})
+Vc4 ct4 0 PULSE(0 {vdd*sweep} {16*tcode} 20n 20n {16*tcode-20n} {32*tcode})
+Vc3 ct3 0 PULSE(0 {vdd*sweep} {8*tcode} 20n 20n {8*tcode-20n} {16*tcode})
+Vc2 ct2 0 PULSE(0 {vdd*sweep} {4*tcode} 20n 20n {4*tcode-20n} {8*tcode})
+Vc1 ct1 0 PULSE(0 {vdd*sweep} {2*tcode} 20n 20n {2*tcode-20n} {4*tcode})
+Vc0 ct0 0 PULSE(0 {vdd*sweep} {1*tcode} 20n 20n {1*tcode-20n} {2*tcode})
+Vcb5 ctb5 0 PULSE(0 {-vdd*sweep} {32*tcode} 20n 20n {32*tcode-20n} {64*tcode})
+Vcb4 ctb4 0 PULSE(0 {-vdd*sweep} {16*tcode} 20n 20n {16*tcode-20n} {32*tcode})
+Vcb3 ctb3 0 PULSE(0 {-vdd*sweep} {8*tcode} 20n 20n {8*tcode-20n} {16*tcode})
+Vcb2 ctb2 0 PULSE(0 {-vdd*sweep} {4*tcode} 20n 20n {4*tcode-20n} {8*tcode})
+Vcb1 ctb1 0 PULSE(0 {-vdd*sweep} {2*tcode} 20n 20n {2*tcode-20n} {4*tcode})
+Vcb0 ctb0 0 PULSE(0 {-vdd*sweep} {1*tcode} 20n 20n {1*tcode-20n} {2*tcode})
 Rt5 st5 t5 1k
 Rt4 st4 t4 1k
 Rt3 st3 t3 1k
@@ -74,53 +87,23 @@ XCL out 0 cap_cmim w=182.6u l=182.6u
 set noaskquit
 let vc = vector(64)
 let vk = vector(2)
+* every code in one run from one operating point, each read over the last 0.3 us of its 3 us:
+* at 1.5 us the largest step read 0.12 mV more than at 3 us
+alterparam b5 = 0
+alterparam sweep = 1
+reset
+save v(out)
+tran 5n 192u 0 30n
 let c = 0
 while c < 64
-  let r = c
-  let bb5 = 0
-  let bb4 = 0
-  let bb3 = 0
-  let bb2 = 0
-  let bb1 = 0
-  let bb0 = 0
-  if r >= 32
-    let bb5 = 1
-    let r = r - 32
-  end
-  if r >= 16
-    let bb4 = 1
-    let r = r - 16
-  end
-  if r >= 8
-    let bb3 = 1
-    let r = r - 8
-  end
-  if r >= 4
-    let bb2 = 1
-    let r = r - 4
-  end
-  if r >= 2
-    let bb1 = 1
-    let r = r - 2
-  end
-  if r >= 1
-    let bb0 = 1
-  end
-  alterparam b5 = $&bb5
-  alterparam b4 = $&bb4
-  alterparam b3 = $&bb3
-  alterparam b2 = $&bb2
-  alterparam b1 = $&bb1
-  alterparam b0 = $&bb0
-  alterparam calrun = 0
-  reset
-  save v(out)
-  tran 5n 1.5u
-  meas tran vo avg v(out) from=1.2u to=1.5u
+  let t_from = c * 3e-6 + 2.7e-6
+  let t_to = c * 3e-6 + 3e-6
+  meas tran vo avg v(out) from=$&t_from to=$&t_to
   let vc[c] = vo
-  destroy
   let c = c + 1
 end
+destroy
+alterparam sweep = 0
 let shi = (vc[0] - vc[32])*1000
 let slo = (vc[32] - vc[63])*1000
 let lsb = (vc[0] - vc[63])*1000/63

@@ -9,7 +9,7 @@ beside a PWL current load with 10 ns edges. The drawn core is simulated from its
 netlist (capacitance only); the other blocks are schematics with estimated wire loads.
 
 The benches that run the macro without its sequencer (loop_ac, load_step, iq, code_step, psrr,
-trim_dc, trim_hold) include `tb/inc/macro_dc.inc`: the deck sets the parameters code (0..15),
+and trim_dc and trim_hold through `tb/trim_macro.sp`) include `tb/inc/macro_dc.inc`: the deck sets the parameters code (0..15),
 trim (0..63), cal (0/1) and iload, and the fragment drives the pins from VDDL-level sources (trim,
 cal) and VDDH-level sources (VSEL) through 1 kohm, as the sequencer's buffers and a user's code
 register would, with kit buffers loading cmp_l and ok_l.
@@ -46,8 +46,8 @@ and sets the code, the trim code, cal and the load from parameters.
 
 | bench | what it runs | figures |
 |---|---|---|
-| trim_dc | offset and span at code 0 (trim 32, 0, 63); the trim search with settled .op decisions (cal = 1, bits 5 to 0, each kept where VOUT > VDDH/2); every code at 0 and 500 uA (a two-point DC sweep of the load per code) | offset_untrimmed_mv, trim_span_mv, trim_found, err_abs_mv |
-| trim_hold | the same search; the found code moved by -2 and +2 LSB at codes 0 and 15, both loads; the found code held at -40 C and 85 C, each reached by a DC sweep of the temperature from 27 C in two steps | err_pm2_mv, err_tdrift_mv |
+| trim_dc | `tb/trim_search.py dc`: offset and span at code 0 (trim 32, 0, 63); the trim search with settled .op decisions (cal = 1, bits 5 to 0, each kept where VOUT > VDDH/2); every code at 0 and 500 uA (a two-point DC sweep of the load per code) | offset_untrimmed_mv, trim_span_mv, trim_found, err_abs_mv |
+| trim_hold | `tb/trim_search.py hold`: the same search; the found code moved by -2 and +2 LSB at codes 0 and 15, both loads; the found code held at -40 C and 85 C, each reached by a DC sweep of the temperature from 27 C in two steps | err_pm2_mv, err_tdrift_mv |
 | loop_ac | Tian's probe at the amplifier's feedback input (ancrel_loop), at `{code}` and `{iload}` | pm_deg, ugb_mhz |
 | load_step | code 15, 0 to 500 uA at 2 us and back to 0 at 5 us, 10 ns edges | droop_mv, settle_ns, overshoot_mv, release_settle_ns |
 | code_step | code 0 to 15 at 2 us, no load | settle_ns (into 10 mV) |
@@ -56,6 +56,30 @@ and sets the code, the trim code, cal and the load from parameters.
 | gain_parts | code 15, no load, cal = 0, trim 32, one .op; each rhigh device's current is read from its flow vector | gain_err_pct (the Rfix drop against 1.5 V), rfix_rset_pct, ugen_vos_pct, copy_pct, dac_pct, parts_sum_pct |
 | cal_trial | `tb/cal_trial.py` finds the closed-loop offset at trim codes 32 and 33 (code 0, no load) and its slope in the pair's delvto, plants the offset halfway between their balances, and checks in .op (cal = 1) that code 32 settles high and code 33 low in each case: codes 0 and 15 at 0 and 500 uA. A transient then drives trim, cal, VSEL and the load from PWL sources (trim and cal at VDDL level with 2 ns edges, VSEL at VDDH level with 10 ns edges, each through 1 kohm). Each case changes with the loop closed for 0.5 us; a setter trial opens the loop for 1 us at code 45, which drives VOUT to the low rail; then code 32 gets one trial (from the low rail) and code 33 two (from the high rail that code 32 left, then from the low rail, whence the loop recloses through its slew). Each trial is timed as the sequencer times it: 10 cycles closed, 32 open, cmp_l read 30 cycles after cal rises. At most 10 ns a time step | wrong_decisions (cmp_l on the wrong side of VDDL/2, or within a quarter of VDDL of it), decisions (12), offset_mv, lsb_mv |
 | fb_node | codes 0 and 15, no load; fb and VOUT driven by one 1 MHz source through 1 mF each, and the core's fb_ea reached from fb through a 0 V ammeter | cfb_node_ff (the larger code), cfb_core_ff, and cnode, ccore and cdac at each code |
+
+### Operating points from a stored solution
+
+A cold operating point of the whole macro takes about 2,400 Newton iterations (dynamic gmin
+stepping, because the kit's PSP 103 and r3_cmc models have no Newton limiting), about 6 s at typ.
+trim_dc and trim_hold therefore run through `tb/warm_op.py`, which writes each analysis as its
+own small deck around `tb/trim_macro.sp` and reads the solution back from an ASCII raw file. An
+analysis whose digital state is known from an earlier one starts from that solution as
+`.nodeset` lines, with the nodes left out that the change moves (found from two solutions that
+differ in it, such as codes 0 and 15). Such a start takes about 35 iterations. The node sets are
+only a start, so the result is the circuit's own solution. A start that does not converge falls
+back to gmin stepping, and the bench's log counts these. The searches' trials (loop open) and the
+trim changes start cold, because a start from the last trial fell back every time.
+
+| analysis | start |
+|---|---|
+| trim_dc: trim 32, 0 and 63 at code 0; the six trials; codes 0 and 15 at the found trim | cold |
+| trim_dc: codes 1 to 14 at the found trim, set at the VSEL sources with alter | code 0, less the nodes that code 15 moved |
+| trim_hold: the six trials; the trim moved by -2 and +2 LSB; codes 0 and 15 held | cold |
+| trim_hold: the two temperature sweeps of each code and load | the same code and load at 27 C |
+
+On a shared netlist the figures equal those of the former all-cold deck (slow sample 1 and typ
+sample 2: offset, span and found trim to the printed digit, every level within the 5 uV of that
+deck's printing), and a run takes about 100 s instead of about 230 s at typ.
 
 fb_node measures the whole feedback node as the loop sees it (R13's Cp). The two 1 mF capacitors
 are open at DC, so the loop sets every operating point, and at 1 MHz they tie fb and VOUT to one
@@ -93,8 +117,11 @@ master unit, so idac is 2 Iu: at typ ugen_startup read 0 to 0.023 % and ugen_sta
 (signoff sim of ugen_start on a patched copy, schematic).
 
 trim_sweep runs the extracted core alone, biased by bench copies of Iu, at every corner without
-mismatch. Its step at each code is VOUT at that code less VOUT at the next one, so a rising code
-lowers VOUT. step_min_lsb is the smallest of the 63 steps over the mean step's magnitude, which
+mismatch. One transient counts the trim bits from 0 to 63 (pulse sources in series with the
+static bit sources, 20 ns edges), 3 us a code, and reads VOUT over the last 0.3 us of each; one
+operating point serves all 64 codes (about 35 s at typ instead of 210 s for 64 runs, and within
+0.13 mV of them; at 1.5 us a code the largest step still read 0.12 mV high). Its step at each
+code is VOUT at that code less VOUT at the next one, so a rising code lowers VOUT. step_min_lsb is the smallest of the 63 steps over the mean step's magnitude, which
 is negative if any step or the whole polarity is reversed. Row trim_step_min holds it to 0.5 LSB
 or more: a monotonic trim needs every step above 0, and half an LSB is kept for the mismatch that
 the row does not run (the major carry's is about 0.08 LSB one sigma, from sqrt(63) units of about
@@ -121,8 +148,9 @@ Rfix. `tb/model_loop.sp` closes the core's follower loop on the DAC, biased by t
 and gives the offset at trim 32, the trim step (trim 0 to 63), Rout at 500 uA, the time constant
 of a 100 mV code step and the slew rate of a 1.5 V step. `tb/bod.sp` gives the trips and the VREF
 threshold. The bench then runs `tb/model_tb.sv` in Icarus: the same settled trim search as
-trim_dc (each trial held 20 us), then every code at no load and 500 uA. It runs `tb/trim_dc.sp`
-on the transistor macro in its own folder and compares the two at each of the 32 points.
+trim_dc (each trial held 20 us), then every code at no load and 500 uA. It runs trim_dc's
+sequence (`tb/trim_search.py`) on the transistor macro in its own folder and compares the two at
+each of the 32 points.
 
 The bench `model_own` runs the same script with `--model-only`: the same block runs and the
 model's sweep, without the transistor macro. It carries the model's own error row, so that the

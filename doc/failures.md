@@ -571,6 +571,55 @@ the extracted core.
   since it moves a figure and saves about 1 core-minute a corner; the slow and fast ops were not
   tried.
 
+## Stage 4: operating points from a stored solution (G2, kept)
+
+Runs on copies of trim_dc's analyses at typ without mismatch (ngspice alone, schematic blocks with
+the extracted core), then `tb/trim_search.py` on the same netlist as the all-cold deck.
+
+- **A start from a solution converges when the moved nodes are left out.** With every node of
+  code 0's solution given as `.nodeset`, code 15 still fell back to gmin stepping (2,594
+  iterations), and so did each code from the code before it. With the 20 nodes that differ by
+  more than 50 mV between codes 0 and 15 left out (the VSEL nodes and their inverses, VOUT and
+  its wires, the DAC's drain nodes), codes 7 and 15 took 21 and 18 iterations; codes 1 and 7 from
+  code 0 at the found trim with a 20 mV tolerance, 30 each. Leaving out the nodes near a rail
+  instead failed (2,402 iterations). Each result equals the cold point's to 1e-9 V.
+- **The trim and the open loop do not start warm.** Trim 32 to 0 from trim 32's solution
+  converged (39 iterations) with the nodes that trim 0 moved left out, but trim 32 to 31 with the
+  nodes left out that any of trims 0, 32 and 63 moved (51) fell back: leaving out every latch's
+  nodes leaves too much free. A search trial from the one before, one LSB away with the loop open
+  (cal = 1), fell back too (891 iterations). So the offset, span and search points and the held
+  and moved trims of trim_hold stay cold.
+- **Kept.** trim_dc: 11 cold points, 14 codes from code 0 with the VSEL sources changed by alter
+  (no new parse: 18 s against 32 s for the 14), 112 s against 233 s at typ and 101 s at slow
+  without mismatch. trim_hold: 12 cold points and its four temperature runs from the 27 C points
+  (about 5 s each against a cold point each before), 106 s at typ. The model bench runs trim_dc's
+  sequence through the same code. KLU would be faster still but refuses node sets (it cannot make
+  the matrix entries that a node set needs). `noopiter` with `gminfactor=30` cut the cold points by
+  about 15 % (six trials at slow sample 2: 42 s against 49 s); not taken, as it changes the
+  solver's path for every cold point for a small gain.
+
+## Stage 4: trim_sweep in one transient (G2, kept)
+
+The 64 runs of 1.5 us, each with a cold operating point, took 208 s at typ (signoff sim without
+mismatch). One transient that counts the trim bits up at 1.5 us a code took 34 s, but read the
+largest step 0.12 mV high (2.022 against 1.904 mV) and span_hi 0.13 mV apart: an adjacent code's
+start leaves a slower tail than the start from the operating point. At 3 us a code, span_hi_mv is
+51.604 and lsb_mv 1.6135, the values that 64 settled operating points gave (failure note above,
+"not kept: trim_sweep's 64 codes as operating points"), and the old runs' 1.5 us window read
+0.26 % high. Kept at 3 us a code.
+
+## Stage 4: the brown-out's rising trip stopped at typ samples 3 to 5
+
+In the whole run of commit 750b7ce the bod bench stopped at typ samples 3 and 5 ("timestep too
+small", node vh, 1.4475 and 1.4485 ms, as VDDH rose through the rising trip), and in signoff sim
+at typ sample 4. VDDH reached the macro through 1 ohm with no capacitance at vh, and the comparator's
+stack and bias nodes (vpres, the NAND's stack node, the mirror's gate, the pair's tail, the
+Vref-present stack node) had only their junctions. A 1 pF or 100 pF capacitor at vh let typ
+sample 3 through but not typ sample 4; wire load estimates on those five nodes (2 to 5 fF), or a
+0.5 us maximum step, let typ sample 4 through, its falling trip within 1 uV of the stopped run's. Kept: the rail's
+100 pF of decoupling at vh in the bench and the five wire loads in the block, which is what the
+drawn block will have. All 30 runs at typ, slow and fast then met the three rows (signoff sim).
+
 ## Stage 4: the timed calibration's bias (review G3)
 
 Figures from cal_trial and cal_timed (signoff sim at the corner named, no mismatch, schematic
