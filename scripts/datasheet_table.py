@@ -1,11 +1,10 @@
 #!/usr/bin/env python3
 """ANCREL datasheet's electrical characteristics"""
 
-import csv
 import statistics
 import sys
 
-from results_table import limit_text, pending_rows, rows, status_of
+from results_table import limit_text, pending_rows, read_values, rows, status_of
 
 # what each bench simulates, by the figure's bench
 SOURCES = {
@@ -36,9 +35,8 @@ def typical(entries):
 def main(path):
     listed = pending_rows()
     entries = {}
-    with open(path, newline="") as handle:
-        for entry in csv.DictReader(handle):
-            entries.setdefault(entry["row"], []).append((entry["where"], float(entry["value"])))
+    for name, where, value, _ in read_values(path):
+        entries.setdefault(name, []).append((where, value))
     print("| row | parameter | limit | min | typical | max | simulated on | status |")
     print("|---|---|---|---|---|---|---|---|")
     for row in rows():

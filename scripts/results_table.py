@@ -68,12 +68,35 @@ def status_of(row, values, listed):
     return ("pending: " if row["name"] in listed else "") + status
 
 
+def read_values(path):
+    """[(row, where, value, netlist)] of a signoff values.csv; a missing, empty or garbled file fails."""
+    try:
+        with open(path, newline="") as handle:
+            reader = csv.DictReader(handle)
+            missing = {"row", "where", "value", "netlist"} - set(reader.fieldnames or [])
+            if missing:
+                sys.exit(f"{path}: no column {', '.join(sorted(missing))}")
+            entries = []
+            for line, entry in enumerate(reader, start=2):
+                try:
+                    value = float(entry["value"])
+                except (TypeError, ValueError):
+                    sys.exit(f"{path}, line {line}: value '{entry['value']}' is not a number")
+                if not entry["row"] or not entry["where"]:
+                    sys.exit(f"{path}, line {line}: no row or place")
+                entries.append((entry["row"], entry["where"], value, entry["netlist"]))
+    except OSError as error:
+        sys.exit(f"{path}: {error}")
+    if not entries:
+        sys.exit(f"{path}: no figures")
+    return entries
+
+
 def main(path):
     listed = pending_rows()
     values = {}
-    with open(path, newline="") as handle:
-        for entry in csv.DictReader(handle):
-            values.setdefault(entry["row"], []).append((entry["where"], float(entry["value"]), entry["netlist"]))
+    for name, where, value, netlist in read_values(path):
+        values.setdefault(name, []).append((where, value, netlist))
     print("| row | limit | typical | every corner run | netlist | status |")
     print("|---|---|---|---|---|---|")
     for row in rows():

@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "tb"))
 import datasheet_table  # noqa: E402
+import results_table  # noqa: E402
 import model_temperature  # noqa: E402
 from spice_deck import BenchError  # noqa: E402
 
@@ -40,3 +41,33 @@ def test_status_in_both_orders():
     assert datasheet_table.status_of(row, [30.0, 3.0], set()) == "missed"
     assert datasheet_table.status_of(row, [3.0, 24.0], set()) == "met"
     assert datasheet_table.status_of(row, [], {"x"}) == "pending: not measured"
+
+
+VALUES = """row,where,value,unit,netlist
+vout_error,typ sample 1,3.2,mV,schematic
+vout_error,slow sample 2,7.5,mV,schematic
+"""
+
+
+def test_values_read_in_order(tmp_path):
+    print("values.csv: every figure with its place and netlist")
+    path = tmp_path / "values.csv"
+    path.write_text(VALUES)
+    assert results_table.read_values(path) == [("vout_error", "typ sample 1", 3.2, "schematic"),
+                                                ("vout_error", "slow sample 2", 7.5, "schematic")]
+
+
+@pytest.mark.parametrize("text", ["", "row,where,value,unit,netlist\n", VALUES.replace("7.5", "seven"),
+                                  VALUES.replace(",netlist", ",net"), VALUES.replace("slow sample 2", "")])
+def test_values_garbled_fail(tmp_path, text):
+    print("values.csv: an empty or garbled file fails")
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    with pytest.raises(SystemExit):
+        results_table.read_values(path)
+
+
+def test_values_missing_fails(tmp_path):
+    print("values.csv: a missing file fails")
+    with pytest.raises(SystemExit):
+        results_table.read_values(tmp_path / "none.csv")
