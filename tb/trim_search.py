@@ -68,15 +68,12 @@ def trim_dc(ops, run_dir, vdd):
 
 
 def trim_hold(ops):
-    """The search, then codes 0 and 15 at both loads with the found trim moved by -2 and +2 LSB,
-    and with it held at -40 C and 85 C (a temperature sweep from 27 C in two steps each)."""
+    """The search, then codes 0 and 15 at both loads with the found trim held at -40 C and 85 C (a
+    temperature sweep from 27 C in two steps each, from the 27 C point), and with it moved by -2
+    and +2 LSB (code 15 from code 0 at the same trim, less the nodes that the code moves)."""
     found = settled_search(ops)
-    moved = [min(max(found + step, 0), 63) for step in (-2, 2)]
-    runs = ops.solve("pm2", [case(code, trim) for code in (0, 15) for trim in moved], LOAD_SWEEP)
-    err_pm2 = max(abs(point["v(vout)"] - ideal(code))
-                  for code, points in zip((0, 0, 15, 15), runs) for point in points)
-
     held = ops.solve("held", [case(code, found) for code in (0, 15)], LOAD_SWEEP)
+    code_nodes = ops.moved(held[0][0], held[1][0])
     err_tdrift = 0.0
     for code, points in zip((0, 15), held):
         for load, start in enumerate(points):
@@ -85,6 +82,14 @@ def trim_hold(ops):
                              sweeps, base=start)
             for end in ends:
                 err_tdrift = max(err_tdrift, abs(end[-1]["v(vout)"] - ideal(code)))
+
+    moved = [min(max(found + step, 0), 63) for step in (-2, 2)]
+    runs = ops.solve("pm2_code0", [case(0, trim) for trim in moved], LOAD_SWEEP)
+    for trim, points in zip(moved, list(runs)):
+        runs += ops.solve(f"pm2_code15_trim{trim}", [case(15, trim)], LOAD_SWEEP,
+                          base=points[0], leave_out=code_nodes)
+    err_pm2 = max(abs(point["v(vout)"] - ideal(code))
+                  for code, points in zip((0, 0, 15, 15), runs) for point in points)
     return {"found": found, "err_pm2_mv": err_pm2 * 1e3, "err_tdrift_mv": err_tdrift * 1e3}
 
 

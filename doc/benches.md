@@ -74,8 +74,9 @@ trim changes start cold, because a start from the last trial fell back every tim
 |---|---|
 | trim_dc: trim 32, 0 and 63 at code 0; the six trials; codes 0 and 15 at the found trim | cold |
 | trim_dc: codes 1 to 14 at the found trim, set at the VSEL sources with alter | code 0, less the nodes that code 15 moved |
-| trim_hold: the six trials; the trim moved by -2 and +2 LSB; codes 0 and 15 held | cold |
+| trim_hold: the six trials; codes 0 and 15 held; code 0 with the trim moved by -2 and +2 LSB | cold |
 | trim_hold: the two temperature sweeps of each code and load | the same code and load at 27 C |
+| trim_hold: code 15 with the trim moved by -2 and +2 LSB | code 0 at that trim, less the nodes that code 15 moved |
 
 On a shared netlist the figures equal those of the former all-cold deck (slow sample 1 and typ
 sample 2: offset, span and found trim to the printed digit, every level within the 5 uV of that

@@ -591,8 +591,9 @@ the extracted core), then `tb/trim_search.py` on the same netlist as the all-col
   and moved trims of trim_hold stay cold.
 - **Kept.** trim_dc: 11 cold points, 14 codes from code 0 with the VSEL sources changed by alter
   (no new parse: 18 s against 32 s for the 14), 112 s against 233 s at typ and 101 s at slow
-  without mismatch. trim_hold: 12 cold points and its four temperature runs from the 27 C points
-  (about 5 s each against a cold point each before), 106 s at typ. The model bench runs trim_dc's
+  without mismatch. trim_hold: 10 cold points, its four temperature runs from the 27 C points
+  (about 5 s each against a cold point each before) and code 15 with the moved trims from code
+  0 at the same trim (3 s each), 86 s at typ. The model bench runs trim_dc's
   sequence through the same code. KLU would be faster still but refuses node sets (it cannot make
   the matrix entries that a node set needs). `noopiter` with `gminfactor=30` cut the cold points by
   about 15 % (six trials at slow sample 2: 42 s against 49 s); not taken, as it changes the
