@@ -9,7 +9,7 @@ from pathlib import Path
 
 from measure import MeasureError
 from spice_deck import ROOT, BenchError, read_figures, run_deck
-from trim_search import trim_dc
+from trim_search import searched_levels
 from warm_op import WarmOps
 
 CODES = 16
@@ -152,7 +152,7 @@ def main(with_macro):
         model_trim, model = read_model_levels(run_model(run_dir, params))
         if with_macro:
             ops = WarmOps("trim_macro.sp", run_dir, header, netlist)
-            macro_trim = trim_dc(ops, run_dir, vdd)["trim_found"]
+            macro_trim, _ = searched_levels(ops, run_dir, vdd)
             macro = read_macro_levels(run_dir / "levels.txt")
     except (BenchError, MeasureError, OSError, KeyError) as error:
         print(f"model_bench: {error}", file=sys.stderr)

@@ -49,20 +49,23 @@ def every_code(ops, trim, vdd):
     return [first] + middle + [last]
 
 
+def searched_levels(ops, run_dir, vdd):
+    """The search, then every code at both loads with the found trim; writes levels.txt (index
+    measured ideal) and returns the found trim and the levels in index order (2 code + load)."""
+    found = settled_search(ops)
+    measured = [point["v(vout)"] for points in every_code(ops, found, vdd) for point in points]
+    rows = ["index measured ideal"] + [f"{k} {m:.10g} {ideal(k // 2):.10g}" for k, m in enumerate(measured)]
+    (Path(run_dir) / "levels.txt").write_text("\n".join(rows) + "\n")
+    return found, measured
+
+
 def trim_dc(ops, run_dir, vdd):
     """Offset and span at code 0, the search, every code at both loads (levels.txt)."""
-    mid = ops.solve("mid", [case()])[0][0]
-    low, high = (points[0] for points in ops.solve("span", [case(trim=0), case(trim=63)]))
+    mid, low, high = (points[0] for points in ops.solve("span", [case(), case(trim=0), case(trim=63)]))
     side_a = (low["v(vout)"] - mid["v(vout)"]) * 1e3
     side_b = (mid["v(vout)"] - high["v(vout)"]) * 1e3
-
-    found = settled_search(ops)
-    levels = every_code(ops, found, vdd)
-    measured = [point["v(vout)"] for points in levels for point in points]
-    wanted = [ideal(index // 2) for index in range(len(measured))]
-    rows = ["index measured ideal"] + [f"{k} {m:.10g} {i:.10g}" for k, (m, i) in enumerate(zip(measured, wanted))]
-    (Path(run_dir) / "levels.txt").write_text("\n".join(rows) + "\n")
-    worst, at = worst_abs_error(measured, wanted)
+    found, measured = searched_levels(ops, run_dir, vdd)
+    worst, at = worst_abs_error(measured, [ideal(index // 2) for index in range(len(measured))])
     return {"offset_untrimmed_mv": (mid["v(vout)"] - 1.2) * 1e3, "trim_span_mv": min(side_a, side_b),
             "side_a": side_a, "side_b": side_b, "trim_found": found, "err_abs_mv": worst * 1e3, "err_abs_at": at}
 
