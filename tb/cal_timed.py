@@ -10,6 +10,7 @@ from spice_deck import BenchError, read_figures, run_deck
 
 CORE_PATH = "n.xdut.xloop.xcore"
 FRACTION = 0.3
+CODES = (0, 15)
 
 
 # ---- the input pair's half in the core's netlist ----------------------------------------------
@@ -93,12 +94,8 @@ def main():
         run_dir = Path(os.environ["SIGNOFF_DIR"])
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         target = int(float(os.environ["SIGNOFF_BAL"]))
-        code = int(float(os.environ["SIGNOFF_CODE"]))
     except (KeyError, ValueError) as error:
-        print(f"cal_timed: needs SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_BAL and SIGNOFF_CODE: {error}", file=sys.stderr)
-        return 1
-    if not 0 <= code <= 15:
-        print(f"cal_timed: code {code} is not 0 to 15", file=sys.stderr)
+        print(f"cal_timed: needs SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_BAL: {error}", file=sys.stderr)
         return 1
     try:
         pair = pair_paths(Path(netlist).read_text())
@@ -116,15 +113,17 @@ def main():
             raise BenchError("the offset range of the search does not bracket the balance")
         d_set = check_offset(settled["d_code_mv"], settled["d_next_mv"], settled["d_set_mv"], FRACTION) / 1e3
 
-        # the sequencer's timed search on the same offset
-        log = run_deck("cal_timed_tran.sp", run_dir, "timed", {
-            "set pair = ( )": pair_line,
-            "let d_set = 0": f"let d_set = {d_set:.9g}",
-            ".param vcode=15": f".param vcode={code}",
-            "let vcode_ctl = 15": f"let vcode_ctl = {code}",
-        }, header, netlist)
-        timed = read_figures(log, ["timed_code", "t_cal_exit_us", "t_pgood_us", "settled_from_us", "err_mv"])
-        check_settled_window(timed["t_pgood_us"], timed["settled_from_us"])
+        # the sequencer's timed search on the same offset, at each output code
+        timed = {}
+        for code in CODES:
+            log = run_deck("cal_timed_tran.sp", run_dir, f"timed_code{code}", {
+                "set pair = ( )": pair_line,
+                "let d_set = 0": f"let d_set = {d_set:.9g}",
+                ".param vcode=15": f".param vcode={code}",
+                "let vcode_ctl = 15": f"let vcode_ctl = {code}",
+            }, header, netlist)
+            timed[code] = read_figures(log, ["timed_code", "t_cal_exit_us", "t_pgood_us", "settled_from_us", "err_mv"])
+            check_settled_window(timed[code]["t_pgood_us"], timed[code]["settled_from_us"])
     except (BenchError, OSError) as error:
         print(f"cal_timed: {error}", file=sys.stderr)
         return 1
@@ -133,11 +132,14 @@ def main():
     print(f"offset_mv = {d_set * 1e3:.4f}")
     print(f"lsb_mv = {abs(settled['d_next_mv'] - settled['d_code_mv']):.4f}")
     print(f"op_code = {settled['op_code']:.0f}")
-    print(f"timed_code = {timed['timed_code']:.0f}")
-    print(f"code_err_lsb = {abs(timed['timed_code'] - settled['op_code']):.0f}")
-    print(f"t_cal_exit_us = {timed['t_cal_exit_us']:.3f}")
-    print(f"t_pgood_us = {timed['t_pgood_us']:.3f}")
-    print(f"err_mv = {timed['err_mv']:.3f}")
+    for code, figures in timed.items():
+        print(f"timed_code_{code} = {figures['timed_code']:.0f}")
+        print(f"code_err_lsb_{code} = {abs(figures['timed_code'] - settled['op_code']):.0f}")
+        print(f"t_cal_exit_us_{code} = {figures['t_cal_exit_us']:.3f}")
+        print(f"t_pgood_us_{code} = {figures['t_pgood_us']:.3f}")
+        print(f"err_mv_{code} = {figures['err_mv']:.3f}")
+    print(f"code_err_lsb = {max(abs(f['timed_code'] - settled['op_code']) for f in timed.values()):.0f}")
+    print(f"err_mv = {max(f['err_mv'] for f in timed.values()):.3f}")
     return 0
 
 

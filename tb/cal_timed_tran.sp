@@ -11,7 +11,9 @@ vddh_src vddh_s 0 dc {vdd}
 rvddh vddh_s vddh 1
 vddl_src vddl_s 0 dc {vddl}
 rvddl vddl_s vddl 1
-vclk clk_src 0 pulse 0 {vddl} 100n 2n 2n 48n 100n
+* CLK with 10 ns edges: it reaches only the bridge's threshold, and each edge is a breakpoint
+* after which the steps restart short: with 2 ns edges power_up took 20 % more time points
+vclk clk_src 0 pulse 0 {vddl} 100n 10n 10n 40n 100n
 vrst rstn_src 0 pwl 0 0 1u 0 1.002u {vddl}
 
 * reference through 1 kohm, 10 pF at the pin

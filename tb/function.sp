@@ -15,8 +15,10 @@ rvddl vddl_s vddl 1
 vref_src vref_s 0 dc 1.2
 rvref vref_s vref 1k
 xcref vref 0 cap_cmim w=81.65u l=81.65u
-* sequencer clock 10 MHz with 2 ns edges, RST_N released at 2 us
-vclk clk_src 0 pulse 0 {vddl} 100n 2n 2n 48n 100n
+* sequencer clock 10 MHz, RST_N released at 2 us; CLK has 10 ns edges: it reaches only the
+* bridge's threshold, and each edge is a breakpoint after which the steps restart short (with 2 ns
+* edges power_up took 20 % more time points)
+vclk clk_src 0 pulse 0 {vddl} 100n 10n 10n 40n 100n
 vrst rstn_src 0 pwl 0 0 2u 0 2.002u {vddl}
 * VSEL: code counts 0..15 from t0, one code per slot (bit k toggles every 2^k slots), 10 ns edges
 vs0 vsel0_s 0 pulse 0 {vdd} {t0+slot} 10n 10n {slot-10n} {2*slot}

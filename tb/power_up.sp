@@ -10,7 +10,9 @@ rvddl vddl_s vddl 1
 vref_src vref_s 0 dc 1.2
 rvref vref_s vref 1k
 xcref vref 0 cap_cmim w=81.65u l=81.65u
-vclk clk_src 0 pulse 0 {vddl} 100n 2n 2n 48n 100n
+* CLK with 10 ns edges: it reaches only the bridge's threshold, and each edge is a breakpoint
+* after which the steps restart short: with 2 ns edges power_up took 20 % more time points
+vclk clk_src 0 pulse 0 {vddl} 100n 10n 10n 40n 100n
 vrst rstn_src 0 pwl 0 0 2u 0 2.002u {vddl}
 * VSEL at VDDH level through 1 kohm, 10 ns edges; vsel3 follows VDDH while it ramps and dips
 vs3 vsel3_s 0 pwl 0 0 10u {vdd} 90u {vdd} 90.01u 0 95u 0 95.01u {vdd} 96u 2.5 100u 2.5 101u {vdd}

@@ -12,7 +12,9 @@ vddh_src vddh_s 0 pwl 0 0 10u {vdd}
 rvddh vddh_s vddh 1
 vddl_src vddl_s 0 pwl 0 0 1u {vddl}
 rvddl vddl_s vddl 1
-vclk clk_src 0 pulse 0 {vddl} 100n 2n 2n 48n 100n
+* CLK with 10 ns edges: it reaches only the bridge's threshold, and each edge is a breakpoint
+* after which the steps restart short: with 2 ns edges power_up took 20 % more time points
+vclk clk_src 0 pulse 0 {vddl} 100n 10n 10n 40n 100n
 vrst rstn_src 0 pwl 0 0 2u 0 2.002u {vddl}
 
 * VREF at vlow until tvref, then 1.2 V with a 1 us edge at the source

@@ -20,10 +20,11 @@ The sequencer (`rtl/ancrel_seq.sv`) runs in Icarus through ngspice's d_cosim
 (`tb/inc/seq_logic.inc`). Its inputs are read by kit buffers and an adc_bridge with one threshold
 at VDDL/2; its outputs leave through dac_bridges with 2 ns edges into kit buffers that drive the
 macro's pins. The fragment uses the nodes vddl, the macro's logic pins (trim_l5..0, cal_l, cmp_l,
-ok_l), the bench's sources clk_src and rstn_src, and gives pgood. CLK, a 10 MHz pulse with 2 ns
+ok_l), the bench's sources clk_src and rstn_src, and gives pgood. CLK, a 10 MHz pulse with 10 ns
 edges, goes into the bridge without a buffer: it reaches no analog block, and a buffer's switching
 at each edge had set the analog time step (the first 15 us of power_up at typ: 156 s with the
-buffer, 47 s without, ngspice alone). VDDL
+buffer, 47 s without, ngspice alone). Each edge is still a breakpoint after which ngspice restarts
+with short steps; with 2 ns edges the first 45 us of power_up took 20 % more time points. VDDL
 is up in 1 us and RST_N rises at 2 us, once VDDL is in range (in late_vddl, VDDL comes at 30 us,
 CLK at 31 us and RST_N at 32.5 us). power_up runs at every corner in CI and function at
 the typical corner. vref_absent and late_vddl run each row at the corner where it stands nearest
@@ -37,7 +38,7 @@ samples by `make cal-records` (`doc/cal_records.md`).
 | power_up | code 8 from a 10 us VDDH ramp; code 15 at 500 uA (85 to 90 us); code 0 (90 to 95 us); VDDH dips to 2.5 V (95 to 101 us); after PGOOD again, codes 8 (to 167 us), 15 at 500 uA (167 to 172 us) and 0 | t_pgood_us, t_settle_us (last exit of the 1 % band), err_abs_mv, t_recover_us, pgood_drop_us (PGOOD below VDDL/2 after VDDH passes 2.81 V), vref_dist_mv (VREF at the exit from calibration) |
 | vref_absent | VREF at 0 V or 0.6 V (20 us), and VREF 20 us late (to 93 us), at code 15 | VOUT, Iu, ok and PGOOD while VREF is absent; PGOOD time after it arrives, error averaged 1 to 3 us after PGOOD |
 | late_vddl | VDDL 20 us after VDDH, the sequencer's registers started from random values by a testbench wrapper; the run stops at 93 us | VOUT before VDDL, PGOOD low until calibrated, then a normal calibration; error and trim code 1 to 3 us after PGOOD |
-| cal_timed | `tb/cal_timed.py` first balances codes `{bal}` and `{bal}` + 1 in .op by an offset on the input pair's inp half (PSP's delvto, bisected) at output code 0 with cal = 1, plants the offset 0.3 LSB above `{bal}` and repeats the settled search; then the sequencer calibrates with that offset at code `{code}` and no load, from the operating point with the supplies up and RST_N released at 1 us (so it is built with a bias wait of 20 cycles, `build/ancrel_seq_bias20.vvp`). CI runs it at slow; `make cal-records` at typ and fast over three samples | op_code, timed_code, code_err_lsb, err_mv (VOUT against 1.2 V + code x 0.1 V from 38.5 to 40 us, once PGOOD is up), lsb_mv, t_cal_exit_us, t_pgood_us |
+| cal_timed | `tb/cal_timed.py` first balances codes `{bal}` and `{bal}` + 1 in .op by an offset on the input pair's inp half (PSP's delvto, bisected) at output code 0 with cal = 1, plants the offset 0.3 LSB above `{bal}` and repeats the settled search; then the sequencer calibrates with that offset at output codes 0 and 15 in turn (one transient each, the settled part run once) and no load, from the operating point with the supplies up and RST_N released at 1 us (so it is built with a bias wait of 20 cycles, `build/ancrel_seq_bias20.vvp`). CI runs it at slow; `make cal-records` at typ and fast over three samples | op_code; for each code timed_code_N, code_err_lsb_N, err_mv_N (VOUT against 1.2 V + code x 0.1 V from 38.5 to 40 us, once PGOOD is up), t_cal_exit_us_N, t_pgood_us_N; code_err_lsb and err_mv, the worse of the two codes; lsb_mv |
 
 ## Whole circuit without the sequencer
 

@@ -609,6 +609,27 @@ start leaves a slower tail than the start from the operating point. At 3 us a co
 "not kept: trim_sweep's 64 codes as operating points"), and the old runs' 1.5 us window read
 0.26 % high. Kept at 3 us a code.
 
+## Stage 4: the clock's edges in the co-simulated benches (G2, kept)
+
+The first 45 us of power_up at typ (ngspice alone on a copy of the deck of commit 750b7ce,
+schematic blocks with the extracted core) took 13,296 time points with the CLK source's 2 ns
+edges, 11,921 with 5 ns, 11,053 with 10 ns and 10,115 with 25 ns: each edge is a breakpoint, after
+which ngspice restarts with a step of a tenth of the distance to the next one, and the analog
+circuit sets most of the other steps (about 44 a clock period during calibration). CLK reaches
+only the bridge's threshold at VDDL/2, so its edge rate changes nothing but the time of each
+clock edge (4 ns later with 10 ns edges). Kept: 10 ns edges in power_up, function, vref_absent,
+late_vddl and cal_timed; 25 ns would be slower than a clock pin should see.
+
+## Stage 4: cal_timed's settled part once for both codes (G2, kept)
+
+cal_timed ran once for each output code, and each run repeated the settled part (two balances of
+16 operating points each and a search of 6, all cold with the loop open: 4.6 minutes at slow),
+which does not depend on the output code. One run now does the settled part once and then the
+timed search at codes 0 and 15; the rows take the worse code, and the figures of each code are
+printed beside them. A start from the last operating point does not help in the balances: with
+the loop open, every bisection step from the nearer end's solution fell back to gmin stepping
+(1,100 to 2,350 iterations, slow without mismatch).
+
 ## Stage 4: the brown-out's rising trip stopped at typ samples 3 to 5
 
 In the whole run of commit 750b7ce the bod bench stopped at typ samples 3 and 5 ("timestep too
