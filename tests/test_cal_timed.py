@@ -134,10 +134,10 @@ def test_missing_netlist_fails(monkeypatch, tmp_path, capsys):
     assert "cells.spice" in capsys.readouterr().err
 
 
-def test_code_out_of_range_fails(monkeypatch, tmp_path, capsys):
-    print("command: an output code beyond 15")
+def test_balance_garbled_fails(monkeypatch, tmp_path, capsys):
+    print("command: a balance code that is no number")
     for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "h"), ("SIGNOFF_NETLIST", "n"),
-                        ("SIGNOFF_BAL", "16"), ("SIGNOFF_CODE", "16")):
+                        ("SIGNOFF_BAL", "sixteen")):
         monkeypatch.setenv(name, value)
     assert cal_timed.main() == 1
-    assert "code 16" in capsys.readouterr().err
+    assert "SIGNOFF_BAL" in capsys.readouterr().err
