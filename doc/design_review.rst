@@ -201,10 +201,13 @@ yet is in ``signoff/pending``.
      - The cold points' NaN traced to the kit models' missing Newton limiting (failure notes,
        stage 4); a path of ramped pins for trim_dc's codes was tried and taken out after it lost
        an operating point. The mode rows and cal_timed run at their worst corner in CI, their
-       other corners by ``make modes`` and
-       ``make cal-records``. Not met: the two-core run stays over 75 minutes (pending, ci_time).
-     - ``taskset -c 0,1 bash .ci/run`` in a fresh clone (README, Commands); doc/modes.md,
-       doc/cal_records.md.
+       other corners by ``make modes`` and ``make cal-records``. trim_dc and trim_hold start each
+       analysis from a stored solution where the digital state is known (``tb/warm_op.py``, the
+       same figures in half the time), trim_sweep counts its codes in one transient, the
+       co-simulated benches' clock has 10 ns edges and cal_timed runs its settled part once.
+       Not met: the two-core run took 82 minutes, 154 core-minutes (pending, ci_time).
+     - ``taskset -c 0,1 bash .ci/run`` in a fresh clone of d02d1b4 (README, Commands);
+       tests/test_warm_op.py; doc/modes.md, doc/cal_records.md.
    * - G3
      - vout_error scored a settled .op search; the sequencer's timed search ended 5 LSB from it
        (code 15, offset 0.3 LSB above code 16), and the bias depended on the code and corner.

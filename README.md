@@ -58,9 +58,9 @@ The drawn core measures 197.1 um × 323.3 um (63,737 um², `make layout`).
 
 ## Results
 
-The figures below come from the whole run in a fresh clone (`.ci/run` with an empty HOME, commit
-72c56dc, started 2026-12-25 00:52 UTC on 8 cores, 54 minutes, verdict SIGNOFF OPEN: every failed
-item is on the pending list; all four planted faults caught), typed out by
+The figures below come from the whole run in a fresh clone on two cores (`.ci/run` with an empty
+HOME under `taskset -c 0,1`, commit d02d1b4, started 2026-12-25 14:26 UTC, 82 minutes, verdict
+SIGNOFF OPEN: every failed item is on the pending list; all five planted faults caught), typed out by
 `scripts/results_table.py` from its `spec/values.csv`. Every transistor figure is from the leaf
 blocks' schematics (ugen, fbdac, bod, ls, with estimated wire loads) around the drawn core's
 extraction (capacitance only), which signoff's table calls "schematic" as some blocks are
@@ -76,57 +76,62 @@ own. What is not met is listed in `signoff/pending`.
 | row | limit | typical | every corner run | netlist | status |
 |---|---|---|---|---|---|
 | function_typ | ≤ 25 mV | 0.84 | 0.84 | schematic | met |
-| regulation | ≤ 25 mV | 0.72 | 0.62 to 3.22 | schematic | met |
-| pgood_time | ≤ 80 us | 65.3 | 65.3 to 66.4 | schematic | met |
-| startup_settle | ≤ 80 us | 57.28 | 57.28 to 58.84 | schematic | met |
+| regulation | ≤ 25 mV | 0.84 | 0.61 to 1.4 | schematic | met |
+| pgood_time | ≤ 80 us | 65.21 | 65.21 to 66.41 | schematic | met |
+| startup_settle | ≤ 80 us | 55.95 | 55.95 to 57.4 | schematic | met |
 | seq_route | ≤ 0 | 0 | 0 | configured | met |
 | seq_setup | ≥ 0 ns | 9.207 | 9.207 | configured | met |
 | seq_hold | ≥ 0 ns | 0.1292 | 0.1292 | configured | met |
 | seq_bench | ≤ 0 | 0 | 0 | configured | met |
 | seq_reset | ≤ 0 | 0 | 0 | configured | met |
-| vout_error | ≤ 25 mV | 0.71 to 8.12 | 0.71 to 10.33 | schematic | met |
+| vout_error | ≤ 25 mV | 0.7147 to 8.119 | 0.7147 to 10.33 | schematic | met |
 | offset_untrimmed | reported | - | -6.774 to 2.588 | schematic | reported (stretch) |
 | trim_span | ≥ 30 mV | 47.69 to 52.68 | 37.72 to 63.02 | schematic | met |
-| load_droop | ≤ 300 mV | 83.59 | 75.59 to 89.82 | schematic | met |
-| load_settle | ≤ 500 ns | 74.5 | 49.5 to 95.5 | schematic | met |
-| phase_margin | ≥ 50 deg | 76.02 to 84.23 | 67.42 to 93.69 | schematic | met |
-| bod_fall | 2.69 to 2.81 V | 2.745 to 2.757 | 2.745 to 2.757 | schematic | met |
-| bod_hyst | 30 to 120 mV | 74.49 to 75.05 | 73.62 to 75.05 | schematic | met |
-| bod_rise | ≤ 2.95 V | 2.82 to 2.831 | 2.819 to 2.832 | schematic | met |
+| load_droop | ≤ 300 mV | 83.74 | 75.74 to 89.96 | schematic | met |
+| load_settle | ≤ 500 ns | 74.5 | 50.5 to 95.5 | schematic | met |
+| phase_margin | ≥ 50 deg | 75.94 to 84.05 | 67.32 to 93.48 | schematic | met |
+| bod_fall | 2.69 to 2.81 V | 2.746 to 2.758 | 2.746 to 2.758 | schematic | met |
+| bod_hyst | 30 to 120 mV | 74.44 to 74.88 | 73.58 to 74.88 | schematic | met |
+| bod_rise | ≤ 2.95 V | 2.82 to 2.832 | 2.82 to 2.832 | schematic | met |
 | iq | ≤ 600 uA | 291.4 | 291.4 | schematic | met |
-| model_agree | ≤ 5 mV | 0.132 | 0.132 to 0.37 | schematic | met |
+| model_agree | ≤ 5 mV | 0.128 | 0.128 to 0.367 | schematic | met |
 | ugen_pm | ≥ 50 deg | 64.62 | 60.48 to 67.22 | schematic | met |
-| ugen_startup | ≤ 1 % | 1.133e-05 to 0.02902 | 3.785e-06 to 0.07879 | schematic | met |
-| code_step | ≤ 1000 ns | 857 | 551.6 to 1311 | schematic | missed (stretch) |
-| psrr | ≥ 25 dB | 21.14 | 18.72 to 24.35 | schematic | missed (stretch) |
-| cal_timed_code | ≤ 1 LSB | 1 to 5 | 0 to 5 | schematic | pending: missed |
-| cal_timed_error | ≤ 25 mV | 1.027 to 7.164 | 0.935 to 7.164 | schematic | met |
+| ugen_startup | ≤ 1 % | 0 to 0.02903 | 0 to 0.07881 | schematic | met |
+| code_step | ≤ 1000 ns | 863.8 | 552.3 to 1324 | schematic | missed (stretch) |
+| psrr | ≥ 25 dB | 21.15 | 18.65 to 24.43 | schematic | missed (stretch) |
+| cal_timed_code | ≤ 1 LSB | - | 4 | schematic | pending: missed |
+| cal_timed_error | ≤ 25 mV | - | 4.825 | schematic | met |
+| cal_wrong_decisions | ≤ 0 | 0 | 0 | schematic | met |
 | model_ideal | ≤ 25 mV | 0.976 | 0.708 to 1.728 | schematic | met |
-| vout_without_vref | ≤ 2.7 V | 1.428 to 1.72 | 1.367 to 1.948 | schematic | met |
-| iu_without_vref | ≤ 1 uA | 0.6468 | 0.591 to 0.7099 | schematic | met |
-| ok_vref_absent | ≤ 0.1 V | 9.805e-07 to 9.812e-07 | 7.795e-07 to 1.248e-06 | schematic | met |
-| pgood_vref_absent | ≤ 0.1 V | 0.02602 to 0.02602 | 0.02602 to 0.03447 | schematic | met |
-| vref_late_vout | ≤ 2.725 V | 2.698 | 2.698 to 2.852 | schematic | pending: missed |
-| vref_late_pgood_time | ≤ 80 us | 56.51 | 56.51 to 57.71 | schematic | met |
-| vref_late_error | ≤ 25 mV | 3.611 | 0.279 to 3.611 | schematic | met |
-| late_vddl_pgood_low | ≤ 0.1 V | 0.02484 | 0.02484 to 0.03339 | schematic | met |
-| late_vddl_pgood_time | ≤ 80 us | 57.9 | 57.9 to 57.9 | schematic | met |
-| late_vddl_error | ≤ 25 mV | 0.675 | 0.441 to 3.093 | schematic | met |
-| late_vddl_untrimmed | reported | -1.192 | -1.591 to 0.705 | schematic | reported (stretch) |
-| recovery_time | ≤ 80 us | 55.7 | 55.3 to 56.6 | schematic | met |
-| pgood_drop | ≤ 2 us | 0.9619 | 0.6801 to 1.224 | schematic | met |
-| vref_at_cal_exit | ≤ 10 mV | 0.787 | 0.712 to 0.892 | schematic | met |
-| release_overshoot | ≤ 300 mV | 67.8 | 64.87 to 69.8 | schematic | met |
-| release_settle | ≤ 500 ns | 77.5 | 56.5 to 99.5 | schematic | met |
-| ugen_dip | ≤ 1 % | 0.04475 to 0.05731 | 0.02441 to 0.07498 | schematic | met |
+| vout_without_vref | ≤ 2.7 V | - | 1.367 to 1.948 | schematic | met |
+| iu_without_vref | ≤ 1 uA | - | 0.7099 | schematic | met |
+| ok_vref_absent | ≤ 0.1 V | - | 1.247e-06 to 1.248e-06 | schematic | met |
+| pgood_vref_absent | ≤ 0.1 V | - | 0.03499 to 0.03499 | schematic | met |
+| vref_late_vout | ≤ 2.725 V | - | 2.857 | schematic | pending: missed |
+| vref_late_pgood_time | ≤ 80 us | - | 56.41 | schematic | met |
+| vref_late_error | ≤ 25 mV | - | 0.367 | schematic | met |
+| late_vddl_pgood_low | ≤ 0.1 V | - | 0.03361 | schematic | met |
+| late_vddl_pgood_time | ≤ 80 us | - | 57.81 | schematic | met |
+| late_vddl_error | ≤ 25 mV | - | 0.478 | schematic | met |
+| late_vddl_untrimmed | reported | - | 0.714 | schematic | reported (stretch) |
+| recovery_time | ≤ 80 us | 55.71 | 55.31 to 56.61 | schematic | met |
+| pgood_drop | ≤ 2 us | 0.9627 | 0.6808 to 1.225 | schematic | met |
+| vref_at_cal_exit | ≤ 10 mV | 0.481 | 0.451 to 0.675 | schematic | met |
+| release_overshoot | ≤ 300 mV | 67.93 | 65.01 to 69.92 | schematic | met |
+| release_settle | ≤ 500 ns | 78.5 | 56.5 to 100.5 | schematic | met |
+| ugen_dip | ≤ 1 % | 0.04475 to 0.0573 | 0.02441 to 0.07495 | schematic | met |
+| ugen_startup_vref | ≤ 1 % | 0.005457 to 0.02357 | 0.005457 to 0.06244 | schematic | met |
+| ugen_dip_vref | ≤ 1 % | 0.0393 to 0.05185 | 0.02525 to 0.0913 | schematic | met |
 | dac_copy | 0.9985 to 1.0015 | 1 | 1 to 1 | schematic | met |
 | fb_capacitance | ≤ 180 fF | 140.8 | 140.7 to 142.2 | schematic | met |
-| cal_gap_on | ≥ 20 ns | 88.51 | 51.56 to 144.1 | schematic | met |
-| cal_gap_off | ≥ 20 ns | 74.51 | 45.72 to 115.1 | schematic | met |
+| fb_node_capacitance | ≤ 250 fF | 229 | 229 to 230.6 | schematic | met |
+| cal_gap_on | ≥ 20 ns | 89.04 | 51.95 to 144.8 | schematic | met |
+| cal_gap_off | ≥ 20 ns | 74.81 | 45.91 to 115.6 | schematic | met |
 | ok_without_vref | ≤ 0.1 V | 7.511e-10 | 1.95e-12 to 9.134e-08 | schematic | met |
-| trim_lsb | ≤ 2.1 mV | 1.618 | 1.293 to 1.958 | configured | met |
+| trim_lsb | ≤ 2.1 mV | 1.613 | 1.288 to 1.955 | configured | met |
+| trim_step_min | ≥ 0.5 LSB | 0.9216 | 0.9216 to 0.9225 | configured | met |
 | trim_residual | ≤ 25 mV | 3.436 to 11.24 | 3.436 to 11.24 | schematic | met |
-| trim_drift | ≤ 25 mV | 0.9457 to 8.425 | 0.9457 to 8.425 | schematic | met |
+| trim_drift | ≤ 25 mV | 0.9457 to 8.423 | 0.9457 to 8.423 | schematic | met |
 | latchup_ties | ≤ 0 | 0 | 0 | configured | met |
 | wide_spacing | ≤ 0 | 0 | 0 | configured | met |
 | gain_error | -0.4 to 0.4 % | -0.2627 to 0.5323 | -0.2627 to 0.5323 | schematic | missed (stretch) |
@@ -138,11 +143,12 @@ own. What is not met is listed in `signoff/pending`.
 
 The drawn core alone (`signoff/ancrel_core.toml`) ended SIGNOFF PASS in the same run (DRC 0, LVS
 match, core area 63,737 um²). The crossings are recorded in `doc/crossings.md` (make crossings on
-commit 8d504b7, SIGNOFF PASS). No circuit has changed since; the bod and code_step benches have,
-and the crossings were not rerun.
+commit 8d504b7, SIGNOFF PASS). The circuit has changed since (the level shifters' reader and the
+Miller switches' control in this stage, five wire loads in the bod), and the crossings were not
+rerun.
 
 The function bench of that run (typical corner, schematic blocks with the extracted core), plotted
-by `scripts/plot_function.py`: power-up, the six calibration trials, PGOOD at 65.3 us, then every
+by `scripts/plot_function.py`: power-up, the six calibration trials, PGOOD at 65.2 us, then every
 code at no load and 500 uA.
 
 ![function bench at typical](doc/function_typ.png)
@@ -168,22 +174,24 @@ PGOOD low until CLK runs again or RST_N goes low.
                  # (the function bench: power-up, calibration, every code at 0 and 500 uA)
     make test    # the tests: the measurement code's tests, then signoff's whole run
 
-`make sim` runs one co-simulation of 120 us on one core, about 5 minutes (the function bench of
+`make sim` runs one co-simulation of 120 us on one core, about 4.5 minutes (the function bench of
 the whole run above). `make test` is what `.ci/run` runs. `.ci/run` first makes a new Python
 virtual environment in `.venv` and installs `requirements.txt` into it, so a package missing from
 that file fails every run, then checks the machine's tools and runs `make test`.
 
-On two cores (`.ci/run` under `taskset -c 2,3`, the same as `taskset -c 0,1`, in a fresh clone
-of commit 750b7ce with an empty HOME) the whole run took about 125 minutes to its verdict on
-signoff/ancrel.toml (SIGNOFF FAIL, see below; five of five planted faults caught in 293 s), far
-over the 75-minute aim (pending, ci_time); its first 21 minutes ran beside another CI run on two other
-cores. Its spec check alone took 7,141 s. Its runs add up to well over 200 core-minutes (from the
-run folders' file times: 79 in the 30 trim_dc runs, 40 in power_up, 18 in cal_trial, 17 in
-cal_timed, about 18 in trim_hold, 9 in the model bench, 6 in bod). That run used a trim_dc that
-swept its codes along a path of ramped pins; it lost an operating point at one sample and was
-taken out again, so trim_dc is back to its cold points. The results table below is still the one
-of commit 72c56dc's whole run on 8 cores (54 minutes); the 8-core time of this tree was not
-measured.
+On two cores (`.ci/run` under `taskset -c 0,1` in a fresh clone of commit d02d1b4 with an empty
+HOME, the run named above) the whole CI run took 4,897 s (82 minutes; it prints its own wall time),
+of which signoff's spec check took 4,617 s and the five planted faults 245 s. That is over the
+75-minute aim, so ci_time stays on the pending list with this figure; for 72 of its 82 minutes an
+earlier commit's CI run used two other cores of the machine. The spec check's runs add up to 154
+core-minutes (from the run folders' file times): 48 in the 30 trim_dc runs, 21 in power_up, 16 in
+trim_hold, 14 in cal_trial, 8 in cal_timed, 7 in vref_absent, 6 in the model bench and 6 in bod.
+The whole run of the same commit on all 8 cores took 1,457 s (24 minutes; spec check 1,195 s). The stage's
+changes to the run time (failure notes, Stage 4): trim_dc and trim_hold start each analysis from a
+stored solution where the digital state is known, trim_sweep counts its codes in one transient,
+the co-simulated benches' clock has 10 ns edges, cal_timed runs its settled part once for both
+codes, and the mode rows and cal_timed run at their worst corner in CI (`make modes`, `make
+cal-records`).
 
 Both commands need the tools of this machine:
 ngspice 45 with d_cosim and Icarus's ivlng, Icarus Verilog, KLayout with its Python module,

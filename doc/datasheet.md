@@ -111,15 +111,15 @@ brown-out detector's output, so it falls without a clock edge. PGOOD does not wa
 3.0 V a high code can drop out while PGOOD is still high, which is outside the supply range.
 
 From a 10 us VDDH ramp with VDDL, VREF and CLK present and RST_N high, PGOOD rises after
-65.3 to 66.4 us (pgood_time in the whole run named below). When VDDH falls below the trip, PGOOD
+65.2 to 66.4 us (pgood_time in the whole run named below). When VDDH falls below the trip, PGOOD
 falls within 1.3 us (pgood_drop), and the macro recalibrates once VDDH is back above the rising
 trip (recovery_time, at most 56.6 us in the same run).
 
 ## Electrical characteristics
 
 The table is typed out by `scripts/datasheet_table.py` from the `spec/values.csv` of one whole
-sign-off run: `.ci/run` in a fresh clone of commit 72c56dc, on 8 cores, started 2026-12-25
-00:52 UTC. Each row's limit is the specification's, or the project's own from cal_timed_code on.
+sign-off run: `.ci/run` in a fresh clone of commit d02d1b4, on two cores, started 2026-12-25
+14:26 UTC. Each row's limit is the specification's, or the project's own from cal_timed_code on.
 Minimum and maximum span the typical, slow and fast corners and their mismatch samples.
 "typical" is the typical corner's nominal run, or the median of its samples where the row runs
 on samples only. The transistor rows simulated the generator, DAC, brown-out detector and level
@@ -129,57 +129,62 @@ shifters as schematics with estimated wire loads, around the drawn core's extrac
 | row | parameter | limit | min | typical | max | simulated on | status |
 |---|---|---|---|---|---|---|---|
 | function_typ | Whole circuit with its sequencer: calibrate, then every code at no load and 500 uA | ≤ 25 mV | 0.84 | 0.84 | 0.84 | schematic blocks with the extracted core | met |
-| regulation | Whole circuit with its sequencer, after power-up and after a brown-out: codes 8, 15 at 500 uA, and 0 | ≤ 25 mV | 0.62 | 0.72 | 3.22 | schematic blocks with the extracted core | met |
-| pgood_time | Power-good after a 10 us supply ramp, code 8 | ≤ 80 us | 65.3 | 65.3 | 66.4 | schematic blocks with the extracted core | met |
-| startup_settle | Output within 1% of its code-8 value after a 10 us supply ramp | ≤ 80 us | 57.28 | 57.28 | 58.84 | schematic blocks with the extracted core | met |
+| regulation | Whole circuit with its sequencer, after power-up and after a brown-out: codes 8, 15 at 500 uA, and 0 | ≤ 25 mV | 0.61 | 0.84 | 1.4 | schematic blocks with the extracted core | met |
+| pgood_time | Power-good after a 10 us supply ramp, code 8 | ≤ 80 us | 65.21 | 65.21 | 66.41 | schematic blocks with the extracted core | met |
+| startup_settle | Output within 1% of its code-8 value after a 10 us supply ramp | ≤ 80 us | 55.95 | 55.95 | 57.4 | schematic blocks with the extracted core | met |
 | seq_route | Sequencer through the stock OpenROAD flow: routing violations | ≤ 0 | 0 | 0 | 0 | routed sequencer, OpenROAD | met |
 | seq_setup | Worst setup slack at the slow and fast corners, 5% derate | ≥ 0 ns | 9.207 | 9.207 | 9.207 | routed sequencer, OpenROAD | met |
 | seq_hold | Worst hold slack at the slow and fast corners, 5% derate | ≥ 0 ns | 0.1292 | 0.1292 | 0.1292 | routed sequencer, OpenROAD | met |
 | seq_bench | Self-checking sequencer bench around the model | ≤ 0 | 0 | 0 | 0 | sequencer RTL with the model, Icarus | met |
 | seq_reset | Outputs unknown after reset, in Icarus | ≤ 0 | 0 | 0 | 0 | sequencer RTL, Icarus | met |
-| vout_error | Output error after calibration, every code, at no load and at 500 uA | ≤ 25 mV | 0.71 | 2.825 (median) | 10.33 | schematic blocks with the extracted core | met |
+| vout_error | Output error after calibration, every code, at no load and at 500 uA | ≤ 25 mV | 0.7147 | 2.826 (median) | 10.33 | schematic blocks with the extracted core | met |
 | offset_untrimmed | Error-amplifier input offset before trim (reported) | reported | -6.774 | - | 2.588 | schematic blocks with the extracted core | reported (stretch) |
 | trim_span | Offset-trim range, input-referred, the smaller of its two sides | ≥ 30 mV | 37.72 | 49.47 (median) | 63.02 | schematic blocks with the extracted core | met |
-| load_droop | Droop for a 0 to 500 uA load step (10 ns edges) at code 15, 3.0 V supply | ≤ 300 mV | 75.59 | 83.59 (median) | 89.82 | schematic blocks with the extracted core | met |
-| load_settle | Settling within 10 mV after the 0 to 500 uA load step, code 15, 3.0 V supply | ≤ 500 ns | 49.5 | 74.5 (median) | 95.5 | schematic blocks with the extracted core | met |
-| phase_margin | Regulation-loop phase margin at codes 0 and 15, no load and 500 uA | ≥ 50 deg | 67.42 | 80.74 (median) | 93.69 | schematic blocks with the extracted core | met |
-| bod_fall | Brown-out falling trip | 2.69 to 2.81 V | 2.745 | 2.753 (median) | 2.757 | schematic blocks with the extracted core | met |
-| bod_hyst | Brown-out rising trip above the falling trip | 30 to 120 mV | 73.62 | 74.71 (median) | 75.05 | schematic blocks with the extracted core | met |
-| bod_rise | Brown-out rising trip | ≤ 2.95 V | 2.819 | 2.827 (median) | 2.832 | schematic blocks with the extracted core | met |
+| load_droop | Droop for a 0 to 500 uA load step (10 ns edges) at code 15, 3.0 V supply | ≤ 300 mV | 75.74 | 83.74 (median) | 89.96 | schematic blocks with the extracted core | met |
+| load_settle | Settling within 10 mV after the 0 to 500 uA load step, code 15, 3.0 V supply | ≤ 500 ns | 50.5 | 74.5 (median) | 95.5 | schematic blocks with the extracted core | met |
+| phase_margin | Regulation-loop phase margin at codes 0 and 15, no load and 500 uA | ≥ 50 deg | 67.32 | 80.61 (median) | 93.48 | schematic blocks with the extracted core | met |
+| bod_fall | Brown-out falling trip | 2.69 to 2.81 V | 2.746 | 2.75 (median) | 2.758 | schematic blocks with the extracted core | met |
+| bod_hyst | Brown-out rising trip above the falling trip | 30 to 120 mV | 73.58 | 74.69 (median) | 74.88 | schematic blocks with the extracted core | met |
+| bod_rise | Brown-out rising trip | ≤ 2.95 V | 2.82 | 2.825 (median) | 2.832 | schematic blocks with the extracted core | met |
 | iq | Quiescent supply current at code 15, no load | ≤ 600 uA | 291.4 | 291.4 | 291.4 | schematic blocks with the extracted core | met |
-| model_agree | Model's settled output against the transistors, every code, same corner | ≤ 5 mV | 0.132 | 0.132 | 0.37 | model against schematic blocks with the extracted core | met |
+| model_agree | Model's settled output against the transistors, every code, same corner | ≤ 5 mV | 0.128 | 0.128 | 0.367 | model against schematic blocks with the extracted core | met |
 | ugen_pm | Unit-current generator loop phase margin | ≥ 50 deg | 60.48 | 64.62 | 67.22 | schematic blocks with the extracted core | met |
-| ugen_startup | Unit current 20 us after a supply ramp ends, against its settled value | ≤ 1 % | 3.785e-06 | 0.01452 (median) | 0.07879 | schematic blocks with the extracted core | met |
-| code_step | Code 0 to 15 step, settling within 10 mV | ≤ 1000 ns | 551.6 | 857 | 1311 | schematic blocks with the extracted core | missed (stretch) |
-| psrr | Supply rejection at 1 MHz, code 8 | ≥ 25 dB | 18.72 | 21.14 | 24.35 | schematic blocks with the extracted core | missed (stretch) |
-| cal_timed_code | Sequencer's found trim code against the settled .op search, pair offsets 0.3 LSB above codes 16 and 48 (F4) | ≤ 1 LSB | 0 | 3 (median) | 5 | schematic blocks with the extracted core | pending: missed |
-| cal_timed_error | VOUT error at code 15 after that timed calibration, the vout_error limit (F4) | ≤ 25 mV | 0.935 | 4.095 (median) | 7.164 | schematic blocks with the extracted core | met |
+| ugen_startup | Unit current 20 us after a supply ramp ends, against its settled value | ≤ 1 % | 0 | 0.01451 (median) | 0.07881 | schematic blocks with the extracted core | met |
+| code_step | Code 0 to 15 step, settling within 10 mV | ≤ 1000 ns | 552.3 | 863.8 | 1324 | schematic blocks with the extracted core | missed (stretch) |
+| psrr | Supply rejection at 1 MHz, code 8 | ≥ 25 dB | 18.65 | 21.15 | 24.43 | schematic blocks with the extracted core | missed (stretch) |
+| cal_timed_code | Sequencer's found trim code against the settled .op search, pair offset 0.3 LSB above code 16, the worse of output codes 0 and 15 (F4, G3) | ≤ 1 LSB | 4 | - | 4 | schematic blocks with the extracted core | pending: missed |
+| cal_timed_error | VOUT error at the output code after that timed calibration, the larger of codes 0 and 15, the vout_error limit (F4, G3) | ≤ 25 mV | 4.825 | - | 4.825 | schematic blocks with the extracted core | met |
+| cal_wrong_decisions | Wrong single calibration decisions against the settled .op answer: pair offset 0.5 LSB on either side of a code's balance, each trial started from the rail that the last left, codes 0 and 15 at 0 and 500 uA (G3) | ≤ 0 | 0 | 0 | 0 | schematic blocks with the extracted core | met |
 | model_ideal | Model's own worst error against 1.2 V + code x 100 mV, every code at both loads, the vout_error limit | ≤ 25 mV | 0.708 | 0.976 | 1.728 | model, from block runs on schematic blocks with the extracted core | met |
-| vout_without_vref | Highest VOUT at code 15 with VREF held at 0 V or at 0.6 V, VDDH ramp and 500 uA phase included (R5, F5) | ≤ 2.7 V | 1.367 | 1.574 (median) | 1.948 | schematic blocks with the extracted core | met |
-| iu_without_vref | One generator copy with VREF at 0 V: the start-up stays bounded (F5) | ≤ 1 uA | 0.591 | 0.6468 (median) | 0.7099 | schematic blocks with the extracted core | met |
-| ok_vref_absent | Highest ok with VREF at 0 V or 0.6 V, once VDDH is up (R5) | ≤ 0.1 V | 7.795e-07 | 9.809e-07 (median) | 1.248e-06 | schematic blocks with the extracted core | met |
-| pgood_vref_absent | Highest PGOOD with VREF at 0 V or 0.6 V (R5) | ≤ 0.1 V | 0.02602 | 0.02602 (median) | 0.03447 | schematic blocks with the extracted core | met |
-| vref_late_vout | Highest VOUT at code 15 from a late VREF's arrival to calibration: the set value and the error limit (R5, F5) | ≤ 2.725 V | 2.698 | 2.698 (median) | 2.852 | schematic blocks with the extracted core | pending: missed |
-| vref_late_pgood_time | PGOOD after VREF arrives 20 us after VDDH is up, the pgood_time limit (R5) | ≤ 80 us | 56.51 | 56.51 (median) | 57.71 | schematic blocks with the extracted core | met |
-| vref_late_error | Settled VOUT error at code 15 after PGOOD, VREF 20 us late (R5) | ≤ 25 mV | 0.279 | 3.611 (median) | 3.611 | schematic blocks with the extracted core | met |
-| late_vddl_pgood_low | Highest PGOOD before calibration, VDDL 20 us after VDDH is up, sequencer from a random state (R4) | ≤ 0.1 V | 0.02484 | 0.02484 | 0.03339 | schematic blocks with the extracted core | met |
-| late_vddl_pgood_time | PGOOD after VDDL arrives, the pgood_time limit (R4) | ≤ 80 us | 57.9 | 57.9 | 57.9 | schematic blocks with the extracted core | met |
-| late_vddl_error | Settled VOUT error at code 8 after PGOOD, VDDL late (R4) | ≤ 25 mV | 0.441 | 0.675 | 3.093 | schematic blocks with the extracted core | met |
-| late_vddl_untrimmed | VOUT error at code 8 before VDDL arrives: regulated on the forced trim 100000 (R4, reported) | reported | -1.591 | -1.192 | 0.705 | schematic blocks with the extracted core | reported (stretch) |
-| recovery_time | PGOOD again after a brown-out dip to 2.5 V ends (R7), the pgood_time budget | ≤ 80 us | 55.3 | 55.7 | 56.6 | schematic blocks with the extracted core | met |
-| pgood_drop | PGOOD below VDDL/2 after VDDH falls through 2.81 V, the top of the falling-trip window, at 0.5 to 1.1 V/us (R6, F3) | ≤ 2 us | 0.6801 | 0.9619 | 1.224 | schematic blocks with the extracted core | met |
-| vref_at_cal_exit | VREF pin disturbance at the exit from calibration (R8) | ≤ 10 mV | 0.712 | 0.787 | 0.892 | schematic blocks with the extracted core | met |
-| release_overshoot | Overshoot for the 500 uA to 0 load release (10 ns edges) at code 15, 3.0 V supply (F7), the droop limit | ≤ 300 mV | 64.87 | 67.8 (median) | 69.8 | schematic blocks with the extracted core | met |
-| release_settle | Settling within 10 mV after the 500 uA to 0 load release, code 15, 3.0 V supply (F7) | ≤ 500 ns | 56.5 | 77.5 (median) | 99.5 | schematic blocks with the extracted core | met |
-| ugen_dip | Unit current 20 us after a VDDH dip to 1.5 V ends, against its settled value (R7) | ≤ 1 % | 0.02441 | 0.05103 (median) | 0.07498 | schematic blocks with the extracted core | met |
+| vout_without_vref | Highest VOUT at code 15 with VREF held at 0 V or at 0.6 V, VDDH ramp and 500 uA phase included (R5, F5) | ≤ 2.7 V | 1.367 | - | 1.948 | schematic blocks with the extracted core | met |
+| iu_without_vref | One generator copy with VREF at 0 V: the start-up stays bounded (F5) | ≤ 1 uA | 0.7099 | - | 0.7099 | schematic blocks with the extracted core | met |
+| ok_vref_absent | Highest ok with VREF at 0 V or 0.6 V, once VDDH is up (R5) | ≤ 0.1 V | 1.247e-06 | - | 1.248e-06 | schematic blocks with the extracted core | met |
+| pgood_vref_absent | Highest PGOOD with VREF at 0 V or 0.6 V (R5) | ≤ 0.1 V | 0.03499 | - | 0.03499 | schematic blocks with the extracted core | met |
+| vref_late_vout | Highest VOUT at code 15 from a late VREF's arrival to calibration: the set value and the error limit (R5, F5) | ≤ 2.725 V | 2.857 | - | 2.857 | schematic blocks with the extracted core | pending: missed |
+| vref_late_pgood_time | PGOOD after VREF arrives 20 us after VDDH is up, the pgood_time limit (R5) | ≤ 80 us | 56.41 | - | 56.41 | schematic blocks with the extracted core | met |
+| vref_late_error | Settled VOUT error at code 15 after PGOOD, VREF 20 us late (R5) | ≤ 25 mV | 0.367 | - | 0.367 | schematic blocks with the extracted core | met |
+| late_vddl_pgood_low | Highest PGOOD before calibration, VDDL 20 us after VDDH is up, sequencer from a random state (R4) | ≤ 0.1 V | 0.03361 | - | 0.03361 | schematic blocks with the extracted core | met |
+| late_vddl_pgood_time | PGOOD after VDDL arrives, the pgood_time limit (R4) | ≤ 80 us | 57.81 | - | 57.81 | schematic blocks with the extracted core | met |
+| late_vddl_error | Settled VOUT error at code 8 after PGOOD, VDDL late (R4) | ≤ 25 mV | 0.478 | - | 0.478 | schematic blocks with the extracted core | met |
+| late_vddl_untrimmed | VOUT error at code 8 before VDDL arrives: regulated on the forced trim 100000 (R4, reported) | reported | 0.714 | - | 0.714 | schematic blocks with the extracted core | reported (stretch) |
+| recovery_time | PGOOD again after a brown-out dip to 2.5 V ends (R7), the pgood_time budget | ≤ 80 us | 55.31 | 55.71 | 56.61 | schematic blocks with the extracted core | met |
+| pgood_drop | PGOOD below VDDL/2 after VDDH falls through 2.81 V, the top of the falling-trip window, at 0.5 to 1.1 V/us (R6, F3) | ≤ 2 us | 0.6808 | 0.9627 | 1.225 | schematic blocks with the extracted core | met |
+| vref_at_cal_exit | VREF pin disturbance at the exit from calibration (R8) | ≤ 10 mV | 0.451 | 0.481 | 0.675 | schematic blocks with the extracted core | met |
+| release_overshoot | Overshoot for the 500 uA to 0 load release (10 ns edges) at code 15, 3.0 V supply (F7), the droop limit | ≤ 300 mV | 65.01 | 67.93 (median) | 69.92 | schematic blocks with the extracted core | met |
+| release_settle | Settling within 10 mV after the 500 uA to 0 load release, code 15, 3.0 V supply (F7) | ≤ 500 ns | 56.5 | 78.5 (median) | 100.5 | schematic blocks with the extracted core | met |
+| ugen_dip | Unit current 20 us after a VDDH dip to 1.5 V ends, against its settled value (R7) | ≤ 1 % | 0.02441 | 0.05103 (median) | 0.07495 | schematic blocks with the extracted core | met |
+| ugen_startup_vref | Iu in Rset and idac / 4, 20 us after a supply ramp ends, against VREF / Rset with Rset read in the same run: a generator settled at a wrong current fails it, not ugen_startup (G4) | ≤ 1 % | 0.005457 | 0.01451 (median) | 0.06244 | schematic blocks with the extracted core | met |
+| ugen_dip_vref | Iu in Rset and idac / 4, 20 us after a VDDH dip to 1.5 V ends, against VREF / Rset read in the same run (R7, G4) | ≤ 1 % | 0.02525 | 0.04557 (median) | 0.0913 | schematic blocks with the extracted core | met |
 | dac_copy | Code-15 sink current over 15/4 of the reference current, no mismatch (R2) | 0.9985 to 1.0015 | 1 | 1 | 1 | schematic blocks with the extracted core | met |
-| fb_capacitance | DAC and wiring capacitance at fb; with the ea's 70 fF at most 0.25 pF (R13) | ≤ 180 fF | 140.7 | 140.8 | 142.2 | schematic blocks with the extracted core | met |
-| cal_gap_on | Non-overlap of cal and calb entering calibration (R8) | ≥ 20 ns | 51.56 | 88.51 | 144.1 | schematic blocks with the extracted core | met |
-| cal_gap_off | Non-overlap of cal and calb leaving calibration (R8) | ≥ 20 ns | 45.72 | 74.51 | 115.1 | schematic blocks with the extracted core | met |
+| fb_capacitance | DAC and wiring capacitance at fb, the DAC alone; the whole node with the extracted core is fb_node_capacitance (R13) | ≤ 180 fF | 140.7 | 140.8 | 142.2 | schematic blocks with the extracted core | met |
+| fb_node_capacitance | The whole fb node to ground at codes 0 and 15, the larger: DAC, Rfix and Cff, wiring and the extracted core's input, fb and VOUT carrying the same AC, so Cff is left out (R13, G6) | ≤ 250 fF | 229 | 229 | 230.6 | schematic blocks with the extracted core | met |
+| cal_gap_on | Non-overlap of cal and calb entering calibration (R8) | ≥ 20 ns | 51.95 | 89.04 | 144.8 | schematic blocks with the extracted core | met |
+| cal_gap_off | Non-overlap of cal and calb leaving calibration (R8) | ≥ 20 ns | 45.91 | 74.81 | 115.6 | schematic blocks with the extracted core | met |
 | ok_without_vref | ok with VREF at 0 V (R5) | ≤ 0.1 V | 1.95e-12 | 7.511e-10 | 9.134e-08 | schematic blocks with the extracted core | met |
-| trim_lsb | Mean trim step, input-referred (R3) | ≤ 2.1 mV | 1.293 | 1.618 | 1.958 | schematic blocks with the extracted core | met |
+| trim_lsb | Mean trim step, input-referred (R3) | ≤ 2.1 mV | 1.288 | 1.613 | 1.955 | schematic blocks with the extracted core | met |
+| trim_step_min | Smallest of the 63 trim steps over the mean step, extracted core: a monotonic trim with half an LSB kept for mismatch (R3, G6) | ≥ 0.5 LSB | 0.9216 | 0.9216 | 0.9225 | schematic blocks with the extracted core | met |
 | trim_residual | Worst error at codes 0 and 15 with the found trim moved by -2 and +2 LSB (R11) | ≤ 25 mV | 3.436 | 5.412 (median) | 11.24 | schematic blocks with the extracted core | met |
-| trim_drift | Worst error at codes 0 and 15 with the found trim held at -40 C and at 85 C | ≤ 25 mV | 0.9457 | 2.889 (median) | 8.425 | schematic blocks with the extracted core | met |
+| trim_drift | Worst error at codes 0 and 15 with the found trim held at -40 C and at 85 C | ≤ 25 mV | 0.9457 | 2.889 (median) | 8.423 | schematic blocks with the extracted core | met |
 | latchup_ties | N+ areas outside NWell with a part farther than 20 um from a contacted substrate tie (LU.b), drawn core | ≤ 0 | 0 | 0 | 0 | drawn core's GDS | met |
 | wide_spacing | Spacing faults beside wide lines on Metal1 to Metal5 and TopMetal2, drawn core | ≤ 0 | 0 | 0 | 0 | drawn core's GDS | met |
 | gain_error | Rfix drop at code 15 against 1.5 V, trim 32, no load: the error that the offset trim cannot remove | -0.4 to 0.4 % | -0.2627 | 0.05684 (median) | 0.5323 | schematic blocks with the extracted core | missed (stretch) |
@@ -193,8 +198,8 @@ shifters as schematics with estimated wire loads, around the drawn core's extrac
 
 All plots are from the typical corner. The function plot is the function bench of the whole run
 named under Electrical characteristics (`scripts/plot_function.py`). The load step, loop gain
-and brown-out plots come from `make plots` on commit 150f7b3, whose circuits are those of this
-release; the first two simulate the schematic blocks with the extracted core, and the
+and brown-out plots come from `make plots` on the circuits and benches of commit d02d1b4; the
+first two simulate the schematic blocks with the extracted core, and the
 brown-out bench holds the generator, detector and level shifters only.
 
 ![function bench: power-up, calibration and every code](function_typ.png)
@@ -235,11 +240,11 @@ been tried.
   decision opens while the loop still overshoots, as the DAC's sinks recover from fb at 0 V.
   VOUT's error after such a calibration stays at 8.1 mV or less (cal_timed_error,
   `doc/cal_records.md`), inside the ±25 mV output limit.
-- vref_late_vout: when VREF arrives 20 us after VDDH, VOUT at code 15 peaks at 2.852 V at slow
+- vref_late_vout: when VREF arrives 20 us after VDDH, VOUT at code 15 peaks at 2.857 V at slow
   (limit 2.725 V) before it settles. PGOOD is low during the peak. Bring VREF up no later than VDDH,
   or make sure that the array stands 2.85 V on the rail until PGOOD is high.
-- Stretch rows, which gate nothing: code_step (a 0 to 15 step settles in 1,311 ns at slow
-  against 1,000 ns), psrr (18.7 dB at 1 MHz at the worst corner against 25 dB) and gain_error
+- Stretch rows, which gate nothing: code_step (a 0 to 15 step settles in 1,324 ns at slow
+  against 1,000 ns), psrr (18.65 dB at 1 MHz at the worst corner against 25 dB) and gain_error
   (0.53 % at code 15 in one mismatch sample against 0.4 %).
 
 Not done in this release: LVS of the sequencer's routed layout (the flow's own LVS step does not

@@ -642,6 +642,28 @@ sample 3 through but not typ sample 4; wire load estimates on those five nodes (
 100 pF of decoupling at vh in the bench and the five wire loads in the block, which is what the
 drawn block will have. All 30 runs at typ, slow and fast then met the three rows (signoff sim).
 
+## Stage 4: the whole run on two cores, third attempt (G2)
+
+Fresh clones with an empty HOME, `.ci/run` under taskset on two cores each, on this machine.
+
+| commit | cores | CI wall time | spec check | faults | verdict |
+|---|---|---|---|---|---|
+| 750b7ce (second attempt) | 2, 3 | about 125 min | 7,141 s | 293 s | SIGNOFF FAIL (lost runs) |
+| 41f454a (stored solutions, trim_sweep in one transient, the bod mended) | 2, 3 | 5,112 s | 4,830 s | not kept | SIGNOFF OPEN |
+| d02d1b4 (also the clock's 10 ns edges and cal_timed's settled part once) | 0, 1 | 4,897 s | 4,617 s | 245 s | SIGNOFF OPEN |
+
+The last two ran side by side for 72 minutes on four of the eight cores. In the run of d02d1b4 the
+spec check's runs add up to 154 core-minutes (about 240 in the run of 750b7ce): trim_dc 48 (30 runs,
+11 cold points each, about 7 s a point at slow), power_up 21, trim_hold 16, cal_trial 14, cal_timed
+8, vref_absent 7, model 6, bod 6, the rest 28. The trim rows kept the figures of the whole run of
+72c56dc (vout_error 0.71 to 10.33 mV, trim_span and trim_residual to their printed digits,
+trim_drift within 2 uV), and bod_fall, bod_hyst and bod_rise had a value in all 30 runs. Still over
+the 75-minute aim after three recorded attempts (the path of ramped pins, the worst corners and
+shorter late cases, and this one), so ci_time stays pending with its figure. What is left is mostly
+cold operating points with the loop open or a trim change (the search's six trials and the offset
+and span points, which no start from a stored solution got through) and the co-simulated transients,
+whose step the analog circuit sets.
+
 ## Stage 4: the timed calibration's bias (review G3)
 
 Figures from cal_trial and cal_timed (signoff sim at the corner named, no mismatch, schematic
