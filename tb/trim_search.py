@@ -103,8 +103,8 @@ def main(mode):
     except KeyError as error:
         print(f"trim_search: needs SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST: {error}", file=sys.stderr)
         return 1
-    ops = WarmOps("trim_macro.sp", run_dir, header, netlist)
     try:
+        ops = WarmOps("trim_macro.sp", run_dir, header, netlist)
         vdd = float(os.environ["SIGNOFF_VDD"])
         figures = trim_dc(ops, run_dir, vdd) if mode == "dc" else trim_hold(ops)
     except (BenchError, MeasureError, OSError, KeyError, ValueError) as error:
