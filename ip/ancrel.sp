@@ -1,10 +1,9 @@
 * ancrel: regulator top level
 .subckt ancrel_loop vddh vss vddl vref vout fb fb_ea vsel3 vsel2 vsel1 vsel0
 + trim_l5 trim_l4 trim_l3 trim_l2 trim_l1 trim_l0 cal_l cmp_l ok_l
-* unit-current generator: Iu = Vref/Rset; 4 Iu to the DAC, 10 Iu to the ea, 4 Iu to the trim, 2 Iu to the bod
-xugen vddh vss vref idac ibea ibtrm ibbod ancrel_ugen
-* feedback DAC: Rfix || Cff from vout to fb, code x Iu sunk from fb
-xdac vddh vss vout fb idac vsel3 vsel2 vsel1 vsel0 ancrel_fbdac
+* reference half: the generator (Iu = Vref/Rset; 10 Iu to the ea, 4 Iu to the trim, 2 Iu to the
+* bod) and the feedback DAC (Rfix || Cff from vout to fb, code x Iu sunk from fb)
+xref vddh vss vref vout fb vsel3 vsel2 vsel1 vsel0 ibea ibtrm ibbod ancrel_ref
 * error amplifier with its offset trim: a follower of vref at fb
 xcore vddh vss vref fb_ea vout cal calb cca ccb t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 ibea ibtrm
 + ancrel_core
