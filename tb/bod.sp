@@ -15,11 +15,13 @@ Vr vrs 0 PWL(0 {vrefa} 20u {vrefa} 220u 1.2)
 Rr vrs vref 1k
 Cr vref 0 10p
 
-* bias: the macro's own unit-current generator, whose ibbod copy (2 Iu) feeds the bod; its other
-* copies go into stand-ins of their next stages' input diodes (as in the ugen_ac bench)
-XUG vh 0 vref idac ibea ibtrm nib ancrel_ugen
+* bias: the macro's own reference half, whose ibbod copy (2 Iu) feeds the bod; its DAC at code 0
+* with out and fb held near VREF through 1 kOhm, its other copies into stand-ins of their next
+* stages' input diodes (as in the ugen_ac bench)
+XREF vh 0 vref fbh fbh 0 0 0 0 ibea ibtrm nib ancrel_ref
+Vfbh fbs 0 1.2
+Rfbh fbs fbh 1k
 Vmib nib ib 0
-XLD1 idac idac 0 0 sg13_hv_nmos w=4u l=40u ng=4
 XLE ibea ibea 0 0 sg13_hv_nmos w=10u l=2u ng=1
 XLT ibtrm ibtrm 0 0 sg13_hv_nmos w=4u l=2u ng=1
 

@@ -6,17 +6,17 @@ ANCREL fbdac_dc: DAC currents
 Vdd vdd_src 0 {vdd}
 Rdd vdd_src vddh 1
 
-* iref: bench source through a PMOS mirror
-Vrep rp0 0 0.1
-XRrep rp0 0 0 rhigh w=4.24u l=305.8u
-Fib 0 pd Vrep 4
-XPD pd pd vddh vddh sg13_hv_pmos w=24u l=24u ng=1
-XPC irm pd vddh vddh sg13_hv_pmos w=24u l=24u ng=1
-Vmref irm iref 0
+* VREF through its source impedance; the bias outputs loaded by diodes like their next stages
+Vr vref_src 0 1.2
+Rr vref_src vref 1k
+Cr vref 0 10p
+XLE ibea ibea 0 0 sg13_hv_nmos w=10u l=2u ng=1
+XLT ibtrm ibtrm 0 0 sg13_hv_nmos w=4u l=2u ng=1
+XLB ibbod ibbod 0 0 sg13_hv_nmos w=2u l=2u ng=1
 
-* fb and out held by bench sources (also the ammeters)
+* fb and out held by bench sources (also the ammeters), out at the code-15 level throughout
 Vfb fb 0 dc 1.2 ac 0
-Vout out 0 dc {1.2 + 0.1*code} ac 0
+Vout out 0 dc 2.7 ac 0
 
 * code inputs, VDDH level, through 1 kohm
 Vs0 s0src 0 {c0*vdd}
@@ -28,31 +28,37 @@ Rs2 s2src s2 1k
 Vs3 s3src 0 {c3*vdd}
 Rs3 s3src s3 1k
 
-Xdut vddh 0 out fb iref s3 s2 s1 s0 ancrel_fbdac
+Xdut vddh 0 vref out fb s3 s2 s1 s0 ibea ibtrm ibbod ancrel_ref
 
 .control
-save i(vfb) i(vout) i(vmref) v(iref) v(xdut.m)
-* code 0
+save i(vfb) i(vout) v(xdut.idac) v(xdut.xdac.m) v(xdut.xugen.vs)
+* code 0: no sink, so out's current is Rfix's; Iu is vs over twelve Rfix (the same unit in one row)
 op
 let isink = -i(vfb) - i(vout)
 let i0_na = isink * 1e9
-let vref_pin = v(iref)
+let rfix = 1.5 / (-i(vout))
+let iu = v(xdut.xugen.vs) / (12 * rfix)
+let idac_pin = v(xdut.idac)
 echo "i0_na = $&i0_na"
-let iref_ua = i(vmref) * 1e6
-echo "iref_ua = $&iref_ua"
-echo "iref_pin_v = $&vref_pin"
+let iu_ua = iu * 1e6
+echo "iu_ua = $&iu_ua"
+echo "idac_pin_v = $&idac_pin"
+set ius = "$&iu"
+set rfixs = "$&rfix"
 * code 1
 alterparam c0=1
 reset
 op
-let ratio1 = (-i(vfb) - i(vout)) / (0.25 * i(vmref))
+let iu = $ius
+let ratio1 = (-i(vfb) - i(vout)) / iu
 print ratio1
 * code 8
 alterparam c0=0
 alterparam c3=1
 reset
 op
-let ratio8 = (-i(vfb) - i(vout)) / (2 * i(vmref))
+let iu = $ius
+let ratio8 = (-i(vfb) - i(vout)) / (8 * iu)
 print ratio8
 * code 15
 alterparam c0=1
@@ -60,8 +66,9 @@ alterparam c1=1
 alterparam c2=1
 reset
 op
-let ratio15 = (-i(vfb) - i(vout)) / (3.75 * i(vmref))
-let rfix_kohm = 1.5 / (-i(vout)) / 1000
+let iu = $ius
+let ratio15 = (-i(vfb) - i(vout)) / (15 * iu)
+let rfix_kohm = $rfixs / 1000
 print ratio15
 echo "rfix_kohm = $&rfix_kohm"
 * fb capacitance at code 15: fb and out carry the same AC

@@ -6,18 +6,9 @@ xdut vddh 0 vddl vref vout vsel3 vsel2 vsel1 vsel0
 vddh_src vddh_s 0 dc {vdd}
 .control
 * Rset, Rfix and Rb currents are the flow vectors of the rhigh devices, which ngspice keeps only
-* when saved by name.
-save v(vout) v(vref) v(xdut.fb) v(xdut.xloop.xugen.vs)
-save v(xdut.xloop.xugen.r1) v(xdut.xloop.xugen.r2) v(xdut.xloop.xugen.r3) v(xdut.xloop.xugen.r4)
-save v(xdut.xloop.xugen.r5) v(xdut.xloop.xugen.r6) v(xdut.xloop.xugen.r7) v(xdut.xloop.xugen.r8)
-save v(xdut.xloop.xugen.r9) v(xdut.xloop.xugen.r10) v(xdut.xloop.xugen.r11)
-save n.xdut.xloop.xugen.xr1.nr1#flow(b_re1) n.xdut.xloop.xugen.xr2.nr1#flow(b_re1)
-save n.xdut.xloop.xugen.xr3.nr1#flow(b_re1) n.xdut.xloop.xugen.xr4.nr1#flow(b_re1)
-save n.xdut.xloop.xugen.xr5.nr1#flow(b_re1) n.xdut.xloop.xugen.xr6.nr1#flow(b_re1)
-save n.xdut.xloop.xugen.xr7.nr1#flow(b_re1) n.xdut.xloop.xugen.xr8.nr1#flow(b_re1)
-save n.xdut.xloop.xugen.xr9.nr1#flow(b_re1) n.xdut.xloop.xugen.xr10.nr1#flow(b_re1)
-save n.xdut.xloop.xugen.xr11.nr1#flow(b_re1) n.xdut.xloop.xugen.xr12.nr1#flow(b_re1)
-save n.xdut.xloop.xdac.xrf.nr1#flow(b_re1) n.xdut.xloop.xdac.xrb.nr1#flow(b_re1)
+* when saved by name (before the reset); the devices are found by their nets in the cells'
+* netlist (schematic or extraction), and Rset is added up as R = V / I of each unit
+* saves: the line from tb/gain_parts.py
 
 * regulate at code 15, no load
 alterparam cal=0
@@ -25,28 +16,11 @@ alterparam code=15
 alterparam trim=32
 reset
 op
+* parts: lines from tb/gain_parts.py
 
-* add up the Rset units, R = V / I of each
-let vs = v(xdut.xloop.xugen.vs)
-let iu = n.xdut.xloop.xugen.xr1.nr1#flow(b_re1)
-let rset = (vs - v(xdut.xloop.xugen.r1)) / iu
-let rset = rset + (v(xdut.xloop.xugen.r1) - v(xdut.xloop.xugen.r2)) / n.xdut.xloop.xugen.xr2.nr1#flow(b_re1)
-let rset = rset + (v(xdut.xloop.xugen.r2) - v(xdut.xloop.xugen.r3)) / n.xdut.xloop.xugen.xr3.nr1#flow(b_re1)
-let rset = rset + (v(xdut.xloop.xugen.r3) - v(xdut.xloop.xugen.r4)) / n.xdut.xloop.xugen.xr4.nr1#flow(b_re1)
-let rset = rset + (v(xdut.xloop.xugen.r4) - v(xdut.xloop.xugen.r5)) / n.xdut.xloop.xugen.xr5.nr1#flow(b_re1)
-let rset = rset + (v(xdut.xloop.xugen.r5) - v(xdut.xloop.xugen.r6)) / n.xdut.xloop.xugen.xr6.nr1#flow(b_re1)
-let rset = rset + (v(xdut.xloop.xugen.r6) - v(xdut.xloop.xugen.r7)) / n.xdut.xloop.xugen.xr7.nr1#flow(b_re1)
-let rset = rset + (v(xdut.xloop.xugen.r7) - v(xdut.xloop.xugen.r8)) / n.xdut.xloop.xugen.xr8.nr1#flow(b_re1)
-let rset = rset + (v(xdut.xloop.xugen.r8) - v(xdut.xloop.xugen.r9)) / n.xdut.xloop.xugen.xr9.nr1#flow(b_re1)
-let rset = rset + (v(xdut.xloop.xugen.r9) - v(xdut.xloop.xugen.r10)) / n.xdut.xloop.xugen.xr10.nr1#flow(b_re1)
-let rset = rset + (v(xdut.xloop.xugen.r10) - v(xdut.xloop.xugen.r11)) / n.xdut.xloop.xugen.xr11.nr1#flow(b_re1)
-let rset = rset + v(xdut.xloop.xugen.r11) / n.xdut.xloop.xugen.xr12.nr1#flow(b_re1)
-
-* read Rfix, idac and the code-15 sink
+* Rfix from the code-15 sink in it
 let vrfix = v(vout) - v(xdut.fb)
-let isink = n.xdut.xloop.xdac.xrf.nr1#flow(b_re1)
 let rfix = vrfix / isink
-let idac = n.xdut.xloop.xdac.xrb.nr1#flow(b_re1)
 
 * print the four parts and their sum
 let rfix_rset_pct = (rfix / (rset / 12) - 1) * 100

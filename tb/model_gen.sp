@@ -9,10 +9,9 @@ Vr vref_src 0 1.2
 Rr vref_src vref 1k
 XCr vref 0 cap_cmim w=81.65u l=81.65u
 
-* generator: idac into the DAC's reference through an ammeter, the other copies into stand-ins
-* of their next stages' input diodes
-Xug vddh 0 vref nidac ibea ibtrm ibbod ancrel_ugen
-Vmdac nidac idac 0
+* the reference half (generator and DAC); idac is read as the current in the DAC's cascode-bias
+* resistor, which carries all of it; the other copies into stand-ins of their next stages' diodes
+Xref vddh 0 vref out fb s3 s2 s1 s0 ibea ibtrm ibbod ancrel_ref
 XLE ibea ibea 0 0 sg13_hv_nmos w=10u l=2u ng=1
 XLT ibtrm ibtrm 0 0 sg13_hv_nmos w=4u l=2u ng=1
 XLB1 ibbod ibbod 0 0 sg13_hv_nmos w=2u l=4u ng=1
@@ -32,17 +31,17 @@ Rs2 s2src s2 1k
 Vs3 s3src 0 {c3*vdd}
 Rs3 s3src s3 1k
 
-Xdac vddh 0 out fb idac s3 s2 s1 s0 ancrel_fbdac
 
 .control
 set noaskquit
-save i(vfb) i(vout) i(vmdac) v(vref)
+* saves: the line from tb/model_bench.py
 let iu = 0
 let isink = 0
 
 * code 0: Iu as the DAC's reference over 4
 op
-let iu = i(vmdac) / 4
+* idac: the line from tb/model_bench.py
+let iu = idac / 4
 let rset_ohm = v(vref) / iu
 let i0_na = (-i(vfb) - i(vout)) * 1e9
 let iu_ua = iu * 1e6

@@ -10,10 +10,9 @@ Rr vref_src vref 1k
 XCr vref 0 cap_cmim w=81.65u l=81.65u
 
 * generator, DAC and core as they sit in the loop; the bod's bias into a stand-in of its diode
-Xug vddh 0 vref idac ibea ibtrm ibbod ancrel_ugen
+Xref vddh 0 vref out fb s3 s2 s1 s0 ibea ibtrm ibbod ancrel_ref
 XLB1 ibbod ibbod 0 0 sg13_hv_nmos w=2u l=4u ng=1
 XLB2 ibbod ibbod 0 0 sg13_hv_nmos w=2u l=4u ng=1
-Xdac vddh 0 out fb idac s3 s2 s1 s0 ancrel_fbdac
 Xcore vddh 0 vref fb out cal calb cca ccb t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 ibea ibtrm
 + ancrel_core
 

@@ -60,3 +60,89 @@ def run_deck(deck, run_dir, name, settings, header, netlist):
     if result.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted|Simulation interrupted", log, re.M):
         raise BenchError(f"{path.name} failed; see {name}.log")
     return log
+
+
+# ---- devices of a cell by their nets, in the schematic or in an extracted netlist --------------
+
+def subcircuits(text):
+    """{name: (ports, [(instance, nets, model, {param: value})])} of a netlist's .subckt blocks."""
+    text = re.sub(r"\n\+", " ", text)
+    found, name = {}, None
+    for line in text.splitlines():
+        words = line.split(";")[0].split("$")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            name = words[1].lower()
+            found[name] = ([w.lower() for w in words[2:] if "=" not in w], [])
+        elif head == ".ends":
+            name = None
+        elif name and head[0] == "x":
+            plain = [w.lower() for w in words[1:] if "=" not in w]
+            values = dict(w.lower().split("=", 1) for w in words[1:] if "=" in w)
+            if not plain:
+                raise BenchError(f"{words[0]}: an instance with no nets")
+            found[name][1].append((head, plain[:-1], plain[-1], values))
+    return found
+
+
+def leaf_devices(text, cell):
+    """[(path, model, nets, params)] of every kit device in cell, flattened: path is the instance
+    path inside cell (xugen.xr1, or x17 in a flat extraction) and nets are the nodes inside cell
+    (xugen.vs in the schematic, xugen_vs in an extraction; same() compares the two)."""
+    cells = subcircuits(text)
+    if cell not in cells:
+        raise BenchError(f"the netlist has no subcircuit {cell}")
+
+    def walk(name, prefix, rename):
+        for inst, nets, model, values in cells[name][1]:
+            mapped = [rename.get(n, f"{prefix}{n}") for n in nets]
+            if model in cells:
+                ports = cells[model][0]
+                if len(ports) != len(nets):
+                    raise BenchError(f"{prefix}{inst}: {len(nets)} nets on {model}'s {len(ports)} ports")
+                yield from walk(model, f"{prefix}{inst}.", dict(zip(ports, mapped)))
+            else:
+                yield f"{prefix}{inst}", model, mapped, values
+
+    return list(walk(cell, "", {p: p for p in cells[cell][0]}))
+
+
+def same(net, name):
+    """Whether a node inside the cell is the net that name gives as an extraction spells it."""
+    return net.replace(".", "_") == name
+
+
+def resistor_between(devices, a, b, model="rhigh"):
+    """The path of the one resistor of model between nets a and b (either way round), a and b as
+    an extraction spells them."""
+    found = [path for path, kind, nets, _ in devices
+             if kind == model and sorted(n.replace(".", "_") for n in nets[:2]) == sorted([a, b])]
+    if len(found) != 1:
+        raise BenchError(f"{len(found)} {model} resistors between {a} and {b}, not one")
+    return found[0]
+
+
+def resistor_chain(devices, start, end, model="rhigh"):
+    """[(path, node)] of the resistors of model from net start to net end, in order, each with the
+    node it leads to; each step must be the only way on. start and end as an extraction spells them."""
+    paths, net, used = [], start, set()
+    while not same(net, end):
+        steps = [(path, nets) for path, kind, nets, _ in devices
+                 if kind == model and path not in used and any(same(n, net.replace(".", "_")) for n in nets[:2])]
+        if len(steps) != 1:
+            raise BenchError(f"{len(steps)} {model} resistors go on from {net}, not one")
+        path, nets = steps[0]
+        used.add(path)
+        net = nets[1] if same(nets[0], net.replace(".", "_")) else nets[0]
+        paths.append((path, net))
+    return paths
+
+
+def signoff_env(bench):
+    """(run folder, header, netlist) that signoff gives a command bench; BenchError if one is unset."""
+    try:
+        return Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as error:
+        raise BenchError(f"{bench}: needs SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST: {error} is unset") from None

@@ -7,18 +7,22 @@ Vr vref_src 0 1.2
 Rr vref_src vref 1k
 Cr vref 0 10p
 
-Xdut vddh 0 vref idac ibea ibtrm ibbod ancrel_ugen
+* the reference half at code 15: the DAC's reference diode is the idac load; out and fb held by
+* bench sources (the amplifier's side), the bias outputs loaded by diodes like their next stages
+Xdut vddh 0 vref out fb s3 s2 s1 s0 ibea ibtrm ibbod ancrel_ref
+Vout out 0 2.7
+Vfb fb 0 1.2
+Rs3 s1v s3 1k
+Rs2 s1v s2 1k
+Rs1 s1v s1 1k
+Rs0 s1v s0 1k
+Vs s1v 0 {vdd}
 
 * loop probe
-Vz xdut.ngf xdut.ng dc 0 ac 1
-Iz 0 xdut.ngf dc 0 ac 0
+Vz xdut.xugen.ngf xdut.xugen.ng dc 0 ac 1
+Iz 0 xdut.xugen.ngf dc 0 ac 0
 
-* loads: fbdac reference (4 units w=4u l=40u), ea, trim and bod bias diodes
-Vmdac idac ndac 0
-XLD1 ndac ndac 0 0 sg13_hv_nmos w=4u l=40u ng=1
-XLD2 ndac ndac 0 0 sg13_hv_nmos w=4u l=40u ng=1
-XLD3 ndac ndac 0 0 sg13_hv_nmos w=4u l=40u ng=1
-XLD4 ndac ndac 0 0 sg13_hv_nmos w=4u l=40u ng=1
+* loads: ea, trim and bod bias diodes
 Vmea ibea nea 0
 XLE nea nea 0 0 sg13_hv_nmos w=10u l=2u ng=1
 Vmtr ibtrm ntr 0
@@ -27,7 +31,7 @@ Vmbo ibbod nbo 0
 XLB nbo nbo 0 0 sg13_hv_nmos w=2u l=2u ng=1
 
 * bench copy of Rset at v(vs), for Iu
-Erep rep 0 xdut.vs 0 1
+Erep rep 0 xdut.xugen.vs 0 1
 Vmrep rep rp0 0
 XQ1 rp0 rp1 0 rhigh w=4.24u l=305.8u
 XQ2 rp1 rp2 0 rhigh w=4.24u l=305.8u
@@ -43,25 +47,24 @@ XQ11 rp10 rp11 0 rhigh w=4.24u l=305.8u
 XQ12 rp11 0 0 rhigh w=4.24u l=305.8u
 
 .control
-save v(vref) v(ndac) v(xdut.ng) v(xdut.ngf) v(xdut.vs) i(vz) i(vmdac) i(vmea) i(vmtr) i(vmbo) i(vmrep)
+save v(vref) v(xdut.xugen.ng) v(xdut.xugen.ngf) v(xdut.xugen.vs) i(vz) i(vfb) i(vout) i(vmea) i(vmtr) i(vmbo) i(vmrep)
 op
 let iu = i(vmrep)
 let iu_ua = iu * 1e6
-let idac_ratio = i(vmdac) / (4 * iu)
+let sink_ratio = (-i(vfb) - i(vout)) / (15 * iu)
 let ibea_ratio = i(vmea) / (10 * iu)
 let ibtrm_ratio = i(vmtr) / (4 * iu)
 let ibbod_ratio = i(vmbo) / (2 * iu)
-let vs_err_mv = (v(xdut.vs) - v(vref)) * 1000
-let vdac_v = v(ndac)
+let vs_err_mv = (v(xdut.xugen.vs) - v(vref)) * 1000
 echo "iu_ua = $&iu_ua"
-print idac_ratio
+print sink_ratio
 print ibea_ratio
 print ibtrm_ratio
 print ibbod_ratio
 echo "vs_err_mv = $&vs_err_mv"
 * run 1: voltage injection (ngf = ng + 1)
 ac dec 40 100 1g
-let tv = -v(xdut.ng) / v(xdut.ngf)
+let tv = -v(xdut.xugen.ng) / v(xdut.xugen.ngf)
 * run 2: current injection into ngf
 alter vz acmag=0
 alter iz acmag=1

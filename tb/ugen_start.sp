@@ -12,20 +12,22 @@ Vr vref_src 0 1.2
 Rr vref_src vref 1k
 Cr vref 0 10p
 
-Xdut vddh 0 vref idac ibea ibtrm ibbod ancrel_ugen
-
-* loads: fbdac reference (4 units w=4u l=40u), ea, trim and bod bias diodes
-Vmdac idac ndac 0
-XLD1 ndac ndac 0 0 sg13_hv_nmos w=4u l=40u ng=1
-XLD2 ndac ndac 0 0 sg13_hv_nmos w=4u l=40u ng=1
-XLD3 ndac ndac 0 0 sg13_hv_nmos w=4u l=40u ng=1
-XLD4 ndac ndac 0 0 sg13_hv_nmos w=4u l=40u ng=1
+* the reference half at code 15: the DAC's reference diode is the idac load, and the code-15 sink
+* at fb reads idac (15/4 of it); out and fb held by bench sources (the amplifier's side), the bias
+* outputs loaded by diodes like their next stages
+Xdut vddh 0 vref out fb s3 s2 s1 s0 ibea ibtrm ibbod ancrel_ref
+Vout out 0 2.7
+Vfb fb 0 1.2
+Rs3 vddh s3 1k
+Rs2 vddh s2 1k
+Rs1 vddh s1 1k
+Rs0 vddh s0 1k
 XLE ibea ibea 0 0 sg13_hv_nmos w=10u l=2u ng=1
 XLT ibtrm ibtrm 0 0 sg13_hv_nmos w=4u l=2u ng=1
 XLB ibbod ibbod 0 0 sg13_hv_nmos w=2u l=2u ng=1
 
 * bench copy of Rset at v(vs), for Iu
-Erep rep 0 xdut.vs 0 1
+Erep rep 0 xdut.xugen.vs 0 1
 Vmrep rep rp0 0
 XQ1 rp0 rp1 0 rhigh w=4.24u l=305.8u
 XQ2 rp1 rp2 0 rhigh w=4.24u l=305.8u
@@ -47,20 +49,21 @@ XQ12 rp11 0 0 rhigh w=4.24u l=305.8u
 .csparam tfinal={tstop}
 
 .control
-* Rset's current is the r3_cmc body current of its first unit, counted from its far end
-save vmrep#branch vmdac#branch vref xdut.vs @n.xdut.xr1.nr1[ibody]
+save vmrep#branch vfb#branch vout#branch vref xdut.xugen.vs
 tran 0.1u $&tfinal 0 $&tmax
+* idac from the code-15 sink: what fb's and out's sources deliver, over 15/4
+let idac = (-i(vfb) - i(vout)) / 3.75
 
 * settled values, and 20 us after the ramp and after the dip
 let tfrom = tfinal - 10u
 let tr = tramp_end + 20u
 let td = tdip_end + 20u
 meas tran iu_fin avg i(vmrep) from=$&tfrom to=$&tfinal
-meas tran idac_fin avg i(vmdac) from=$&tfrom to=$&tfinal
+meas tran idac_fin avg idac from=$&tfrom to=$&tfinal
 meas tran iu_ramp find i(vmrep) at=$&tr
-meas tran idac_ramp find i(vmdac) at=$&tr
+meas tran idac_ramp find idac at=$&tr
 meas tran iu_dip find i(vmrep) at=$&td
-meas tran idac_dip find i(vmdac) at=$&td
+meas tran idac_dip find idac at=$&td
 
 * against the settled values
 let iu_ua = iu_fin * 1e6
@@ -78,12 +81,12 @@ echo "iu_ua = $&iu_ua"
 echo "settle_err_pct = $&settle_err_pct"
 echo "dip_err_pct = $&dip_err_pct"
 
-* Rset from the same run: the voltage across the twelve units over their current, settled
-let irset = -@n.xdut.xr1.nr1[ibody]
-meas tran vs_end avg v(xdut.vs) from=$&tfrom to=$&tfinal
-meas tran irset_end avg irset from=$&tfrom to=$&tfinal
-let rset = vs_end / irset_end
+* Rset as twelve times Rfix, the same unit in the same row (drawn device currents can't be read):
+* Rfix is the voltage across it over out's current, settled (0.15 % one sigma against Rset/12)
+meas tran irfix_end avg i(vout) from=$&tfrom to=$&tfinal
+let rset = 12 * (2.7 - 1.2) / (-irfix_end)
 let rset_kohm = rset / 1000
+let irset = v(xdut.xugen.vs) / rset
 echo "rset_kohm = $&rset_kohm"
 
 * Iu in Rset and idac / 4 against VREF / Rset

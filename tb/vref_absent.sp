@@ -34,8 +34,8 @@ xcl vout 0 cap_cmim w=182.6u l=182.6u
 iload vout 0 pwl 0 0 12u 0 12.01u 500u 17u 500u 17.01u 0
 
 * Iu: a bench copy of one generator unit, cascoded like the others, into an ammeter
-xpiu xiu xdut.xloop.xugen.nd vddh vddh sg13_hv_pmos w=6u l=24u ng=1
-xqiu niu xdut.xloop.xugen.vbpc xiu vddh sg13_hv_pmos w=4u l=1u ng=1
+xpiu xiu xdut.xloop.xref.xugen.nd vddh vddh sg13_hv_pmos w=6u l=24u ng=1
+xqiu niu xdut.xloop.xref.xugen.vbpc xiu vddh sg13_hv_pmos w=4u l=1u ng=1
 vmiu niu 0 0
 
 .tran 5n {tstop} 0 25n

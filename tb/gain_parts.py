@@ -1,0 +1,60 @@
+#!/usr/bin/env python3
+"""ANCREL parts of the code-15 gain error"""
+
+import sys
+from pathlib import Path
+
+from spice_deck import BenchError, leaf_devices, read_figures, resistor_between, resistor_chain, run_deck, signoff_env
+
+REF = "xdut.xloop.xref."
+FIGURES = ["rfix_rset_pct", "ugen_vos_pct", "copy_pct", "dac_pct", "gain_err_pct", "parts_sum_pct", "vref_v", "iu_ua"]
+
+
+def flow(path):
+    """ngspice's vector of the current in one rhigh unit at path inside the reference cell."""
+    return f"n.{REF}{path}.nr1#flow(b_re1)"
+
+
+def node(net):
+    return "0" if net == "vss" else f"v({REF}{net})"
+
+
+def probe_lines(netlist_text):
+    """The deck's save line and its Rset, Iu, Rfix and idac lines, from the devices on the nets
+    (schematic or extraction alike)."""
+    devices = leaf_devices(netlist_text, "ancrel_ref")
+    chain = resistor_chain(devices, "xugen_vs", "vss")
+    if len(chain) != 12:
+        raise BenchError(f"Rset has {len(chain)} units, not 12")
+    rfix = resistor_between(devices, "out", "fb")
+    rb = resistor_between(devices, "idac", "xdac_m")
+    first = [nets for path, _, nets, _ in devices if path == chain[0][0]][0]
+    vs = first[0] if first[1] == chain[0][1] else first[1]
+    nodes = [vs] + [net for _, net in chain]
+    saves = [node(n) for n in nodes if n != "vss"] + [flow(p) for p, _ in chain] + [flow(rfix), flow(rb)]
+    save = "save v(vout) v(vref) v(xdut.fb) " + " ".join(saves)
+    lines = [f"let vs = {node(vs)}", f"let iu = {flow(chain[0][0])}", "let rset = 0"]
+    for (path, _), top, bottom in zip(chain, nodes, nodes[1:]):
+        lines.append(f"let rset = rset + ({node(top)} - {node(bottom)}) / {flow(path)}")
+    lines += [f"let isink = {flow(rfix)}", f"let idac = {flow(rb)}"]
+    return save, "\n".join(lines)
+
+
+def main():
+    try:
+        run_dir, header, netlist = signoff_env("gain_parts")
+        save, lines = probe_lines(Path(netlist).read_text())
+        log = run_deck("gain_parts.sp", run_dir, "gain_parts", {"* saves: the line from tb/gain_parts.py": save,
+                                                               "* parts: lines from tb/gain_parts.py": lines},
+                       header, netlist)
+        figures = read_figures(log, FIGURES)
+    except (BenchError, OSError) as error:
+        print(f"gain_parts: {error}", file=sys.stderr)
+        return 1
+    for name in FIGURES:
+        print(f"{name} = {figures[name]:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

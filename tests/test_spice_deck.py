@@ -1,0 +1,87 @@
+"""Tests of the device finder of the command benches"""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tb"))
+import spice_deck  # noqa: E402
+from spice_deck import BenchError  # noqa: E402
+
+HIER = (ROOT / "tests/cases/ref_hier.sp").read_text()
+FLAT = (ROOT / "tests/cases/ref_flat.sp").read_text()
+
+
+def test_leaf_devices_flatten_the_schematic():
+    print("schematic: paths through both levels, ports named as the cell's")
+    devices = {path: (model, nets) for path, model, nets, _ in spice_deck.leaf_devices(HIER, "ref")}
+    assert devices["xugen.xr1"] == ("rhigh", ["xugen.vs", "xugen.r1", "vss"])
+    assert devices["xdac.xrb"] == ("rhigh", ["idac", "xdac.m", "vss"])
+    assert len(devices) == 8
+
+
+def test_chain_in_order_in_both_netlists():
+    print("Rset chain: vs to vss in order, whichever end each unit is drawn with")
+    hier = spice_deck.resistor_chain(spice_deck.leaf_devices(HIER, "ref"), "xugen_vs", "vss")
+    assert hier == [("xugen.xr1", "xugen.r1"), ("xugen.xr2", "xugen.r2"), ("xugen.xr3", "vss")]
+    flat = spice_deck.resistor_chain(spice_deck.leaf_devices(FLAT, "ref"), "xugen_vs", "vss")
+    assert flat == [("x5", "xugen_r1"), ("x3", "xugen_r2"), ("x0", "vss")]
+
+
+def test_resistor_between_either_way_round():
+    print("Rfix and Rb by their nets, given in both orders")
+    for text, rfix, rb in ((HIER, "xdac.xrf", "xdac.xrb"), (FLAT, "x1", "x4")):
+        devices = spice_deck.leaf_devices(text, "ref")
+        assert spice_deck.resistor_between(devices, "out", "fb") == rfix
+        assert spice_deck.resistor_between(devices, "fb", "out") == rfix
+        assert spice_deck.resistor_between(devices, "xdac_m", "idac") == rb
+
+
+def test_missing_or_doubled_devices_fail():
+    print("no resistor, two resistors, a broken chain and a missing cell fail")
+    devices = spice_deck.leaf_devices(FLAT, "ref")
+    with pytest.raises(BenchError):
+        spice_deck.resistor_between(devices, "out", "vref")
+    doubled = devices + [("x9", "rhigh", ["out", "fb", "vss"], {})]
+    with pytest.raises(BenchError):
+        spice_deck.resistor_between(doubled, "out", "fb")
+    broken = [d for d in devices if d[0] != "x3"]
+    with pytest.raises(BenchError):
+        spice_deck.resistor_chain(broken, "xugen_vs", "vss")
+    with pytest.raises(BenchError):
+        spice_deck.leaf_devices(FLAT, "ancrel_ref")
+
+
+def test_garbled_instance_fails():
+    print("an instance whose nets don't fit its subcircuit's ports fails")
+    garbled = HIER.replace("Xdac vddh vss out fb idac dac", "Xdac vddh vss out fb dac")
+    with pytest.raises(BenchError):
+        spice_deck.leaf_devices(garbled, "ref")
+
+
+def test_signoff_env_needs_all_three(monkeypatch):
+    print("a command bench without signoff's three settings fails with its name")
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, f"/tmp/{name}")
+    assert spice_deck.signoff_env("b")[1] == "/tmp/SIGNOFF_HEADER"
+    monkeypatch.delenv("SIGNOFF_HEADER")
+    with pytest.raises(BenchError, match="b: needs"):
+        spice_deck.signoff_env("b")
+
+
+def test_gain_parts_probes_need_twelve_units():
+    print("gain_parts: the probes of a 12-unit chain, and a 3-unit chain fails")
+    sys.path.insert(0, str(ROOT / "tb"))
+    import gain_parts
+    units = "\n".join(f"X{i} n{i} n{i + 1} vss rhigh l=305.8u w=4.24u" for i in range(12))
+    text = (".subckt ancrel_ref vddh vss out fb\n" + units.replace("n0 ", "xugen_vs ").replace("n12 ", "vss ")
+            + "\nX20 out fb vss rhigh l=305.8u w=4.24u\nX21 idac xdac_m vss rhigh l=72u w=1u\n.ends\n")
+    save, lines = gain_parts.probe_lines(text)
+    assert "n.xdut.xloop.xref.x0.nr1#flow(b_re1)" in save and "v(xdut.xloop.xref.xugen_vs)" in save
+    assert lines.count("let rset = rset +") == 12
+    assert "let isink = n.xdut.xloop.xref.x20.nr1#flow(b_re1)" in lines
+    assert "/ n.xdut.xloop.xref.x11.nr1#flow(b_re1)" in lines.splitlines()[-3]
+    with pytest.raises(BenchError, match="3 units"):
+        gain_parts.probe_lines(HIER.replace("subckt ref ", "subckt ancrel_ref ").replace(".ends ref", ".ends"))
