@@ -99,17 +99,20 @@ cal-records: rtl layout
 records:
 	python3 scripts/model_records.py doc/model_records.md
 
-# Datasheet plots from three benches at the typical corner, outside CI; the PNGs go into doc/.
+# Datasheet plots from four benches at the typical corner, outside CI; the PNGs go into doc/.
 # bod runs without mismatch samples: its typical run still prints fall_v and rise_v.
 PLOTS := build/plots
 plots: rtl layout
 	signoff sim signoff/ancrel.toml load_step --corner typ --out $(PLOTS)/load_step -j 2
 	signoff sim signoff/ancrel.toml loop_ac --corner typ --at iload=0 --out $(PLOTS)/loop_ac -j 2
 	signoff sim signoff/ancrel.toml bod --corner typ --samples 0 --out $(PLOTS)/bod -j 2
+	signoff sim signoff/ancrel.toml noise --corner typ --out $(PLOTS)/noise -j 2
 	python3 scripts/plot_benches.py load-step $(PLOTS)/load_step/spec/load_step/typ_vdd_3.0 doc/load_step_typ.png
 	python3 scripts/plot_benches.py loop-gain $(PLOTS)/loop_ac/spec/loop_ac/typ_code_0_iload_0.0 \
 	  $(PLOTS)/loop_ac/spec/loop_ac/typ_code_15_iload_0.0 doc/loop_gain_typ.png
 	python3 scripts/plot_benches.py bod $(PLOTS)/bod/spec/bod/typ doc/bod_trips_typ.png
+	python3 scripts/plot_benches.py noise $(PLOTS)/noise/spec/noise/typ_code_0 \
+	  $(PLOTS)/noise/spec/noise/typ_code_15 doc/noise_typ.png
 
 # The model's error over temperature with the trim code held, outside CI; the record is
 # doc/model_temperature.md, from the model's block runs at each temperature.

@@ -265,6 +265,43 @@ def plot_bod(folder, out):
     save(fig, out)
 
 
+def plot_noise(folders, out):
+    fig, axis = plt.subplots(figsize=SIZE)
+    for number, folder in enumerate(folders):
+        folder = Path(folder)
+        say(f"output noise density from {folder}")
+        path = folder / "noise_density.txt"
+        table = measure.read_table(path)
+        freqs = measure.column(table, "frequency", path)
+        if any(power < 0 for power in measure.column(table, "onoise_spectrum", path)):
+            raise PlotError(f"{path}: a negative noise power")
+        density = [1e9 * math.sqrt(power) for power in measure.column(table, "onoise_spectrum", path)]
+        figures = {name: printed(folder / "run.log", name) for name in ("vn_int_uv", "vn_1k_nv", "vn_100k_nv")}
+
+        # the printed spot densities must be the file's
+        for name, spot in (("vn_1k_nv", 1e3), ("vn_100k_nv", 1e5)):
+            near = min(range(len(freqs)), key=lambda k: abs(math.log(freqs[k] / spot)))
+            if abs(freqs[near] / spot - 1) > 1e-6 or abs(density[near] / figures[name][1] - 1) > 1e-6:
+                raise PlotError(f"{path}: {density[near]:.6g} nV/sqrt(Hz) at {freqs[near]:g} Hz; "
+                                f"the run printed {name} = {figures[name][0]}")
+        colour = f"C{number}"
+        value = {name: f"{figures[name][1]:.4g}" for name in figures}
+        axis.loglog(freqs, density, color=colour, lw=1.0,
+                    label=f"code {setting(folder, 'code')}: vn_int_uv = {value['vn_int_uv']} (10 Hz to 1 MHz)")
+        axis.plot([1e3, 1e5], [figures["vn_1k_nv"][1], figures["vn_100k_nv"][1]], "o", color=colour, ms=4,
+                  label=f"vn_1k_nv = {value['vn_1k_nv']}, vn_100k_nv = {value['vn_100k_nv']}")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("VOUT noise (nV/sqrt(Hz))")
+    axis.legend(fontsize=7, loc="lower left")
+    axis.grid(alpha=0.3, which="both", lw=0.4)
+    titles = {run_title(folder, "noise") for folder in folders}
+    if len(titles) > 1:
+        raise PlotError(f"the runs differ in corner or netlist: {' / '.join(sorted(titles))}")
+    fig.suptitle(titles.pop() + ", no load, VREF noiseless", fontsize=9)
+    fig.tight_layout()
+    save(fig, out)
+
+
 # ---- command line ----------------------------------------------------------------------------
 
 def main(argv):
@@ -279,12 +316,17 @@ def main(argv):
     command = commands.add_parser("bod", help="ok against VDDH over both ramps (bod run)")
     command.add_argument("run")
     command.add_argument("out")
+    command = commands.add_parser("noise", help="output noise density (one or more noise runs)")
+    command.add_argument("runs", nargs="+")
+    command.add_argument("out")
     args = parser.parse_args(argv)
     try:
         if args.plot == "load-step":
             plot_load_step(args.run, args.out)
         elif args.plot == "loop-gain":
             plot_loop_gain(args.runs, args.out)
+        elif args.plot == "noise":
+            plot_noise(args.runs, args.out)
         else:
             plot_bod(args.run, args.out)
     except (PlotError, measure.MeasureError) as error:

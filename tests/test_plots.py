@@ -181,7 +181,7 @@ def test_split_ramps_one_way_fails():
 
 # ---- command line ----
 
-@pytest.mark.parametrize("plot", ["load-step", "bod"])
+@pytest.mark.parametrize("plot", ["load-step", "bod", "noise"])
 def test_cli_missing_run_fails(tmp_path, plot):
     print(f"running plot_benches.py {plot} on an empty folder")
     result = subprocess.run([sys.executable, str(SCRIPT), plot, str(tmp_path), str(tmp_path / "out.png")],
@@ -204,3 +204,44 @@ def test_cli_bod_known_run(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     assert (tmp_path / "bod.png").stat().st_size > 1000
+
+
+def noise_run(folder, code, floor_nv, printed_1k=None):
+    """A made-up noise run: 1/f below 10 kHz on a flat floor, 20 points a decade."""
+    folder.mkdir()
+    write(folder / "run.sp", f"* run at tt, 3.3 V, 27 C\n.param code=0\n.param code={code}\n")
+    write(folder / "cells.spice", "* The cells of bench noise\n* ancrel_core, extracted by Magic\n")
+    freqs = [10 * 10 ** (k / 20) for k in range(101)]
+    powers = [(floor_nv * 1e-9) ** 2 * (1 + 1e4 / f) for f in freqs]
+    write(folder / "noise_density.txt", " frequency onoise_spectrum\n"
+          + "".join(f" {f:.15e} {p:.15e}\n" for f, p in zip(freqs, powers)))
+    at_1k = floor_nv * 11 ** 0.5 if printed_1k is None else printed_1k
+    write(folder / "run.log", f"vn_1k_nv = {at_1k:.10e}\nvn_100k_nv = {floor_nv * 1.1 ** 0.5:.10e}\n"
+          f"vref_gain_1k = 1.0\nvn_int_uv = {floor_nv * 1e-3:.10e}\n")
+    return folder
+
+
+def test_cli_noise_known_runs(tmp_path):
+    print("running plot_benches.py noise on two made-up runs")
+    runs = [noise_run(tmp_path / "typ_code_0", 0, 50.0), noise_run(tmp_path / "typ_code_15", 15, 300.0)]
+    result = subprocess.run([sys.executable, str(SCRIPT), "noise", *map(str, runs), str(tmp_path / "noise.png")],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert (tmp_path / "noise.png").stat().st_size > 1000
+
+
+@pytest.mark.parametrize("printed_1k", [50.0 * 11 ** 0.5 * 2, 50.0 * 11 ** 0.5 / 2, 50.0])
+def test_noise_printed_density_must_match_the_file(tmp_path, printed_1k):
+    run = noise_run(tmp_path / "typ_code_0", 0, 50.0, printed_1k)
+    with pytest.raises(plot_benches.PlotError, match="the run printed vn_1k_nv"):
+        plot_benches.plot_noise([run], tmp_path / "noise.png")
+    assert not (tmp_path / "noise.png").exists()
+
+
+def test_noise_negative_power_fails(tmp_path):
+    run = noise_run(tmp_path / "typ_code_0", 0, 50.0)
+    text = (run / "noise_density.txt").read_text().splitlines()
+    text[5] = text[5].rsplit(" ", 1)[0] + " -1e-15"
+    write(run / "noise_density.txt", "\n".join(text) + "\n")
+    with pytest.raises(plot_benches.PlotError, match="negative noise power"):
+        plot_benches.plot_noise([run], tmp_path / "noise.png")

@@ -8,7 +8,7 @@ through 1 kohm or through the sequencer's kit buffers, and the output loaded by 
 beside a PWL current load with 10 ns edges. The drawn core is simulated from its extracted
 netlist (capacitance only); the other blocks are schematics with estimated wire loads.
 
-The benches that run the macro without its sequencer (loop_ac, load_step, iq, code_step, psrr,
+The benches that run the macro without its sequencer (loop_ac, load_step, iq, code_step, psrr, noise,
 and trim_dc and trim_hold through `tb/trim_macro.sp`) include `tb/inc/macro_dc.inc`: the deck sets the parameters code (0..15),
 trim (0..63), cal (0/1) and iload, and the fragment drives the pins from VDDL-level sources (trim,
 cal) and VDDH-level sources (VSEL) through 1 kohm, as the sequencer's buffers and a user's code
@@ -54,9 +54,37 @@ and sets the code, the trim code, cal and the load from parameters.
 | code_step | code 0 to 15 at 2 us, no load | settle_ns (into 10 mV) |
 | iq | code 15, no load, VDDH current averaged from 10 to 20 us of a transient | ivddh_ua |
 | psrr | code 8, 1 V AC on the VDDH source | psrr_db at 1 MHz |
+| noise | `{code}`, no load: one .noise at VOUT from 10 Hz to 1 MHz, 20 points a decade, every device's contribution kept; VREF's source and its 1 kohm are noiseless. `tb/noise_parts.py` then reads the contributions and the run's own listing | vn_int_uv (10 Hz to 1 MHz), vn_1k_nv, vn_100k_nv, vref_gain_1k (VOUT over VREF at 1 kHz); rhigh_share (the rhigh devices' share of the output noise power), negative_share; the largest contributors by block and device in post.log |
 | gain_parts | code 15, no load, cal = 0, trim 32, one .op; each rhigh device's current is read from its flow vector | gain_err_pct (the Rfix drop against 1.5 V), rfix_rset_pct, ugen_vos_pct, copy_pct, dac_pct, parts_sum_pct |
 | cal_trial | `tb/cal_trial.py` finds the closed-loop offset at trim codes 32 and 33 (code 0, no load) and its slope in the pair's delvto, plants the offset halfway between their balances, and checks in .op (cal = 1) that code 32 settles high and code 33 low in each case: codes 0 and 15 at 0 and 500 uA. A transient then drives trim, cal, VSEL and the load from PWL sources (trim and cal at VDDL level with 2 ns edges, VSEL at VDDH level with 10 ns edges, each through 1 kohm). Each case changes with the loop closed for 0.5 us; a setter trial opens the loop for 1 us at code 45, which drives VOUT to the low rail; then code 32 gets one trial (from the low rail) and code 33 two (from the high rail that code 32 left, then from the low rail, whence the loop recloses through its slew). Each trial is timed as the sequencer times it: 10 cycles closed, 32 open, cmp_l read 30 cycles after cal rises. At most 10 ns a time step | wrong_decisions (cmp_l on the wrong side of VDDL/2, or within a quarter of VDDL of it), decisions (12), offset_mv, lsb_mv |
 | fb_node | codes 0 and 15, no load; fb and VOUT driven by one 1 MHz source through 1 mF each, and the core's fb_ea reached from fb through a 0 V ammeter | cfb_node_ff (the larger code), cfb_core_ff, and cnode, ccore and cdac at each code |
+
+### Output noise
+
+The noise bench gives the macro's own output noise. VREF's source and its 1 kohm are made
+noiseless (`alter rvref noisy = 0`), so a reference's noise must be added by the user, times
+vref_gain_1k (1 + code / 12 in the loop's band). The other sources keep their real impedances
+(VDDH's 1 ohm, the pins' 1 kohm), which give less than 0.01 % of the output noise power. The deck
+runs with Sparse, because KLU breaks `.noise`, and with `sqrnoise`, so that every contribution is
+a power that can be summed and a negative one shows. 20 points a decade give the integral within
+0.03 % of 100 points a decade at typ (codes 0 and 15); the densities at 1 kHz and 100 kHz are
+grid points and do not move.
+
+`tb/noise_parts.py` reads the integrated contributions (ngspice's noise2 plot, written as an ASCII
+raw file) and adds each device's sources. A device's own total vector is not used, because for
+the kit's Verilog-A devices ngspice writes a total that is not the sum of its sources (Rfix's
+reads twice its sources' sum). The sources of every device must add up to ngspice's output
+total within 1 ppm, and the negative ones may not exceed 1 % of it (a fully-on hv switch can
+give negative thermal noise); otherwise the script exits 1, which voids the run. It also exits 1
+if the rhigh devices give no noise, and prints rhigh_share otherwise.
+
+Each device is named from the run's own listing (`run.sp` and the `cells.spice` that it
+includes), so that a schematic and an extracted block are named alike. The block is the macro's
+instance (ugen, dac, core, bod, ls). Inside a schematic block the next instance is the part
+(core/ea, core/trim); inside an extracted block the prefix of the device's nets is (xea_gp gives
+core/ea), and a device on the block's own nets only (the ea's folding sinks on tp and tn) stays
+"core". Devices alike in block, type, size and nets are merged, so the six extracted fingers of
+an input device show as one line with x6.
 
 ### Operating points from a stored solution
 

@@ -739,3 +739,34 @@ a trial until attempt 4.
   sequencer's timing unchanged: 0 to 2 LSB off, 2 LSB in 5 of 12 runs, now on the low side as
   often as the high (typ code 0: found 14 against 16 in two samples); VOUT's error after it 0.21
   to 8.03 mV. cal_timed_code stays pending.
+
+## Stage 5: output noise (issue 13, part 3)
+
+- **The noise analysis ran nothing.** VREF's bench source is DC only, so ngspice stopped with
+  "Noise input source vref_src has no AC value". Fix: `alter vref_src ac = 1` in the deck's
+  control block, which leaves the shared fragment `tb/inc/macro_dc.inc` alone.
+- **`save v(vout)` left .noise without data** ("no data saved for Noise analysis"). Fix: no save
+  line in the noise deck.
+- **`meas` does not read a noise plot** ("measure limited to tran, dc, sp, or ac analysis"). Fix:
+  1 kHz and 100 kHz are points of the grid (10 Hz start, 20 points a decade) and are read by index.
+- **`print all` of the noise2 plot made every device's integral a figure** (86 names on the first
+  run). Fix: the plot is written as an ASCII raw file and `tb/noise_parts.py` reads it.
+- **ngspice's per-device total is wrong for the kit's Verilog-A devices.** At typ code 0, Rfix's
+  own vector read 2.893e-9 V² against 1.477e-9 V² for the sum of its sources, and the devices'
+  totals added up to 4.46e-9 V² against ngspice's output total of 2.600e-9 V². The sources alone
+  add up to the output total to 14 digits. Fix: the script sums each device's sources and checks
+  that they add up to the output total.
+- **The extracted core's Rfloat resistors (1e15 ohm on floating nets) broke the naming**, as they
+  sit in the listed cell and not in a kit device. Fix: a primitive element of a listed cell is
+  named as such.
+- **The rows missed at code 15 (reported, stretch).** At typ, code 15 gives 213.2 uV rms (10 Hz to
+  1 MHz), 620.7 nV/sqrt(Hz) at 1 kHz and 316.2 at 100 kHz, and slow gives 238.9, 702.5 and 369.0
+  (signoff sim of noise, schematic blocks with the extracted core). Code 0 meets all three
+  (51.0 uV, 223.6 and 50.3 at typ). The cause is the unit current's noise, which the DAC
+  multiplies by code x Rfix: at typ code 15 the generator gives 51 % of the output noise power
+  (its master unit XP0 21 %, the four idac units 24 %, the twelve Rset units 5 %) and the DAC 46 %
+  (its four reference units 27 %, the fifteen sinks about 16 %, Rfix 3 %). At code 0, Rfix's
+  thermal noise gives 57 % and the ea's input stage most of the rest. Not fixed in this stage.
+  Next: filter the unit current's noise at the DAC, for example a resistor in the gate line m with
+  a capacitor to VSS, weighed against the DAC's recovery after calibration (a larger gate area on
+  m already gave a 2 us tail) and against code_step.
