@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from measure import MeasureError, worst_abs_error
-from spice_deck import BenchError, read_figures
+from spice_deck import BenchError, read_figures, signoff_env
 from warm_op import WarmOps
 
 CODES = range(16)
@@ -49,33 +49,42 @@ def every_code(ops, trim, vdd):
     return [first] + middle + [last]
 
 
-def searched_levels(ops, run_dir, vdd):
+def searched_levels(ops, run_dir, vdd, keep=None):
     """The search, then every code at both loads with the found trim; writes levels.txt (index
-    measured ideal) and returns the found trim and the levels in index order (2 code + load)."""
+    measured ideal) and returns the found trim and the levels in index order (2 code + load).
+    keep, a list, gets the solved points of codes 0 and 15 (each at both loads)."""
     found = settled_search(ops)
-    measured = [point["v(vout)"] for points in every_code(ops, found, vdd) for point in points]
+    solved = every_code(ops, found, vdd)
+    if keep is not None:
+        keep += [solved[0], solved[-1]]
+    measured = [point["v(vout)"] for points in solved for point in points]
     rows = ["index measured ideal"] + [f"{k} {m:.10g} {ideal(k // 2):.10g}" for k, m in enumerate(measured)]
     (Path(run_dir) / "levels.txt").write_text("\n".join(rows) + "\n")
     return found, measured
 
 
-def trim_dc(ops, run_dir, vdd):
-    """Offset and span at code 0, the search, every code at both loads (levels.txt)."""
+def trim_dc(ops, run_dir, vdd, hold=False):
+    """Offset and span at code 0, the search, every code at both loads (levels.txt); with hold,
+    the found trim held at both ends of the temperature range and moved by 2 LSB either way, from
+    the same search and the same points of codes 0 and 15."""
     mid, low, high = (points[0] for points in ops.solve("span", [case(), case(trim=0), case(trim=63)]))
     side_a = (low["v(vout)"] - mid["v(vout)"]) * 1e3
     side_b = (mid["v(vout)"] - high["v(vout)"]) * 1e3
-    found, measured = searched_levels(ops, run_dir, vdd)
+    held = []
+    found, measured = searched_levels(ops, run_dir, vdd, keep=held)
     worst, at = worst_abs_error(measured, [ideal(index // 2) for index in range(len(measured))])
-    return {"offset_untrimmed_mv": (mid["v(vout)"] - 1.2) * 1e3, "trim_span_mv": min(side_a, side_b),
-            "side_a": side_a, "side_b": side_b, "trim_found": found, "err_abs_mv": worst * 1e3, "err_abs_at": at}
+    figures = {"offset_untrimmed_mv": (mid["v(vout)"] - 1.2) * 1e3, "trim_span_mv": min(side_a, side_b),
+               "side_a": side_a, "side_b": side_b, "trim_found": found, "err_abs_mv": worst * 1e3, "err_abs_at": at}
+    if hold:
+        figures.update(held_and_moved(ops, found, held))
+    return figures
 
 
-def trim_hold(ops):
-    """The search, then codes 0 and 15 at both loads with the found trim held at -40 C and 85 C (a
-    temperature sweep from 27 C in two steps each, from the 27 C point), and with it moved by -2
-    and +2 LSB (code 15 from code 0 at the same trim, less the nodes that the code moves)."""
-    found = settled_search(ops)
-    held = ops.solve("held", [case(code, found) for code in (0, 15)], LOAD_SWEEP)
+def held_and_moved(ops, found, held):
+    """Codes 0 and 15 at both loads (held: their points at 27 C with the found trim) with the found
+    trim held at -40 C and 85 C (a temperature sweep from 27 C in two steps each, from the 27 C
+    point), and with it moved by -2 and +2 LSB (code 15 from code 0 at the same trim, less the
+    nodes that the code moves)."""
     code_nodes = ops.moved(held[0][0], held[1][0])
     err_tdrift = 0.0
     for code, points in zip((0, 15), held):
@@ -93,20 +102,15 @@ def trim_hold(ops):
                           base=points[0], leave_out=code_nodes)
     err_pm2 = max(abs(point["v(vout)"] - ideal(code))
                   for code, points in zip((0, 0, 15, 15), runs) for point in points)
-    return {"found": found, "err_pm2_mv": err_pm2 * 1e3, "err_tdrift_mv": err_tdrift * 1e3}
+    return {"err_pm2_mv": err_pm2 * 1e3, "err_tdrift_mv": err_tdrift * 1e3}
 
 
-def main(mode):
+def main(hold_corner=None):
     try:
-        run_dir = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except KeyError as error:
-        print(f"trim_search: needs SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST: {error}", file=sys.stderr)
-        return 1
-    try:
+        run_dir, header, netlist = signoff_env("trim_search")
         ops = WarmOps("trim_macro.sp", run_dir, header, netlist)
         vdd = float(os.environ["SIGNOFF_VDD"])
-        figures = trim_dc(ops, run_dir, vdd) if mode == "dc" else trim_hold(ops)
+        figures = trim_dc(ops, run_dir, vdd, hold=os.environ["SIGNOFF_CORNER"] == hold_corner)
     except (BenchError, MeasureError, OSError, KeyError, ValueError) as error:
         print(f"trim_search: {error}", file=sys.stderr)
         return 1
@@ -117,7 +121,8 @@ def main(mode):
 
 
 if __name__ == "__main__":
-    if sys.argv[1:] not in (["dc"], ["hold"]):
-        print("usage: trim_search.py dc|hold", file=sys.stderr)
+    args = sys.argv[1:]
+    if not (args == ["dc"] or (len(args) == 3 and args[:2] == ["dc", "--hold-at"])):
+        print("usage: trim_search.py dc [--hold-at CORNER]", file=sys.stderr)
         sys.exit(2)
-    sys.exit(main(sys.argv[1]))
+    sys.exit(main(args[2] if len(args) == 3 else None))
