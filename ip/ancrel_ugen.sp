@@ -114,12 +114,14 @@ XNS vbpc vbn vss vss sg13_hv_nmos w=2u l=8u ng=1    ; its 1 Iu sink, a copy of t
 * OTA drives the follower on. XS4 biases the cascode-bias diode before its own Iu sink runs. Once vs
 * passes the sense device's threshold (0.6 to 0.75 V) XSD pulls su to ground and both turn off; the
 * OTA takes vs to Vref. XSD2 turns the start-up down once the copies themselves run, so without Vref
-* (vs held at 0 V) every copy stays near 0.6 Iu instead of 5 Iu (F5). No capacitor holds state:
-* after a dip su returns at once (R7).
+* (vs held at 0 V) every copy stays near 0.45 to 0.55 uA instead of 5 Iu (F5). That level is kept
+* well below Iu (about 0.7 uA at slow): when a late Vref arrives, the follower draws the current that
+* charges Rset's capacitance from nd, and from 0.59 uA this took the copies 9 % above Iu for 10 us.
+* No capacitor holds state: after a dip su returns at once (R7).
 XSP su vss vddh vddh sg13_hv_pmos w=0.5u l=100u ng=1 ; weak pull-up, 0.2 to 0.5 uA over corners
 XSC su su vss vss sg13_hv_nmos w=1u l=10u ng=1       ; clamp diode, the start-up current's reference
 XSD su vs vss vss sg13_hv_nmos w=1u l=2u ng=1        ; sense: at vs = Vref it sinks >> the pull-up
-XSD2 su vbn vss vss sg13_hv_nmos w=1u l=6u ng=1     ; copy sense, 2/3 the W/L of XNB: copies near 0.6 uA without Vref; l=4u thins the start-up margin
+XSD2 su vbn vss vss sg13_hv_nmos w=1u l=4.5u ng=1   ; copy sense, 0.89 the W/L of XNB: copies near 0.45 uA at slow without Vref
 XS3 nd su vss vss sg13_hv_nmos w=10u l=10u ng=1      ; 10x XSC: about 3 uA from nd, bounded
 XS4 vbpc su vss vss sg13_hv_nmos w=2u l=10u ng=1     ; 2x XSC: biases the cascode-bias diode XPB
 .ends ancrel_ugen
