@@ -739,3 +739,68 @@ a trial until attempt 4.
   sequencer's timing unchanged: 0 to 2 LSB off, 2 LSB in 5 of 12 runs, now on the low side as
   often as the high (typ code 0: found 14 against 16 in two samples); VOUT's error after it 0.21
   to 8.03 mV. cal_timed_code stays pending.
+
+## Stage 5: the generator's hand-over after a late VREF
+
+Scratch figures come from ngspice on a copy of a bench's deck with the generator's schematic
+changed: the generator alone, loaded as in ugen_start, with VREF stepping from 0 V to 1.2 V at 30 us
+as in vref_absent ("alone"); copies of the ugen_ac and ugen_start decks; and a copy of the
+vref_absent run deck at slow with VREF 30 us late ("bench copy", schematic blocks with the
+extracted core), which also saved the generator's nodes.
+
+- **Why the copies rise 9 % above Iu at slow.** Alone at slow, the copies wait at 0.591 uA while
+  VREF is absent. Once it arrives the OTA slews ng (its tail is a copy) and vs rises at 0.32 V/us
+  from 33 to 37 us. At 36.5 us the follower carries 0.96 uA while vs/Rset is 0.66 uA: about 0.3 uA
+  charges Rset's capacitance to ground. The follower draws that current from nd, and the master
+  unit, behind nd's large gate load, lags it, so nd falls 18 mV below its settled level. The
+  copies peak at 0.760 uA at 37.0 us against 0.697 uA (9.1 %) while vs overshoots Vref by only
+  0.15 %, then return with nd's time constant of about 4 us. At typ and fast the copies wait at
+  0.64 and 0.46 of Iu, so nd must move farther and the extra charge is spent in the rise (0.002 %
+  over). In the bench copy the unmended design peaks twice: 2.857 V at 32.68 us (the DAC's
+  recovery, with the copies still at 0.593 uA) and 2.814 V at 38.16 us (this rise).
+- **Attempt 1, the compensation capacitor doubled to 3 pF (not kept): 2.857 V.** A slower slew
+  halves the charging current. Alone at slow the overshoot fell to 0.32 % (2.0 % at 2.5 pF), and
+  in the bench copy VOUT stayed at or below 2.709 V after 35 us, but the DAC's first peak was
+  unchanged (2.857 V), since the copies still waited at 0.591 uA. The phase margin rose to 75.4
+  and 72.6 degrees at typ and fast; ugen_start at typ with a 10 us ramp settled to 0.24 % against
+  0.03 %, because the start-up slews the larger capacitor too. Besides the missed row, the
+  capacitor needs 1,000 um2 more.
+- **Attempt 2, 0.4 pF of the compensation capacitor from ng to nd (not kept): 2.886 V.** The other
+  1.1 pF stayed on VSS, so the area did not change. The OTA's slew current then returns to nd what
+  the follower draws for Rset. Alone at slow the overshoot was 0.0004 %, the phase margin 66.7,
+  64.1 and 59.8 degrees at slow, typ and fast (67.2, 64.6 and 60.5 before), and ugen_start 0.17 %
+  at worst (fast, 10 us ramp). In the bench copy the second peak was gone (VOUT at most 2.699 V
+  after 35 us), but the first one rose to 2.886 V. With VREF at 0 V the OTA leaves ng floating,
+  and nd's rise with VDDH coupled it up through the new capacitor to 0.54, 0.65 and 0.72 V at
+  slow, typ and fast. The generator then started its rise earlier (0.641 uA at the first peak),
+  and at fast the follower conducted while VREF was absent (vs 0.19 V, copies 0.74 uA). A gate
+  that coupling sets while VREF is absent is not acceptable, besides the missed row.
+- **Attempt 3, the copies wait lower without VREF (kept): 2.697 V.** The copy sense XSD2 went from
+  l = 6 um to 4.5 um. A sweep alone at slow (l = 6, 5.5, 5, 4.5 and 4 um) gave waiting currents
+  of 0.591, 0.544, 0.496, 0.447 and 0.398 uA and overshoots of 9.1, 3.7, 0.0006, 0.004 and
+  0.010 %. In the bench copy, l = 5 um gave 2.699 V (first peak 2.580 V), l = 4.5 um 2.697 V (first
+  peak 2.438 V) and l = 4 um 2.694 V (first peak 2.293 V): the highest VOUT is now the settled
+  value at the end of the window, reached from below. The DAC's first peak follows the copies'
+  current when VREF arrives (about 2.9 V per uA at slow, so 2.725 V near 0.545 uA), and the
+  generator's own overshoot starts between 0.50 and 0.54 uA. l = 4.5 um leaves about 18 % between
+  the waiting current at slow and both thresholds, for XSD2's mismatch against XNB, and keeps the
+  start-up fast. signoff sim at each corner without mismatch, against the same runs of the
+  commit before (dc49b19) where the last column gives them:
+
+  | figure | slow | typ | fast | before |
+  |---|---|---|---|---|
+  | vref_late_vout (V) | 2.697 | 2.696 | 2.699 | 2.857 at slow |
+  | vref_late_pgood_time (us) | 56.61 | 56.72 | 59.82 | 56.41 at slow |
+  | iu_without_vref (uA) | 0.447 | 0.497 | 0.551 | 0.591 at slow |
+  | vout_without_vref (V) | 1.643 | 1.510 | 1.478 | |
+  | ugen_startup, worse ramp (%) | 0.080 | 0.104 | 0.081 | 0.079, 0.029, 0.062 |
+  | ugen_pm (deg) | 67.22 | 64.62 | 60.48 | 67.22, 64.62, 60.48 |
+
+  The typ and fast figures before are from scratch copies of the ugen_start deck. make modes on
+  commit e9a6eb5 had vref_late_vout at 2.698 and 2.699 V at typ and fast, and the whole run of
+  d02d1b4 had iu_without_vref at 0.710 uA at fast and vout_without_vref at 1.948 V at slow. With VREF at 0.6 V until it
+  arrives late, VOUT peaked at 2.698 V at slow (2.819 V before). The settled generator did not
+  move: ugen_ac's Iu and copy ratios are unchanged at every corner, trim_dc at typ gave the same
+  figures as the commit before (vout_error 0.851 mV), and iq was 291.4 uA at typ. power_up at typ
+  gave PGOOD at 65.41 us and the start settled at 56.15 us, 0.2 us later than in the whole run of
+  d02d1b4, with regulation, recovery_time, pgood_drop and vref_at_cal_exit unchanged.
