@@ -29,16 +29,20 @@ build/ancrel_seq_bias20.vvp: rtl/ancrel_seq.sv
 
 rtl: build/ancrel_seq.vvp build/seq_random.vvp build/ancrel_seq_bias20.vvp
 
-# the drawn core (GDS built here, never committed) and its picture
+# the drawn core and reference (GDS built here, never committed) and their pictures
 KLAYOUT_ENV := KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout
 
 # The kit's PCell library writes its preprocessed code into TMPDIR and deletes it: a folder of
 # this tree's own keeps builds in other copies (signoff's faults build at the same time) apart.
-build/layout/ancrel_core.gds: layout/ancrel_core.py ip/ancrel_ea.sp ip/ancrel_trim.sp ip/ancrel_core.sp
+build/layout/ancrel_core.gds: layout/ancrel_core.py layout/kit.py ip/ancrel_ea.sp ip/ancrel_trim.sp ip/ancrel_core.sp
 	@mkdir -p build/layout/tmp
 	TMPDIR=$(abspath build/layout/tmp) $(KLAYOUT_ENV) klayout -zz -r layout/ancrel_core.py -rd out=$@
 
-layout: build/layout/ancrel_core.gds
+build/layout/ancrel_ref.gds: layout/ancrel_ref.py layout/kit.py ip/ancrel_ugen.sp ip/ancrel_fbdac.sp ip/ancrel_ref.sp
+	@mkdir -p build/layout/tmp
+	TMPDIR=$(abspath build/layout/tmp) $(KLAYOUT_ENV) klayout -zz -r layout/ancrel_ref.py -rd out=$@
+
+layout: build/layout/ancrel_core.gds build/layout/ancrel_ref.gds
 
 doc/core_layout.png: build/layout/ancrel_core.gds layout/plot_core.py
 	klayout -zz -r layout/plot_core.py -rd gds=$< -rd png=$@

@@ -8,7 +8,6 @@ XRF out fb vss rhigh w=4.24u l=305.8u               ; Rfix: the Rset unit, 100 k
 * Cff: 26u x 26u = 676 um2 at 1.5 fF/um2 = 1.0 pF; top plate (PLUS) on fb, the bottom plate with its
 * larger substrate capacitance on out, which the ea drives.
 XCF fb out cap_cmim w=26u l=26u                     ; Cff, 1.0 pF, Rfix * Cff = 100 ns
-XCW1 fb vss cparasitic c=20f                        ; wire load estimate: fb route to the ea input
 
 * ---- Reference and cascode bias
 * Unit: w=4u l=40u (160 um2), Vov about 0.45 V at 1 uA: sigma(dVt) 0.55 mV * gm/Id 4.4 /V = 0.24 %,
@@ -25,8 +24,6 @@ XMR1 xr1 m vss vss sg13_hv_nmos w=4u l=40u ng=1     ; reference unit 1
 XMR2 xr2 m vss vss sg13_hv_nmos w=4u l=40u ng=1     ; reference unit 2
 XMR3 xr3 m vss vss sg13_hv_nmos w=4u l=40u ng=1     ; reference unit 3
 XMR4 xr4 m vss vss sg13_hv_nmos w=4u l=40u ng=1     ; reference unit 4
-XCW2 m vss cparasitic c=20f                         ; wire load estimate: unit gate line along 19 units
-XCW3 iref vss cparasitic c=20f                      ; wire load estimate: cascode gate line
 
 * ---- Sinks: unit w=4u l=40u, cascode w=4u l=2u (near weak inversion at 1 uA, Vdsat about 0.1 V;
 * the long L gives a high output resistance), one cascode per unit so each runs at the unit density.

@@ -34,7 +34,6 @@ XR9 r8 r9 vss rhigh w=4.24u l=305.8u                ; Rset unit 9
 XR10 r9 r10 vss rhigh w=4.24u l=305.8u              ; Rset unit 10
 XR11 r10 r11 vss rhigh w=4.24u l=305.8u             ; Rset unit 11
 XR12 r11 vss vss rhigh w=4.24u l=305.8u             ; Rset unit 12, to ground
-XCW1 vs vss cparasitic c=20f                        ; wire load estimate: Rset array to OTA and follower
 
 * ---- PMOS units: W/L 1/4, Vov about 0.55 V at 1 uA, gm/Id about 3.5 /V, so
 *      sigma = sqrt((4.5 mV um * 3.5/V)^2 + (0.4 %um)^2) / sqrt(W L).
@@ -47,8 +46,6 @@ XCW1 vs vss cparasitic c=20f                        ; wire load estimate: Rset a
 * Diode (master), its gate nd from the cascode drain:
 XP0 x0 nd vddh vddh sg13_hv_pmos w=12u l=48u ng=1   ; master unit, carries Iu: precision unit, 576 um2
 XQ0 nd vbpc x0 vddh sg13_hv_pmos w=4u l=1u ng=1     ; master cascode
-XCW2 nd vss cparasitic c=20f                        ; wire load estimate: nd gate line along 22 units
-XCW3 vbpc vss cparasitic c=20f                      ; wire load estimate: cascode gate line
 * idac = 4 Iu: the precision copy (fbdac reference)
 XP1 x1 nd vddh vddh sg13_hv_pmos w=12u l=48u ng=1   ; idac unit 1: precision unit, 576 um2
 XQ1 idac vbpc x1 vddh sg13_hv_pmos w=4u l=1u ng=1   ; idac cascode 1
@@ -58,7 +55,6 @@ XP3 x3 nd vddh vddh sg13_hv_pmos w=12u l=48u ng=1   ; idac unit 3: precision uni
 XQ3 idac vbpc x3 vddh sg13_hv_pmos w=4u l=1u ng=1   ; idac cascode 3
 XP4 x4 nd vddh vddh sg13_hv_pmos w=12u l=48u ng=1   ; idac unit 4: precision unit, 576 um2
 XQ4 idac vbpc x4 vddh sg13_hv_pmos w=4u l=1u ng=1   ; idac cascode 4
-XCW4 idac vss cparasitic c=30f                      ; wire load estimate: route to the fbdac
 * ibea = 10 Iu
 XP5 x5 nd vddh vddh sg13_hv_pmos w=2.9u l=12u ng=1   ; ibea unit 1
 XQ5 ibea vbpc x5 vddh sg13_hv_pmos w=4u l=1u ng=1   ; ibea cascode 1
@@ -80,7 +76,6 @@ XP13 x13 nd vddh vddh sg13_hv_pmos w=2.9u l=12u ng=1 ; ibea unit 9
 XQ13 ibea vbpc x13 vddh sg13_hv_pmos w=4u l=1u ng=1 ; ibea cascode 9
 XP14 x14 nd vddh vddh sg13_hv_pmos w=2.9u l=12u ng=1 ; ibea unit 10
 XQ14 ibea vbpc x14 vddh sg13_hv_pmos w=4u l=1u ng=1 ; ibea cascode 10
-XCW5 ibea vss cparasitic c=30f                      ; wire load estimate: route to the ea
 * ibtrm = 4 Iu
 XP15 x15 nd vddh vddh sg13_hv_pmos w=2.9u l=12u ng=1 ; ibtrm unit 1
 XQ15 ibtrm vbpc x15 vddh sg13_hv_pmos w=4u l=1u ng=1 ; ibtrm cascode 1
@@ -90,13 +85,11 @@ XP17 x17 nd vddh vddh sg13_hv_pmos w=2.9u l=12u ng=1 ; ibtrm unit 3
 XQ17 ibtrm vbpc x17 vddh sg13_hv_pmos w=4u l=1u ng=1 ; ibtrm cascode 3
 XP18 x18 nd vddh vddh sg13_hv_pmos w=2.9u l=12u ng=1 ; ibtrm unit 4
 XQ18 ibtrm vbpc x18 vddh sg13_hv_pmos w=4u l=1u ng=1 ; ibtrm cascode 4
-XCW6 ibtrm vss cparasitic c=30f                     ; wire load estimate: route to the trim DAC
 * ibbod = 2 Iu
 XP19 x19 nd vddh vddh sg13_hv_pmos w=2.9u l=12u ng=1 ; ibbod unit 1
 XQ19 ibbod vbpc x19 vddh sg13_hv_pmos w=4u l=1u ng=1 ; ibbod cascode 1
 XP20 x20 nd vddh vddh sg13_hv_pmos w=2.9u l=12u ng=1 ; ibbod unit 2
 XQ20 ibbod vbpc x20 vddh sg13_hv_pmos w=4u l=1u ng=1 ; ibbod cascode 2
-XCW7 ibbod vss cparasitic c=30f                     ; wire load estimate: route to the bod
 * Internal bias copy: 1 Iu into the NMOS diode vbn (OTA tail and cascode-bias sink)
 XP21 x21 nd vddh vddh sg13_hv_pmos w=2.9u l=12u ng=1  ; bias unit: Iu into the vbn diode
 XQ21 vbn vbpc x21 vddh sg13_hv_pmos w=4u l=1u ng=1  ; bias cascode

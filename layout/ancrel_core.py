@@ -1,84 +1,19 @@
 # ANCREL core layout
 import os
-import re
+import sys
 
 import pya
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from kit import ROOT, Kit, flatten  # noqa: E402
+
 OUT = globals().get("out") or os.path.join(ROOT, "build/layout/ancrel_core.gds")
 PORTS = "vddh vss inp fb out cal calb cca ccb t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 ibea ibtrm".split()
 POWER = {"vddh", "vss", "out"}
 
-# layers (GDS number, datatype)
-L = {name: (num, dt) for name, num, dt in [
-    ("activ", 1, 0), ("poly", 5, 0), ("cont", 6, 0), ("m1", 8, 0), ("m2", 10, 0), ("v1", 19, 0), ("v2", 29, 0), ("m3", 30, 0), ("nwell", 31, 0), ("tgo", 44, 0), ("v3", 49, 0), ("m4", 50, 0),
-    ("m4pin", 50, 2), ("m4txt", 50, 25), ("v4", 66, 0), ("m5", 67, 0), ("tv1", 125, 0), ("tm1", 126, 0)]}
-
-
-# ---- read the schematic: ea and trim devices on the core's nets
-def subckts(path):
-    found, name = {}, None
-    text = re.sub(r"\n\+", " ", open(os.path.join(ROOT, path)).read())
-    for line in text.splitlines():
-        words = line.split("$")[0].split(";")[0].split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt":
-            name, found[words[1]] = words[1], {"ports": words[2:], "devices": {}}
-        elif words[0].lower() == ".ends":
-            name = None
-        elif name and words[0][0] in "Xx":
-            plain = [w for w in words[1:] if "=" not in w]
-            values = dict(w.split("=", 1) for w in words[1:] if "=" in w)
-            found[name]["devices"][words[0]] = (plain[:-1], plain[-1], values)
-    return found
-
-
-def um(value):
-    return float(value.rstrip("u"))
-
-
-cells = {**subckts("ip/ancrel_ea.sp"), **subckts("ip/ancrel_trim.sp"), **subckts("ip/ancrel_core.sp")}
-devices = {}
-for inst, (nodes, model, _) in cells["ancrel_core"]["devices"].items():
-    if model not in cells:
-        continue
-    rename = dict(zip(cells[model]["ports"], nodes))
-    for name, (pins, kind, values) in cells[model]["devices"].items():
-        devices[name] = (kind, [rename.get(p, p) for p in pins], values)
-
-# ---- the kit's PCells
-layout = pya.Layout()
-layout.technology_name = "sg13g2"
-layout.dbu = 0.001
-top = layout.create_cell("ancrel_core")
-library = pya.Library.library_by_name("SG13_dev", "sg13g2")
-variants = {}
-
-
-def pcell(name, **params):
-    key = (name, tuple(sorted(params.items())))
-    if key not in variants:
-        pid = library.layout().pcell_id(name)
-        variants[key] = layout.cell(layout.add_pcell_variant(library, pid, params))
-    return variants[key]
-
-
-def shapes_of(cell, layer):
-    boxes, it = [], cell.begin_shapes_rec(layout.layer(*L[layer]))
-    while not it.at_end():
-        if not it.shape().is_text():
-            boxes.append(it.shape().bbox().transformed(it.trans()).to_dtype(layout.dbu))
-        it.next()
-    return boxes
-
-
-def box(layer, x0, y0, x1, y1):
-    top.shapes(layout.layer(*L[layer])).insert(pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-
-
-def fmt(value):
-    return f"{round(value, 3):g}u"
+devices = flatten(["ip/ancrel_ea.sp", "ip/ancrel_trim.sp", "ip/ancrel_core.sp"], "ancrel_core")
+kit = Kit("ancrel_core", devices)
+pcell, box, via, item = kit.pcell, kit.box, kit.via, kit.item
 
 
 # ---- rows: NAME/k is one of k equal pieces of a device, DUMMY a pmos dummy tied to vddh
@@ -124,48 +59,6 @@ for r in range(TRIM_ROWS):
         items += [f"{owner[(r, c)]}/unit" if (r, c) in owner else "GAP", "PTAP"]
     trim_rows.append(("n", items))
 rows = trim_rows + ea_rows
-
-
-# ---- one item: its cell, its terminals (x, y, side, net) in its own frame with Activ's corner at 0,0
-def item(token, tall=1.0):
-    if token in ("PTAP", "NTAP"):
-        cell = pcell("ptap1" if token == "PTAP" else "ntap1", w="1u", l=fmt(tall))
-        active = shapes_of(cell, "activ")[0]
-        return cell, active, [(active.center().x, active.top - 0.5, "up", "vss" if token == "PTAP" else "vddh")]
-    if token == "GAP":  # an empty slot the size of a unit
-        return None, pya.DBox(0, 0, 20.7, 1.5), []
-    if token == "DUMMY":  # the size of a pair finger
-        kind, nodes, w, l, ng = "sg13_hv_pmos", ["vddh"] * 4, 10.0, 0.4, 1
-    else:
-        name, pieces = (token.split("/") + ["1"])[:2]
-        kind, nodes, values = devices[name]
-        m = int(values.get("m", "1"))
-        count = m if pieces == "unit" else int(pieces)
-        total_ng = int(values.get("ng", "1")) * m
-        w, l, ng = um(values["w"]) * m / count, um(values["l"]), max(1, total_ng // count)
-    if kind == "rhigh":
-        cell = pcell("rhigh", w=fmt(w), l=fmt(l))
-        body = shapes_of(cell, "poly")
-        heads = sorted(shapes_of(cell, "m1"), key=lambda b: b.bottom)
-        box_ = pya.DBox(body[0].left, 0, body[0].right, l)
-        return cell, box_, [(heads[0].center().x, heads[0].center().y, "down", nodes[1]),
-                            (heads[-1].center().x, heads[-1].center().y, "up", nodes[0])]
-    cell = pcell("nmosHV" if "nmos" in kind else "pmosHV", w=fmt(w), l=fmt(l), ng=str(ng))
-    active = max(shapes_of(cell, "activ"), key=lambda b: b.area())
-    strips = sorted({(b.left, b.right) for b in shapes_of(cell, "m1") if b.height() > w * 0.9 / ng})
-    gates = sorted({(b.left, b.right) for b in shapes_of(cell, "poly")})
-    drain, gate, source = nodes[0], nodes[1], nodes[2]
-    terms = [((x0 + x1) / 2, active.top - 0.15, "up", source if i % 2 == 0 else drain) for i, (x0, x1) in enumerate(strips)]
-    gx = (gates[len(gates) // 2][0] + gates[len(gates) // 2][1]) / 2
-    terms.append((gx, -0.38, "down", gate))
-    # gate bar below Activ: contacts 0.3 um off it (Cnt.e), Metal1 0.2 um below the strips (M1.b)
-    extra = [("poly", gates[0][0], -0.53, gates[-1][1], -0.17),
-             ("m1", min(gates[0][0], (gates[0][0] + gates[0][1]) / 2 - 0.18), -0.56,
-              max(gates[-1][1], (gates[-1][0] + gates[-1][1]) / 2 + 0.18), -0.20)]
-    for x0, x1 in gates:
-        c = (x0 + x1) / 2
-        extra.append(("cont", c - 0.08, -0.46, c + 0.08, -0.30))
-    return cell, active, terms + [("shape", extra)]
 
 
 # ---- nets: quiet ones (supplies, biases, static logic) between the sensitive ones
@@ -223,7 +116,7 @@ for kind, tokens, built, width in built_rows:
     for token, cell, active, ts in built:
         dx, dy = x - active.left, row_y - active.bottom
         if cell is not None:
-            top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(dx, dy)))
+            kit.place(cell, dx, dy)
         for term in ts:
             if term[0] == "shape":
                 for layer, a, b, c, d in term[1]:
@@ -252,7 +145,7 @@ for kind, tokens, built, width in built_rows:
 cap = pcell("cmim", w="33.7u", l="33.7u")
 caps = [("ccp", 30.0, row_ys[1]), ("ccn", 30.0, row_ys[1] + 42.0)]
 for bottom_net, cx, cy in caps:
-    top.insert(pya.DCellInstArray(cap.cell_index(), pya.DTrans(cx, cy)))
+    kit.place(cap, cx, cy)
 
 # ---- spine: one Metal4 column per net, right of the rows
 def track_ys(ch):
@@ -270,13 +163,6 @@ for net in spine_nets:
     w = 2.0 if net in POWER else 0.3
     spine_x[net], xx, last = xx + w / 2, xx + w, net
 spine_right = xx
-
-
-def via(layer, x, y, n=1):
-    for i in range(n):
-        for j in range(n):
-            cx, cy = x + (i - (n - 1) / 2) * 0.5, y + (j - (n - 1) / 2) * 0.5
-            box(layer, cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095)
 
 
 # ---- tracks: one Metal3 track per net in each channel, Metal2 straps from the pads
@@ -330,29 +216,11 @@ for net in spine_nets:
     high = label_y + 1.0 if net in PORTS else max(spans[net]) + margin
     box("m4", spine_x[net] - w / 2, low, spine_x[net] + w / 2, high)
     if net in PORTS:
-        box("m4pin", spine_x[net] - w / 2, label_y, spine_x[net] + w / 2, label_y + 1.0)
-        top.shapes(layout.layer(*L["m4txt"])).insert(pya.DText(net, spine_x[net], label_y + 0.5))
+        kit.pin(net, spine_x[net] - w / 2, label_y, spine_x[net] + w / 2, label_y + 1.0)
 
 # ---- substrate-tie guard ring on Metal1, tied to vss at the vss column
 inner = pya.DBox(-3.0, -1.0, spine_right + 1.0, label_y + 2.0)
-ring = 1.0
-bars = [(inner.left - ring, inner.bottom - ring, inner.right + ring, inner.bottom),
-        (inner.left - ring, inner.top, inner.right + ring, inner.top + ring),
-        (inner.left - ring, inner.bottom, inner.left, inner.top),
-        (inner.right, inner.bottom, inner.right + ring, inner.top)]
-for x0, y0, x1, y1 in bars:
-    tap = pcell("ptap1", w=fmt(x1 - x0), l=fmt(y1 - y0))
-    top.insert(pya.DCellInstArray(tap.cell_index(), pya.DTrans(x0, y0)))
-    box("m1", x0, y0, x1, y1)
 vx = spine_x["vss"]
-box("m4", vx - 1.0, label_y + 1.0, vx + 1.0, inner.top + ring)
-for layer in ("m2", "m3"):
-    box(layer, vx - 1.0, inner.top + 0.1, vx + 1.0, inner.top + ring - 0.1)
-for layer in ("v1", "v2", "v3"):
-    for i in range(3):
-        via(layer, vx - 0.5 + i * 0.5, inner.top + ring / 2)
-
-os.makedirs(os.path.dirname(OUT), exist_ok=True)
-layout.write(OUT)
-bbox = top.dbbox()
-print(f"ancrel_core: {bbox.width():.1f} x {bbox.height():.1f} um = {bbox.area():.0f} um2, written to {OUT}")
+box("m4", vx - 1.0, label_y + 1.0, vx + 1.0, inner.top + 1.0)
+kit.guard_ring(inner, vx, sides="bottom top left right")
+kit.write(OUT)
