@@ -19,6 +19,7 @@ for name, (kind, _, _) in devices.items():
     if kind not in DRAWN:
         raise RuntimeError(f"ancrel_ref: no way to draw {name} ({kind})")
 kit = Kit("ancrel_ref", devices)
+kit.short_gate_bars = True
 box, via, item = kit.box, kit.via, kit.item
 
 
@@ -69,20 +70,24 @@ pair_a = ["DUMMY=XM1/4", "XM1/4", "XM2/4", "XM2/4", "XM1/4", "DUMMY=XM1/4"]
 pair_b = ["DUMMY=XM1/4", "XM2/4", "XM1/4", "XM1/4", "XM2/4", "DUMMY=XM1/4"]
 precision = [n for n in ("XP1", "XP2", "XP0", "XP3", "XP4") if n in devices]
 copies = sorted((n for n in named(r"XP\d+") if n not in precision), key=lambda n: int(n[2:]))
+# each bias copy with its cascode beside it, the device whose source is its drain
+cascode_of = {}
+for n in copies:
+    drain = devices[n][1][0]
+    cascode_of[n] = [c for c, (k, pins, _) in devices.items() if k == devices[n][0] and pins[2] == drain][:1]
 cascodes = named(r"XCR\d+|XC\d[A-Z]")
 caps = [n for n, (k, _, _) in devices.items() if k == "cap_cmim"]
 
 # ---- every other device in generic rows, in the schematic's order
 placed = set(resistors) | set(named(r"XMR\d+|XM\d[A-Z]")) | {"XM1", "XM2"} | set(precision) | set(copies)
-placed |= set(cascodes) | set(caps)
+placed |= set(cascodes) | set(caps) | {c for pair in cascode_of.values() for c in pair}
 ROW_WIDTH = 230.0
 
 
-def generic(kind):
+def fill(names):
+    """Rows of at most ROW_WIDTH, in the order given."""
     rows, row, width = [], [], 0.0
-    for n, (k, _, _) in devices.items():
-        if n in placed or k != kind:
-            continue
+    for n in names:
         w = item(n)[1].width() + 1.0
         if row and width + w > ROW_WIDTH:
             rows.append(row)
@@ -92,8 +97,13 @@ def generic(kind):
     return rows + ([row] if row else [])
 
 
+def generic(kind):
+    return fill([n for n, (k, _, _) in devices.items() if n not in placed and k == kind])
+
+
+copy_rows = fill([n for c in copies for n in [c] + cascode_of[c]])
 rows = dac_array + [("n", cascodes)] + [("n", r) for r in generic("sg13_hv_nmos")]
-rows += [("n", pair_a), ("n", pair_b), ("p", copies), ("p", precision)]
+rows += [("n", pair_a), ("n", pair_b)] + [("p", r) for r in copy_rows] + [("p", precision)]
 rows += [("p", r) for r in generic("sg13_hv_pmos")]
 rows = [(kind, tokens) for kind, tokens in rows if tokens]
 
@@ -127,7 +137,7 @@ def plan(nets):
 
 
 # ---- resistor column: each unit turned so that it meets its neighbour at the same end
-RGAP = 2.0
+RGAP = 1.0
 column, x, last = [], 0.0, None
 for token in resistors:
     cell, body, terms = item(token)

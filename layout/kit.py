@@ -71,6 +71,7 @@ class Kit:
         self.devices = devices
         self.library = pya.Library.library_by_name("SG13_dev", "sg13g2")
         self.variants = {}
+        self.short_gate_bars = False  # a long single gate contacted at its centre only
 
     # ---- the kit's PCells
     def pcell(self, name, **params):
@@ -143,6 +144,8 @@ class Kit:
         gx = (gates[len(gates) // 2][0] + gates[len(gates) // 2][1]) / 2
         terms.append((gx, -0.38, "down", gate))
         # gate bar below Activ: contacts 0.3 um off it (Cnt.e), Metal1 0.2 um below the strips (M1.b)
+        if self.short_gate_bars and len(gates) == 1 and gates[0][1] - gates[0][0] > 1.0:
+            gates = [(gx - 0.3, gx + 0.3)]
         extra = [("poly", gates[0][0], -0.53, gates[-1][1], -0.17),
                  ("m1", min(gates[0][0], (gates[0][0] + gates[0][1]) / 2 - 0.18), -0.56,
                   max(gates[-1][1], (gates[-1][0] + gates[-1][1]) / 2 + 0.18), -0.20)]
