@@ -47,7 +47,10 @@ layout: build/layout/ancrel_core.gds build/layout/ancrel_ref.gds
 doc/core_layout.png: build/layout/ancrel_core.gds layout/plot_core.py
 	klayout -zz -r layout/plot_core.py -rd gds=$< -rd png=$@
 
-layout-png: doc/core_layout.png
+doc/ref_layout.png: build/layout/ancrel_ref.gds layout/plot_core.py
+	klayout -zz -r layout/plot_core.py -rd gds=$< -rd png=$@ -rd width=800 -rd height=730
+
+layout-png: doc/core_layout.png doc/ref_layout.png
 
 sim: rtl layout
 	signoff sim signoff/ancrel.toml function --corner typ --out build/sim -j 1

@@ -107,6 +107,7 @@ across Rfix and Cff.
 | trim_sweep | the core's trim span, step and polarity over every code | lsb_mv, span_hi_mv, span_lo_mv, step_min_mv, step_max_mv, step_min_lsb (the smallest step over the mean, negative for a reversed polarity) |
 | ls_tb | the shifters' up and down paths, the non-overlap gaps, VDDH or VDDL absent | gap_on_ns, gap_off_ns, forced states |
 | core_trim | the drawn core alone (signoff/ancrel_core.toml), loop closed, trim at 32, 0 and 63 | span_mv |
+| ref_sink | the drawn reference alone (signoff/ancrel_ref.toml) at code 15, out and fb held through 100 ohm and 1 kohm, VREF through 1 kohm, bias outputs into the ea's, trim's and bod's bias diodes | sink_err_pct, isink_ua, iu_ua |
 
 ugen_start judges the generator twice. ugen_startup and ugen_dip compare Iu and idac with their
 own settled values, which shows that the generator has settled but not where. ugen_startup_vref
@@ -117,6 +118,11 @@ that settles at a wrong current, or copies that carry a wrong share of it, fail 
 pass the first two. The planted fault `tests/faults/ugen_copies_halved.patch` adds a second
 master unit, so idac is 2 Iu: at typ ugen_startup read 0 to 0.023 % and ugen_startup_vref 50.0 %
 (signoff sim of ugen_start on a patched copy, schematic).
+
+ref_sink compares the code-15 sink current (the current that the out and fb sources deliver)
+with 15 Iu, where Iu is 1.2 V over a bench copy of Rset (twelve units at the same size). The
+error holds the DAC's ratio and the generator's copy, plus the OTA's offset and the copy of Rset.
+It runs 10 mismatch samples at typ and once at every corner.
 
 trim_sweep runs the extracted core alone, biased by bench copies of Iu, at every corner without
 mismatch. One transient counts the trim bits from 0 to 63 (pulse sources in series with the
@@ -179,7 +185,8 @@ holds the trim code found at 27 C, and records the model's error at every code i
 
 ## Layout rules
 
-`layout/rules.py` measures two of the kit's rules on the core's GDS: every part of an N+ area
+`layout/rules.py` measures two of the kit's rules on the core's and the reference's GDS (benches
+layout_rules and ref_layout_rules): every part of an N+ area
 outside an NWell within 20 um of a contacted substrate tie (LU.b), and the spacing beside wide
 lines on Metal1 to Metal5 and TopMetal2. It prints `lub_violations` and `wide_space_violations`.
 

@@ -739,3 +739,28 @@ a trial until attempt 4.
   sequencer's timing unchanged: 0 to 2 LSB off, 2 LSB in 5 of 12 runs, now on the low side as
   often as the high (typ code 0: found 14 against 16 in two samples); VOUT's error after it 0.21
   to 8.03 mV. cal_timed_code stays pending.
+
+## Stage 5: the reference drawn (ancrel_ref)
+
+- **Contact spacing in the guard ring (Cnt.b, 12 markers).** The kit's ptap1 places its contacts
+  by the bar's length, so at the reference's height the side bars' end contacts came within
+  0.18 um of the bottom bar's. Fix: the side bars' Activ stops 0.5 um short of the other bars
+  (the Metal1 stays whole); the core keeps its ring as it was.
+- **Metal3 area (M3.d, 42 markers).** A track with one terminal next to its column was 0.3 um
+  long. Fix: every track is at least 0.6 um long.
+- **A layout error that built nothing.** The schematic reader stopped on the two XCW1 lines
+  (one in each subcell) with SystemExit, which KLayout ends with status 0 and no GDS. Fix: the
+  reader raises an error, which KLayout reports with status 1.
+- **The rule script refused in the analog configuration.** signoff gives every command bench of
+  an analog configuration a cell, and voids a run that does not read `$SIGNOFF_NETLIST`, so
+  layout/rules.py could not judge the reference there. Fix: its bench (ref_layout_rules), rows
+  and the fault ref_ties_cut are in signoff/ancrel.toml beside the core's; signoff/ancrel_ref.toml
+  has an LVS fault (ref_straps_cut) instead.
+- **The mismatch row ran at typ only.** A row with samples runs only at the typical corner. Fix:
+  a second row on the same figure, ref_sink_corners, without samples at every corner.
+- **Extracted wiring on the gate lines.** With every bias copy's cascode in a row of its own and
+  full-length gate bars, the extraction had 1009 capacitors (4960 fF), with 583 fF on m and
+  515 fF on nd against the 20 fF estimates. Fix: each copy beside its cascode and long single
+  gates contacted at their centre only: 817 capacitors and 4528 fF, m 502 fF (to vss) and nd
+  483 fF (to vddh). Most of what is left grows with gate area (about 0.16 fF/um2 on m), as on
+  the core's ibtrm (977 fF), so it is Magic's reading of the long gates more than wiring.
