@@ -15,9 +15,11 @@ L = {name: (num, dt) for name, num, dt in [
 # ---- read the schematic
 def subckts(path):
     found, name = {}, None
-    text = re.sub(r"\n\+", " ", open(os.path.join(ROOT, path)).read())
+    # end-of-line comments go before continuation lines are joined
+    lines = [line.split("$")[0].split(";")[0] for line in open(os.path.join(ROOT, path)).read().splitlines()]
+    text = re.sub(r"\n\+", " ", "\n".join(lines))
     for line in text.splitlines():
-        words = line.split("$")[0].split(";")[0].split()
+        words = line.split()
         if not words or words[0].startswith("*"):
             continue
         if words[0].lower() == ".subckt":
