@@ -11,10 +11,11 @@ from kit import ROOT, Kit, flatten, subckts, um  # noqa: E402
 OUT = globals().get("out") or os.path.join(ROOT, "build/layout/ancrel_ref.gds")
 PORTS = subckts("ip/ancrel_ref.sp")["ancrel_ref"]["ports"]
 POWER = {"vddh", "vss"}
-SENSITIVE = {"fb", "out", "vs", "ng", "ngf", "na", "tail", "vref", "m", "nd"}
+SENSITIVE = {"fb", "out", "vref", "xugen_vs", "xugen_ng", "xugen_ngf", "xugen_na", "xugen_tail", "xugen_nd", "xdac_m"}
 DRAWN = {"sg13_hv_nmos", "sg13_hv_pmos", "rhigh", "cap_cmim"}
 
-devices = flatten(["ip/ancrel_ugen.sp", "ip/ancrel_fbdac.sp", "ip/ancrel_ref.sp"], "ancrel_ref")
+cell_of = {}
+devices = flatten(["ip/ancrel_ugen.sp", "ip/ancrel_fbdac.sp", "ip/ancrel_ref.sp"], "ancrel_ref", prefix=True, cell_of=cell_of)
 for name, (kind, _, _) in devices.items():
     if kind not in DRAWN:
         raise RuntimeError(f"ancrel_ref: no way to draw {name} ({kind})")
@@ -23,8 +24,8 @@ kit.short_gate_bars = True
 box, via, item = kit.box, kit.via, kit.item
 
 
-def named(pattern):
-    return [n for n in devices if re.fullmatch(pattern, n)]
+def named(pattern, cell):
+    return [n for n in devices if cell_of[n] == cell and re.fullmatch(pattern, n)]
 
 
 # ---- resistor row: Rfix at the centre of the Rset units, a dummy unit at each end
@@ -38,7 +39,7 @@ resistors = other_r + [f"DUMMY={rfix}"] + rset[:half] + [rfix] + rset[half:] + [
 # ---- DAC array: each group in point-symmetric pairs about the centre, the reference nearest it
 DAC_COLUMNS = 4
 groups = {}
-for n in named(r"XMR\d+|XM\d[A-Z]"):
+for n in named(r"XMR\d+|XM\d[A-Z]", "ancrel_fbdac"):
     groups.setdefault("XMR" if n.startswith("XMR") else n[:3], []).append(n)
 units = sum(len(g) for g in groups.values())
 dac_rows = -(-units // DAC_COLUMNS)
@@ -69,17 +70,17 @@ dac_array = [("n", [dummy_unit] + [owner.get((r, c)) or dummy_unit for c in rang
 pair_a = ["DUMMY=XM1/4", "XM1/4", "XM2/4", "XM2/4", "XM1/4", "DUMMY=XM1/4"]
 pair_b = ["DUMMY=XM1/4", "XM2/4", "XM1/4", "XM1/4", "XM2/4", "DUMMY=XM1/4"]
 precision = [n for n in ("XP1", "XP2", "XP0", "XP3", "XP4") if n in devices]
-copies = sorted((n for n in named(r"XP\d+") if n not in precision), key=lambda n: int(n[2:]))
+copies = sorted((n for n in named(r"XP\d+", "ancrel_ugen") if n not in precision), key=lambda n: int(n[2:]))
 # each bias copy with its cascode beside it, the device whose source is its drain
 cascode_of = {}
 for n in copies:
     drain = devices[n][1][0]
     cascode_of[n] = [c for c, (k, pins, _) in devices.items() if k == devices[n][0] and pins[2] == drain][:1]
-cascodes = named(r"XCR\d+|XC\d[A-Z]")
+cascodes = named(r"XCR\d+|XC\d[A-Z]", "ancrel_fbdac")
 caps = [n for n, (k, _, _) in devices.items() if k == "cap_cmim"]
 
 # ---- every other device in generic rows, in the schematic's order
-placed = set(resistors) | set(named(r"XMR\d+|XM\d[A-Z]")) | {"XM1", "XM2"} | set(precision) | set(copies)
+placed = set(resistors) | {n for g in groups.values() for n in g} | {"XM1", "XM2"} | set(precision) | set(copies)
 placed |= set(cascodes) | set(caps) | {c for pair in cascode_of.values() for c in pair}
 ROW_WIDTH = 230.0
 

@@ -33,8 +33,9 @@ def subckts(path):
     return found
 
 
-def flatten(paths, top_name):
-    """Devices of the top cell's subcells, on the top cell's nets, in the schematic's order."""
+def flatten(paths, top_name, prefix=False, cell_of=None):
+    """Devices of the top cell's subcells, on the top cell's nets, in the schematic's order. With
+    prefix, inner nets are named INSTANCE_NET as in the extraction; cell_of gets each device's subcell."""
     cells = {}
     for path in paths:
         cells.update(subckts(path))
@@ -44,13 +45,17 @@ def flatten(paths, top_name):
             continue
         rename = dict(zip(cells[model]["ports"], nodes))
         for name, (pins, kind, values) in cells[model]["devices"].items():
-            # nets and devices are not renamed, so two subcells must not share an inner name
             for net in pins:
+                if prefix and net not in rename:
+                    rename[net] = f"{inst.lower()}_{net}"
+                # unprefixed, two subcells must not share an inner net
                 if net not in rename and owner.setdefault(net, inst) != inst:
                     raise RuntimeError(f"layout: net {net} is inner to both {owner[net]} and {inst}")
             if name in devices:
                 raise RuntimeError(f"layout: device {name} is in two subcells")
             devices[name] = (kind, [rename.get(p, p) for p in pins], values)
+            if cell_of is not None:
+                cell_of[name] = model
     return devices
 
 

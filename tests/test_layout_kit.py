@@ -63,6 +63,23 @@ XM2 q inner vss vss sg13_hv_pmos w=3u l=4u
         kit.flatten([write(tmp_path, "cells.sp", cell), write(tmp_path, "top.sp", TOP)], "top")
 
 
+def test_shared_inner_net_prefixed(tmp_path):
+    cell = """.subckt left x y vss
+XM1 x inner vss vss sg13_hv_nmos w=2u l=8u
+.ends left
+.subckt right p q vss
+XM2 q inner vss vss sg13_hv_pmos w=3u l=4u
+.ends right
+"""
+    print("two subcells with the same inner net, prefixed")
+    cell_of = {}
+    devices = kit.flatten([write(tmp_path, "cells.sp", cell), write(tmp_path, "top.sp", TOP)], "top",
+                          prefix=True, cell_of=cell_of)
+    assert devices["XM1"][1] == ["a", "x1_inner", "vss", "vss"]
+    assert devices["XM2"][1] == ["n1", "x2_inner", "vss", "vss"]
+    assert cell_of == {"XM1": "left", "XM2": "right"}
+
+
 def test_shared_device_name_fails(tmp_path):
     cell = """.subckt left x y vss
 XM1 x y vss vss sg13_hv_nmos w=2u l=8u
