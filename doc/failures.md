@@ -761,6 +761,6 @@ a trial until attempt 4.
 - **Extracted wiring on the gate lines.** With every bias copy's cascode in a row of its own and
   full-length gate bars, the extraction had 1009 capacitors (4960 fF), with 583 fF on m and
   515 fF on nd against the 20 fF estimates. Fix: each copy beside its cascode and long single
-  gates contacted at their centre only: 817 capacitors and 4528 fF, m 502 fF (to vss) and nd
-  483 fF (to vddh). Most of what is left grows with gate area (about 0.16 fF/um2 on m), as on
+  gates contacted at their centre only: 820 capacitors and 4522 fF, m 502 fF (to vss) and nd
+  487 fF (to vddh). Most of what is left grows with gate area (about 0.16 fF/um2 on m), as on
   the core's ibtrm (977 fF), so it is Magic's reading of the long gates more than wiring.
