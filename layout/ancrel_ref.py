@@ -45,8 +45,8 @@ units = sum(len(g) for g in groups.values())
 dac_rows = -(-units // DAC_COLUMNS)
 slots = [(r, c) for r in range(dac_rows) for c in range(DAC_COLUMNS)]
 centre = ((dac_rows - 1) / 2, (DAC_COLUMNS - 1) / 2)
-# a column pitch (42 um) is about 4 row pitches
-slots.sort(key=lambda s: (abs(s[0] - centre[0]) ** 2 + (4 * (s[1] - centre[1])) ** 2, s))
+# a column pitch (43 um) is about 3 row pitches
+slots.sort(key=lambda s: (abs(s[0] - centre[0]) ** 2 + (3 * (s[1] - centre[1])) ** 2, s))
 pairs, seen = [], set()
 for s in slots:
     if s not in seen:
