@@ -13,6 +13,9 @@ PORTS = subckts("ip/ancrel_ref.sp")["ancrel_ref"]["ports"]
 POWER = {"vddh", "vss"}
 SENSITIVE = {"fb", "out", "vref", "xugen_vs", "xugen_ng", "xugen_ngf", "xugen_na", "xugen_tail", "xugen_nd", "xdac_m"}
 DRAWN = {"sg13_hv_nmos", "sg13_hv_pmos", "rhigh", "cap_cmim"}
+# fb's wiring, and at code 15 that of the steered drains, adds to the DAC's output capacitance: its
+# column stands beside the resistors, pinned at the bottom
+BESIDE = {"fb"}
 
 cell_of = {}
 devices = flatten(["ip/ancrel_ugen.sp", "ip/ancrel_fbdac.sp", "ip/ancrel_ref.sp"], "ancrel_ref", prefix=True, cell_of=cell_of)
@@ -76,12 +79,21 @@ cascode_of = {}
 for n in copies:
     drain = devices[n][1][0]
     cascode_of[n] = [c for c, (k, pins, _) in devices.items() if k == devices[n][0] and pins[2] == drain][:1]
-cascodes = named(r"XCR\d+|XC\d[A-Z]", "ancrel_fbdac")
+# DAC cascodes grouped by their drain, each bit's steering pair beside its group: the steered drains'
+# wiring is on fb at code 15
+cascodes = sorted(named(r"XCR\d+|XC\d[A-Z]", "ancrel_fbdac"), key=lambda n: devices[n][1][0])
+cascode_row = []
+for n in cascodes:
+    cascode_row.append(n)
+    drain = devices[n][1][0]
+    if n == cascodes[-1] or devices[cascodes[cascodes.index(n) + 1]][1][0] != drain:
+        cascode_row += [s for s, (k, pins, _) in devices.items()
+                        if k.startswith("sg13") and pins[2] == drain and s not in cascodes]
 caps = [n for n, (k, _, _) in devices.items() if k == "cap_cmim"]
 
 # ---- every other device in generic rows, in the schematic's order
 placed = set(resistors) | {n for g in groups.values() for n in g} | {"XM1", "XM2"} | set(precision) | set(copies)
-placed |= set(cascodes) | set(caps) | {c for pair in cascode_of.values() for c in pair}
+placed |= set(cascode_row) | set(caps) | {c for pair in cascode_of.values() for c in pair}
 ROW_WIDTH = 230.0
 
 
@@ -99,11 +111,12 @@ def fill(names):
 
 
 def generic(kind):
-    return fill([n for n, (k, _, _) in devices.items() if n not in placed and k == kind])
+    names = [n for n, (k, _, _) in devices.items() if n not in placed and k == kind]
+    return fill(sorted(names, key=lambda n: not BESIDE & set(devices[n][1][:3])))
 
 
 copy_rows = fill([n for c in copies for n in [c] + cascode_of[c]])
-rows = dac_array + [("n", cascodes)] + [("n", r) for r in generic("sg13_hv_nmos")]
+rows = dac_array + [("n", cascode_row)] + [("n", r) for r in generic("sg13_hv_nmos")]
 rows += [("n", pair_a), ("n", pair_b)] + [("p", r) for r in copy_rows] + [("p", precision)]
 rows += [("p", r) for r in generic("sg13_hv_pmos")]
 rows = [(kind, tokens) for kind, tokens in rows if tokens]
@@ -176,7 +189,10 @@ channels, routes, row_ys = [], [], []
 y = 0.0
 for index, (kind, built, width) in enumerate(built_rows):
     supply = "vss" if kind == "n" else "vddh"
-    row_left = ROW_RIGHT - width
+    nets_here = {t[3] for _, _, _, ts in built for t in ts if t[0] != "shape"}
+    # fb's devices and the cascodes under them from the left, the other rows from the right
+    from_left = BESIDE & nets_here or built[0][0] in cascodes
+    row_left = column_right + 6.0 if from_left else ROW_RIGHT - width
     strip_left = row_left - 2.5
     down = [(t[0], t[1], t[3]) for _, _, _, ts in built for t in ts if t[0] != "shape" and t[2] == "down"]
     gate_nets = {t[2] for t in down} | {supply}
@@ -229,34 +245,37 @@ y = max(y, column_top + 1.0)
 channels.append({"nets": {r[3] for r in routes if r[4] == len(channels)}, "y": y})
 y += plan(channels[-1]["nets"])[1]
 
-# ---- capacitors over the rows, wired in Metal5 and TopMetal1 (used nowhere else)
-cap_places, cy = [], row_ys[1]
+# ---- capacitors over the rows, one above the other, wired in Metal5 and TopMetal1 (used nowhere else)
+cap_places, cy = [], row_ys[0]
 for name in caps:
     _, (top_net, bottom_net), values = devices[name]
     cell = kit.pcell("cmim", w=values["w"], l=values["l"])
-    cx = ROW_RIGHT - um(values["w"]) - 3.0
+    cx = column_right + 6.0 if BESIDE & {top_net, bottom_net} else ROW_RIGHT - um(values["w"]) - 3.0
     kit.place(cell, cx, cy)
     cap_places.append((top_net, bottom_net, cx, cy))
     cy += um(values["l"]) + 8.0
 
 # ---- spine: one Metal4 column per port or capacitor net, right of the rows
+label_y = y + 2.0
 track_ys = [{net: ch["y"] + offset for net, offset in plan(ch["nets"])[0].items()} for ch in channels]
 uses = {}
 for rx, ry, side, net, index in routes:
     uses.setdefault(net, set()).add(index)
-spine_nets = sorted(set(PORTS) | cap_nets, key=ORDER.index)
+spine_nets = sorted((set(PORTS) | cap_nets) - BESIDE, key=ORDER.index)
 spine_x, xx, last = {}, ROW_RIGHT + 4.0, None
 for net in spine_nets:
     if last is not None:
-        xx += max(spacing(net, last), 1.0 if (POWER | cap_nets) & {net, last} else 0)
+        # 0.6 um at least: the spine runs the whole height
+        xx += max(spacing(net, last), 1.0 if (POWER | cap_nets) & {net, last} else 0.6)
     w = 2.0 if net in POWER else 0.3
     spine_x[net], xx, last = xx + w / 2, xx + w, net
 spine_right = xx
 
 # ---- a net in several channels that is no port gets a Metal4 column of its own among the rows
-local_x, taken = {}, []
+local_x = {net: column_right + 3.0 + 0.8 * i for i, net in enumerate(sorted(BESIDE))}
+taken = [(x0, -1.0, label_y) for x0 in local_x.values()]
 for net in sorted(uses, key=ORDER.index):
-    if net in spine_x or len(uses[net]) < 2:
+    if net in spine_x or net in local_x or len(uses[net]) < 2:
         continue
     xs = sorted(r[0] for r in routes if r[3] == net)
     low, high = min(track_ys[i][net] for i in uses[net]), max(track_ys[i][net] for i in uses[net])
@@ -269,12 +288,12 @@ for net in sorted(uses, key=ORDER.index):
 print(f"ancrel_ref: {len(channels)} channels, {len(spine_nets)} spine columns, {len(local_x)} local columns")
 
 # ---- tracks: one Metal3 track per net in each channel, Metal2 straps from the pads
-spans = {net: [] for net in spine_nets}
+spans = {net: [] for net in spine_nets + sorted(BESIDE)}
 for index, ys in enumerate(track_ys):
     for net, ty in ys.items():
         w = width_of(net)
         xs = [r[0] for r in routes if r[4] == index and r[3] == net]
-        column_x = spine_x.get(net, local_x.get(net))
+        column_x = {**spine_x, **local_x}.get(net)
         ends = xs if column_x is None else xs + [column_x]
         # at least 0.6 um long (M3.d)
         left, right = min(ends) - 0.15, max(max(ends) + 0.15, min(ends) + 0.45)
@@ -292,22 +311,25 @@ for rx, ry, side, net, index in routes:
     via("v2", rx, ty)
 
 # ---- capacitor plates: bottom in Metal5 to its column, top in TopMetal1 through TopVia1 and Via4
+columns = {**spine_x, **local_x}
 for top_net, bottom_net, cx, cy in cap_places:
-    sx = spine_x[bottom_net]
-    box("m5", cx, cy + 2.0, sx + 0.6, cy + 4.0)
+    sx = columns[bottom_net]
+    box("m5", cx, cy + 2.0, sx + (0.6 if sx > cx else -0.6), cy + 4.0)
     for vy in (cy + 2.5, cy + 3.0, cy + 3.5):
         via("v4", sx, vy)
     spans[bottom_net] += [cy + 2.5, cy + 3.5]
-    sx = spine_x[top_net]
-    box("tm1", cx + 10.0, cy + 12.0, sx + 1.5, cy + 16.0)
+    sx = columns[top_net]
+    box("tm1", cx + 10.0, cy + 12.0, sx + (1.5 if sx > cx else -1.5), cy + 16.0)
     box("m5", sx - 1.0, cy + 12.5, sx + 1.0, cy + 15.5)
     box("tv1", sx - 0.21, cy + 14.0 - 0.21, sx + 0.21, cy + 14.0 + 0.21)
     via("v4", sx, cy + 13.0)
     via("v4", sx, cy + 15.0)
     spans[top_net] += [cy + 13.0, cy + 15.0]
 
-# ---- draw the columns, ports labelled at the top
-label_y = y + 2.0
+# ---- draw the columns, ports labelled at the top, fb's at the bottom
+for net in sorted(BESIDE):
+    box("m4", local_x[net] - 0.15, -1.0, local_x[net] + 0.15, max(spans[net]) + 0.3)
+    kit.pin(net, local_x[net] - 0.15, -1.0, local_x[net] + 0.15, 0.0)
 for net in spine_nets:
     w = 2.0 if net in POWER else 0.3
     margin = 1.0 if net in POWER else 0.3
