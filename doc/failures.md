@@ -763,4 +763,16 @@ a trial until attempt 4.
   515 fF on nd against the 20 fF estimates. Fix: each copy beside its cascode and long single
   gates contacted at their centre only: 820 capacitors and 4522 fF, m 502 fF (to vss) and nd
   487 fF (to vddh). Most of what is left grows with gate area (about 0.16 fF/um2 on m), as on
-  the core's ibtrm (977 fF), so it is Magic's reading of the long gates more than wiring.
+  the core's ibtrm (977 fF), so it is Magic's reading of the long gates more than wiring. The 15
+  floating nets of about 135 fF each are the rhigh bodies, which Magic extracts apart from the
+  circuit; they cost no simulation time that could be measured (iq at typ: 20.1 s of ngspice with
+  them, 19.9 s without the reference's capacitors, 20.0 s without its 17 dummies).
+- **fb over its budget with the drawn reference (fb_node_capacitance 286 fF against 250 fF, typ).**
+  fb's track ran from Rfix across the cell to its spine column, and the column the whole height
+  (90 fF of wiring against the 20 fF estimate); at code 15 the steered drains d0 to d3 add theirs,
+  which ran from a cascode row at the right to the switches' row (37 to 74 fF each). Fix: fb on a
+  column of its own beside the resistors, pinned at the bottom, Cff and the switches' row drawn
+  from the left (279 fF), the cascodes grouped by bit from the left (257 fF), and each bit's
+  steering pair beside its group in the cascode row (231 to 235 fF at the three corners; fb 31 fF,
+  d0 to d3 3 to 17 fF). The code lines s0 to s3 now run side by side from that row to the spine
+  and couple 42 to 58 fF to each other; they are static between code changes.
