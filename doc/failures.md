@@ -835,3 +835,40 @@ extracted core), which also saved the generator's nodes.
   figures as the commit before (vout_error 0.851 mV), and iq was 291.4 uA at typ. power_up at typ
   gave PGOOD at 65.41 us and the start settled at 56.15 us, 0.2 us later than in the whole run of
   d02d1b4, with regulation, recovery_time, pgood_drop and vref_at_cal_exit unchanged.
+
+## Stage 5: the reference drawn (ancrel_ref)
+
+- **Contact spacing in the guard ring (Cnt.b, 12 markers).** The kit's ptap1 places its contacts
+  by the bar's length, so at the reference's height the side bars' end contacts came within
+  0.18 um of the bottom bar's. Fix: the side bars' Activ stops 0.5 um short of the other bars
+  (the Metal1 stays whole); the core keeps its ring as it was.
+- **Metal3 area (M3.d, 42 markers).** A track with one terminal next to its column was 0.3 um
+  long. Fix: every track is at least 0.6 um long.
+- **A layout error that built nothing.** The schematic reader stopped on the two XCW1 lines
+  (one in each subcell) with SystemExit, which KLayout ends with status 0 and no GDS. Fix: the
+  reader raises an error, which KLayout reports with status 1.
+- **The rule script refused in the analog configuration.** signoff gives every command bench of
+  an analog configuration a cell, and voids a run that does not read `$SIGNOFF_NETLIST`, so
+  layout/rules.py could not judge the reference there. Fix: its bench (ref_layout_rules), rows
+  and the fault ref_ties_cut are in signoff/ancrel.toml beside the core's; signoff/ancrel_ref.toml
+  has an LVS fault (ref_straps_cut) instead.
+- **The mismatch row ran at typ only.** A row with samples runs only at the typical corner. Fix:
+  a second row on the same figure, ref_sink_corners, without samples at every corner.
+- **Extracted wiring on the gate lines.** With every bias copy's cascode in a row of its own and
+  full-length gate bars, the extraction had 1009 capacitors (4960 fF), with 583 fF on m and
+  515 fF on nd against the 20 fF estimates. Fix: each copy beside its cascode and long single
+  gates contacted at their centre only: 820 capacitors and 4522 fF, m 502 fF (to vss) and nd
+  487 fF (to vddh). Most of what is left grows with gate area (about 0.16 fF/um2 on m), as on
+  the core's ibtrm (977 fF), so it is Magic's reading of the long gates more than wiring. The 15
+  floating nets of about 135 fF each are the rhigh bodies, which Magic extracts apart from the
+  circuit; they cost no simulation time that could be measured (iq at typ: 20.1 s of ngspice with
+  them, 19.9 s without the reference's capacitors, 20.0 s without its 17 dummies).
+- **fb over its budget with the drawn reference (fb_node_capacitance 286 fF against 250 fF, typ).**
+  fb's track ran from Rfix across the cell to its spine column, and the column the whole height
+  (90 fF of wiring against the 20 fF estimate); at code 15 the steered drains d0 to d3 add theirs,
+  which ran from a cascode row at the right to the switches' row (37 to 74 fF each). Fix: fb on a
+  column of its own beside the resistors, pinned at the bottom, Cff and the switches' row drawn
+  from the left (279 fF), the cascodes grouped by bit from the left (257 fF), and each bit's
+  steering pair beside its group in the cascode row (231 to 235 fF at the three corners; fb 31 fF,
+  d0 to d3 3 to 17 fF). The code lines s0 to s3 now run side by side from that row to the spine
+  and couple 42 to 58 fF to each other; they are static between code changes.
