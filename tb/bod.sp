@@ -34,7 +34,7 @@ XLS vh vl 0 0 0 0 0 0 0 0 0 ok
 .control
 save v(vh) v(ok) v(vref) i(vmh) i(vmib)
 * steps of 1 us at most: the ramps take 1 ms, and ngspice refines the step where ok switches
-tran 1u 2060u
+tran 1u 2060u 0 0.5u
 meas tran fall_v find v(vh) when v(ok)=1.25 fall=1
 meas tran rise_v find v(vh) when v(ok)=1.25 rise=1 td=1030u
 let hyst_mv = (rise_v - fall_v)*1000

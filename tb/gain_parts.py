@@ -4,7 +4,8 @@
 import sys
 from pathlib import Path
 
-from spice_deck import BenchError, leaf_devices, read_figures, resistor_between, resistor_chain, run_deck, signoff_env
+from spice_deck import (BenchError, leaf_devices, read_figures, resistor_between, resistor_chain, run_deck,
+                        runs_from, signoff_env)
 
 REF = "xdut.xloop.xref."
 FIGURES = ["rfix_rset_pct", "ugen_vos_pct", "copy_pct", "dac_pct", "gain_err_pct", "parts_sum_pct", "vref_v", "iu_ua"]
@@ -28,15 +29,20 @@ def probe_lines(netlist_text):
         raise BenchError(f"Rset has {len(chain)} units, not 12")
     rfix = resistor_between(devices, "out", "fb")
     rb = resistor_between(devices, "idac", "xdac_m")
-    first = [nets for path, _, nets, _ in devices if path == chain[0][0]][0]
-    vs = first[0] if first[1] == chain[0][1] else first[1]
+    pins = {path: nets[:2] for path, _, nets, _ in devices}
+    vs = [n for n in pins[chain[0][0]] if n != chain[0][1]][0]
     nodes = [vs] + [net for _, net in chain]
     saves = [node(n) for n in nodes if n != "vss"] + [flow(p) for p, _ in chain] + [flow(rfix), flow(rb)]
     save = "save v(vout) v(vref) v(xdut.fb) " + " ".join(saves)
-    lines = [f"let vs = {node(vs)}", f"let iu = {flow(chain[0][0])}", "let rset = 0"]
+
+    def current(path, start):
+        """The current from node start through the unit."""
+        return flow(path) if runs_from(devices, path, start.replace(".", "_")) else f"(-{flow(path)})"
+
+    lines = [f"let vs = {node(vs)}", f"let iu = {current(chain[0][0], vs)}", "let rset = 0"]
     for (path, _), top, bottom in zip(chain, nodes, nodes[1:]):
-        lines.append(f"let rset = rset + ({node(top)} - {node(bottom)}) / {flow(path)}")
-    lines += [f"let isink = {flow(rfix)}", f"let idac = {flow(rb)}"]
+        lines.append(f"let rset = rset + ({node(top)} - {node(bottom)}) / {current(path, top)}")
+    lines += [f"let isink = {current(rfix, 'out')}", f"let idac = {current(rb, 'idac')}"]
     return save, "\n".join(lines)
 
 

@@ -146,3 +146,12 @@ def signoff_env(bench):
         return Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     except KeyError as error:
         raise BenchError(f"{bench}: needs SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST: {error} is unset") from None
+
+
+def runs_from(devices, path, start):
+    """Whether the two-pin device at path has start (as an extraction spells it) as its first pin,
+    so that its flow runs away from start; an extraction may draw a unit either way round."""
+    pins = [nets[:2] for p, _, nets, _ in devices if p == path]
+    if len(pins) != 1 or not any(same(n, start) for n in pins[0]):
+        raise BenchError(f"{path} is not one device on {start}")
+    return same(pins[0][0], start)

@@ -33,9 +33,13 @@ rs3 vsel_s vsel3 1k
 xcl vout 0 cap_cmim w=182.6u l=182.6u
 iload vout 0 pwl 0 0 12u 0 12.01u 500u 17u 500u 17.01u 0
 
-* Iu: a bench copy of one generator unit, cascoded like the others, into an ammeter
-xpiu xiu xdut.xloop.xref.xugen.nd vddh vddh sg13_hv_pmos w=6u l=24u ng=1
-xqiu niu xdut.xloop.xref.xugen.vbpc xiu vddh sg13_hv_pmos w=4u l=1u ng=1
+* Iu: a bench copy of one generator unit, cascoded like the others, into an ammeter. Its gates
+* take the generator's nd and vbpc by their names in the reference's extraction (xugen_nd), which
+* every configuration running this bench simulates: signoff rewrites a schematic path only for a
+* cell instantiated in the deck itself. A name that is not there would leave the gates floating,
+* so the bench also prints how far nd sits below VDDH (nd_drop_v), which the copy's row needs.
+xpiu xiu xdut.xloop.xref.xugen_nd vddh vddh sg13_hv_pmos w=6u l=24u ng=1
+xqiu niu xdut.xloop.xref.xugen_vbpc xiu vddh sg13_hv_pmos w=4u l=1u ng=1
 vmiu niu 0 0
 
 .tran 5n {tstop} 0 25n
@@ -43,7 +47,7 @@ vmiu niu 0 0
 .options klu
 .control
 set xtrtol=7
-save v(vout) v(pgood) v(vref) v(cal_l) v(vddl) v(xdut.xloop.ok) i(vmiu)
+save v(vout) v(pgood) v(vref) v(cal_l) v(vddl) v(xdut.xloop.ok) i(vmiu) v(vddh) v(xdut.xloop.xref.xugen_nd)
 run
 echo "vref_absent: transient done"
 
@@ -63,7 +67,13 @@ meas tran ok_ramp_max_v max v(xdut.xloop.ok) from=0 to=10u
 meas tran ok_max_v max v(xdut.xloop.ok) from=10u to=$&t_absent
 meas tran pgood_max_v max v(pgood) from=0 to=$&t_absent
 meas tran iu_avg avg i(vmiu) from=18u to=19.5u
+let nd_drop = v(vddh) - v(xdut.xloop.xref.xugen_nd)
+meas tran nd_drop_v avg nd_drop from=18u to=19.5u
 let iu_ua = iu_avg * 1e6
+* a floating copy gate near VDDH would read no current: no value then
+if nd_drop_v < 0.4
+  let iu_ua = 0/0
+end
 print iu_ua
 
 * late VREF: arrival, PGOOD and the settled error

@@ -85,3 +85,21 @@ def test_gain_parts_probes_need_twelve_units():
     assert "/ n.xdut.xloop.xref.x11.nr1#flow(b_re1)" in lines.splitlines()[-3]
     with pytest.raises(BenchError, match="3 units"):
         gain_parts.probe_lines(HIER.replace("subckt ref ", "subckt ancrel_ref ").replace(".ends ref", ".ends"))
+
+
+def test_units_drawn_either_way_round():
+    print("gain_parts: a unit drawn from its lower net reads its current negated, and Rset stays positive")
+    import gain_parts
+    devices = spice_deck.leaf_devices(FLAT, "ref")
+    assert spice_deck.runs_from(devices, "x5", "xugen_vs") and not spice_deck.runs_from(devices, "x5", "xugen_r1")
+    with pytest.raises(BenchError):
+        spice_deck.runs_from(devices, "x5", "out")
+    units = "\n".join(f"X{i} n{i} n{i + 1} vss rhigh l=305.8u w=4.24u" if i % 2 else
+                      f"X{i} n{i + 1} n{i} vss rhigh l=305.8u w=4.24u" for i in range(12))
+    text = (".subckt ancrel_ref vddh vss out fb\n" + units.replace(" n0 ", " xugen_vs ").replace(" n12 ", " vss ")
+            + "\nX20 fb out vss rhigh l=305.8u w=4.24u\nX21 idac xdac_m vss rhigh l=72u w=1u\n.ends\n")
+    _, lines = gain_parts.probe_lines(text)
+    assert "let iu = (-n.xdut.xloop.xref.x0.nr1#flow(b_re1))" in lines
+    assert "/ n.xdut.xloop.xref.x1.nr1#flow(b_re1)" in lines
+    assert "let isink = (-n.xdut.xloop.xref.x20.nr1#flow(b_re1))" in lines
+    assert "let idac = n.xdut.xloop.xref.x21.nr1#flow(b_re1)" in lines

@@ -5,11 +5,12 @@ configuration, with the corner's models, supply `{vdd}`, logic supply `{vddl}` a
 Sources have real impedances and edges: VDDH through 1 ohm, VREF through 1 kohm with 10 pF
 (cap_cmim) at the pin, VSEL at VDDH level through 1 kohm with 10 ns edges, the 1.2 V logic
 through 1 kohm or through the sequencer's kit buffers, and the output loaded by 50 pF of cap_cmim
-beside a PWL current load with 10 ns edges. The drawn core is simulated from its extracted
-netlist (capacitance only); the other blocks are schematics with estimated wire loads.
+beside a PWL current load with 10 ns edges. The two drawn blocks, the core (ea and trim) and the
+reference (generator and DAC, `ancrel_ref`), are simulated from their extracted netlists
+(capacitance only); the bod and the level shifters are schematics with estimated wire loads.
 
 The benches that run the macro without its sequencer (loop_ac, load_step, iq, code_step, psrr, noise,
-and trim_dc and trim_hold through `tb/trim_macro.sp`) include `tb/inc/macro_dc.inc`: the deck sets the parameters code (0..15),
+and trim_dc through `tb/trim_macro.sp`) include `tb/inc/macro_dc.inc`: the deck sets the parameters code (0..15),
 trim (0..63), cal (0/1) and iload, and the fragment drives the pins from VDDL-level sources (trim,
 cal) and VDDH-level sources (VSEL) through 1 kohm, as the sequencer's buffers and a user's code
 register would, with kit buffers loading cmp_l and ok_l.
@@ -47,15 +48,14 @@ and sets the code, the trim code, cal and the load from parameters.
 
 | bench | what it runs | figures |
 |---|---|---|
-| trim_dc | `tb/trim_search.py dc`: offset and span at code 0 (trim 32, 0, 63); the trim search with settled .op decisions (cal = 1, bits 5 to 0, each kept where VOUT > VDDH/2); every code at 0 and 500 uA (a two-point DC sweep of the load per code) | offset_untrimmed_mv, trim_span_mv, trim_found, err_abs_mv |
-| trim_hold | `tb/trim_search.py hold`: the same search; the found code moved by -2 and +2 LSB at codes 0 and 15, both loads; the found code held at -40 C and 85 C, each reached by a DC sweep of the temperature from 27 C in two steps | err_pm2_mv, err_tdrift_mv |
+| trim_dc | `tb/trim_search.py dc --hold-at typ`: offset and span at code 0 (trim 32, 0, 63); the trim search with settled .op decisions (cal = 1, bits 5 to 0, each kept where VOUT > VDDH/2); every code at 0 and 500 uA (a two-point DC sweep of the load per code). At typ also, from the same search: the found code moved by -2 and +2 LSB at codes 0 and 15, both loads, and the found code held at -40 C and 85 C, each reached by a DC sweep of the temperature from 27 C in two steps | offset_untrimmed_mv, trim_span_mv, trim_found, err_abs_mv; at typ err_pm2_mv, err_tdrift_mv |
 | loop_ac | Tian's probe at the amplifier's feedback input (ancrel_loop), at `{code}` and `{iload}` | pm_deg, ugb_mhz |
 | load_step | code 15, 0 to 500 uA at 2 us and back to 0 at 5 us, 10 ns edges | droop_mv, settle_ns, overshoot_mv, release_settle_ns |
 | code_step | code 0 to 15 at 2 us, no load | settle_ns (into 10 mV) |
 | iq | code 15, no load, VDDH current averaged from 10 to 20 us of a transient | ivddh_ua |
 | psrr | code 8, 1 V AC on the VDDH source | psrr_db at 1 MHz |
 | noise | `{code}`, no load: one .noise at VOUT from 10 Hz to 1 MHz, 20 points a decade, every device's contribution kept; VREF's source and its 1 kohm are noiseless. `tb/noise_parts.py` then reads the contributions and the run's own listing | vn_int_uv (10 Hz to 1 MHz), vn_1k_nv, vn_100k_nv, vref_gain_1k (VOUT over VREF at 1 kHz); rhigh_share (the rhigh devices' share of the output noise power), negative_share; the largest contributors by block and device in post.log |
-| gain_parts | code 15, no load, cal = 0, trim 32, one .op; each rhigh device's current is read from its flow vector | gain_err_pct (the Rfix drop against 1.5 V), rfix_rset_pct, ugen_vos_pct, copy_pct, dac_pct, parts_sum_pct |
+| gain_parts | `tb/gain_parts.py`: code 15, no load, cal = 0, trim 32, one .op; the twelve Rset units, Rfix and the DAC's Rb are found by their nets in the cells' netlist (schematic or extraction, where devices are renumbered) and each one's current is read from its flow vector | gain_err_pct (the Rfix drop against 1.5 V), rfix_rset_pct, ugen_vos_pct, copy_pct, dac_pct, parts_sum_pct |
 | cal_trial | `tb/cal_trial.py` finds the closed-loop offset at trim codes 32 and 33 (code 0, no load) and its slope in the pair's delvto, plants the offset halfway between their balances, and checks in .op (cal = 1) that code 32 settles high and code 33 low in each case: codes 0 and 15 at 0 and 500 uA. A transient then drives trim, cal, VSEL and the load from PWL sources (trim and cal at VDDL level with 2 ns edges, VSEL at VDDH level with 10 ns edges, each through 1 kohm). Each case changes with the loop closed for 0.5 us; a setter trial opens the loop for 1 us at code 45, which drives VOUT to the low rail; then code 32 gets one trial (from the low rail) and code 33 two (from the high rail that code 32 left, then from the low rail, whence the loop recloses through its slew). Each trial is timed as the sequencer times it: 10 cycles closed, 32 open, cmp_l read 30 cycles after cal rises. At most 10 ns a time step | wrong_decisions (cmp_l on the wrong side of VDDL/2, or within a quarter of VDDL of it), decisions (12), offset_mv, lsb_mv |
 | fb_node | codes 0 and 15, no load; fb and VOUT driven by one 1 MHz source through 1 mF each, and the core's fb_ea reached from fb through a 0 V ammeter | cfb_node_ff (the larger code), cfb_core_ff, and cnode, ccore and cdac at each code |
 
@@ -90,7 +90,7 @@ an input device show as one line with x6.
 
 A cold operating point of the whole macro takes about 2,400 Newton iterations (dynamic gmin
 stepping, because the kit's PSP 103 and r3_cmc models have no Newton limiting), about 6 s at typ.
-trim_dc and trim_hold therefore run through `tb/warm_op.py`, which writes each analysis as its
+trim_dc therefore runs through `tb/warm_op.py`, which writes each analysis as its
 own small deck around `tb/trim_macro.sp` and reads the solution back from an ASCII raw file. An
 analysis whose digital state is known from an earlier one starts from that solution as
 `.nodeset` lines, with the nodes left out that the change moves (found from two solutions that
@@ -103,9 +103,9 @@ trim changes start cold, because a start from the last trial fell back every tim
 |---|---|
 | trim_dc: trim 32, 0 and 63 at code 0; the six trials; codes 0 and 15 at the found trim | cold |
 | trim_dc: codes 1 to 14 at the found trim, set at the VSEL sources with alter | code 0, less the nodes that code 15 moved |
-| trim_hold: the six trials; codes 0 and 15 held; code 0 with the trim moved by -2 and +2 LSB | cold |
-| trim_hold: the two temperature sweeps of each code and load | the same code and load at 27 C |
-| trim_hold: code 15 with the trim moved by -2 and +2 LSB | code 0 at that trim, less the nodes that code 15 moved |
+| trim_dc at typ: code 0 with the trim moved by -2 and +2 LSB | cold |
+| trim_dc at typ: the two temperature sweeps of each code and load | the same code and load at 27 C |
+| trim_dc at typ: code 15 with the trim moved by -2 and +2 LSB | code 0 at that trim, less the nodes that code 15 moved |
 
 On a shared netlist the figures equal those of the former all-cold deck (slow sample 1 and typ
 sample 2: offset, span and found trim to the printed digit, every level within the 5 uV of that
@@ -127,10 +127,10 @@ across Rfix and Cff.
 
 | bench | what it runs | figures |
 |---|---|---|
-| ugen_ac | Middlebrook's double injection across the generator's gate resistor; each output loaded by a diode stand-in of its next stage | pm_deg, iu_ua, copy ratios, vs_err_mv |
-| ugen_start | VDDH ramp of `{tramp}`, then a dip to 1.5 V | settle_err_pct and dip_err_pct 20 us after each, against the settled Iu and idac; settle_vref_err_pct and dip_vref_err_pct at the same instants, Iu in Rset and idac / 4 against VREF / Rset; rset_kohm |
-| bod | VDDH triangle from `{vdd}` to 2.5 V and back in 2 ms; then VREF at 0 V and ramping | fall_v, rise_v, hyst_mv, ok_novref, vref_th_v, idd_ua |
-| fbdac_dc | DAC sink currents at codes 0, 1, 8, 15 against the reference; capacitance at fb | ratio15, cfb_ff, rfix_kohm |
+| ugen_ac | the reference half at code 15 (idac into the DAC's own reference), out and fb held by sources; Middlebrook's double injection across the generator's gate resistor; each bias output loaded by a diode stand-in of its next stage | pm_deg, iu_ua, copy ratios (sink_ratio: the code-15 sink over 15 Iu), vs_err_mv |
+| ugen_start | the reference half at code 15 as in ugen_ac; VDDH ramp of `{tramp}`, then a dip to 1.5 V | settle_err_pct and dip_err_pct 20 us after each, against the settled Iu and idac; settle_vref_err_pct and dip_vref_err_pct at the same instants, Iu in Rset and idac / 4 against VREF / Rset; rset_kohm |
+| bod | VDDH triangle from `{vdd}` to 2.5 V and back in 2 ms; then VREF at 0 V and ramping; biased by the reference half (DAC at code 0, out and fb held near VREF) | fall_v, rise_v, hyst_mv, ok_novref, vref_th_v, idd_ua |
+| fbdac_dc | the reference half, out at 2.7 V and fb at 1.2 V from sources: sink currents at codes 1, 8 and 15 against code × Iu, Iu read as VS over twelve Rfix (Rfix from out's current at code 0); capacitance at fb | ratio15, cfb_ff, rfix_kohm, iu_ua |
 | ea_ol | the core in its follower loop with a DAC stand-in: loop gain, load step, supply current | pm_deg, droop_mv, iq_ua, cfb_core_ff |
 | trim_sweep | the core's trim span, step and polarity over every code | lsb_mv, span_hi_mv, span_lo_mv, step_min_mv, step_max_mv, step_min_lsb (the smallest step over the mean, negative for a reversed polarity) |
 | ls_tb | the shifters' up and down paths, the non-overlap gaps, VDDH or VDDL absent | gap_on_ns, gap_off_ns, forced states |
@@ -139,9 +139,11 @@ across Rfix and Cff.
 
 ugen_start judges the generator twice. ugen_startup and ugen_dip compare Iu and idac with their
 own settled values, which shows that the generator has settled but not where. ugen_startup_vref
-and ugen_dip_vref compare Iu in Rset and idac / 4 with VREF / Rset at the same instants. Rset is
-read in the same run: the settled voltage at vs (across the twelve units) over the settled body
-current of the first unit (the r3_cmc operating value ibody, saved in the transient). A generator
+and ugen_dip_vref compare Iu in Rset and idac / 4 with VREF / Rset at the same instants. With the
+reference drawn, device currents can't be read in a plain deck (the extraction renumbers them),
+so both come from the cell's pins: idac is the code-15 sink over 15/4 (what the out and fb sources
+deliver), and Rset is twelve times Rfix (the settled voltage across Rfix over out's current), the
+same unit in the same row; Iu in Rset is then VS over that Rset. A generator
 that settles at a wrong current, or copies that carry a wrong share of it, fail these rows and
 pass the first two. The planted fault `tests/faults/ugen_copies_halved.patch` adds a second
 master unit, so idac is 2 Iu: at typ ugen_startup read 0 to 0.023 % and ugen_startup_vref 50.0 %
@@ -179,7 +181,8 @@ forced to 100000, as the level shifters force it.
 
 The `model` bench (`tb/model_bench.py`) finds every parameter at the run's corner, from three
 short block runs. `tb/model_gen.sp` runs the generator into the DAC, with fb and out held by
-sources, and gives Iu (the DAC reference over 4), Rset = VREF / Iu, each bit's weight in Iu and
+sources, and gives Iu (the DAC reference over 4, read as the current in the DAC's cascode-bias
+resistor Rb, found by its nets), Rset = VREF / Iu, each bit's weight in Iu and
 Rfix. `tb/model_loop.sp` closes the core's follower loop on the DAC, biased by the generator,
 and gives the offset at trim 32, the trim step (trim 0 to 63), Rout at 500 uA, the time constant
 of a 100 mV code step and the slew rate of a 1.5 V step. `tb/bod.sp` gives the trips and the VREF

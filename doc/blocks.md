@@ -25,8 +25,9 @@ generator's settling short.
 
 The OTA tail is an Iu copy (self-biased). A static start-up branch with no stored charge senses
 the Rset voltage, pulls the PMOS diode on while that voltage is low, and turns off once Iu flows,
-so the generator also restarts after a supply dip. The start-up current is enabled by VREF, so
-that with VREF absent no current is injected and every copy stays near zero.
+so the generator also restarts after a supply dip. A second sense on the copies' own bias vbn
+turns the start-up down once the copies carry about 0.45 to 0.55 uA (slow to fast), so with VREF
+absent every copy stays near that current, and a late VREF brings them up to Iu from below.
 
 ## Feedback DAC (ancrel_fbdac)
 
