@@ -8,15 +8,21 @@ from results_table import limit_text, pending_rows, read_values, rows, status_of
 
 # what each bench simulates, by the figure's bench
 SOURCES = {
-    "model": "model against schematic blocks with the extracted core",
-    "model_own": "model, from block runs on schematic blocks with the extracted core",
+    "model": "model against the extracted core and reference with schematic bod and shifters",
+    "model_own": "model, from block runs on the extracted core and reference",
     "seq_tb": "sequencer RTL with the model, Icarus",
     "seq_reset": "sequencer RTL, Icarus",
     "seq_flow": "routed sequencer, OpenROAD",
     "layout_rules": "drawn core's GDS",
+    "ref_layout_rules": "drawn reference's GDS",
     "core_trim": "extracted core alone",
+    "ugen_ac": "extracted reference alone",
+    "ugen_start": "extracted reference alone",
+    "fbdac_dc": "extracted reference alone",
+    "trim_sweep": "extracted core alone",
+    "ea_ol": "extracted core alone",
 }
-NETLIST_SOURCE = "schematic blocks with the extracted core"
+NETLIST_SOURCE = "extracted core and reference, schematic bod and shifters"
 
 
 def number(value):

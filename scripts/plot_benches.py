@@ -94,10 +94,13 @@ def run_title(folder, bench):
     if not match:
         raise PlotError(f"{folder / 'run.sp'}: first line '{first}' names no corner")
     corner = folder.name.split("_")[0]
-    if re.search(r"^\* ancrel_core, extracted", read_file(folder / "cells.spice"), re.MULTILINE):
-        netlist = "schematic blocks with the extracted core"
+    cells = read_file(folder / "cells.spice")
+    drawn = [name for cell, name in (("ancrel_core", "core"), ("ancrel_ref", "reference"))
+             if re.search(rf"^\* {cell}, extracted", cells, re.MULTILINE)]
+    if drawn:
+        netlist = "schematic blocks with the extracted " + " and ".join(drawn)
     else:
-        netlist = "schematic blocks (this bench holds no core)"
+        netlist = "schematic blocks (this bench holds no drawn block)"
     return f"ANCREL {bench} bench, {corner} corner ({match.group(1)}),\n{netlist}"
 
 

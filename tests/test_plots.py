@@ -103,9 +103,13 @@ def test_run_title_names_corner_and_netlist(tmp_path):
     write(run / "run.sp", "* run at tt, 3 V, 27 C\n")
     write(run / "cells.spice", "* The cells of bench load_step\n* ancrel_core, extracted by Magic\n")
     title = plot_benches.run_title(run, "load_step")
-    assert "typ corner (tt, 3 V, 27 C)" in title and "with the extracted core" in title
+    assert "typ corner (tt, 3 V, 27 C)" in title and title.endswith("with the extracted core")
+    write(run / "cells.spice", "* The cells of bench bod\n* ancrel_ref, extracted by Magic\n* ancrel_bod\n")
+    assert plot_benches.run_title(run, "bod").endswith("with the extracted reference")
+    write(run / "cells.spice", "* ancrel_core, extracted by Magic\n* ancrel_ref, extracted by Magic\n")
+    assert plot_benches.run_title(run, "x").endswith("with the extracted core and reference")
     write(run / "cells.spice", "* The cells of bench bod\n* ancrel_bod\n")
-    assert "no core" in plot_benches.run_title(run, "bod")
+    assert "no drawn block" in plot_benches.run_title(run, "bod")
 
 
 # ---- loop gain phase ----
