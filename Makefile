@@ -82,7 +82,7 @@ test: rtl pytest pending signoff
 crossings: rtl layout
 	-signoff run signoff/crossings/ancrel_crossings.toml -j $(JOBS) 2>&1 | tee build/crossings.log
 	python3 scripts/record_runs.py doc/crossings.md "ANCREL crossings" \
-	  "Written by make crossings from one signoff run of signoff/crossings/ancrel_crossings.toml: each block's shortest bench at the crossings of the specification's ranges, schematic blocks with the extracted core." \
+	  "Written by make crossings from one signoff run of signoff/crossings/ancrel_crossings.toml: each block's shortest bench at the crossings of the specification's ranges, the extracted core and reference with schematic bod and shifters." \
 	  build/signoff/ancrel_crossings/spec
 
 # The mode benches (VREF absent or late, VDDL late) at every corner, outside CI; CI runs each of
@@ -90,7 +90,7 @@ crossings: rtl layout
 modes: rtl layout
 	-signoff sim signoff/ancrel.toml vref_absent late_vddl --corner typ,slow,fast --out build/modes -j $(JOBS) 2>&1 | tee build/modes.log
 	python3 scripts/record_runs.py doc/modes.md "ANCREL modes at every corner" \
-	  "Written by make modes from one signoff sim of the benches vref_absent and late_vddl at typ, slow and fast, schematic blocks with the extracted core. CI runs each of their rows at the corner named in signoff/ancrel.toml." \
+	  "Written by make modes from one signoff sim of the benches vref_absent and late_vddl at typ, slow and fast, the extracted core and reference with schematic bod and shifters. CI runs each of their rows at the corner named in signoff/ancrel.toml." \
 	  build/modes/spec
 
 # The timed calibration at typ and fast over three mismatch samples, outside CI (CI runs it at
@@ -98,7 +98,7 @@ modes: rtl layout
 cal-records: rtl layout
 	-signoff run signoff/records/ancrel_cal.toml -j $(JOBS) 2>&1 | tee build/cal-records.log
 	python3 scripts/record_runs.py doc/cal_records.md "ANCREL timed calibration over mismatch" \
-	  "Written by make cal-records from one signoff run of signoff/records/ancrel_cal.toml: cal_timed at typ and fast, three mismatch samples each, output codes 0 and 15, the pair offset 0.3 LSB above code 16; schematic blocks with the extracted core. CI runs the same bench at slow without mismatch." \
+	  "Written by make cal-records from one signoff run of signoff/records/ancrel_cal.toml: cal_timed at typ and fast, three mismatch samples each, output codes 0 and 15, the pair offset 0.3 LSB above code 16; the extracted core and reference with schematic bod and shifters. CI runs the same bench at slow without mismatch." \
 	  build/signoff/ancrel_cal/spec
 
 # The sequencer around the model, outside CI: a timed calibration at every trim code and long

@@ -64,7 +64,7 @@ def main(source, out):
         "# ANCREL model: error over temperature with the trim code held\n\n"
         "Written by `make model-temperature` (scripts/model_temperature.py) from the model bench's typical-corner "
         f"run folder {source.relative_to(ROOT) if source.is_relative_to(ROOT) else source}: the model's block runs "
-        "of the generator with the DAC and of the loop (schematic blocks with the extracted core) repeated at each "
+        "of the generator with the DAC and of the loop (extracted core and reference) repeated at each "
         f"temperature at the typical process and 3.3 V, the trim code found by the model's settled search at {TRIM_AT} C "
         f"({trim}) held at every temperature, and the model's VOUT at every code at no load and 500 uA against "
         "1.2 V + code x 100 mV. Nothing here is a transistor-level run of the whole macro.\n\n"

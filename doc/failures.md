@@ -872,3 +872,42 @@ extracted core), which also saved the generator's nodes.
   steering pair beside its group in the cascode row (231 to 235 fF at the three corners; fb 31 fF,
   d0 to d3 3 to 17 fF). The code lines s0 to s3 now run side by side from that row to the spine
   and couple 42 to 58 fF to each other; they are static between code changes.
+
+## Stage 5: the benches on the drawn reference
+
+- **Device currents in a plain deck.** The extraction renumbers devices (x0, x1, ...), so the
+  decks that read a unit's current by its schematic name (ugen_start: Rset's first unit;
+  gain_parts: every Rset unit, Rfix and Rb; the model's generator run: an ammeter in idac, which is
+  now inside the cell) had nothing to read. Fix: ugen_start and fbdac_dc read from the cell's pins
+  (idac as the code-15 sink over 15/4, Rset as twelve Rfix from out's current, Iu as VS over that
+  Rset); gain_parts became a command bench, and it and the model bench find the units by their
+  nets in the cells' netlist (`tb/spice_deck.py`, leaf_devices, resistor_chain, resistor_between;
+  tests/test_spice_deck.py on a schematic and a flat case).
+- **Units drawn either way round.** The first whole run with the drawn reference (signoff run of
+  e70b637 on 8 cores) printed gain_part_rfix from -1.5e7 to 1.4e6 %: half of the extracted Rset
+  units have their pins the other way round, so their flow vectors are negative. Fix: each unit's
+  current is read from whichever pin the extraction lists first (runs_from); gain_error then reads
+  -0.366 to 0.381 % over the 10 typ samples with its parts adding up (signoff sim of gain_parts
+  at typ on 21956ba).
+- **A probe under two levels of wrapper.** vref_absent's bench copy of a generator unit took its
+  gates from xdut.xloop.xref.xugen.nd; signoff rewrites a schematic path into the extraction's
+  name only for a cell instantiated in the deck itself, so in the whole run the gates floated and
+  iu_without_vref read 4.4e-5 uA (signoff's unit check refused it). Fix: the deck names the nets
+  as the extraction does (xugen_nd, xugen_vbpc) and voids the figure when nd sits less than 0.4 V
+  below VDDH, so a name that is not there can't read as a low current (0.447 uA at slow, 0.551 uA
+  at fast, nd 0.98 V below VDDH).
+- **bod stopped at slow sample 4** ("timestep too small" at node vh, 1.6865 ms, at the rising
+  trip), with the generator now biased through the whole reference cell. A 0.5 us maximum step,
+  which let typ sample 4 through in stage 4, let it through: all 30 runs meet bod_fall, bod_hyst
+  and bod_rise (signoff sim of bod at typ, slow and fast on 21956ba), at about twice the bench's
+  run time (7 core-minutes in the whole run before the change).
+
+## Stage 5: the extraction's capacitance on the long gate lines
+
+The drawn reference puts 480 fF on the DAC's gate line m (to VSS) and 414 fF on the generator's
+nd (to VDDH), against 20 fF estimated before: about 0.16 fF per um2 of the 19 DAC units' and the
+22 PMOS units' gates, as on the core's ibtrm. In the whole run of e70b637 (8 cores) this slowed
+the DAC's recovery after fb's dip: code_step 1,424 ns at typ and 1,866 ns at slow (864 and 1,324
+ns with the reference as a schematic), and function_typ 6.4 mV (0.84 mV before: some levels are
+not settled in their 1.5 us). Every locked row stays met. Not mended in this stage: the same
+recovery is what cal_timed_code and code_step wait on.
