@@ -145,10 +145,10 @@ yet is in ``signoff/pending``.
      - A second start-up sense on the copies' own bias turns the start-up down once the copies
        carry about 0.6 Iu, so they stay near 0.6 uA with VREF at 0 V or low (a series device on
        VREF alone was not enough: the copies ran 5 times high up to VREF = 0.6 V).
-       Not met: with VREF 20 us late VOUT peaks at 2.852 V at slow (whole run of 927fd96,
-       schematic blocks with the extracted core), from the DAC's recovery
-       and then the generator's Iu rising 9 % as its start-up turns off (pending after three
-       attempts).
+       With VREF 20 us late VOUT first peaked at 2.852 V at slow, from the DAC's recovery and
+       the generator's Iu rising 9 % as its start-up turned off; in stage 5 the copy sense
+       (XSD2, l = 4.5 um) holds the copies near 0.45 to 0.55 uA without VREF, so a late VREF
+       brings them up to Iu from below and both peaks go (vref_late_vout 2.699 V at fast, whole run of c5ec440).
      - vref_absent (vout_without_vref, iu_without_vref, ok and PGOOD with VREF at 0 V and 0.6 V;
        vref_late_vout and the rest with VREF 20 us late); ugen_start, ugen_ac.
    * - F6
@@ -205,8 +205,10 @@ yet is in ``signoff/pending``.
        analysis from a stored solution where the digital state is known (``tb/warm_op.py``, the
        same figures in half the time), trim_sweep counts its codes in one transient, the
        co-simulated benches' clock has 10 ns edges and cal_timed runs its settled part once.
-       Not met: the two-core run took 82 minutes, 154 core-minutes (pending, ci_time).
-     - ``taskset -c 0,1 bash .ci/run`` in a fresh clone of d02d1b4 (README, Commands);
+       Stage 5 folded trim_hold into trim_dc's typical runs, which paid for the drawn
+       reference's extraction. Not met: the two-core run took 77 minutes, 144 core-minutes
+       (82 minutes in stage 4; pending, ci_time).
+     - ``taskset -c 0,1 bash .ci/run`` in a fresh clone of c5ec440 (README, Commands);
        tests/test_warm_op.py; doc/modes.md, doc/cal_records.md.
    * - G3
      - vout_error scored a settled .op search; the sequencer's timed search ended 5 LSB from it
@@ -224,7 +226,8 @@ yet is in ``signoff/pending``.
        current passed.
      - moderate
      - ugen_start also compares Iu and idac/4 with VREF/Rset, Rset read in the same run, after
-       the ramp and after the dip (limit 1 %).
+       the ramp and after the dip (limit 1 %). With the reference drawn (stage 5) both are read
+       at the cell's pins: idac as the code-15 sink over 15/4, Rset as twelve Rfix.
      - ugen_start (ugen_startup_vref, ugen_dip_vref); [[fault]] ugen_copies_halved.
    * - G5
      - The model held the last trim while VDDL was absent, where the shifters force 100000.
@@ -250,6 +253,9 @@ yet is in ``signoff/pending``.
      - The core's layout script carries its own channel router (one Metal3 track per net and
        channel, a Metal4 spine).
      - minor
-     - None: it serves this core only and stays short, and blocks drawn later may share only
-       what the scripts repeat word for word (PCell calls, boxes, vias, ties).
-     - signoff/ancrel_core.toml (DRC, LVS); layout_rules.
+     - None: it serves this core only and stays short. The reference drawn in stage 5
+       (``layout/ancrel_ref.py``) keeps its own short placement and shares with the core only
+       what both scripts repeated word for word (schematic reader, PCell call, boxes, vias, pins,
+       guard ring: ``layout/kit.py``, the core's GDS unchanged).
+     - signoff/ancrel_core.toml and signoff/ancrel_ref.toml (DRC, LVS, ref_straps_cut);
+       layout_rules and ref_layout_rules (ref_ties_cut); tests/test_layout_kit.py.

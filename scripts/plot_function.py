@@ -30,7 +30,7 @@ def main(folder, out):
     top.plot(time_us, measure.column(wave, "v(pgood)"), lw=0.9, label="PGOOD")
     top.set_xlabel("time (us)")
     top.set_ylabel("V")
-    top.set_title("ANCREL function bench, typical corner, extracted core and reference, schematic bod and shifters")
+    top.set_title("ANCREL function bench, typical corner, extracted core and reference")
     top.legend(loc="upper left", fontsize=8)
     top.grid(alpha=0.3)
     errors = [1e3 * (m - i) for m, i in zip(measure.column(levels, "measured"), measure.column(levels, "ideal"))]

@@ -10,17 +10,21 @@ sheet spread and temperature coefficient cancel. A SystemVerilog sequencer, cloc
 cancels the amplifier's offset at power-up and after each brown-out by a successive-approximation
 search on a 6-bit trim current, then closes the loop and raises PGOOD.
 
-Every block is a transistor circuit. The core (the error amplifier with its offset trim, Miller
-capacitors and their switches) is drawn, DRC and LVS clean, and every bench simulates its
-extracted netlist (capacitance only); the other blocks are schematics with estimated wire loads.
+Every block is a transistor circuit. Two of the six are drawn, DRC and LVS clean, and every bench
+simulates their extracted netlists (capacitance only): the core (the error amplifier with its
+offset trim, Miller capacitors and their switches) and the reference (the unit-current generator
+and the feedback DAC, one cell so that Rfix sits in the row of the twelve Rset units). The
+brown-out detector and the level shifters are schematics with estimated wire loads.
 A real-number SystemVerilog model of the macro takes its parameters from block simulations at
 each corner and is checked against the transistors. The sequencer has a self-checking bench
 around the model, a reset test in Icarus, and goes through the kit's stock OpenROAD flow. The
 datasheet, written for integrators, is `doc/datasheet.md`.
 
-The drawn core measures 197.1 um × 323.3 um (63,737 um², `make layout`).
+The drawn core measures 197.1 um × 323.3 um (63,737 um²) and the drawn reference 362.3 um ×
+327.4 um (118,645 um², first cut: the upper part of the cell is not yet filled); `make layout`
+writes both.
 
-![the drawn core](doc/core_layout.png)
+![the drawn core](doc/core_layout.png) ![the drawn reference](doc/ref_layout.png)
 
 ## Block diagram
 
@@ -44,14 +48,14 @@ The drawn core measures 197.1 um × 323.3 um (63,737 um², `make layout`).
 
 | folder | contents |
 |---|---|
-| `ip/` | the six blocks as hand-written SPICE sub-circuits (ugen, fbdac, ea, trim, bod, ls), a comment beside each device giving the reason for its size; `ancrel_core.sp` (ea + trim, the schematic of the drawn core) and `ancrel.sp` (the top level, wiring and wire loads) |
+| `ip/` | the six blocks as hand-written SPICE sub-circuits (ugen, fbdac, ea, trim, bod, ls), a comment beside each device giving the reason for its size; `ancrel_core.sp` (ea + trim, the schematic of the drawn core), `ancrel_ref.sp` (ugen + fbdac, the schematic of the drawn reference) and `ancrel.sp` (the top level, wiring and wire loads) |
 | `rtl/` | `ancrel_seq.sv`, the sequencer |
 | `model/` | `ancrel_model.sv`, the real-number model of the macro |
 | `flow/` | the sequencer's OpenROAD flow: `flow.py`, its settings `config.mk` and constraints `ancrel_seq.sdc` |
-| `layout/` | `ancrel_core.py` draws the core with the kit's PCells; `plot_core.py` makes its picture; `rules.py` measures LU.b and the wide-metal spacing on its GDS |
-| `tb/` | the benches (plain ngspice decks), their fragments in `tb/inc/`, the measurement scripts `measure.py`, `cal_timed.py`, `cal_trial.py`, `model_bench.py` and `trim_search.py` (with `spice_deck.py`, which runs a deck at signoff's corner, and `warm_op.py`, which starts an analysis from a stored solution; `trim_macro.sp` is the trim benches' circuit), the model's sweep `model_tb.sv` and its block decks `model_gen.sp` and `model_loop.sp`, the sequencer's benches around the model (`seq_tb.sv` with `seq_channel.sv`, `seq_reset.sv`, and the records' `seq_records_trim.sv` and `seq_records_bod.sv`), and `seq_random.sv` (a testbench wrapper that starts the sequencer from random register values) |
+| `layout/` | `ancrel_core.py` and `ancrel_ref.py` draw the core and the reference with the kit's PCells, through `kit.py` (the schematic reader, PCell call, boxes, vias, pins and guard ring that both share); `plot_core.py` makes their pictures; `rules.py` measures LU.b and the wide-metal spacing on a GDS |
+| `tb/` | the benches (plain ngspice decks), their fragments in `tb/inc/`, the measurement scripts `measure.py`, `cal_timed.py`, `cal_trial.py`, `gain_parts.py`, `model_bench.py`, `noise_parts.py` and `trim_search.py` (with `spice_deck.py`, which runs a deck at signoff's corner and finds a cell's devices by their nets, and `warm_op.py`, which starts an analysis from a stored solution; `trim_macro.sp` is the trim benches' circuit), the model's sweep `model_tb.sv` and its block decks `model_gen.sp` and `model_loop.sp`, the sequencer's benches around the model (`seq_tb.sv` with `seq_channel.sv`, `seq_reset.sv`, and the records' `seq_records_trim.sv` and `seq_records_bod.sv`), and `seq_random.sv` (a testbench wrapper that starts the sequencer from random register values) |
 | `tests/` | tests of the measurement and rule scripts; `tests/faults/` holds the planted faults, patches that signoff applies to a copy |
-| `signoff/` | `ancrel.toml` (the macro), `ancrel_core.toml` (the drawn core alone), `ancrel.limits.toml` (the locked limits), `crossings/` and `records/` (configurations of make targets outside CI), and `pending`, the list of open items |
+| `signoff/` | `ancrel.toml` (the macro), `ancrel_core.toml` and `ancrel_ref.toml` (the drawn core and the drawn reference alone), `ancrel.limits.toml` (the locked limits), `crossings/` and `records/` (configurations of make targets outside CI), and `pending`, the list of open items |
 | `doc/` | the datasheet (`datasheet.md`), how the blocks work (`blocks.md`), the benches (`benches.md`), design failures with cause and fix (`failures.md`), the review table (`design_review.rst`), the records of the make targets run outside CI (`crossings.md`, `modes.md`, `cal_records.md`, `model_records.md`, `model_temperature.md`) |
 | `requirements.txt` | the Python packages that the scripts and tests import, which `.ci/run` installs into a new virtual environment |
 | `scripts/` | the README's and the datasheet's tables of results, the plots, and the records of the make targets |
@@ -59,96 +63,107 @@ The drawn core measures 197.1 um × 323.3 um (63,737 um², `make layout`).
 ## Results
 
 The figures below come from the whole run in a fresh clone on two cores (`.ci/run` with an empty
-HOME under `taskset -c 0,1`, commit d02d1b4, started 2026-12-25 14:26 UTC, 82 minutes, verdict
-SIGNOFF OPEN: every failed item is on the pending list; all five planted faults caught), typed out by
-`scripts/results_table.py` from its `spec/values.csv`. Every transistor figure is from the leaf
-blocks' schematics (ugen, fbdac, bod, ls, with estimated wire loads) around the drawn core's
-extraction (capacitance only), which signoff's table calls "schematic" as some blocks are
-schematics. model_agree compares the real-number model with that netlist, and model_ideal is the
-model's own error, its parameters taken from block runs on that netlist. The rows marked
-"configured" ran on the extracted core alone (trim_lsb), count shapes in its GDS (latchup_ties,
-wide_spacing), or are the sequencer's logic (seq_bench and seq_reset in Icarus around the model,
-seq_route, seq_setup and seq_hold from the OpenROAD flow). "typical" is the typical corner (its
+HOME under `taskset -c 0,1`, commit c5ec440, started 2026-12-25 19:15 UTC, 77 minutes, verdict
+SIGNOFF OPEN: every failed item is on the pending list; all planted faults caught), typed out by
+`scripts/results_table.py` from its `spec/values.csv`. Every transistor figure is from the two
+drawn blocks' extractions (capacitance only), the core and the reference (generator and feedback
+DAC), with the brown-out detector and level shifters as schematics with estimated wire loads,
+which signoff's table calls "schematic" as some blocks are schematics; "configured" marks the
+rows that ran on drawn blocks alone (the reference: ugen_pm, ugen_startup, ugen_dip and their
+VREF rows, dac_copy, fb_capacitance; the core: trim_lsb, trim_step_min), count shapes in a GDS
+(latchup_ties, wide_spacing and the reference's), or are the sequencer's logic (seq_bench and
+seq_reset in Icarus around the model, seq_route, seq_setup and seq_hold from the OpenROAD flow).
+model_agree compares the real-number model with that netlist, and model_ideal is the model's own
+error, its parameters taken from block runs on that netlist. "typical" is the typical corner (its
 range over the mismatch samples where the row has them), "every corner run" spans typ, slow and
 fast and their samples. Limits are the specification's, and from cal_timed_code on the project's
 own. What is not met is listed in `signoff/pending`.
 
 | row | limit | typical | every corner run | netlist | status |
 |---|---|---|---|---|---|
-| function_typ | ≤ 25 mV | 0.84 | 0.84 | schematic | met |
-| regulation | ≤ 25 mV | 0.84 | 0.61 to 1.4 | schematic | met |
-| pgood_time | ≤ 80 us | 65.21 | 65.21 to 66.41 | schematic | met |
-| startup_settle | ≤ 80 us | 55.95 | 55.95 to 57.4 | schematic | met |
+| function_typ | ≤ 25 mV | 6.4 | 6.4 | schematic | met |
+| regulation | ≤ 25 mV | 2.09 | 1.77 to 2.42 | schematic | met |
+| pgood_time | ≤ 80 us | 65.41 | 65.41 to 67.01 | schematic | met |
+| startup_settle | ≤ 80 us | 56.16 | 56.16 to 57.55 | schematic | met |
 | seq_route | ≤ 0 | 0 | 0 | configured | met |
 | seq_setup | ≥ 0 ns | 9.207 | 9.207 | configured | met |
 | seq_hold | ≥ 0 ns | 0.1292 | 0.1292 | configured | met |
 | seq_bench | ≤ 0 | 0 | 0 | configured | met |
 | seq_reset | ≤ 0 | 0 | 0 | configured | met |
-| vout_error | ≤ 25 mV | 0.7147 to 8.119 | 0.7147 to 10.33 | schematic | met |
-| offset_untrimmed | reported | - | -6.774 to 2.588 | schematic | reported (stretch) |
-| trim_span | ≥ 30 mV | 47.69 to 52.68 | 37.72 to 63.02 | schematic | met |
-| load_droop | ≤ 300 mV | 83.74 | 75.74 to 89.96 | schematic | met |
+| vout_error | ≤ 25 mV | 1.104 to 6.363 | 1.104 to 7.329 | schematic | met |
+| offset_untrimmed | reported | - | -8.079 to 6.657 | schematic | reported (stretch) |
+| trim_span | ≥ 30 mV | 47.95 to 52.08 | 37.98 to 62.38 | schematic | met |
+| load_droop | ≤ 300 mV | 83.74 | 75.77 to 89.95 | schematic | met |
 | load_settle | ≤ 500 ns | 74.5 | 50.5 to 95.5 | schematic | met |
-| phase_margin | ≥ 50 deg | 75.94 to 84.05 | 67.32 to 93.48 | schematic | met |
-| bod_fall | 2.69 to 2.81 V | 2.746 to 2.758 | 2.746 to 2.758 | schematic | met |
-| bod_hyst | 30 to 120 mV | 74.44 to 74.88 | 73.58 to 74.88 | schematic | met |
-| bod_rise | ≤ 2.95 V | 2.82 to 2.832 | 2.82 to 2.832 | schematic | met |
+| phase_margin | ≥ 50 deg | 75.88 to 83.87 | 67.23 to 93.33 | schematic | met |
+| bod_fall | 2.69 to 2.81 V | 2.746 to 2.761 | 2.746 to 2.761 | schematic | met |
+| bod_hyst | 30 to 120 mV | 74.28 to 75.29 | 73.42 to 75.29 | schematic | met |
+| bod_rise | ≤ 2.95 V | 2.82 to 2.836 | 2.819 to 2.836 | schematic | met |
 | iq | ≤ 600 uA | 291.4 | 291.4 | schematic | met |
-| model_agree | ≤ 5 mV | 0.128 | 0.128 to 0.367 | schematic | met |
-| ugen_pm | ≥ 50 deg | 64.62 | 60.48 to 67.22 | schematic | met |
-| ugen_startup | ≤ 1 % | 0 to 0.02903 | 0 to 0.07881 | schematic | met |
-| code_step | ≤ 1000 ns | 863.8 | 552.3 to 1324 | schematic | missed (stretch) |
-| psrr | ≥ 25 dB | 21.15 | 18.65 to 24.43 | schematic | missed (stretch) |
+| model_agree | ≤ 5 mV | 0.127 | 0.127 to 0.362 | schematic | met |
+| ugen_pm | ≥ 50 deg | 63.95 | 60.14 to 66.41 | configured | met |
+| ugen_startup | ≤ 1 % | 5e-05 to 0.162 | 1.638e-05 to 0.162 | configured | met |
+| code_step | ≤ 1000 ns | 1424 | 1075 to 1866 | schematic | missed (stretch) |
+| psrr | ≥ 25 dB | 21.15 | 18.54 to 24.72 | schematic | missed (stretch) |
 | cal_timed_code | ≤ 1 LSB | - | 4 | schematic | pending: missed |
-| cal_timed_error | ≤ 25 mV | - | 4.825 | schematic | met |
+| cal_timed_error | ≤ 25 mV | - | 4.829 | schematic | met |
 | cal_wrong_decisions | ≤ 0 | 0 | 0 | schematic | met |
-| model_ideal | ≤ 25 mV | 0.976 | 0.708 to 1.728 | schematic | met |
-| vout_without_vref | ≤ 2.7 V | - | 1.367 to 1.948 | schematic | met |
-| iu_without_vref | ≤ 1 uA | - | 0.7099 | schematic | met |
-| ok_vref_absent | ≤ 0.1 V | - | 1.247e-06 to 1.248e-06 | schematic | met |
+| model_ideal | ≤ 25 mV | 0.976 | 0.708 to 1.736 | schematic | met |
+| vout_without_vref | ≤ 2.7 V | - | 1.388 to 1.639 | schematic | met |
+| iu_without_vref | ≤ 1 uA | - | 0.5511 | schematic | met |
+| ok_vref_absent | ≤ 0.1 V | - | 1.251e-06 to 1.252e-06 | schematic | met |
 | pgood_vref_absent | ≤ 0.1 V | - | 0.03499 to 0.03499 | schematic | met |
-| vref_late_vout | ≤ 2.725 V | - | 2.857 | schematic | pending: missed |
-| vref_late_pgood_time | ≤ 80 us | - | 56.41 | schematic | met |
-| vref_late_error | ≤ 25 mV | - | 0.367 | schematic | met |
+| vref_late_vout | ≤ 2.725 V | - | 2.699 | schematic | met |
+| vref_late_pgood_time | ≤ 80 us | - | 59.82 | schematic | met |
+| vref_late_error | ≤ 25 mV | - | 1.526 | schematic | met |
 | late_vddl_pgood_low | ≤ 0.1 V | - | 0.03361 | schematic | met |
 | late_vddl_pgood_time | ≤ 80 us | - | 57.81 | schematic | met |
-| late_vddl_error | ≤ 25 mV | - | 0.478 | schematic | met |
-| late_vddl_untrimmed | reported | - | 0.714 | schematic | reported (stretch) |
+| late_vddl_error | ≤ 25 mV | - | 0.476 | schematic | met |
+| late_vddl_untrimmed | reported | - | -2.654 | schematic | reported (stretch) |
 | recovery_time | ≤ 80 us | 55.71 | 55.31 to 56.61 | schematic | met |
-| pgood_drop | ≤ 2 us | 0.9627 | 0.6808 to 1.225 | schematic | met |
-| vref_at_cal_exit | ≤ 10 mV | 0.481 | 0.451 to 0.675 | schematic | met |
-| release_overshoot | ≤ 300 mV | 67.93 | 65.01 to 69.92 | schematic | met |
-| release_settle | ≤ 500 ns | 78.5 | 56.5 to 100.5 | schematic | met |
-| ugen_dip | ≤ 1 % | 0.04475 to 0.0573 | 0.02441 to 0.07495 | schematic | met |
-| ugen_startup_vref | ≤ 1 % | 0.005457 to 0.02357 | 0.005457 to 0.06244 | schematic | met |
-| ugen_dip_vref | ≤ 1 % | 0.0393 to 0.05185 | 0.02525 to 0.0913 | schematic | met |
-| dac_copy | 0.9985 to 1.0015 | 1 | 1 to 1 | schematic | met |
-| fb_capacitance | ≤ 180 fF | 140.8 | 140.7 to 142.2 | schematic | met |
-| fb_node_capacitance | ≤ 250 fF | 229 | 229 to 230.6 | schematic | met |
+| pgood_drop | ≤ 2 us | 0.9629 | 0.681 to 1.225 | schematic | met |
+| vref_at_cal_exit | ≤ 10 mV | 0.484 | 0.484 to 0.678 | schematic | met |
+| release_overshoot | ≤ 300 mV | 67.94 | 65.04 to 69.92 | schematic | met |
+| release_settle | ≤ 500 ns | 78.5 | 57.5 to 100.5 | schematic | met |
+| ugen_dip | ≤ 1 % | 0.06593 to 0.08173 | 0.03597 to 0.1078 | configured | met |
+| ugen_startup_vref | ≤ 1 % | 0.006276 to 0.1558 | 0.006276 to 0.1638 | configured | met |
+| ugen_dip_vref | ≤ 1 % | 0.05971 to 0.07551 | 0.02565 to 0.1237 | configured | met |
+| dac_copy | 0.9985 to 1.0015 | 1 | 1 to 1 | configured | met |
+| fb_capacitance | ≤ 180 fF | 142.6 | 140.7 to 145.8 | configured | met |
+| fb_node_capacitance | ≤ 250 fF | 231.5 | 231.4 to 234.5 | schematic | met |
 | cal_gap_on | ≥ 20 ns | 89.04 | 51.95 to 144.8 | schematic | met |
 | cal_gap_off | ≥ 20 ns | 74.81 | 45.91 to 115.6 | schematic | met |
-| ok_without_vref | ≤ 0.1 V | 7.511e-10 | 1.95e-12 to 9.134e-08 | schematic | met |
+| ok_without_vref | ≤ 0.1 V | 7.51e-10 | 1.95e-12 to 9.134e-08 | schematic | met |
 | trim_lsb | ≤ 2.1 mV | 1.613 | 1.288 to 1.955 | configured | met |
 | trim_step_min | ≥ 0.5 LSB | 0.9216 | 0.9216 to 0.9225 | configured | met |
-| trim_residual | ≤ 25 mV | 3.436 to 11.24 | 3.436 to 11.24 | schematic | met |
-| trim_drift | ≤ 25 mV | 0.9457 to 8.423 | 0.9457 to 8.423 | schematic | met |
+| trim_residual | ≤ 25 mV | 3.834 to 9.376 | 3.834 to 9.376 | schematic | met |
+| trim_drift | ≤ 25 mV | 1.289 to 6.764 | 1.289 to 6.764 | schematic | met |
 | latchup_ties | ≤ 0 | 0 | 0 | configured | met |
 | wide_spacing | ≤ 0 | 0 | 0 | configured | met |
-| gain_error | -0.4 to 0.4 % | -0.2627 to 0.5323 | -0.2627 to 0.5323 | schematic | missed (stretch) |
-| gain_part_rfix | reported | -0.1772 to 0.1331 | -0.1772 to 0.1331 | schematic | reported (stretch) |
-| gain_part_vos | reported | -0.06095 to 0.09443 | -0.06095 to 0.09443 | schematic | reported (stretch) |
-| gain_part_copy | reported | -0.07153 to 0.2857 | -0.07153 to 0.2857 | schematic | reported (stretch) |
-| gain_part_dac | reported | -0.181 to 0.2663 | -0.181 to 0.2663 | schematic | reported (stretch) |
-| gain_parts_sum | reported | -0.2629 to 0.5313 | -0.2629 to 0.5313 | schematic | reported (stretch) |
+| ref_latchup_ties | ≤ 0 | 0 | 0 | configured | met |
+| ref_wide_spacing | ≤ 0 | 0 | 0 | configured | met |
+| gain_error | -0.4 to 0.4 % | -0.3657 to 0.3815 | -0.3657 to 0.3815 | schematic | met (stretch) |
+| gain_part_rfix | reported | -0.213 to 0.4044 | -0.213 to 0.4044 | schematic | reported (stretch) |
+| gain_part_vos | reported | -0.04641 to 0.05971 | -0.04641 to 0.05971 | schematic | reported (stretch) |
+| gain_part_copy | reported | -0.1821 to 0.06541 | -0.1821 to 0.06541 | schematic | reported (stretch) |
+| gain_part_dac | reported | -0.1661 to 0.2677 | -0.1661 to 0.2677 | schematic | reported (stretch) |
+| gain_parts_sum | reported | -0.3662 to 0.3818 | -0.3662 to 0.3818 | schematic | reported (stretch) |
+| noise_int | ≤ 100 uV | 51.02 to 210.2 | 49.23 to 235.4 | schematic | missed (stretch) |
+| noise_1k | ≤ 300 nV/sqrt(Hz) | 223.6 to 620.7 | 201.2 to 702.5 | schematic | missed (stretch) |
+| noise_100k | ≤ 100 nV/sqrt(Hz) | 50.34 to 312.3 | 50.34 to 364.2 | schematic | missed (stretch) |
 
-The drawn core alone (`signoff/ancrel_core.toml`) ended SIGNOFF PASS in the same run (DRC 0, LVS
-match, core area 63,737 um²). The crossings are recorded in `doc/crossings.md` (make crossings on
-commit 8d504b7, SIGNOFF PASS). The circuit has changed since (the level shifters' reader and the
-Miller switches' control in this stage, five wire loads in the bod), and the crossings were not
-rerun.
+The drawn core alone (`signoff/ancrel_core.toml`: DRC 0, LVS match, 63,737 um²) and the drawn
+reference alone (`signoff/ancrel_ref.toml`: DRC 0, LVS match, 118,645 um², ref_sink_error -0.435 to
++0.282 % over ten samples at typ, the LVS fault ref_straps_cut caught) ended SIGNOFF PASS in the
+same run. The crossings are recorded in `doc/crossings.md` (make crossings on commit 8d504b7,
+SIGNOFF PASS); the circuit has changed since (the level shifters' reader and Miller switches'
+control in stage 4, the drawn reference and the generator's start-up in stage 5), and the
+crossings were not rerun. The mode rows at every corner and the timed calibration over mismatch
+were rerun on the drawn reference (`doc/modes.md`, `doc/cal_records.md`, on the circuits of
+commit f329f55).
 
-The function bench of that run (typical corner, schematic blocks with the extracted core), plotted
-by `scripts/plot_function.py`: power-up, the six calibration trials, PGOOD at 65.2 us, then every
+The function bench of that run (typical corner, extracted core and reference), plotted
+by `scripts/plot_function.py`: power-up, the six calibration trials, PGOOD at 65.4 us, then every
 code at no load and 500 uA.
 
 ![function bench at typical](doc/function_typ.png)
@@ -174,24 +189,25 @@ PGOOD low until CLK runs again or RST_N goes low.
                  # (the function bench: power-up, calibration, every code at 0 and 500 uA)
     make test    # the tests: the measurement code's tests, then signoff's whole run
 
-`make sim` runs one co-simulation of 120 us on one core, about 4.5 minutes (the function bench of
-the whole run above). `make test` is what `.ci/run` runs. `.ci/run` first makes a new Python
+`make sim` runs one co-simulation of 120 us on one core, about 5 minutes (the function bench of
+the whole run above took 4.7). `make test` is what `.ci/run` runs. `.ci/run` first makes a new Python
 virtual environment in `.venv` and installs `requirements.txt` into it, so a package missing from
 that file fails every run, then checks the machine's tools and runs `make test`.
 
-On two cores (`.ci/run` under `taskset -c 0,1` in a fresh clone of commit d02d1b4 with an empty
-HOME, the run named above) the whole CI run took 4,897 s (82 minutes; it prints its own wall time),
-of which signoff's spec check took 4,617 s and the five planted faults 245 s. That is over the
-75-minute aim, so ci_time stays on the pending list with this figure; for 72 of its 82 minutes an
-earlier commit's CI run used two other cores of the machine. The spec check's runs add up to 154
-core-minutes (from the run folders' file times): 48 in the 30 trim_dc runs, 21 in power_up, 16 in
-trim_hold, 14 in cal_trial, 8 in cal_timed, 7 in vref_absent, 6 in the model bench and 6 in bod.
-The whole run of the same commit on all 8 cores took 1,457 s (24 minutes; spec check 1,195 s). The stage's
-changes to the run time (failure notes, Stage 4): trim_dc and trim_hold start each analysis from a
-stored solution where the digital state is known, trim_sweep counts its codes in one transient,
-the co-simulated benches' clock has 10 ns edges, cal_timed runs its settled part once for both
-codes, and the mode rows and cal_timed run at their worst corner in CI (`make modes`, `make
-cal-records`).
+On two cores (`.ci/run` under `taskset -c 0,1` in a fresh clone of commit c5ec440 with an empty
+HOME, the run named above) the whole CI run took 4,613 s (77 minutes; it prints its own wall time),
+of which signoff's spec check took 4,319 s and the six planted faults of the macro 238 s; the core's
+and the reference's own configurations took under a minute each. That is still over the 75-minute
+aim, so ci_time stays on the pending list with this figure (82 minutes in stage 4, before the
+reference was drawn); other make targets used cores 2 to 7 of the machine during the run. The spec
+check's runs add up to 144 core-minutes (from the run folders' file times): 52 in the 30 trim_dc
+runs, 21 in power_up, 13 in cal_trial, 11 in bod, 8 in cal_timed, 6 in vref_absent and 6 in the
+model bench. In this stage trim_hold was folded into trim_dc's typical runs (it repeated their
+search on the same samples, 16 core-minutes), which about paid for the drawn reference's extraction
+(about a tenth more time in the co-simulated transients) and bod's shorter step. The earlier
+changes (failure notes, Stage 4): operating points started from stored solutions, trim_sweep in one
+transient, the clock's 10 ns edges, cal_timed's settled part once, and the mode rows and cal_timed
+at their worst corner in CI (`make modes`, `make cal-records`).
 
 Both commands need the tools of this machine:
 ngspice 45 with d_cosim and Icarus's ivlng, Icarus Verilog, KLayout with its Python module,
@@ -205,10 +221,10 @@ Other targets, outside CI, write their records into `doc/`:
 
 | target | what it does | record |
 |---|---|---|
-| `make layout` | draws the core (`build/layout/ancrel_core.gds`, never committed) | |
-| `make layout-png` | the picture of the drawn core | `doc/core_layout.png` |
+| `make layout` | draws the core and the reference (`build/layout/ancrel_core.gds` and `ancrel_ref.gds`, never committed) | |
+| `make layout-png` | the pictures of the drawn core and reference | `doc/core_layout.png`, `doc/ref_layout.png` |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges | `doc/crossings.md` |
-| `make plots` | the load_step, loop_ac (codes 0 and 15, no load) and bod benches at the typical corner, plotted by `scripts/plot_benches.py` | `doc/load_step_typ.png`, `doc/loop_gain_typ.png`, `doc/bod_trips_typ.png` |
+| `make plots` | the load_step, loop_ac (codes 0 and 15, no load), bod and noise benches at the typical corner, plotted by `scripts/plot_benches.py` | `doc/load_step_typ.png`, `doc/loop_gain_typ.png`, `doc/bod_trips_typ.png`, `doc/noise_typ.png` |
 | `make modes` | vref_absent and late_vddl at typ, slow and fast (CI runs each of their rows at its worst corner) | `doc/modes.md` |
 | `make cal-records` | cal_timed at typ and fast over three mismatch samples, codes 0 and 15 (CI runs it at slow); run it with `JOBS=2` | `doc/cal_records.md` |
 | `make flow` | the sequencer through the stock OpenROAD flow into `build/flow` (signoff runs the same script as the bench seq_flow) | |

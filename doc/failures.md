@@ -911,3 +911,24 @@ the DAC's recovery after fb's dip: code_step 1,424 ns at typ and 1,866 ns at slo
 ns with the reference as a schematic), and function_typ 6.4 mV (0.84 mV before: some levels are
 not settled in their 1.5 us). Every locked row stays met. Not mended in this stage: the same
 recovery is what cal_timed_code and code_step wait on.
+
+## Stage 5: the whole run on two cores, fourth attempt (G2)
+
+Drawing the reference adds its extraction to every bench: about a tenth more time in the
+co-simulated transients (power_up at typ 386 s against 347 s with the reference as a schematic,
+signoff sim side by side on this machine); the operating points gain nothing that could be
+measured, since capacitors are open there. bod's 0.5 us step doubled its 33 runs (11
+core-minutes). Kept: trim_hold, which ran the same settled search on the same 10 typ samples as
+trim_dc, is folded into trim_dc's typical runs (`tb/trim_search.py dc --hold-at typ`): the search,
+codes 0 and 15 at the found trim and their points are shared, and trim_residual and trim_drift
+read trim_dc's figures at typ (5.15 to 5.60 mV and 2.72 to 3.32 mV on two samples against the
+same from the separate bench). Tried and not kept: cal_trial at a 25 ns maximum step (136 s
+against 146 s at fast: its steps are set by the PWL edges and the slewing loop, not the limit).
+
+| commit | cores | CI wall time | spec check | faults | core-minutes | verdict |
+|---|---|---|---|---|---|---|
+| d02d1b4 (stage 4, reference as schematic) | 0, 1 | 4,897 s | 4,617 s | 245 s | 154 | SIGNOFF OPEN |
+| c5ec440 (reference drawn, trim_hold folded into trim_dc) | 0, 1 | 4,613 s | 4,319 s | 238 s | 144 | SIGNOFF OPEN |
+
+In the run of c5ec440: trim_dc 52, power_up 21, cal_trial 13, bod 11, cal_timed 8, vref_absent
+6, model 6 core-minutes. Still over the 75-minute aim by two minutes, so ci_time stays pending.
