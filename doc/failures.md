@@ -921,8 +921,9 @@ measured, since capacitors are open there. bod's 0.5 us step doubled its 33 runs
 core-minutes). Kept: trim_hold, which ran the same settled search on the same 10 typ samples as
 trim_dc, is folded into trim_dc's typical runs (`tb/trim_search.py dc --hold-at typ`): the search,
 codes 0 and 15 at the found trim and their points are shared, and trim_residual and trim_drift
-read trim_dc's figures at typ (5.15 to 5.60 mV and 2.72 to 3.32 mV on two samples against the
-same from the separate bench). Tried and not kept: cal_trial at a 25 ns maximum step (136 s
+read trim_dc's figures at typ (3.83 to 9.38 mV and 1.29 to 6.76 mV over the 10 samples in the
+run of c5ec440; the analyses are those of the former bench, but the two were not run side by side
+on one netlist). Tried and not kept: cal_trial at a 25 ns maximum step (136 s
 against 146 s at fast: its steps are set by the PWL edges and the slewing loop, not the limit).
 
 | commit | cores | CI wall time | spec check | faults | core-minutes | verdict |
