@@ -218,12 +218,12 @@ driven through their real source impedances.
 | slow | 15 | 235.4 | 702.5 | 364.2 |
 
 At code 0 most of the noise is Rfix's thermal noise (57 % of the power at typ) and the error
-amplifier's input stage; below about 10 kHz the amplifier's flicker noise leads. At higher codes
-the unit current's noise adds, multiplied by code × Rfix: at code 15 the generator's master and
-idac units give about 45 % of the power and the DAC's reference units and sinks about 43 %
-(`tb/noise_parts.py`, per-device contributions, in the noise bench's post.log; shares from a
-signoff sim of the noise bench at typ on the schematic blocks with the extracted core, before
-the reference was drawn). Noise grows with the code, so a low code is the quieter setting. The
+amplifier's input pair and folding sinks (about 40 %); below about 10 kHz the amplifier's flicker
+noise leads. At higher codes the unit current's noise adds, multiplied by code × Rfix: at code 15
+the generator gives 46 % of the power (its master unit 21 %, the four idac units 24 %) and the
+DAC 43 % (the four reference units 27 %, the sinks most of the rest), Rfix 3.5 %, the amplifier
+under 3 % (`tb/noise_parts.py`, per-device contributions in the noise bench's post.log of the
+whole run named above, typ). Noise grows with the code, so a low code is the quieter setting. The
 project's own stretch limits (100 uV, 300 and 100 nV/sqrt(Hz)) are met at code 0 and missed at
 code 15.
 
