@@ -153,8 +153,8 @@ own. What is not met is listed in `signoff/pending`.
 | noise_100k | ≤ 100 nV/sqrt(Hz) | 50.34 to 312.3 | 50.34 to 364.2 | schematic | missed (stretch) |
 
 The drawn core alone (`signoff/ancrel_core.toml`: DRC 0, LVS match, 63,737 um²) and the drawn
-reference alone (`signoff/ancrel_ref.toml`: DRC 0, LVS match, 118,645 um², ref_sink_error -0.435 to
-+0.282 % over ten samples at typ, the LVS fault ref_straps_cut caught) ended SIGNOFF PASS in the
+reference alone (`signoff/ancrel_ref.toml`: DRC 0, LVS match, 118,645 um², ref_sink_error -0.339 to
++0.332 % over ten samples at typ, the LVS fault ref_straps_cut caught) ended SIGNOFF PASS in the
 same run. The crossings are recorded in `doc/crossings.md` (make crossings on commit 8d504b7,
 SIGNOFF PASS); the circuit has changed since (the level shifters' reader and Miller switches'
 control in stage 4, the drawn reference and the generator's start-up in stage 5), and the
