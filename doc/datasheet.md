@@ -257,7 +257,7 @@ the centre and a dummy unit at each end; the generator's OTA pair is in common c
 idac units flank the master unit, with the bias copies in the row below, each beside its
 cascode; the DAC's 4 reference and 15 sink units form one common-centroid array with dummies.
 Drawn alone (`signoff/ancrel_ref.toml`), the code-15 sink current stays within -0.34 to +0.33 %
-of 15 Iu over ten mismatch samples at typ. The brown-out detector and the level shifters are
+of 15 Iu over ten mismatch samples at typ (the whole run named under Electrical characteristics, extracted reference). The brown-out detector and the level shifters are
 schematics with estimated wire loads.
 
 ## Views
