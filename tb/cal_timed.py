@@ -6,7 +6,7 @@ import os
 import sys
 from pathlib import Path
 
-from spice_deck import BenchError, read_figures, run_deck
+from spice_deck import BenchError, read_figures, run_deck, signoff_env
 
 CORE_PATH = "n.xdut.xloop.xcore"
 FRACTION = 0.3
@@ -91,10 +91,9 @@ def check_settled_window(t_pgood_us, settled_from_us):
 
 def main():
     try:
-        run_dir = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        run_dir, header, netlist = signoff_env("cal_timed")
         target = int(float(os.environ["SIGNOFF_BAL"]))
-    except (KeyError, ValueError) as error:
+    except (BenchError, KeyError, ValueError) as error:
         print(f"cal_timed: needs SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_BAL: {error}", file=sys.stderr)
         return 1
     try:

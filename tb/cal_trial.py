@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 """ANCREL single calibration decisions"""
 
-import os
 import re
 import sys
 from pathlib import Path
 
 from cal_timed import pair_paths
-from spice_deck import BenchError, read_figures, run_deck
+from spice_deck import BenchError, read_figures, run_deck, signoff_env
 
 TARGET = 32
 CASES = [(0, 0.0), (15, 0.0), (15, 500e-6), (0, 500e-6)]
@@ -135,10 +134,9 @@ def count_wrong(reads, levels, vddl):
 
 def main():
     try:
-        run_dir = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except KeyError as error:
-        print(f"cal_trial: needs SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST: {error}", file=sys.stderr)
+        run_dir, header, netlist = signoff_env("cal_trial")
+    except BenchError as error:
+        print(error, file=sys.stderr)
         return 1
     try:
         pair = pair_paths(Path(netlist).read_text())

@@ -1,14 +1,13 @@
 #!/usr/bin/env python3
 """ANCREL model against the transistors"""
 
-import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
 from measure import MeasureError
-from spice_deck import ROOT, BenchError, leaf_devices, read_figures, resistor_between, run_deck, runs_from
+from spice_deck import ROOT, BenchError, leaf_devices, read_figures, resistor_between, run_deck, runs_from, signoff_env
 from trim_search import searched_levels
 from warm_op import WarmOps
 
@@ -142,10 +141,9 @@ def worst(errors):
 
 def main(with_macro):
     try:
-        run_dir = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except KeyError as error:
-        print(f"model_bench: needs SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST: {error}", file=sys.stderr)
+        run_dir, header, netlist = signoff_env("model_bench")
+    except BenchError as error:
+        print(error, file=sys.stderr)
         return 1
     try:
         vdd, vddl = corner_supplies(Path(header).read_text())

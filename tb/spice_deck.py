@@ -66,10 +66,12 @@ def run_deck(deck, run_dir, name, settings, header, netlist):
 
 def subcircuits(text):
     """{name: (ports, [(instance, nets, model, {param: value})])} of a netlist's .subckt blocks."""
-    text = re.sub(r"\n\+", " ", text)
+    # end-of-line comments go before continuation lines are joined
+    lines = [line.split(";")[0].split("$")[0] for line in text.splitlines()]
+    text = re.sub(r"\n\+", " ", "\n".join(lines))
     found, name = {}, None
     for line in text.splitlines():
-        words = line.split(";")[0].split("$")[0].split()
+        words = line.split()
         if not words or words[0].startswith("*"):
             continue
         head = words[0].lower()

@@ -103,3 +103,9 @@ def test_units_drawn_either_way_round():
     assert "/ n.xdut.xloop.xref.x1.nr1#flow(b_re1)" in lines
     assert "let isink = (-n.xdut.xloop.xref.x20.nr1#flow(b_re1))" in lines
     assert "let idac = n.xdut.xloop.xref.x21.nr1#flow(b_re1)" in lines
+
+
+def test_comment_before_continuation():
+    print("a ';' comment on a line does not swallow the '+' line after it")
+    text = ".subckt ref vddh vss out fb\nXRF out fb ; Rfix\n+ vss rhigh w=4.24u l=305.8u\n.ends\n"
+    assert spice_deck.leaf_devices(text, "ref") == [("xrf", "rhigh", ["out", "fb", "vss"], {"w": "4.24u", "l": "305.8u"})]
