@@ -61,7 +61,7 @@ Hold RST_N low until VDDL is back in range, and the macro then calibrates again.
 VSEL has no register, so VOUT follows each bit as it arrives. Change the four bits together. A
 skew between the bits makes VOUT move towards the code seen in between for as long as the skew
 lasts. The model's typical parameters in the whole run named under Electrical characteristics
-(time constant 147 ns, slew rate 2.8 V/us) put a 10 ns skew at a change from 7 to 8, which passes
+(time constant 176 ns, slew rate 2.8 V/us) put a 10 ns skew at a change from 7 to 8, which passes
 through code 15 or code 0, at about 28 mV on VOUT for a moment. The transistor macro has not
 been simulated with a skew.
 
@@ -113,7 +113,7 @@ brown-out detector's output, so it falls without a clock edge. PGOOD does not wa
 3.0 V a high code can drop out while PGOOD is still high, which is outside the supply range.
 
 From a 10 us VDDH ramp with VDDL, VREF and CLK present and RST_N high, PGOOD rises after
-65.2 to 66.4 us (pgood_time in the whole run named below). When VDDH falls below the trip, PGOOD
+65.4 to 67.0 us (pgood_time in the whole run named below). When VDDH falls below the trip, PGOOD
 falls within 1.3 us (pgood_drop), and the macro recalibrates once VDDH is back above the rising
 trip (recovery_time, at most 56.6 us in the same run).
 
