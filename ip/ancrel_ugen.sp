@@ -1,5 +1,5 @@
 * ancrel_ugen: unit-current generator
-.subckt ancrel_ugen vddh vss vref idac ibea ibtrm ibbod
+.subckt ancrel_ugen vddh vss vref idac ibc ibea ibtrm ibbod
 
 * ---- OTA: NMOS pair, PMOS mirror load, output ng. Non-inverting input vref, inverting input vs.
 * Pair 48u x 8u = 384 um2 each: sigma(Vt) = 7 mV um / sqrt(384 um2) = 0.36 mV a device, 0.51 mV the
@@ -90,6 +90,11 @@ XP19 x19 nd vddh vddh sg13_hv_pmos w=2.9u l=12u ng=1 ; ibbod unit 1
 XQ19 ibbod vbpc x19 vddh sg13_hv_pmos w=4u l=1u ng=1 ; ibbod cascode 1
 XP20 x20 nd vddh vddh sg13_hv_pmos w=2.9u l=12u ng=1 ; ibbod unit 2
 XQ20 ibbod vbpc x20 vddh sg13_hv_pmos w=4u l=1u ng=1 ; ibbod cascode 2
+* ibc = 2 Iu: the DAC's cascode bias (through its Rb)
+XP22 x22 nd vddh vddh sg13_hv_pmos w=2.9u l=12u ng=1 ; ibc unit 1
+XQ22 ibc vbpc x22 vddh sg13_hv_pmos w=4u l=1u ng=1  ; ibc cascode 1
+XP23 x23 nd vddh vddh sg13_hv_pmos w=2.9u l=12u ng=1 ; ibc unit 2
+XQ23 ibc vbpc x23 vddh sg13_hv_pmos w=4u l=1u ng=1  ; ibc cascode 2
 * Internal bias copy: 1 Iu into the NMOS diode vbn (OTA tail and cascode-bias sink)
 XP21 x21 nd vddh vddh sg13_hv_pmos w=2.9u l=12u ng=1  ; bias unit: Iu into the vbn diode
 XQ21 vbn vbpc x21 vddh sg13_hv_pmos w=4u l=1u ng=1  ; bias cascode
