@@ -142,6 +142,34 @@ def resistor_chain(devices, start, end, model="rhigh"):
     return paths
 
 
+def drain_devices(devices, net, count, model="sg13_hv_nmos"):
+    """[(path, sign)] of the devices of model with a channel pin on net (as an extraction spells it),
+    sign 1 where it is the drain and -1 where it is the source; there must be exactly count of them.
+    An extraction may name either end of a channel its drain."""
+    found = []
+    for path, kind, nets, _ in devices:
+        ends = [same(n, net) for n in (nets[0], nets[2])] if kind == model and len(nets) == 4 else [False, False]
+        if all(ends):
+            raise BenchError(f"{path} has both ends of its channel on {net}")
+        if any(ends):
+            found.append((path, 1 if ends[0] else -1))
+    if len(found) != count:
+        raise BenchError(f"{len(found)} {model} devices with a drain on {net}, not {count}")
+    return found
+
+
+def drain_current(prefix, devices, net, count, model="sg13_hv_nmos"):
+    """ngspice's expression, after an op, for the current from net into the channels of the count
+    devices of model on it; prefix is the cell's instance path in the deck (xdut.xloop.xref.)."""
+    # The kit's PSP reports ids in its own forward frame (positive into whichever end is higher) and
+    # sdint as 1 or -1 for that frame; ngspice saves no OSDI parameter, so these are read live.
+    terms = []
+    for path, sign in drain_devices(devices, net, count, model):
+        device = f"@n.{prefix}{path}.n{model}"
+        terms.append(f"{'+' if sign > 0 else '-'} {device}[sdint] * {device}[ids]")
+    return "(" + " ".join(terms).lstrip("+ ") + ")"
+
+
 def signoff_env(bench):
     """(run folder, header, netlist) that signoff gives a command bench; BenchError if one is unset."""
     try:

@@ -27,7 +27,8 @@ def test_reference_on_its_own_nets():
     print("flattening ancrel_ref")
     devices = kit.flatten(["ip/ancrel_ugen.sp", "ip/ancrel_fbdac.sp", "ip/ancrel_ref.sp"], "ancrel_ref")
     assert devices["XRF"][:2] == ("rhigh", ["out", "fb", "vss"])
-    assert devices["XRB"][1] == ["idac", "m", "vss"]  # the DAC's iref is the generator's idac
+    assert devices["XRB"][1] == ["ibc", "m", "vss"]
+    assert devices["XCR1"][1][:2] == ["idac", "ibc"]  # the DAC's iref is the generator's idac
     assert devices["XQ1"][1][0] == "idac"
     assert devices["XP0"][2]["w"] == "12u" and devices["XP0"][2]["l"] == "48u"
     assert len([n for n, d in devices.items() if d[0] == "rhigh" and d[2]["l"] == "305.8u"]) == 13

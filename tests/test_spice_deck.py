@@ -1,5 +1,7 @@
 """Tests of the device finder of the command benches"""
 
+import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -18,8 +20,9 @@ def test_leaf_devices_flatten_the_schematic():
     print("schematic: paths through both levels, ports named as the cell's")
     devices = {path: (model, nets) for path, model, nets, _ in spice_deck.leaf_devices(HIER, "ref")}
     assert devices["xugen.xr1"] == ("rhigh", ["xugen.vs", "xugen.r1", "vss"])
-    assert devices["xdac.xrb"] == ("rhigh", ["idac", "xdac.m", "vss"])
-    assert len(devices) == 8
+    assert devices["xdac.xrb"] == ("rhigh", ["ibc", "xdac.m", "vss"])
+    assert devices["xdac.xcr1"] == ("sg13_hv_nmos", ["idac", "ibc", "xdac.xr1", "vss"])
+    assert len(devices) == 14
 
 
 def test_chain_in_order_in_both_netlists():
@@ -36,7 +39,7 @@ def test_resistor_between_either_way_round():
         devices = spice_deck.leaf_devices(text, "ref")
         assert spice_deck.resistor_between(devices, "out", "fb") == rfix
         assert spice_deck.resistor_between(devices, "fb", "out") == rfix
-        assert spice_deck.resistor_between(devices, "xdac_m", "idac") == rb
+        assert spice_deck.resistor_between(devices, "xdac_m", "ibc") == rb
 
 
 def test_missing_or_doubled_devices_fail():
@@ -56,7 +59,7 @@ def test_missing_or_doubled_devices_fail():
 
 def test_garbled_instance_fails():
     print("an instance whose nets don't fit its subcircuit's ports fails")
-    garbled = HIER.replace("Xdac vddh vss out fb idac dac", "Xdac vddh vss out fb dac")
+    garbled = HIER.replace("Xdac vddh vss out fb idac ibc dac", "Xdac vddh vss out fb idac dac")
     with pytest.raises(BenchError):
         spice_deck.leaf_devices(garbled, "ref")
 
@@ -109,3 +112,58 @@ def test_comment_before_continuation():
     print("a ';' comment on a line does not swallow the '+' line after it")
     text = ".subckt ref vddh vss out fb\nXRF out fb ; Rfix\n+ vss rhigh w=4.24u l=305.8u\n.ends\n"
     assert spice_deck.leaf_devices(text, "ref") == [("xrf", "rhigh", ["out", "fb", "vss"], {"w": "4.24u", "l": "305.8u"})]
+
+
+def test_drain_devices_by_their_ends():
+    print("idac: the four cascodes in both netlists, an extraction's reversed ends negated")
+    hier = spice_deck.drain_devices(spice_deck.leaf_devices(HIER, "ref"), "idac", 4)
+    assert hier == [(f"xdac.xcr{k}", 1) for k in range(1, 5)]
+    flat = spice_deck.drain_devices(spice_deck.leaf_devices(FLAT, "ref"), "idac", 4)
+    assert flat == [("x8", -1), ("x9", 1), ("x10", 1), ("x11", -1)]
+    expression = spice_deck.drain_current("xdut.", spice_deck.leaf_devices(FLAT, "ref"), "idac", 4)
+    assert expression.startswith("(- @n.xdut.x8.nsg13_hv_nmos[sdint] * @n.xdut.x8.nsg13_hv_nmos[ids] + ")
+    assert expression.count("[ids]") == 4
+
+
+def test_drain_devices_wrong_count_or_net_fails():
+    print("idac: three or five cascodes, a missing net and a shorted channel fail")
+    devices = spice_deck.leaf_devices(FLAT, "ref")
+    with pytest.raises(BenchError, match="3 sg13_hv_nmos"):
+        spice_deck.drain_devices([d for d in devices if d[0] != "x10"], "idac", 4)
+    with pytest.raises(BenchError, match="5 sg13_hv_nmos"):
+        spice_deck.drain_devices(devices + [("x30", "sg13_hv_nmos", ["idac", "ibc", "vss", "vss"], {})], "idac", 4)
+    with pytest.raises(BenchError, match="0 sg13_hv_nmos"):
+        spice_deck.drain_devices(devices, "iref", 4)
+    with pytest.raises(BenchError, match="both ends"):
+        spice_deck.drain_devices(devices + [("x31", "sg13_hv_nmos", ["idac", "ibc", "idac", "vss"], {})], "idac", 5)
+
+
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
+SINKS = """* four unequal sinks on idac, two of them written with their ends the other way round, and a
+* fifth device that sources current into idac through its drain
+.subckt ref vss idac ibc vhi
+X1 vss ibc idac vss sg13_hv_nmos w=4u l=2u
+X2 idac ibc vss vss sg13_hv_nmos w=8u l=2u
+X3 idac ibc vss vss sg13_hv_nmos w=2u l=2u
+X4 vss ibc idac vss sg13_hv_nmos w=4u l=4u
+X5 ibc idac vss vss sg13_hv_nmos w=1u l=1u
+X6 idac ibc ibc ibc sg13_hv_pmos w=1u l=1u
+X7 idac ibc vhi vss sg13_hv_nmos w=1u l=4u
+.ends ref
+"""
+
+
+def test_drain_current_known_answer(tmp_path):
+    print("idac: the devices' currents add up to what a source forces into idac, before and after a reset")
+    expression = spice_deck.drain_current("xdut.", spice_deck.leaf_devices(SINKS, "ref"), "idac", 5)
+    (tmp_path / ".spiceinit").write_text(f"set num_threads=1\nosdi '{KIT}/osdi/psp103.osdi'\n")
+    deck = (f"drain current known answer\n.lib {KIT}/models/cornerMOShv.lib mos_tt\n{SINKS}"
+            ".param iin=4u\nxdut 0 idac ibc vhi ref\nIin 0 idac dc {iin}\nVibc ibc 0 1.5\nVhi vhi 0 1\n.control\nop\n"
+            f"let first = {expression}\necho \"first = $&first\"\n"
+            f"alterparam iin=6u\nreset\nop\nlet second = {expression}\necho \"second = $&second\"\n.endc\n.end\n")
+    (tmp_path / "sinks.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "sinks.sp"], cwd=tmp_path, capture_output=True, text=True)
+    figures = spice_deck.read_figures(result.stdout + result.stderr, ["first", "second"])
+    print(f"idac: {figures['first']:.6g} A forced 4 uA, {figures['second']:.6g} A forced 6 uA")
+    assert figures["first"] == pytest.approx(4e-6, rel=1e-4)
+    assert figures["second"] == pytest.approx(6e-6, rel=1e-4)
