@@ -4,8 +4,8 @@
 import sys
 from pathlib import Path
 
-from spice_deck import (BenchError, leaf_devices, read_figures, resistor_between, resistor_chain, run_deck,
-                        runs_from, signoff_env)
+from spice_deck import (BenchError, drain_current, leaf_devices, read_figures, resistor_between, resistor_chain,
+                        run_deck, runs_from, signoff_env)
 
 REF = "xdut.xloop.xref."
 FIGURES = ["rfix_rset_pct", "ugen_vos_pct", "copy_pct", "dac_pct", "gain_err_pct", "parts_sum_pct", "vref_v", "iu_ua"]
@@ -22,17 +22,17 @@ def node(net):
 
 def probe_lines(netlist_text):
     """The deck's save line and its Rset, Iu, Rfix and idac lines, from the devices on the nets
-    (schematic or extraction alike)."""
+    (schematic or extraction alike); idac is the current into the four reference cascodes."""
     devices = leaf_devices(netlist_text, "ancrel_ref")
     chain = resistor_chain(devices, "xugen_vs", "vss")
     if len(chain) != 12:
         raise BenchError(f"Rset has {len(chain)} units, not 12")
     rfix = resistor_between(devices, "out", "fb")
-    rb = resistor_between(devices, "idac", "xdac_m")
+    idac = drain_current(REF, devices, "idac", 4)
     pins = {path: nets[:2] for path, _, nets, _ in devices}
     vs = [n for n in pins[chain[0][0]] if n != chain[0][1]][0]
     nodes = [vs] + [net for _, net in chain]
-    saves = [node(n) for n in nodes if n != "vss"] + [flow(p) for p, _ in chain] + [flow(rfix), flow(rb)]
+    saves = [node(n) for n in nodes if n != "vss"] + [flow(p) for p, _ in chain] + [flow(rfix)]
     save = "save v(vout) v(vref) v(xdut.fb) " + " ".join(saves)
 
     def current(path, start):
@@ -42,7 +42,7 @@ def probe_lines(netlist_text):
     lines = [f"let vs = {node(vs)}", f"let iu = {current(chain[0][0], vs)}", "let rset = 0"]
     for (path, _), top, bottom in zip(chain, nodes, nodes[1:]):
         lines.append(f"let rset = rset + ({node(top)} - {node(bottom)}) / {current(path, top)}")
-    lines += [f"let isink = {current(rfix, 'out')}", f"let idac = {current(rb, 'idac')}"]
+    lines += [f"let isink = {current(rfix, 'out')}", f"let idac = {idac}"]
     return save, "\n".join(lines)
 
 

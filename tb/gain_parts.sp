@@ -5,9 +5,10 @@ xdut vddh 0 vddl vref vout vsel3 vsel2 vsel1 vsel0
 + trim_l5 trim_l4 trim_l3 trim_l2 trim_l1 trim_l0 cal_l cmp_l ok_l ancrel
 vddh_src vddh_s 0 dc {vdd}
 .control
-* Rset, Rfix and Rb currents are the flow vectors of the rhigh devices, which ngspice keeps only
-* when saved by name (before the reset); the devices are found by their nets in the cells'
-* netlist (schematic or extraction), and Rset is added up as R = V / I of each unit
+* Rset and Rfix currents are the flow vectors of the rhigh devices, which ngspice keeps only when
+* saved by name (before the reset); idac is the drain current of the four reference cascodes, read
+* from the devices after the op. The devices are found by their nets in the cells' netlist
+* (schematic or extraction), and Rset is added up as R = V / I of each unit.
 * saves: the line from tb/gain_parts.py
 
 * regulate at code 15, no load

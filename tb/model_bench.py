@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from measure import MeasureError
-from spice_deck import ROOT, BenchError, leaf_devices, read_figures, resistor_between, run_deck, runs_from, signoff_env
+from spice_deck import ROOT, BenchError, drain_current, leaf_devices, read_figures, run_deck, signoff_env
 from trim_search import searched_levels
 from warm_op import WarmOps
 
@@ -28,14 +28,11 @@ def corner_supplies(header):
 
 def generator_and_loop(run_dir, header, netlist):
     """The figures of the generator-and-DAC and the loop block runs, each deck run in run_dir."""
-    # idac: the current in the DAC's cascode-bias resistor, found by its nets
+    # idac: the current into the four reference cascodes, found by their nets
     devices = leaf_devices(Path(netlist).read_text(), "ancrel_ref")
-    rb = resistor_between(devices, "idac", "xdac_m")
-    flow = f"n.xref.{rb}.nr1#flow(b_re1)"
-    signed = flow if runs_from(devices, rb, "idac") else f"(-{flow})"
-    # a device's flow is kept only when saved by name before the circuit is loaded again
-    probes = {"* saves: the line from tb/model_bench.py": f"save i(vfb) i(vout) v(vref) {flow}\nreset",
-              "* idac: the line from tb/model_bench.py": f"let idac = {signed}"}
+    idac = drain_current("xref.", devices, "idac", 4)
+    probes = {"* saves: the line from tb/model_bench.py": "save i(vfb) i(vout) v(vref)\nreset",
+              "* idac: the line from tb/model_bench.py": f"let idac = {idac}"}
     gen = read_figures(run_deck("model_gen.sp", run_dir, "gen", probes, header, netlist),
                        ["iu_ua", "rset_ohm", "i0_na", "w0", "w1", "w2", "w3", "w15", "rfix_ohm"])
     loop = read_figures(run_deck("model_loop.sp", run_dir, "loop", {}, header, netlist),

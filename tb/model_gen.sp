@@ -9,8 +9,9 @@ Vr vref_src 0 1.2
 Rr vref_src vref 1k
 XCr vref 0 cap_cmim w=81.65u l=81.65u
 
-* the reference half (generator and DAC); idac is read as the current in the DAC's cascode-bias
-* resistor, which carries all of it; the other copies into stand-ins of their next stages' diodes
+* The reference half (generator and DAC). idac is read as the drain current of the DAC's four
+* reference cascodes, which carry all of it; the other copies go into stand-ins of their next
+* stages' diodes.
 Xref vddh 0 vref out fb s3 s2 s1 s0 ibea ibtrm ibbod ancrel_ref
 XLE ibea ibea 0 0 sg13_hv_nmos w=10u l=2u ng=1
 XLT ibtrm ibtrm 0 0 sg13_hv_nmos w=4u l=2u ng=1

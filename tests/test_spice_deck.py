@@ -14,6 +14,11 @@ from spice_deck import BenchError  # noqa: E402
 
 HIER = (ROOT / "tests/cases/ref_hier.sp").read_text()
 FLAT = (ROOT / "tests/cases/ref_flat.sp").read_text()
+# Rb from ibc to m, and the four reference cascodes on idac as an extraction may write them
+CASCODES = "X21 ibc xdac_m vss rhigh l=158u w=1u\n" + "".join(
+    f"X{22 + k} {drain} ibc {source} vss sg13_hv_nmos l=2u w=4u\n"
+    for k, (drain, source) in enumerate([("idac", "xdac_xr1"), ("idac", "xdac_xr2"), ("idac", "xdac_xr3"),
+                                         ("xdac_xr4", "idac")]))
 
 
 def test_leaf_devices_flatten_the_schematic():
@@ -80,12 +85,13 @@ def test_gain_parts_probes_need_twelve_units():
     import gain_parts
     units = "\n".join(f"X{i} n{i} n{i + 1} vss rhigh l=305.8u w=4.24u" for i in range(12))
     text = (".subckt ancrel_ref vddh vss out fb\n" + units.replace("n0 ", "xugen_vs ").replace("n12 ", "vss ")
-            + "\nX20 out fb vss rhigh l=305.8u w=4.24u\nX21 idac xdac_m vss rhigh l=72u w=1u\n.ends\n")
+            + "\nX20 out fb vss rhigh l=305.8u w=4.24u\n" + CASCODES + ".ends\n")
     save, lines = gain_parts.probe_lines(text)
     assert "n.xdut.xloop.xref.x0.nr1#flow(b_re1)" in save and "v(xdut.xloop.xref.xugen_vs)" in save
     assert lines.count("let rset = rset +") == 12
     assert "let isink = n.xdut.xloop.xref.x20.nr1#flow(b_re1)" in lines
     assert "/ n.xdut.xloop.xref.x11.nr1#flow(b_re1)" in lines.splitlines()[-3]
+    assert "[ids]" not in save and lines.splitlines()[-1].count("[ids]") == 4
     with pytest.raises(BenchError, match="3 units"):
         gain_parts.probe_lines(HIER.replace("subckt ref ", "subckt ancrel_ref ").replace(".ends ref", ".ends"))
 
@@ -100,12 +106,13 @@ def test_units_drawn_either_way_round():
     units = "\n".join(f"X{i} n{i} n{i + 1} vss rhigh l=305.8u w=4.24u" if i % 2 else
                       f"X{i} n{i + 1} n{i} vss rhigh l=305.8u w=4.24u" for i in range(12))
     text = (".subckt ancrel_ref vddh vss out fb\n" + units.replace(" n0 ", " xugen_vs ").replace(" n12 ", " vss ")
-            + "\nX20 fb out vss rhigh l=305.8u w=4.24u\nX21 idac xdac_m vss rhigh l=72u w=1u\n.ends\n")
+            + "\nX20 fb out vss rhigh l=305.8u w=4.24u\n" + CASCODES + ".ends\n")
     _, lines = gain_parts.probe_lines(text)
     assert "let iu = (-n.xdut.xloop.xref.x0.nr1#flow(b_re1))" in lines
     assert "/ n.xdut.xloop.xref.x1.nr1#flow(b_re1)" in lines
     assert "let isink = (-n.xdut.xloop.xref.x20.nr1#flow(b_re1))" in lines
-    assert "let idac = n.xdut.xloop.xref.x21.nr1#flow(b_re1)" in lines
+    assert "let idac = (@n.xdut.xloop.xref.x22.nsg13_hv_nmos[sdint] * @n.xdut.xloop.xref.x22.nsg13_hv_nmos[ids]" in lines
+    assert "- @n.xdut.xloop.xref.x25.nsg13_hv_nmos[sdint] * @n.xdut.xloop.xref.x25.nsg13_hv_nmos[ids])" in lines
 
 
 def test_comment_before_continuation():
