@@ -162,7 +162,8 @@ def drain_current(prefix, devices, net, count, model="sg13_hv_nmos"):
     """ngspice's expression, after an op, for the current from net into the channels of the count
     devices of model on it; prefix is the cell's instance path in the deck (xdut.xloop.xref.)."""
     # The kit's PSP reports ids in its own forward frame (positive into whichever end is higher) and
-    # sdint as 1 or -1 for that frame; ngspice saves no OSDI parameter, so these are read live.
+    # sdint as 1 or -1 for that frame. A save of an OSDI parameter keeps no vector, so both are read
+    # live from the devices after the op.
     terms = []
     for path, sign in drain_devices(devices, net, count, model):
         device = f"@n.{prefix}{path}.n{model}"

@@ -55,7 +55,7 @@ and sets the code, the trim code, cal and the load from parameters.
 | iq | code 15, no load, VDDH current averaged from 10 to 20 us of a transient | ivddh_ua |
 | psrr | code 8, 1 V AC on the VDDH source | psrr_db at 1 MHz |
 | noise | `{code}`, no load: one .noise at VOUT from 10 Hz to 1 MHz, 20 points a decade, every device's contribution kept; VREF's source and its 1 kohm are noiseless. `tb/noise_parts.py` then reads the contributions and the run's own listing | vn_int_uv (10 Hz to 1 MHz), vn_1k_nv, vn_100k_nv, vref_gain_1k (VOUT over VREF at 1 kHz); rhigh_share (the rhigh devices' share of the output noise power), negative_share; the largest contributors by block and device in post.log |
-| gain_parts | `tb/gain_parts.py`: code 15, no load, cal = 0, trim 32, one .op; the twelve Rset units, Rfix and the DAC's Rb are found by their nets in the cells' netlist (schematic or extraction, where devices are renumbered) and each one's current is read from its flow vector | gain_err_pct (the Rfix drop against 1.5 V), rfix_rset_pct, ugen_vos_pct, copy_pct, dac_pct, parts_sum_pct |
+| gain_parts | `tb/gain_parts.py`: code 15, no load, cal = 0, trim 32, one .op; the twelve Rset units, Rfix and the DAC's four reference cascodes are found by their nets in the cells' netlist (schematic or extraction, where devices are renumbered); each unit's current is read from its flow vector, and idac as the cascodes' drain current | gain_err_pct (the Rfix drop against 1.5 V), rfix_rset_pct, ugen_vos_pct, copy_pct, dac_pct, parts_sum_pct |
 | cal_trial | `tb/cal_trial.py` finds the closed-loop offset at trim codes 32 and 33 (code 0, no load) and its slope in the pair's delvto, plants the offset halfway between their balances, and checks in .op (cal = 1) that code 32 settles high and code 33 low in each case: codes 0 and 15 at 0 and 500 uA. A transient then drives trim, cal, VSEL and the load from PWL sources (trim and cal at VDDL level with 2 ns edges, VSEL at VDDH level with 10 ns edges, each through 1 kohm). Each case changes with the loop closed for 0.5 us; a setter trial opens the loop for 1 us at code 45, which drives VOUT to the low rail; then code 32 gets one trial (from the low rail) and code 33 two (from the high rail that code 32 left, then from the low rail, whence the loop recloses through its slew). Each trial is timed as the sequencer times it: 10 cycles closed, 32 open, cmp_l read 30 cycles after cal rises. At most 10 ns a time step | wrong_decisions (cmp_l on the wrong side of VDDL/2, or within a quarter of VDDL of it), decisions (12), offset_mv, lsb_mv |
 | fb_node | codes 0 and 15, no load; fb and VOUT driven by one 1 MHz source through 1 mF each, and the core's fb_ea reached from fb through a 0 V ammeter | cfb_node_ff (the larger code), cfb_core_ff, and cnode, ccore and cdac at each code |
 
@@ -181,8 +181,8 @@ forced to 100000, as the level shifters force it.
 
 The `model` bench (`tb/model_bench.py`) finds every parameter at the run's corner, from three
 short block runs. `tb/model_gen.sp` runs the generator into the DAC, with fb and out held by
-sources, and gives Iu (the DAC reference over 4, read as the current in the DAC's cascode-bias
-resistor Rb, found by its nets), Rset = VREF / Iu, each bit's weight in Iu and
+sources, and gives Iu (the DAC reference over 4, read as the drain current of the DAC's four
+reference cascodes, found by their nets), Rset = VREF / Iu, each bit's weight in Iu and
 Rfix. `tb/model_loop.sp` closes the core's follower loop on the DAC, biased by the generator,
 and gives the offset at trim 32, the trim step (trim 0 to 63), Rout at 500 uA, the time constant
 of a 100 mV code step and the slew rate of a 1.5 V step. `tb/bod.sp` gives the trips and the VREF
