@@ -10,7 +10,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 JOBS ?= $(shell nproc)
 
-.PHONY: all rtl layout layout-png sim flow test pytest signoff pending crossings modes cal-records plots model-temperature records clean
+.PHONY: all rtl layout layout-png coupling sim flow test pytest signoff pending crossings modes cal-records plots model-temperature records clean
 
 all: rtl
 
@@ -51,6 +51,13 @@ doc/ref_layout.png: build/layout/ancrel_ref.gds layout/plot_core.py
 	klayout -zz -r layout/plot_core.py -rd gds=$< -rd png=$@ -rd width=800 -rd height=730
 
 layout-png: doc/core_layout.png doc/ref_layout.png
+
+# The largest couplings onto the DAC's gate line, its bias and fb in the reference's extraction,
+# from signoff's layout checks alone; the record is doc/ref_coupling.md.
+coupling: layout
+	signoff run signoff/ancrel_ref.toml --only drc,lvs,pex -j 2
+	python3 scripts/coupling.py build/signoff/ancrel_ref/netlists/ancrel_ref.spice doc/ref_coupling.md \
+	  "signoff run signoff/ancrel_ref.toml --only drc,lvs,pex" xdac_m idac fb
 
 sim: rtl layout
 	signoff sim signoff/ancrel.toml function --corner typ --out build/sim -j 1
