@@ -1,4 +1,5 @@
 # ANCREL reference layout
+import itertools
 import os
 import re
 import sys
@@ -11,10 +12,14 @@ from kit import ROOT, Kit, flatten, subckts, um  # noqa: E402
 OUT = globals().get("out") or os.path.join(ROOT, "build/layout/ancrel_ref.gds")
 PORTS = subckts("ip/ancrel_ref.sp")["ancrel_ref"]["ports"]
 POWER = {"vddh", "vss"}
-SENSITIVE = {"fb", "out", "vref", "xugen_vs", "xugen_ng", "xugen_ngf", "xugen_na", "xugen_tail", "xugen_nd", "xdac_m"}
+# shielded: each track has a VSS track on both sides in its channel
+SHIELDED = {"idac", "xdac_m", "xugen_nd", "xugen_ng", "xugen_ngf", "xugen_na", "xugen_vs", "xugen_tail", "xugen_vbn"}
+# spaced: wider gaps only, since a shield would add to fb's capacitance budget
+SPACED = {"fb", "out", "vref"}
+SENSITIVE = SHIELDED | SPACED
+CODE = re.compile(r"s\d|xdac_s\db|xdac_d\d")
 DRAWN = {"sg13_hv_nmos", "sg13_hv_pmos", "rhigh", "cap_cmim"}
-# fb's wiring, and at code 15 that of the steered drains, adds to the DAC's output capacitance: its
-# column stands beside the resistors, pinned at the bottom
+# fb's column runs between the rows and the spine, pinned at the bottom
 BESIDE = {"fb"}
 
 cell_of = {}
@@ -31,77 +36,125 @@ def named(pattern, cell):
     return [n for n in devices if cell_of[n] == cell and re.fullmatch(pattern, n)]
 
 
-# ---- resistor row: Rfix at the centre of the Rset units, a dummy unit at each end
+def is_code(name):
+    """A switch or inverter: a transistor with its gate or drain on a code line."""
+    kind, pins, _ = devices[name]
+    return kind.startswith("sg13") and any(CODE.fullmatch(net) for net in pins[:2])
+
+
+# ---- resistor block: Rfix at the centre of the Rset units, a dummy unit at each end, the small
+# resistors above the top dummy where their nets meet the rows
 rfix = next(n for n, (k, pins, _) in devices.items() if k == "rhigh" and set(pins[:2]) == {"out", "fb"})
 size = (devices[rfix][2]["w"], devices[rfix][2]["l"])
 rset = [n for n, (k, _, v) in devices.items() if k == "rhigh" and n != rfix and (v["w"], v["l"]) == size]
 other_r = [n for n, (k, _, _) in devices.items() if k == "rhigh" and n != rfix and n not in rset]
 half = len(rset) // 2
-resistors = other_r + [f"DUMMY={rfix}"] + rset[:half] + [rfix] + rset[half:] + [f"DUMMY={rfix}"]
+resistors = [f"DUMMY={rfix}"] + rset[:half] + [rfix] + rset[half:] + [f"DUMMY={rfix}"] + other_r
 
-# ---- DAC array: each group in point-symmetric pairs about the centre, the reference nearest it
-DAC_COLUMNS = 4
+
+# ---- DAC array: point-symmetric pairs of slots, shared out so that each bit's and the
+# reference's first and second moments match the reference's as closely as the counts allow
+DAC_ROWS, DAC_COLUMNS = 3, 7
+DAC_PITCH = (41.7, 13.0)  # column and row pitch (um) that weigh the moments
 groups = {}
 for n in named(r"XMR\d+|XM\d[A-Z]", "ancrel_fbdac"):
     groups.setdefault("XMR" if n.startswith("XMR") else n[:3], []).append(n)
-units = sum(len(g) for g in groups.values())
-dac_rows = -(-units // DAC_COLUMNS)
-slots = [(r, c) for r in range(dac_rows) for c in range(DAC_COLUMNS)]
-centre = ((dac_rows - 1) / 2, (DAC_COLUMNS - 1) / 2)
-# a column pitch (43 um) is about 3 row pitches
-slots.sort(key=lambda s: (abs(s[0] - centre[0]) ** 2 + (3 * (s[1] - centre[1])) ** 2, s))
-pairs, seen = [], set()
-for s in slots:
-    if s not in seen:
-        mirror = (dac_rows - 1 - s[0], DAC_COLUMNS - 1 - s[1])
-        pairs.append((s, mirror))
-        seen |= {s, mirror}
-queue, odd = [], []
-for key in sorted(groups, key=lambda k: (k != "XMR", len(groups[k]))):
-    members = groups[key]
-    queue += [(members[i], members[i + 1]) for i in range(0, len(members) - 1, 2)]
-    odd += members[len(members) // 2 * 2:]
-queue = [(odd[i], odd[i + 1] if i + 1 < len(odd) else None) for i in range(0, len(odd), 2)] + queue
-owner = {}
-for (a, b), (first, second) in zip(pairs, queue):
-    owner[a], owner[b] = first, second
-dummy_unit = f"DUMMY={next(iter(groups['XMR']))}"
-dac_array = [("n", [dummy_unit] + [owner.get((r, c)) or dummy_unit for c in range(DAC_COLUMNS)] + [dummy_unit])
-             for r in range(dac_rows)]
+slots = [(r - (DAC_ROWS - 1) / 2, c - (DAC_COLUMNS - 1) / 2) for r in range(DAC_ROWS) for c in range(DAC_COLUMNS)]
+odd = [key for key, members in groups.items() if len(members) % 2]
+if len(odd) > 1 or (odd and (0.0, 0.0) not in slots):
+    raise RuntimeError(f"ancrel_ref: no centre slot for the odd groups {odd}")
+pair_slots = sorted({tuple(sorted([s, (-s[0], -s[1])])) for s in slots if s != (0.0, 0.0)})
+spare = len(pair_slots) - sum(len(m) // 2 for m in groups.values())
+if spare < 0:
+    raise RuntimeError("ancrel_ref: the DAC array is too small")
 
-# ---- OTA pair in common centroid (ABBA over BAAB), generator units, DAC cascodes
-pair_a = ["DUMMY=XM1/4", "XM1/4", "XM2/4", "XM2/4", "XM1/4", "DUMMY=XM1/4"]
-pair_b = ["DUMMY=XM1/4", "XM2/4", "XM1/4", "XM1/4", "XM2/4", "DUMMY=XM1/4"]
+
+def moments(chosen):
+    """Mean y^2, x^2 and xy of the slots, in um^2."""
+    points = [(r * DAC_PITCH[1], c * DAC_PITCH[0]) for pair in chosen for r, c in pair]
+    return [sum(f(y, x) for y, x in points) / len(points) for f in (lambda y, x: y * y, lambda y, x: x * x, lambda y, x: x * y)]
+
+
+def assign(keys, free, reference=None):
+    """Best split of the free pairs over the groups in keys: each group's error in unit currents
+    against the reference's moments, squared and summed. Returns (cost, {key: pairs})."""
+    if not keys:
+        return 0.0, {}
+    key, rest = keys[0], keys[1:]
+    best = (float("inf"), None)
+    for chosen in itertools.combinations(free, len(groups[key]) // 2):
+        m = moments(chosen) if chosen else None
+        ref = m if reference is None else reference
+        cost = 0.0 if reference is None or not chosen else sum((len(groups[key]) * (a - b)) ** 2 for a, b in zip(m, ref))
+        if cost >= best[0]:
+            continue
+        left = [p for p in free if p not in chosen]
+        tail_cost, tail = assign(rest, left, ref)
+        if cost + tail_cost < best[0]:
+            best = (cost + tail_cost, {key: chosen, **tail})
+    return best
+
+
+# the reference first (its moments are the target), then the bits from the largest
+order = ["XMR"] + sorted((k for k in groups if k != "XMR"), key=lambda k: -len(groups[k]))
+cost, chosen = assign(order, pair_slots)
+owner = {}
+for key, pairs in chosen.items():
+    members = iter(groups[key])
+    for pair in pairs:
+        for s in pair:
+            owner[s] = next(members)
+# bit 0 is one unit: at the centre its first moments vanish, its second moments cannot match
+for key in odd:
+    owner[(0.0, 0.0)] = groups[key][-1]
+print(f"ancrel_ref: DAC {DAC_ROWS} x {DAC_COLUMNS}, moment error {cost ** 0.5:.0f} unit um^2")
+for r in range(DAC_ROWS):
+    print("ancrel_ref: DAC row", r, " ".join(f"{owner.get(s, 'dummy'):5}" for s in slots[r * DAC_COLUMNS:(r + 1) * DAC_COLUMNS]))
+dummy_unit = f"DUMMY={groups['XMR'][0]}"
+dac_rows = [("n", [dummy_unit] * (DAC_COLUMNS + 2))]
+for r in range(DAC_ROWS):
+    line = [owner.get(s, dummy_unit) for s in slots[r * DAC_COLUMNS:(r + 1) * DAC_COLUMNS]]
+    dac_rows.append(("n", [dummy_unit] + line + [dummy_unit]))
+dac_rows.append(("n", [dummy_unit] * (DAC_COLUMNS + 2)))
+
+# ---- OTA pair in one row, ABBA BAAB: common centroid with matched second moments
+pair_row = ["DUMMY=XM1/4", "XM1/4", "XM2/4", "XM2/4", "XM1/4", "XM2/4", "XM1/4", "XM1/4", "XM2/4", "DUMMY=XM1/4"]
+
+# ---- precision PMOS row: the master between the idac units, an end dummy at each end
 precision = [n for n in ("XP1", "XP2", "XP0", "XP3", "XP4") if n in devices]
+precision_row = [f"DUMMY={precision[0]}"] + precision + [f"DUMMY={precision[0]}"]
 copies = sorted((n for n in named(r"XP\d+", "ancrel_ugen") if n not in precision), key=lambda n: int(n[2:]))
 # each bias copy with its cascode beside it, the device whose source is its drain
 cascode_of = {}
 for n in copies:
     drain = devices[n][1][0]
     cascode_of[n] = [c for c, (k, pins, _) in devices.items() if k == devices[n][0] and pins[2] == drain][:1]
-# DAC cascodes grouped by their drain, each bit's steering pair beside its group: the steered drains'
-# wiring is on fb at code 15
-cascodes = sorted(named(r"XCR\d+|XC\d[A-Z]", "ancrel_fbdac"), key=lambda n: devices[n][1][0])
-cascode_row = []
-for n in cascodes:
-    cascode_row.append(n)
-    drain = devices[n][1][0]
-    if n == cascodes[-1] or devices[cascodes[cascodes.index(n) + 1]][1][0] != drain:
-        cascode_row += [s for s, (k, pins, _) in devices.items()
-                        if k.startswith("sg13") and pins[2] == drain and s not in cascodes]
+
+# ---- steering row: the reference cascodes, the sink cascodes grouped by bit, then the switches
+# and inverters at the right end, next to the code lines' spine columns and fb's column
+cascodes = sorted(named(r"XCR\d+|XC\d[A-Z]", "ancrel_fbdac"), key=lambda n: (not n.startswith("XCR"), devices[n][1][0]))
 caps = [n for n, (k, _, _) in devices.items() if k == "cap_cmim"]
+code_n = [n for n, (k, _, _) in devices.items() if k == "sg13_hv_nmos" and is_code(n) and n not in cascodes]
+code_p = [n for n, (k, _, _) in devices.items() if k == "sg13_hv_pmos" and is_code(n)]
 
 # ---- every other device in generic rows, in the schematic's order
 placed = set(resistors) | {n for g in groups.values() for n in g} | {"XM1", "XM2"} | set(precision) | set(copies)
-placed |= set(cascode_row) | set(caps) | {c for pair in cascode_of.values() for c in pair}
-ROW_WIDTH = 230.0
+placed |= set(cascodes) | set(code_n) | set(code_p) | set(caps) | {c for pair in cascode_of.values() for c in pair}
+GAP = 1.0
 
 
-def fill(names):
-    """Rows of at most ROW_WIDTH, in the order given."""
-    rows, row, width = [], [], 0.0
+def width_of_tokens(tokens):
+    return sum(item(t)[1].width() for t in tokens) + GAP * (len(tokens) - 1)
+
+
+ROW_WIDTH = max(width_of_tokens(tokens) for _, tokens in dac_rows + [("p", precision_row)])
+
+
+def fill(names, first=()):
+    """Rows of at most ROW_WIDTH, in the order given, the first one starting with first."""
+    rows, row, width = [], list(first), width_of_tokens(first) + GAP if first else 0.0
     for n in names:
-        w = item(n)[1].width() + 1.0
+        w = item(n)[1].width() + GAP
         if row and width + w > ROW_WIDTH:
             rows.append(row)
             row, width = [], 0.0
@@ -111,23 +164,33 @@ def fill(names):
 
 
 def generic(kind):
+    """Unplaced devices of a kind, those on a sensitive net first."""
     names = [n for n, (k, _, _) in devices.items() if n not in placed and k == kind]
-    return fill(sorted(names, key=lambda n: not BESIDE & set(devices[n][1][:3])))
+    return sorted(names, key=lambda n: not SENSITIVE & set(devices[n][1]))
 
 
-copy_rows = fill([n for c in copies for n in [c] + cascode_of[c]])
-rows = dac_array + [("n", cascode_row)] + [("n", r) for r in generic("sg13_hv_nmos")]
-rows += [("n", pair_a), ("n", pair_b)] + [("p", r) for r in copy_rows] + [("p", precision)]
-rows += [("p", r) for r in generic("sg13_hv_pmos")]
+def quiet(name):
+    return not SENSITIVE & set(devices[name][1])
+
+
+# a device that does not fit in the first generic row and has no sensitive net may share the code row
+n_rows = fill(generic("sg13_hv_nmos"), pair_row)
+p_rows = fill(generic("sg13_hv_pmos"), [n for c in copies for n in [c] + cascode_of[c]])
+spill = {kind: [n for r in found[1:] for n in r if quiet(n)] for kind, found in (("n", n_rows), ("p", p_rows))}
+n_rows = n_rows[:1] + fill([n for r in n_rows[1:] for n in r if not quiet(n)])
+p_rows = p_rows[:1] + fill([n for r in p_rows[1:] for n in r if not quiet(n)])
+rows = dac_rows + [("n", r) for r in fill(cascodes + code_n + spill["n"])]
+rows += [("p", r) for r in fill(code_p + spill["p"])]
+rows += [("n", r) for r in n_rows] + [("p", r) for r in p_rows] + [("p", precision_row)]
 rows = [(kind, tokens) for kind, tokens in rows if tokens]
 
 
-# ---- nets: quiet ones (supplies, biases, static logic) between the sensitive ones
+# ---- nets: supplies first, then the others; sensitive ones apart from the rest
 cap_nets = {net for n in caps for net in devices[n][1][:2]}
 nets = sorted({n for _, pins, _ in devices.values() for n in pins} | set(PORTS), key=lambda n: (n not in POWER, n))
-quiet = [n for n in nets if n not in SENSITIVE]
+others = [n for n in nets if n not in SENSITIVE]
 loud = [n for n in nets if n in SENSITIVE]
-ORDER = [n for pair in zip(quiet, loud) for n in pair] + quiet[len(loud):] + loud[len(quiet):]
+ORDER = [n for pair in zip(others, loud) for n in pair] + others[len(loud):] + loud[len(others):]
 
 
 def width_of(net):
@@ -140,169 +203,236 @@ def spacing(net, other):
     return 1.2 if both <= SENSITIVE else 0.6 if both & (SENSITIVE | POWER) else 0.3
 
 
-def plan(nets):
-    """Track centres from the channel's bottom, and its height."""
-    ys, yy, last = {}, 0.3, None
-    for net in sorted(nets, key=ORDER.index):
-        if last is not None:
-            yy += spacing(net, last)
-        ys[net], yy, last = yy + width_of(net) / 2, yy + width_of(net), net
-    return ys, yy + 0.3
-
-
-# ---- resistor column: each unit turned so that it meets its neighbour at the same end
+# ---- resistor block: units turned to lie along x, stacked upwards, each turned so that it meets
+# its neighbour at the same end
 RGAP = 1.0
-column, x, last = [], 0.0, None
+BLOCK_LEFT, BLOCK_BOTTOM = 8.0, 1.0
+block, y, last = [], BLOCK_BOTTOM, None
 for token in resistors:
     cell, body, terms = item(token)
-    (xb, yb, _, bottom), (xt, yt, _, top_net) = terms
-    if last and (top_net == last[0] or bottom == last[1]):
-        bottom, top_net = top_net, bottom
-    dx = x - body.left
-    column.append((token, cell, dx, [(xb + dx, yb, "down", bottom), (xt + dx, yt, "up", top_net)]))
-    last, x = (bottom, top_net), x + body.width() + RGAP
-column_right = x - RGAP
+    (xl, _, _, left_net), (xr, _, _, right_net) = terms
+    if last and (right_net == last[0] or left_net == last[1]):
+        left_net, right_net = right_net, left_net
+    # fb leaves on the right, next to its column
+    if token == rfix and left_net in BESIDE:
+        left_net, right_net = right_net, left_net
+    # R270 takes (x, y) to (y + dx, dy - x): the body's width lies along y from y upwards
+    dx, dy = BLOCK_LEFT, y + body.right
+    heads = [(terms[0][1] + dx, dy - xl, left_net), (terms[1][1] + dx, dy - xr, right_net)]
+    block.append((cell, dx, dy, heads))
+    last, y = (left_net, right_net), y + body.width() + RGAP
+block_top = y - RGAP
+block_right = max(h[0] for *_, heads in block for h in heads)
 # join neighbours' heads on Metal1 where they share a net at the same end
 straps = []
-for (_, _, _, a), (_, _, _, b) in zip(column, column[1:]):
+for (*_, a), (*_, b) in zip(block, block[1:]):
     for end in (0, 1):
-        if a[end][3] == b[end][3]:
-            straps.append((a[end][0], b[end][0], a[end][1], a[end][3]))
+        if a[end][2] == b[end][2] and abs(a[end][0] - b[end][0]) < 0.01:
+            straps.append((a[end][0], a[end][1], b[end][1], a[end][2]))
 pins_on = {}
 for kind, pins, _ in devices.values():
     for net in pins[:3] if kind.startswith("sg13") else pins[:2]:
         pins_on[net] = pins_on.get(net, 0) + 1
 local = {net for *_, net in straps if pins_on[net] == 2 and net not in PORTS}
+# every other head leaves on Metal1 to a Metal2 riser of its own beside the block, clear of the
+# first row's gate straps, which come down into the same channel
+STUB_PITCH = 2.5
 
-# ---- build the rows
-GAP = 1.0
+
+def place_risers(clear=()):
+    found = []
+    for step, end in ((-STUB_PITCH, 0), (STUB_PITCH, 1)):
+        heads = [h[end] for *_, h in block if h[end][2] not in local]
+        rx = heads[0][0] + (1.5 if step > 0 else -1.5) if heads else 0.0
+        for hx, hy, net in heads:
+            while any(abs(rx - x) < 0.8 for x in clear):
+                rx += step / 2
+            found.append((hx, hy, rx, net))
+            rx += step
+    return found
+
+
+risers = place_risers()
+print(f"ancrel_ref: resistor block {block_right - BLOCK_LEFT:.1f} x {block_top - BLOCK_BOTTOM:.1f} um, {len(risers)} risers")
+
+# ---- rows in x: right-aligned, each with a gate channel below (2i) and a source/drain channel above (2i+1)
 built_rows = []
 for kind, tokens in rows:
     built = [(t, *item(t)) for t in tokens]
     built_rows.append((kind, built, sum(b[2].width() for b in built) + GAP * (len(built) - 1)))
-ROW_RIGHT = column_right + 6.0 + max(width for *_, width in built_rows)
+ROW_RIGHT = max(max(rx for *_, rx, _ in risers) + 4.0, max(width for *_, width in built_rows) + 6.0)
 print(f"ancrel_ref: {len(devices)} devices, {len(resistors)} resistor units, {len(rows)} rows")
-
-# ---- place rows, right-aligned, with a gate channel below and a source/drain channel above each;
-# a substrate or well tie strip runs under every row
-channels, routes, row_ys = [], [], []
-y = 0.0
+# pads: (x, row, height above the row's tie strip or None for an absolute one, side, net, channel)
+pads = [(rx, None, hy, "down", net, 0) for hx, hy, rx, net in risers]
+places, channel_nets = [], []
 for index, (kind, built, width) in enumerate(built_rows):
     supply = "vss" if kind == "n" else "vddh"
-    nets_here = {t[3] for _, _, _, ts in built for t in ts if t[0] != "shape"}
-    # fb's devices and the cascodes under them from the left, the other rows from the right
-    from_left = BESIDE & nets_here or built[0][0] in cascodes
-    row_left = column_right + 6.0 if from_left else ROW_RIGHT - width
-    strip_left = row_left - 2.5
-    down = [(t[0], t[1], t[3]) for _, _, _, ts in built for t in ts if t[0] != "shape" and t[2] == "down"]
-    gate_nets = {t[2] for t in down} | {supply}
-    if index == 0:
-        gate_nets |= {c[3][0][3] for c in column if c[3][0][3] not in local}
-    channels.append({"nets": gate_nets, "y": y})
-    y += plan(gate_nets)[1] + 1.0
-    row_y, dev_y = y, y + 2.0
-    if index == 0:
-        column_y = row_y + 1.0
-    tap = kit.pcell("ptap1" if kind == "n" else "ntap1", w=f"{ROW_RIGHT - strip_left:.3f}u", l="1u")
-    kit.place(tap, strip_left, row_y)
-    box("m1", strip_left, row_y, ROW_RIGHT, row_y + 1.0)
-    routes.append((strip_left + 0.5, row_y + 0.5, "down", supply, len(channels) - 1))
-    x, top_edge = row_left, dev_y
+    row_left = ROW_RIGHT - width
+    # the strip's own pad at its right end, clear of the resistor block's risers
+    pads.append((ROW_RIGHT + 0.5, index, 0.5, "down", supply, 2 * index))
+    x, here = row_left, []
     for token, cell, active, ts in built:
-        dx, dy = x - active.left, dev_y - active.bottom
-        kit.place(cell, dx, dy)
+        dx, rise = x - active.left, 2.0 - active.bottom
+        here.append((cell, dx, rise, ts))
         for term in ts:
-            if term[0] == "shape":
-                for layer, a, b, c, d in term[1]:
-                    box(layer, a + dx, b + dy, c + dx, d + dy)
-            else:
-                side = term[2]
-                routes.append((term[0] + dx, term[1] + dy, side, term[3], len(channels) - (side == "down")))
-        extent = active.moved(pya.DVector(dx, dy))
-        top_edge = max([top_edge, extent.top] + [t[1] + dy + 0.3 for t in ts if t[0] != "shape"])
-        x = extent.right + GAP
-    # thick oxide over the row, one NWell over a pmos row
-    box("tgo", strip_left - 0.7, row_y - 0.8, ROW_RIGHT + 0.7, top_edge + 0.8)
-    if kind == "p":
-        box("nwell", strip_left - 1.0, row_y - 1.0, ROW_RIGHT + 1.0, top_edge + 1.0)
-    y = top_edge + 1.0
-    up_nets = {t[3] for _, _, _, ts in built for t in ts if t[0] != "shape" and t[2] == "up"}
-    channels.append({"nets": up_nets, "y": y})
-    y += plan(up_nets)[1]
-    row_ys.append(row_y)
+            if term[0] != "shape":
+                pads.append((term[0] + dx, index, term[1] + rise, term[2], term[3], 2 * index + (term[2] == "up")))
+        x += active.width() + GAP
+    places.append((kind, row_left, here))
+    channel_nets += [{supply}, set()]
+risers = place_risers([p[0] for p in pads if p[5] == 0])
+if max(rx for *_, rx, _ in risers) > ROW_RIGHT - 1.0:
+    raise RuntimeError("ancrel_ref: the resistor block's risers reach the strips' pads")
+pads = [(rx, None, hy, "down", net, 0) for hx, hy, rx, net in risers] + [p for p in pads if p[1] is not None]
+for rx, row, ry, side, net, index in pads:
+    channel_nets[index].add(net)
+for found in channel_nets:
+    if SHIELDED & found:
+        found.add("vss")
 
-# ---- resistor column from the first row up, its top heads in a channel of their own
-column_top = column_y
-for token, cell, dx, terms in column:
-    kit.place(cell, dx, column_y)
-    for tx, ty, side, net in terms:
-        column_top = max(column_top, column_y + ty + 0.5)
-        if net not in local:
-            routes.append((tx, column_y + ty, side, net, 0 if side == "down" else len(channels)))
-for x0, x1, ty, _ in straps:
-    box("m1", x0, column_y + ty - 0.13, x1, column_y + ty + 0.13)
-y = max(y, column_top + 1.0)
-channels.append({"nets": {r[3] for r in routes if r[4] == len(channels)}, "y": y})
-y += plan(channels[-1]["nets"])[1]
-
-# ---- capacitors over the rows, one above the other, wired in Metal5 and TopMetal1 (used nowhere else)
-cap_places, cy = [], row_ys[0]
-for name in caps:
-    _, (top_net, bottom_net), values = devices[name]
-    cell = kit.pcell("cmim", w=values["w"], l=values["l"])
-    cx = column_right + 6.0 if BESIDE & {top_net, bottom_net} else ROW_RIGHT - um(values["w"]) - 3.0
-    kit.place(cell, cx, cy)
-    cap_places.append((top_net, bottom_net, cx, cy))
-    cy += um(values["l"]) + 8.0
-
-# ---- spine: one Metal4 column per port or capacitor net, right of the rows
-label_y = y + 2.0
-track_ys = [{net: ch["y"] + offset for net, offset in plan(ch["nets"])[0].items()} for ch in channels]
-uses = {}
-for rx, ry, side, net, index in routes:
-    uses.setdefault(net, set()).add(index)
-spine_nets = sorted((set(PORTS) | cap_nets) - BESIDE, key=ORDER.index)
-spine_x, xx, last = {}, ROW_RIGHT + 4.0, None
+# ---- columns: the spine right of the rows (the ports, out beside fb, the code lines at the right
+# end, beyond VDDH), fb's between the rows and the spine, and a Metal4 column among the rows for
+# every other net in several channels or on a capacitor, a sensitive one 2.4 um from any other
+SPINE_ORDER = ["out", "vss", "ibea", "ibtrm", "ibbod", "vref", "vddh"]
+spine_nets = sorted(set(PORTS) - BESIDE, key=lambda n: (n not in SPINE_ORDER, SPINE_ORDER.index(n) if n in SPINE_ORDER else 0, n))
+spine_x, xx, last = {}, ROW_RIGHT + 5.0, None
 for net in spine_nets:
     if last is not None:
         # 0.6 um at least: the spine runs the whole height
-        xx += max(spacing(net, last), 1.0 if (POWER | cap_nets) & {net, last} else 0.6)
+        xx += 2.0 if SENSITIVE & {net, last} else max(spacing(net, last), 1.0 if (POWER | cap_nets) & {net, last} else 0.6)
     w = 2.0 if net in POWER else 0.3
     spine_x[net], xx, last = xx + w / 2, xx + w, net
 spine_right = xx
-
-# ---- a net in several channels that is no port gets a Metal4 column of its own among the rows
-local_x = {net: column_right + 3.0 + 0.8 * i for i, net in enumerate(sorted(BESIDE))}
-taken = [(x0, -1.0, label_y) for x0 in local_x.values()]
+uses = {}
+for pad in pads:
+    uses.setdefault(pad[4], set()).add(pad[5])
+local_x = {"fb": ROW_RIGHT + 2.6}
+taken = [(local_x["fb"], 0, len(channel_nets), "fb")]
 for net in sorted(uses, key=ORDER.index):
-    if net in spine_x or net in local_x or len(uses[net]) < 2:
+    if net in spine_x or net in local_x or (len(uses[net]) < 2 and net not in cap_nets):
         continue
-    xs = sorted(r[0] for r in routes if r[3] == net)
-    low, high = min(track_ys[i][net] for i in uses[net]), max(track_ys[i][net] for i in uses[net])
+    xs = sorted(p[0] for p in pads if p[4] == net)
+    low, high = min(uses[net]), max(uses[net])
     cx = xs[len(xs) // 2]
-    while any(abs(cx - x0) < 0.8 and low < y1 + 0.5 and y0 < high + 0.5 for x0, y0, y1 in taken):
-        cx += 0.8
-    taken.append((cx, low, high))
-    local_x[net] = cx
-    box("m4", cx - 0.15, low - 0.3, cx + 0.15, high + 0.3)
-print(f"ancrel_ref: {len(channels)} channels, {len(spine_nets)} spine columns, {len(local_x)} local columns")
 
-# ---- tracks: one Metal3 track per net in each channel, Metal2 straps from the pads
-spans = {net: [] for net in spine_nets + sorted(BESIDE)}
-for index, ys in enumerate(track_ys):
-    for net, ty in ys.items():
-        w = width_of(net)
-        xs = [r[0] for r in routes if r[4] == index and r[3] == net]
-        column_x = {**spine_x, **local_x}.get(net)
-        ends = xs if column_x is None else xs + [column_x]
-        # at least 0.6 um long (M3.d)
-        left, right = min(ends) - 0.15, max(max(ends) + 0.15, min(ends) + 0.45)
-        box("m3", left, ty - w / 2, right, ty + w / 2)
-        if column_x is None:
-            continue
-        via("v3", column_x, ty)
-        if net in spans:
-            spans[net].append(ty)
+    def clash(cx):
+        return any(abs(cx - x0) < (2.4 if SENSITIVE & {net, other} else 0.8) and low <= c1 and c0 <= high
+                   for x0, c0, c1, other in taken)
+    while clash(cx):
+        cx += 0.8
+    taken.append((cx, low, high, net))
+    local_x[net] = cx
+columns = {**spine_x, **local_x}
+
+# ---- channel tracks: shielded nets each between two VSS tracks, then the spaced ones, then the
+# rest sharing tracks where their spans do not overlap
+spans = []
+for index, found in enumerate(channel_nets):
+    here = {}
+    for net in found:
+        ends = [p[0] for p in pads if p[5] == index and p[4] == net] + ([columns[net]] if net in columns else [])
+        here[net] = [min(ends) - 0.15, max(max(ends) + 0.15, min(ends) + 0.45)]
+    if "vss" in here:
+        here["vss"] = [min(s[0] for s in here.values()) - 0.5, max(here["vss"][1], spine_x["vss"] + 0.15)]
+    spans.append(here)
+
+
+def plan(index):
+    """Tracks (nets, centre from the channel's bottom, width) and the channel's height."""
+    found, here = channel_nets[index], spans[index]
+    shielded = sorted(SHIELDED & found, key=ORDER.index)
+    stack = []
+    if shielded:
+        for net in shielded:
+            stack += [(["vss"], 0.3), ([net], 0.3)]
+        stack.append((["vss"], 0.3))
+    own = [n for n in found - SHIELDED if n in SPACED or n in POWER]
+    stack += [([n], width_of(n)) for n in sorted(own, key=ORDER.index) if not (n == "vss" and shielded)]
+    shared = []
+    for net in sorted(found - SHIELDED - set(own), key=lambda n: (here[n][0], n)):
+        for track in shared:
+            if here[track[-1]][1] + 0.6 <= here[net][0]:
+                track.append(net)
+                break
+        else:
+            shared.append([net])
+    stack += [(track, 0.3) for track in shared]
+    tracks, yy, last = [], 0.3, None
+    for group, w in stack:
+        if last is not None:
+            yy += 0.6 if set(group + last) & SHIELDED else max(spacing(a, b) for a in group for b in last)
+        tracks.append((group, yy + w / 2, w))
+        yy, last = yy + w, group
+    return tracks, yy + 0.3
+
+
+# ---- rows in y, each on its tie strip; thick oxide over the row, one NWell over a pmos row
+plans = [plan(i) for i in range(len(channel_nets))]
+STRIP_RIGHT = ROW_RIGHT + 1.0
+channel_y, row_ys, y = [], [], block_top + 1.0
+for index, (kind, row_left, here) in enumerate(places):
+    channel_y.append(y)
+    y += plans[2 * index][1] + 1.0
+    row_y = y
+    strip_left = row_left - 2.5
+    tap = kit.pcell("ptap1" if kind == "n" else "ntap1", w=f"{STRIP_RIGHT - strip_left:.3f}u", l="1u")
+    kit.place(tap, strip_left, row_y)
+    box("m1", strip_left, row_y, STRIP_RIGHT, row_y + 1.0)
+    top_edge = row_y + 2.0
+    for cell, dx, rise, ts in here:
+        kit.place(cell, dx, row_y + rise)
+        for term in ts:
+            if term[0] == "shape":
+                for layer, a, b, c, d in term[1]:
+                    box(layer, a + dx, b + row_y + rise, c + dx, d + row_y + rise)
+        top_edge = max([top_edge, row_y + rise + max(cell.dbbox().top, 0.0)] +
+                       [row_y + rise + t[1] + 0.3 for t in ts if t[0] != "shape"])
+    box("tgo", strip_left - 0.7, row_y - 0.8, STRIP_RIGHT + 0.7, top_edge + 0.8)
+    if kind == "p":
+        box("nwell", strip_left - 1.0, row_y - 1.0, STRIP_RIGHT + 1.0, top_edge + 1.0)
+    y = top_edge + 1.0
+    channel_y.append(y)
+    y += plans[2 * index + 1][1]
+    row_ys.append(row_y)
+track_ys = [{net: channel_y[i] + offset for group, offset, _ in plans[i][0] for net in group if net != "vss"}
+            for i in range(len(plans))]
+for i, (tracks, _) in enumerate(plans):
+    vss_ys = [channel_y[i] + offset for group, offset, _ in tracks if group == ["vss"]]
+    if vss_ys:
+        track_ys[i]["vss"] = vss_ys[0]
+routes = [(x, ry if row is None else row_ys[row] + ry, side, net, index) for x, row, ry, side, net, index in pads]
+
+# ---- resistor block, its heads joined by straps or carried to the first channel by their risers
+for cell, dx, dy, _ in block:
+    kit.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DTrans.R270, pya.DVector(dx, dy))))
+for sx, y0, y1, _ in straps:
+    box("m1", sx - 0.13, y0, sx + 0.13, y1)
+for hx, hy, rx, _ in risers:
+    box("m1", hx, hy - 0.15, rx, hy + 0.15)
+
+# ---- capacitors over the rows, one above the other, wired in Metal5 and TopMetal1 (used nowhere else)
+cap_places, cy = [], row_ys[1]
+for name in caps:
+    _, (top_net, bottom_net), values = devices[name]
+    cell = kit.pcell("cmim", w=values["w"], l=values["l"])
+    cx = ROW_RIGHT - um(values["w"]) - 3.0
+    kit.place(cell, cx, cy)
+    cap_places.append((top_net, bottom_net, cx, cy))
+    cy += um(values["l"]) + 8.0
+label_y = max(y, cy) + 2.0
+print(f"ancrel_ref: {len(plans)} channels, {len(spine_nets)} spine columns, {len(local_x)} local columns")
+
+# ---- tracks: Metal3 in each channel, Metal2 straps from the pads, Via3 onto the columns
+column_ys = {net: [] for net in columns}
+for index, (tracks, _) in enumerate(plans):
+    for group, offset, w in tracks:
+        ty = channel_y[index] + offset
+        for net in group:
+            left, right = spans[index][net]
+            box("m3", left, ty - w / 2, right, ty + w / 2)
+            if net in columns:
+                via("v3", columns[net], ty)
+                column_ys[net].append(ty)
 for rx, ry, side, net, index in routes:
     ty = track_ys[index][net]
     box("m1", rx - 0.15, ry - 0.15, rx + 0.15, ry + 0.15)
@@ -311,36 +441,38 @@ for rx, ry, side, net, index in routes:
     via("v2", rx, ty)
 
 # ---- capacitor plates: bottom in Metal5 to its column, top in TopMetal1 through TopVia1 and Via4
-columns = {**spine_x, **local_x}
 for top_net, bottom_net, cx, cy in cap_places:
     sx = columns[bottom_net]
     box("m5", cx, cy + 2.0, sx + (0.6 if sx > cx else -0.6), cy + 4.0)
     for vy in (cy + 2.5, cy + 3.0, cy + 3.5):
         via("v4", sx, vy)
-    spans[bottom_net] += [cy + 2.5, cy + 3.5]
+    column_ys[bottom_net] += [cy + 2.5, cy + 3.5]
     sx = columns[top_net]
     box("tm1", cx + 10.0, cy + 12.0, sx + (1.5 if sx > cx else -1.5), cy + 16.0)
     box("m5", sx - 1.0, cy + 12.5, sx + 1.0, cy + 15.5)
     box("tv1", sx - 0.21, cy + 14.0 - 0.21, sx + 0.21, cy + 14.0 + 0.21)
     via("v4", sx, cy + 13.0)
     via("v4", sx, cy + 15.0)
-    spans[top_net] += [cy + 13.0, cy + 15.0]
+    column_ys[top_net] += [cy + 13.0, cy + 15.0]
 
 # ---- draw the columns, ports labelled at the top, fb's at the bottom
-for net in sorted(BESIDE):
-    box("m4", local_x[net] - 0.15, -1.0, local_x[net] + 0.15, max(spans[net]) + 0.3)
-    kit.pin(net, local_x[net] - 0.15, -1.0, local_x[net] + 0.15, 0.0)
+for net, cx in local_x.items():
+    low = -1.0 if net in BESIDE else min(column_ys[net]) - 0.3
+    box("m4", cx - 0.15, low, cx + 0.15, max(column_ys[net]) + 0.3)
+    if net in BESIDE:
+        kit.pin(net, cx - 0.15, -1.0, cx + 0.15, 0.0)
 for net in spine_nets:
     w = 2.0 if net in POWER else 0.3
     margin = 1.0 if net in POWER else 0.3
-    low = min(spans[net]) - margin if spans[net] else label_y - 2
-    high = label_y + 1.0 if net in PORTS else max(spans[net]) + margin
+    low = min(column_ys[net]) - margin if column_ys[net] else label_y - 2
+    high = label_y + 1.0 if net in PORTS else max(column_ys[net]) + margin
     box("m4", spine_x[net] - w / 2, low, spine_x[net] + w / 2, high)
     if net in PORTS:
         kit.pin(net, spine_x[net] - w / 2, label_y, spine_x[net] + w / 2, label_y + 1.0)
 
 # ---- substrate-tie guard ring on Metal1, tied to vss at the vss column
-inner = pya.DBox(-3.0, -1.0, spine_right + 1.0, label_y + 2.0)
+left_edge = min([BLOCK_LEFT] + [rx for *_, rx, _ in risers] + [row_left - 3.5 for _, row_left, _ in places])
+inner = pya.DBox(left_edge - 2.0, -1.0, spine_right + 1.0, label_y + 2.0)
 vx = spine_x["vss"]
 box("m4", vx - 1.0, label_y + 1.0, vx + 1.0, inner.top + 1.0)
 kit.guard_ring(inner, vx, sides="bottom top left right", inset=0.5)
