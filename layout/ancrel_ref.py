@@ -19,7 +19,7 @@ SPACED = {"fb", "out", "vref"}
 SENSITIVE = SHIELDED | SPACED
 CODE = re.compile(r"s\d|xdac_s\db|xdac_d\d")
 DRAWN = {"sg13_hv_nmos", "sg13_hv_pmos", "rhigh", "cap_cmim"}
-# fb's column runs between the rows and the spine, pinned at the bottom
+# fb's column runs between the rows and the spine from the resistor block's channel, pinned there
 BESIDE = {"fb"}
 
 cell_of = {}
@@ -132,7 +132,9 @@ for n in copies:
 
 # ---- steering row: the reference cascodes, the sink cascodes grouped by bit, then the switches
 # and inverters at the right end, next to the code lines' spine columns and fb's column
-cascodes = sorted(named(r"XCR\d+|XC\d[A-Z]", "ancrel_fbdac"), key=lambda n: (not n.startswith("XCR"), devices[n][1][0]))
+# (the smallest bits nearest the switches: at code 15 every steered drain's wiring is on fb)
+cascodes = sorted(named(r"XCR\d+|XC\d[A-Z]", "ancrel_fbdac"), key=lambda n: (not n.startswith("XCR"), -len(
+    [c for c, (_, pins, _) in devices.items() if pins[0] == devices[n][1][0]]), devices[n][1][0]))
 caps = [n for n, (k, _, _) in devices.items() if k == "cap_cmim"]
 code_n = [n for n, (k, _, _) in devices.items() if k == "sg13_hv_nmos" and is_code(n) and n not in cascodes]
 code_p = [n for n, (k, _, _) in devices.items() if k == "sg13_hv_pmos" and is_code(n)]
@@ -179,8 +181,9 @@ p_rows = fill(generic("sg13_hv_pmos"), [n for c in copies for n in [c] + cascode
 spill = {kind: [n for r in found[1:] for n in r if quiet(n)] for kind, found in (("n", n_rows), ("p", p_rows))}
 n_rows = n_rows[:1] + fill([n for r in n_rows[1:] for n in r if not quiet(n)])
 p_rows = p_rows[:1] + fill([n for r in p_rows[1:] for n in r if not quiet(n)])
-rows = dac_rows + [("n", r) for r in fill(cascodes + code_n + spill["n"])]
-rows += [("p", r) for r in fill(code_p + spill["p"])]
+# the steering and code rows first, so that fb's column from its pin at the bottom stays short
+rows = [("n", r) for r in fill(cascodes + code_n + spill["n"])]
+rows += [("p", r) for r in fill(code_p + spill["p"])] + dac_rows
 rows += [("n", r) for r in n_rows] + [("p", r) for r in p_rows] + [("p", precision_row)]
 rows = [(kind, tokens) for kind, tokens in rows if tokens]
 
@@ -264,23 +267,24 @@ ROW_RIGHT = max(max(rx for *_, rx, _ in risers) + 4.0, max(width for *_, width i
 print(f"ancrel_ref: {len(devices)} devices, {len(resistors)} resistor units, {len(rows)} rows")
 # pads: (x, row, height above the row's tie strip or None for an absolute one, side, net, channel)
 pads = [(rx, None, hy, "down", net, 0) for hx, hy, rx, net in risers]
-places, channel_nets = [], []
+# channel 0 is the resistor block's own; row i has channels 2i+1 below and 2i+2 above
+places, channel_nets = [], [set()]
 for index, (kind, built, width) in enumerate(built_rows):
     supply = "vss" if kind == "n" else "vddh"
     row_left = ROW_RIGHT - width
     # the strip's own pad at its right end, clear of the resistor block's risers
-    pads.append((ROW_RIGHT + 0.5, index, 0.5, "down", supply, 2 * index))
+    pads.append((ROW_RIGHT + 0.5, index, 0.5, "down", supply, 2 * index + 1))
     x, here = row_left, []
     for token, cell, active, ts in built:
         dx, rise = x - active.left, 2.0 - active.bottom
         here.append((cell, dx, rise, ts))
         for term in ts:
             if term[0] != "shape":
-                pads.append((term[0] + dx, index, term[1] + rise, term[2], term[3], 2 * index + (term[2] == "up")))
+                pads.append((term[0] + dx, index, term[1] + rise, term[2], term[3], 2 * index + 1 + (term[2] == "up")))
         x += active.width() + GAP
     places.append((kind, row_left, here))
     channel_nets += [{supply}, set()]
-risers = place_risers([p[0] for p in pads if p[5] == 0])
+risers = place_risers([p[0] for p in pads if p[5] == 1])
 if max(rx for *_, rx, _ in risers) > ROW_RIGHT - 1.0:
     raise RuntimeError("ancrel_ref: the resistor block's risers reach the strips' pads")
 pads = [(rx, None, hy, "down", net, 0) for hx, hy, rx, net in risers] + [p for p in pads if p[1] is not None]
@@ -360,7 +364,9 @@ def plan(index):
     tracks, yy, last = [], 0.3, None
     for group, w in stack:
         if last is not None:
-            yy += 0.6 if set(group + last) & SHIELDED else max(spacing(a, b) for a in group for b in last)
+            # fb 1.5 um from anything: its budget is tight
+            gap = 1.5 if set(group + last) & BESIDE else 0.6 if set(group + last) & SHIELDED else 0.0
+            yy += max([gap] + [spacing(a, b) for a in group for b in last])
         tracks.append((group, yy + w / 2, w))
         yy, last = yy + w, group
     return tracks, yy + 0.3
@@ -369,10 +375,10 @@ def plan(index):
 # ---- rows in y, each on its tie strip; thick oxide over the row, one NWell over a pmos row
 plans = [plan(i) for i in range(len(channel_nets))]
 STRIP_RIGHT = ROW_RIGHT + 1.0
-channel_y, row_ys, y = [], [], block_top + 1.0
+channel_y, row_ys, y = [block_top + 1.0], [], block_top + 1.0 + plans[0][1]
 for index, (kind, row_left, here) in enumerate(places):
     channel_y.append(y)
-    y += plans[2 * index][1] + 1.0
+    y += plans[2 * index + 2][1] + 1.0
     row_y = y
     strip_left = row_left - 2.5
     tap = kit.pcell("ptap1" if kind == "n" else "ntap1", w=f"{STRIP_RIGHT - strip_left:.3f}u", l="1u")
@@ -392,7 +398,7 @@ for index, (kind, row_left, here) in enumerate(places):
         box("nwell", strip_left - 1.0, row_y - 1.0, STRIP_RIGHT + 1.0, top_edge + 1.0)
     y = top_edge + 1.0
     channel_y.append(y)
-    y += plans[2 * index + 1][1]
+    y += plans[2 * index + 2][1]
     row_ys.append(row_y)
 track_ys = [{net: channel_y[i] + offset for group, offset, _ in plans[i][0] for net in group if net != "vss"}
             for i in range(len(plans))]
@@ -455,12 +461,12 @@ for top_net, bottom_net, cx, cy in cap_places:
     via("v4", sx, cy + 15.0)
     column_ys[top_net] += [cy + 13.0, cy + 15.0]
 
-# ---- draw the columns, ports labelled at the top, fb's at the bottom
+# ---- draw the columns, ports labelled at the top, fb's at its column's lower end
 for net, cx in local_x.items():
-    low = -1.0 if net in BESIDE else min(column_ys[net]) - 0.3
+    low = min(column_ys[net]) - (1.3 if net in BESIDE else 0.3)
     box("m4", cx - 0.15, low, cx + 0.15, max(column_ys[net]) + 0.3)
     if net in BESIDE:
-        kit.pin(net, cx - 0.15, -1.0, cx + 0.15, 0.0)
+        kit.pin(net, cx - 0.15, low, cx + 0.15, low + 1.0)
 for net in spine_nets:
     w = 2.0 if net in POWER else 0.3
     margin = 1.0 if net in POWER else 0.3
