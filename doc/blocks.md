@@ -44,6 +44,16 @@ cascode, form the bits of 1, 2, 4 and 8 units. Each bit's current is steered to 
 or to VDDH (bit 0) through a small NMOS pair, so the sinks never turn off. The VSEL pins are
 VDDH-level inputs; their complements come from small hv inverters inside the block.
 
+In the drawn reference the 4 reference units and 15 sinks fill a 3 × 7 array, with a row of
+dummy units above and below and a dummy column at each end. The units are placed in
+point-symmetric pairs, so every group's centroid is the array's centre, and the pairs are shared
+out so that each bit's second moments come as close to the reference's as 3 rows allow. Bit 0 is
+a single unit, so it sits in the centre slot: its first moments vanish there, but its second
+moments cannot match the reference's. The generator's master and idac units share one row with
+an end dummy at each end. The DAC's gate line m, its bias idac, the generator's nd and the OTA's
+nodes run between VSS tracks, and the switches, inverters and their code lines have rows of
+their own.
+
 ## Error amplifier (ancrel_ea)
 
 A PMOS-input folded cascode (NMOS folding sinks with NMOS cascodes, a wide-swing PMOS cascode

@@ -933,3 +933,50 @@ against 146 s at fast: its steps are set by the PWL edges and the slewing loop, 
 
 In the run of c5ec440: trim_dc 52, power_up 21, cal_trial 13, bod 11, cal_timed 8, vref_absent
 6, model 6 core-minutes. Still over the 75-minute aim by two minutes, so ci_time stays pending.
+
+## Stage 6 layout: the drawn reference redrawn (review H2, H6, H8)
+
+The reference is now drawn with its sensitive nets (idac, m, nd and the OTA's nodes) each between
+two VSS tracks, the switches and inverters in rows of their own next to the resistor block, the
+DAC in a 3 × 7 array with dummy rows and columns and the precision PMOS row with end dummies.
+The couplings that the review listed (doc/ref_coupling.md, from make coupling):
+
+| coupling | before (6fb9483) | after (ed27613) |
+|---|---|---|
+| idac–s0 | 12.5 fF | under 0.8 fF (not in idac's five largest) |
+| idac–xugen_ng | 15.4 fF | 5.1 fF |
+| xdac_m–xugen_ngf | 11.0 fF | 0.9 fF |
+| idac–out | 6.8 fF | not in idac's five largest |
+| out–xdac_m | 3.7 fF | not in m's five largest |
+
+code_step at typ went from 1,424 ns to 893 ns (`signoff sim signoff/ancrel.toml code_step
+--corner typ`, ed27613); slow and fast were not run.
+
+- **Risers shorted to VSS.** The resistor block's heads reach the first channel on Metal2 risers
+  beside the block. The first LVS shorted fb and later vs to VSS: a riser shared its x with the
+  first row's tie-strip strap, and another with a dummy's gate strap, both of which come down into
+  the same channel. Fix: each strip's own strap sits at the strip's right end, past the rows, and
+  the risers are placed clear of every strap that comes down into the block's channel, which is
+  now a channel of its own.
+- **Resistor spacing.** A 0.6 um gap between the Rset units broke pSD.b, EXTB.b, EXTB.c and Sal.b
+  (0.31 and 0.42 um between the units' implant and salicide blocks). The gap stays at 1.0 um.
+- **fb over its capacitance budget.** With the switches at the right end of the steering row and
+  the code rows above the DAC, fb_node_capacitance read 260.8 fF at typ (limit 250; 231 to 235 fF
+  before). The steered drains ran across the larger bits' cascodes, and fb's column ran from the
+  cell's bottom edge past the DAC array. Fix: the steering and code rows directly above the
+  resistor block, the smallest bits' cascodes nearest the switches, fb's tracks 1.5 um from any
+  other, and fb's column starting at the block's channel with its pin there. Result: 243.5 to
+  246.2 fF over typ, slow and fast (fb_node).
+- **Shield capacitance.** The VSS tracks beside the shielded nets add to their capacitance to
+  the supplies: m 480.6 to 566.1 fF and nd 414 to 518 fF, a few percent of their gate
+  capacitance (about 14 pF on m).
+- **Area not met.** The cell is 411.7 x 329.4 um (135,584 um2), against at most 80,000 um2
+  (118,645 um2 before). Every row spans from the rows' left end to the spine, so the width is set
+  by the DAC array with its dummy columns (374 um) and the precision row with its end dummies
+  (347 um), and the resistor block (306 x 82 um, laid along x) sits under them. The narrow rows
+  (steering 94 um, OTA 172 um) and the space beside the resistor block leave about a quarter of
+  the cell empty. The 13 Rset-sized units alone take 306 x 82 um, so 80,000 um2 needs rows side
+  by side (the narrow rows beside the block and beside each other), which the channel router
+  cannot do yet, since every track runs to the spine at the right. A scratch copy with the four
+  devices still to come (a follower, four w=4u l=40u bias units and a 50 x 50 um MIM on m) placed
+  them in the generic rows and over the rows, with DRC and LVS clean and the same area.
