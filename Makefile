@@ -10,7 +10,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 JOBS ?= $(shell nproc)
 
-.PHONY: all rtl layout layout-png sim flow test pytest signoff pending crossings modes cal-records plots model-temperature records clean
+.PHONY: all rtl layout layout-png sim flow test pytest signoff pending crossings modes cal-records probe plots model-temperature records clean
 
 all: rtl
 
@@ -100,6 +100,11 @@ cal-records: rtl layout
 	python3 scripts/record_runs.py doc/cal_records.md "ANCREL timed calibration over mismatch" \
 	  "Written by make cal-records from one signoff run of signoff/records/ancrel_cal.toml: cal_timed at typ and fast, three mismatch samples each, output codes 0 and 15, the pair offset 0.3 LSB above code 16; the extracted core and reference with schematic bod and shifters. CI runs the same bench at slow without mismatch." \
 	  build/signoff/ancrel_cal/spec
+
+# The DAC's gate line m, fb and the bit drains through both code steps and a calibration trial,
+# at typ, outside CI; the bench prints the figures and no row reads them.
+probe: rtl layout
+	signoff sim signoff/ancrel.toml probe_m --corner typ --out build/probe -j 1
 
 # The sequencer around the model, outside CI: a timed calibration at every trim code and long
 # brown-out sequences; the record is doc/model_records.md, written whether they pass or not.

@@ -15,6 +15,9 @@ waveform that never does what is measured: a figure is never made up.
     python3 tb/measure.py errors DIR/levels.txt NAME    -> NAME_mv = worst |measured - ideal|
     python3 tb/measure.py settle DIR/wave.txt COL TARGET BAND T_FROM T_TO NAME
                                                         -> NAME = last time outside the band, us
+    python3 tb/measure.py probe  DIR/probe.txt NAME:START:FROM:STOP ...
+                                                        -> NAME_m_exc_mv, NAME_m_rec_ns, NAME_fb_min_v,
+                                                           NAME_q_fb_pc, NAME_dK_min_v, NAME_dK_max_v
 """
 
 import cmath
@@ -203,6 +206,84 @@ def worst_abs_error(measured, ideal):
     return errors[worst], worst
 
 
+# ---- the DAC's gate line and its bit drains --------------------------------------------------
+
+PROBE_BAND = 1e-3
+PROBE_BITS = 4
+
+
+def window(times, values, start, stop):
+    """The samples of [start, stop]; fails where the run does not cover it."""
+    if not times or start < times[0] or stop > times[-1] or stop <= start:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run")
+    return [v for t, v in zip(times, values) if start <= t <= stop]
+
+
+def final_value(times, values, start, stop, band):
+    """The mean of the window's last 5 %; fails where its last tenth still moves by more than band/2."""
+    tail = window(times, values, stop - 0.1 * (stop - start), stop)
+    if max(tail) - min(tail) > band / 2:
+        raise MeasureError(f"still moving by {max(tail) - min(tail):.3g} at {stop:g} s, more than {band / 2:.3g}")
+    return mean_over(times, values, stop - 0.05 * (stop - start), stop)
+
+
+def excursion(times, values, start, settle_from, stop, fraction=PROBE_BAND):
+    """(signed largest deviation from the final value over [start, stop], time from settle_from
+    until the waveform stays within fraction of its final value, the final value)."""
+    if not start <= settle_from < stop:
+        raise MeasureError(f"recovery from {settle_from:g} s lies outside {start:g} to {stop:g} s")
+    final = final_value(times, values, start, stop, fraction * abs(at_time(times, values, stop)))
+    peak = max((v - final for v in window(times, values, start, stop)), key=abs)
+    recovered = last_outside(times, values, final, fraction * abs(final), settle_from, stop)
+    return peak, recovered - settle_from, final
+
+
+def charge_deviation(times, currents, start, stop, band):
+    """Integral over [start, stop] of the current less its final value (the mean of the window's
+    last 5 %); band bounds how far the last tenth may move."""
+    final = final_value(times, currents, start, stop, band)
+    return (mean_over(times, currents, start, stop) - final) * (stop - start)
+
+
+def probe_figures(table, events, path="table"):
+    """[(figure, value)] of each event (name, start, settle_from, stop) from the columns time, m,
+    fb, ifb and d0 to d3: m's excursion (mV) and recovery (ns), fb's lowest (V), the charge drawn
+    from fb beyond its final rate (pC) and each bit drain's lowest and highest (V)."""
+    times = column(table, "time", path)
+    m, fb, ifb = (column(table, name, path) for name in ("m", "fb", "ifb"))
+    drains = [column(table, f"d{bit}", path) for bit in range(PROBE_BITS)]
+    figures = []
+    for name, start, settle_from, stop in events:
+        peak, recovery, _ = excursion(times, m, start, settle_from, stop)
+        # the current's last tenth may move by 1 % of its peak: m's 0.1 % band is about 0.4 % of
+        # the sinks' current (gm/Id near 4.4 /V), and the charge left in that tail is small
+        band = 0.01 * max(abs(i) for i in window(times, ifb, start, stop))
+        charge = charge_deviation(times, ifb, start, stop, band)
+        figures += [(f"{name}_m_exc_mv", peak * 1e3), (f"{name}_m_rec_ns", recovery * 1e9),
+                    (f"{name}_fb_min_v", min(window(times, fb, start, stop))), (f"{name}_q_fb_pc", charge * 1e12)]
+        for bit, drain in enumerate(drains):
+            samples = window(times, drain, start, stop)
+            figures += [(f"{name}_d{bit}_min_v", min(samples)), (f"{name}_d{bit}_max_v", max(samples))]
+    return figures
+
+
+def probe_events(texts):
+    """[(name, start, settle_from, stop)] from NAME:START:FROM:STOP arguments, in seconds."""
+    events = []
+    for text in texts:
+        fields = text.split(":")
+        if len(fields) != 4 or not fields[0].isidentifier():
+            raise MeasureError(f"event '{text}' is not NAME:START:FROM:STOP")
+        try:
+            start, settle_from, stop = (float(field) for field in fields[1:])
+        except ValueError:
+            raise MeasureError(f"event '{text}' has a time that is not a number") from None
+        events.append((fields[0], start, settle_from, stop))
+    if not events:
+        raise MeasureError("no event to measure")
+    return events
+
+
 # ---- command line ----------------------------------------------------------------------------
 
 def main(argv):
@@ -242,6 +323,10 @@ def main(argv):
             col, target, band, start, stop, name = argv[2], float(argv[3]), float(argv[4]), float(argv[5]), float(argv[6]), argv[7]
             when = last_outside(column(table, "time", path), column(table, col, path), target, band, start, stop)
             print(f"{name} = {when * 1e6:.3f}")
+        elif what == "probe" and len(argv) >= 3:
+            events = probe_events(argv[2:])
+            for name, value in probe_figures(read_table(path), events, path):
+                print(f"{name} = {value:.6g}")
         else:
             raise MeasureError(f"usage: {__doc__}")
     except MeasureError as error:

@@ -266,3 +266,91 @@ def test_cli_steps_release_before_step_fails(tmp_path):
     wave = write(tmp_path / "step.txt", "time v(vout)\n" + "".join(f"{t} {v}\n" for t, v in zip(times, values)))
     assert measure.main(["steps", str(wave), "3e-6", "1e-6", "0.01"]) == 1
     assert measure.main(["steps", str(wave), "1e-6", "3e-6"]) == 1
+
+
+# ---- the probe of the DAC's gate line ----
+
+def probe_wave(m_dip=-0.050, tau=0.5e-6, i_step=15e-6, tau_i=0.2e-6, pulses=()):
+    """Columns of one event at 2 us in a 12 us run: m dips by m_dip from 0.9 V and recovers with
+    tau, plus 0.1 us pulses (start, height); ifb rises to i_step with tau_i; fb and the drains dip
+    to known lows."""
+    table = {name: [] for name in ("time", "m", "fb", "ifb", "d0", "d1", "d2", "d3")}
+    t_event, dt = 2e-6, 2e-9
+    for k in range(6001):
+        t = k * dt
+        late = t - t_event
+        m = 0.9 + (m_dip * math.exp(-late / tau) if late >= 0 else 0.0)
+        m += sum(height for start, height in pulses if start <= t < start + 0.1e-6)
+        table["time"].append(t)
+        table["m"].append(m)
+        table["fb"].append(0.5 if 3e-6 <= t <= 3.1e-6 else 1.5)
+        table["ifb"].append(i_step * (1 - math.exp(-late / tau_i)) if late >= 0 else 0.0)
+        for bit in range(4):
+            table[f"d{bit}"].append(0.4 - 0.1 * bit if 3e-6 <= t <= 3.1e-6 else 2.4 - 0.1 * bit)
+    return table
+
+
+EVENT = [("up", 2e-6, 2e-6, 12e-6)]
+
+
+def probe_dict(table):
+    return dict(measure.probe_figures(table, EVENT))
+
+
+def test_probe_known_answer():
+    figures = probe_dict(probe_wave())
+    assert figures["up_m_exc_mv"] == pytest.approx(-50.0, rel=0.01)
+    assert figures["up_m_rec_ns"] == pytest.approx(500 * math.log(0.050 / 0.0009), rel=0.02)  # 50 mV -> 0.9 mV
+    assert figures["up_q_fb_pc"] == pytest.approx(-15e-6 * 0.2e-6 * 1e12, rel=0.02)  # -3 pC
+    assert figures["up_fb_min_v"] == pytest.approx(0.5)
+    assert figures["up_d0_min_v"] == pytest.approx(0.4) and figures["up_d3_max_v"] == pytest.approx(2.1)
+
+
+def test_probe_factor_two_and_sign():
+    figures = probe_dict(probe_wave(m_dip=0.100, tau=1e-6, tau_i=0.4e-6))
+    assert figures["up_m_exc_mv"] == pytest.approx(100.0, rel=0.01)
+    assert figures["up_m_rec_ns"] == pytest.approx(1000 * math.log(0.100 / 0.0009), rel=0.02)
+    assert figures["up_q_fb_pc"] == pytest.approx(-6.0, rel=0.02)
+
+
+@pytest.mark.parametrize("heights, worst", [((0.030, -0.050), -50.0), ((-0.050, 0.030), -50.0),
+                                             ((0.050, -0.030), 50.0), ((-0.030, 0.050), 50.0)])
+def test_probe_excursion_picks_the_larger_in_either_order(heights, worst):
+    pulses = list(zip((3e-6, 5e-6), heights))
+    figures = probe_dict(probe_wave(m_dip=0.0, pulses=pulses))
+    assert figures["up_m_exc_mv"] == pytest.approx(worst, abs=0.01)
+    assert figures["up_m_rec_ns"] == pytest.approx(3100, abs=5)
+
+
+def test_probe_unsettled_fails():
+    with pytest.raises(measure.MeasureError, match="still moving"):
+        probe_dict(probe_wave(tau=5e-6))
+
+
+def test_probe_missing_column_fails():
+    table = probe_wave()
+    del table["ifb"]
+    with pytest.raises(measure.MeasureError, match="no column ifb"):
+        probe_dict(table)
+
+
+def test_probe_window_outside_run_fails():
+    with pytest.raises(measure.MeasureError, match="outside"):
+        measure.probe_figures(probe_wave(), [("up", 2e-6, 2e-6, 20e-6)])
+
+
+@pytest.mark.parametrize("event", ["up:2e-6:2e-6", "up:2e-6:x:12e-6", "2up:2e-6:2e-6:12e-6"])
+def test_probe_garbled_event_fails(event):
+    with pytest.raises(measure.MeasureError):
+        measure.probe_events([event])
+
+
+def test_cli_probe(tmp_path, capsys):
+    table = probe_wave()
+    names = list(table)
+    rows = [" ".join(names)] + [" ".join(f"{table[n][k]:.9g}" for n in names) for k in range(len(table["time"]))]
+    wave = write(tmp_path / "probe.txt", "\n".join(rows) + "\n")
+    assert measure.main(["probe", str(wave), "up:2e-6:2e-6:12e-6"]) == 0
+    assert "up_m_exc_mv = -50" in capsys.readouterr().out
+    assert measure.main(["probe", str(tmp_path / "none.txt"), "up:2e-6:2e-6:12e-6"]) == 1
+    assert measure.main(["probe", str(wave)]) == 1

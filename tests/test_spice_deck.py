@@ -109,3 +109,20 @@ def test_comment_before_continuation():
     print("a ';' comment on a line does not swallow the '+' line after it")
     text = ".subckt ref vddh vss out fb\nXRF out fb ; Rfix\n+ vss rhigh w=4.24u l=305.8u\n.ends\n"
     assert spice_deck.leaf_devices(text, "ref") == [("xrf", "rhigh", ["out", "fb", "vss"], {"w": "4.24u", "l": "305.8u"})]
+
+
+def test_probe_m_finds_the_gate_line_in_the_schematic():
+    print("probe_m: m and the bit drains from the fb-side switches, a switch drawn either way round")
+    import probe_m
+    text = "\n".join((ROOT / f"ip/{name}.sp").read_text() for name in ("ancrel_ref", "ancrel_ugen", "ancrel_fbdac"))
+    m, bits = probe_m.dac_nets(spice_deck.leaf_devices(text, "ancrel_ref"))
+    assert m == "xdac.m"
+    assert bits == [(f"xdac.d{k}", f"xdac.xsf{k}") for k in range(4)]
+    flipped = text.replace("XSF2 fb s2 d2 vss", "XSF2 d2 s2 fb vss")
+    _, bits = probe_m.dac_nets(spice_deck.leaf_devices(flipped, "ancrel_ref"))
+    assert bits[2] == ("xdac.d2", "xdac.xsf2")
+    save, lines = probe_m.probe_lines(flipped)
+    assert "@n.xdut.xloop.xref.xdac.xsf2.nsg13_hv_nmos[ids] * (2 * (fb ge d2) - 1)" in lines
+    assert "v(xdut.fb)" in save and "v(xdut.xloop.xref.xdac.m)" in save
+    with pytest.raises(BenchError, match="bit 3: 7 cascodes"):
+        probe_m.dac_nets(spice_deck.leaf_devices(text.replace("XC3H d3 ", "XC3H d2b "), "ancrel_ref"))
