@@ -933,3 +933,29 @@ against 146 s at fast: its steps are set by the PWL edges and the slewing loop, 
 
 In the run of c5ec440: trim_dc 52, power_up 21, cal_trial 13, bod 11, cal_timed 8, vref_absent
 6, model 6 core-minutes. Still over the 75-minute aim by two minutes, so ci_time stays pending.
+
+## Stage 6: the DAC's gate line
+
+The probe bench (`make probe`, bench probe_m, which gates no row) follows the DAC's gate line m,
+fb and the four bit drains through three events in one transient: code 0 to 15 at 2 us, a
+calibration trial at code 15 (the trim 13 LSB above the target for 1 us with the loop closed, then
+cal high for 3.2 us, so that VOUT goes to the low rail, then the loop recloses at the target trim)
+and code 15 to 0 at 26 us. Each event has a 10 us window. m's excursion is its largest signed
+deviation from its final value in the window, and its recovery is counted until it stays within
+0.1 % of that value (from the step, or from the reclose in the trial). The charge is the integral
+of the current that the fb-side switches draw from fb, less its final value, so a negative charge
+means that the DAC drew less than it settles to.
+
+These are the figures before any change (signoff sim of probe_m at typ on commit 05b3a60, whose
+circuits are those of 6fb9483, the extracted reference and core with schematic bod and shifters).
+m settles at 1.051 V, so its 0.1 % band is 1.05 mV.
+
+| event | m excursion | m recovery | lowest fb | charge from fb | bit drains, lowest | bit drains, highest |
+|---|---|---|---|---|---|---|
+| code 0 to 15 | -5.44 mV | 1,636 ns | 0.509 V | +0.13 pC | 0.496 to 0.508 V | 2.160 to 2.314 V |
+| calibration trial | -100.3 mV | 3,684 ns after the reclose | -0.040 V | -41.5 pC | -0.040 to -0.036 V | 1.284 to 1.302 V |
+| code 15 to 0 | -2.56 mV | 1,302 ns | 1.194 V | +0.06 pC | 0.689 to 0.788 V | 2.161 to 2.337 V |
+
+In the trial the sinks lose nearly all their current while fb stays near 0 V (15 Iu for 3.2 us
+would be 48 pC), and m falls by 100 mV, which it needs 3.7 us to recover after the loop recloses.
+In both code steps m moves by a few millivolts only, but it still takes 1.3 to 1.6 us to settle.
