@@ -52,6 +52,8 @@ and sets the code, the trim code, cal and the load from parameters.
 | loop_ac | Tian's probe at the amplifier's feedback input (ancrel_loop), at `{code}` and `{iload}` | pm_deg, ugb_mhz |
 | load_step | code 15, 0 to 500 uA at 2 us and back to 0 at 5 us, 10 ns edges | droop_mv, settle_ns, overshoot_mv, release_settle_ns |
 | code_step | code 0 to 15 at 2 us, no load | settle_ns (into 10 mV) |
+| code_steps | code `{code_from}` to `{code_to}` at 2 us, every pin at once, no load: 15 to 0 and the 7 to 8 carry | settle_ns (into 10 mV) |
+| probe_m | `tb/probe_m.py` finds m and the bit drains from the fb-side switches in the cells' netlist, then runs code 0 to 15 at 2 us, a calibration trial at code 15 (trim 45 from 12 us, cal high from 13 to 16.2 us, then trim 32 with the loop closed) and 15 to 0 at 26 us, each read over 10 us. No row reads it (`make probe`, typ) | for each event (up, cal, down): m_exc_mv (m's largest signed deviation from its final value), m_rec_ns (until m stays within 0.1 % of it, counted in the trial from the reclose), fb_min_v, q_fb_pc (the integral of the fb-side switches' current less its final value), d0 to d3 min_v and max_v |
 | iq | code 15, no load, VDDH current averaged from 10 to 20 us of a transient | ivddh_ua |
 | psrr | code 8, 1 V AC on the VDDH source | psrr_db at 1 MHz |
 | noise | `{code}`, no load: one .noise at VOUT from 10 Hz to 1 MHz, 20 points a decade, every device's contribution kept; VREF's source and its 1 kohm are noiseless. `tb/noise_parts.py` then reads the contributions and the run's own listing | vn_int_uv (10 Hz to 1 MHz), vn_1k_nv, vn_100k_nv, vref_gain_1k (VOUT over VREF at 1 kHz); rhigh_share (the rhigh devices' share of the output noise power), negative_share; the largest contributors by block and device in post.log |
