@@ -10,7 +10,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 JOBS ?= $(shell nproc)
 
-.PHONY: all rtl layout layout-png sim flow test pytest signoff pending crossings modes cal-records probe plots model-temperature records clean
+.PHONY: all rtl layout layout-png sim flow test pytest signoff pending crossings modes cal-records power-up-samples probe plots model-temperature records clean
 
 all: rtl
 
@@ -100,6 +100,14 @@ cal-records: rtl layout
 	python3 scripts/record_runs.py doc/cal_records.md "ANCREL timed calibration over mismatch" \
 	  "Written by make cal-records from one signoff run of signoff/records/ancrel_cal.toml: cal_timed at typ and fast, three mismatch samples each, output codes 0 and 15, the pair offset 0.3 LSB above code 16; the extracted core and reference with schematic bod and shifters. CI runs the same bench at slow without mismatch." \
 	  build/signoff/ancrel_cal/spec
+
+# The whole power-up at typ, slow and fast over three mismatch samples each, outside CI (CI runs
+# it without samples); the record is doc/power_up_samples.md, written whether the rows pass or not.
+power-up-samples: rtl layout
+	-signoff run signoff/records/ancrel_power_up.toml -j $(JOBS) 2>&1 | tee build/power-up-samples.log
+	python3 scripts/record_runs.py doc/power_up_samples.md "ANCREL power-up over mismatch" \
+	  "Written by make power-up-samples from one signoff run of signoff/records/ancrel_power_up.toml: power_up at typ, slow and fast, three mismatch samples each; the extracted core and reference with schematic bod and shifters. CI runs the same bench at every corner without mismatch." \
+	  build/signoff/ancrel_power_up/spec
 
 # The DAC's gate line m, fb and the bit drains through both code steps and a calibration trial,
 # at typ, outside CI; the bench prints the figures and no row reads them.
