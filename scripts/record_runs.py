@@ -2,8 +2,22 @@
 """Record of signoff runs outside CI: a markdown page from their spec tables and values."""
 
 import csv
+import re
 import sys
 from pathlib import Path
+
+STOPPED = re.compile(r"^.*(?:Timestep too small|simulation\(s\) aborted|^Error).*$", re.M)
+
+
+def stopped_runs(spec_dir):
+    """[(bench/run, first stop message)] of the runs whose ngspice log shows a stop; signoff then
+    gives their rows no figure, and the others' figures go unlisted too."""
+    found = []
+    for log in sorted(spec_dir.glob("*/*/run.log")):
+        match = STOPPED.search(log.read_text(errors="replace"))
+        if match:
+            found.append((f"{log.parent.parent.name}/{log.parent.name}", match.group(0).strip()))
+    return found
 
 
 def record(title, how, spec_dirs):
@@ -17,7 +31,12 @@ def record(title, how, spec_dirs):
         lines += [table.read_text().strip(), "", "| row | where | value | netlist |", "|---|---|---|---|"]
         lines += [f'| {r["row"]} | {r["where"]} | {float(r["value"]):.4g} {r["unit"]} | {r["netlist"]} |' for r in rows]
         lines.append("")
-        print(f"record_runs: {len(rows)} figures from {spec_dir}")
+        stopped = stopped_runs(spec_dir)
+        if stopped:
+            lines += ["Runs that stopped:", "", "| run | message |", "|---|---|"]
+            lines += [f"| {run} | {message} |" for run, message in stopped]
+            lines.append("")
+        print(f"record_runs: {len(rows)} figures and {len(stopped)} stopped runs from {spec_dir}")
     return "\n".join(lines)
 
 

@@ -71,3 +71,19 @@ def test_values_missing_fails(tmp_path):
     print("values.csv: a missing file fails")
     with pytest.raises(SystemExit):
         results_table.read_values(tmp_path / "none.csv")
+
+
+def test_record_lists_stopped_runs(tmp_path):
+    print("record_runs: a stopped sample is listed with its message, a finished one is not")
+    import record_runs
+    spec = tmp_path / "spec"
+    for run, text in (("typ_sample_1", "No. of Data Rows : 9\ndoAnalyses: TRAN:  Timestep too small; time = 0.000167279\n"),
+                      ("typ_sample_2", "No. of Data Rows : 9\nerr_abs_mv = 4.900\n")):
+        (spec / "power_up" / run).mkdir(parents=True)
+        (spec / "power_up" / run / "run.log").write_text(text)
+    (spec / "table.md").write_text("| Row | Limit |\n|---|---|\n| regulation | at most 25 |\n")
+    (spec / "values.csv").write_text("row,where,value,unit,netlist\n")
+    page = record_runs.record("T", "how", [str(spec)])
+    assert "| power_up/typ_sample_1 | doAnalyses: TRAN:  Timestep too small; time = 0.000167279 |" in page
+    assert "typ_sample_2" not in page
+    assert "no table" in record_runs.record("T", "how", [str(tmp_path / "none")])
