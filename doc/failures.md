@@ -961,10 +961,10 @@ would be 48 pC), and m falls by 100 mV, which it needs 3.7 us to recover after t
 In both code steps m moves by a few millivolts only, but it still takes 1.3 to 1.6 us to settle.
 
 The stop of review H9 is reproduced by the new record's configuration. power_up at typ over two
-mismatch samples (signoff sim of signoff/records/ancrel_power_up.toml with `--samples 2`, as committed
-in 26dec2d, on the circuits of 6fb9483 with the extracted reference and core) stopped in sample 1 with "timestep too small" at
-167.279 us. That is 0.27 us after the second code 8 to 15 step (167.01 us) and before its 500 uA
-load (168 us). Sample 2 met every row (err_abs_mv 4.90, t_pgood_us 65.5, t_settle_us 55.8). The
-cause is not found yet, and no fix is made in this stage. Note that signoff gives a row no figure
-at all when one of its samples stops, so the record now lists the stopped runs with ngspice's
-message.
+mismatch samples (signoff sim of signoff/records/ancrel_power_up.toml with `--samples 2`, as
+committed in 26dec2d, on the circuits of 6fb9483 with the extracted reference and core) stopped in
+sample 1 with "timestep too small" at 167.279 us. That is 0.27 us after the second code 8 to 15
+step (167.01 us) and before its 500 uA load (168 us). Sample 2 met every row (err_abs_mv 4.90,
+t_pgood_us 65.5, t_settle_us 55.8). The cause is not found yet, and no fix is made in this stage.
+Note that signoff gives a row no figure at all when one of its samples stops, so the record now
+lists the stopped runs with ngspice's message.
