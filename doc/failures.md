@@ -980,3 +980,37 @@ code_step at typ went from 1,424 ns to 893 ns (`signoff sim signoff/ancrel.toml 
   cannot do yet, since every track runs to the spine at the right. A scratch copy with the four
   devices still to come (a follower, four w=4u l=40u bias units and a 50 x 50 um MIM on m) placed
   them in the generic rows and over the rows, with DRC and LVS clean and the same area.
+## Stage 6: the DAC's gate line
+
+The probe bench (`make probe`, bench probe_m, which gates no row) follows the DAC's gate line m,
+fb and the four bit drains through three events in one transient: code 0 to 15 at 2 us, a
+calibration trial at code 15 (the trim 13 LSB above the target for 1 us with the loop closed, then
+cal high for 3.2 us, so that VOUT goes to the low rail, then the loop recloses at the target trim)
+and code 15 to 0 at 26 us. Each event has a 10 us window. m's excursion is its largest signed
+deviation from its final value in the window, and its recovery is counted until it stays within
+0.1 % of that value (from the step, or from the reclose in the trial). The charge is the integral
+of the current that the fb-side switches draw from fb, less its final value, so a negative charge
+means that the DAC drew less than it settles to.
+
+These are the figures before any change (signoff sim of probe_m at typ on commit 05b3a60, whose
+circuits are those of 6fb9483, the extracted reference and core with schematic bod and shifters).
+m settles at 1.051 V, so its 0.1 % band is 1.05 mV.
+
+| event | m excursion | m recovery | lowest fb | charge from fb | bit drains, lowest | bit drains, highest |
+|---|---|---|---|---|---|---|
+| code 0 to 15 | -5.44 mV | 1,636 ns | 0.509 V | +0.13 pC | 0.496 to 0.508 V | 2.160 to 2.314 V |
+| calibration trial | -100.3 mV | 3,684 ns after the reclose | -0.040 V | -41.5 pC | -0.040 to -0.036 V | 1.284 to 1.302 V |
+| code 15 to 0 | -2.56 mV | 1,302 ns | 1.194 V | +0.06 pC | 0.689 to 0.788 V | 2.161 to 2.337 V |
+
+In the trial the sinks lose nearly all their current while fb stays near 0 V (15 Iu for 3.2 us
+would be 48 pC), and m falls by 100 mV, which it needs 3.7 us to recover after the loop recloses.
+In both code steps m moves by a few millivolts only, but it still takes 1.3 to 1.6 us to settle.
+
+The stop of review H9 is reproduced by the new record's configuration. power_up at typ over two
+mismatch samples (signoff sim of signoff/records/ancrel_power_up.toml with `--samples 2`, as
+committed in 26dec2d, on the circuits of 6fb9483 with the extracted reference and core) stopped in
+sample 1 with "timestep too small" at 167.279 us. That is 0.27 us after the second code 8 to 15
+step (167.01 us) and before its 500 uA load (168 us). Sample 2 met every row (err_abs_mv 4.90,
+t_pgood_us 65.5, t_settle_us 55.8). The cause is not found yet, and no fix is made in this stage.
+Note that signoff gives a row no figure at all when one of its samples stops, so the record now
+lists the stopped runs with ngspice's message.
