@@ -37,25 +37,28 @@ XR12 r11 vss vss rhigh w=4.24u l=305.8u             ; Rset unit 12, to ground
 
 * ---- PMOS units: W/L 1/4, Vov about 0.55 V at 1 uA, gm/Id about 3.5 /V, so
 *      sigma = sqrt((4.5 mV um * 3.5/V)^2 + (0.4 %um)^2) / sqrt(W L).
-* The master and the four idac units set the gain (idac against Iu): w=12u l=48u (576 um2),
-* 0.07 % a unit, idac against the diode 0.075 %. The bias copies need a few percent only:
+* The master and the four idac units set the gain (idac against Iu): w=10u l=40u (400 um2),
+* 0.081 % a unit, idac against the diode 0.091 %. Not larger: the 24 gates on nd (about 8 pF with
+* these units) are charged by the master's gm alone, and its time constant sets how far the
+* copies lag Iu after a supply ramp; with 576 um2 units ugen_startup read 1.12 % at 3.0 V, ss,
+* 85 C (schematic), 0.20 % with 400 um2. The bias copies need a few percent only:
 * w=2.9u l=12u (35 um2), 0.3 % a unit, whose small gates keep the load on nd, and so the
 * generator's settling, low. 2.9 um in place of 3 um takes out the 3.4 % that the short length adds.
 * Cascode: w=4u l=1u, near weak inversion at 1 uA (Vdsat about 0.15 V), one per unit so that all
 * cascodes run at the same current density and every unit drain xN sits at the same voltage.
 * Diode (master), its gate nd from the cascode drain:
-XP0 x0 nd vddh vddh sg13_hv_pmos w=12u l=48u ng=1   ; master unit, carries Iu: precision unit, 576 um2
+XP0 x0 nd vddh vddh sg13_hv_pmos w=10u l=40u ng=1   ; master unit, carries Iu: precision unit, 400 um2
 XQ0 nd vbpc x0 vddh sg13_hv_pmos w=4u l=1u ng=1     ; master cascode
 * idac = 4 Iu: the precision copy (fbdac reference)
-XP1 x1 nd vddh vddh sg13_hv_pmos w=12u l=48u ng=1   ; idac unit 1: precision unit, 576 um2
+XP1 x1 nd vddh vddh sg13_hv_pmos w=10u l=40u ng=1   ; idac unit 1: precision unit, 400 um2
 XQ1 idac vbpc x1 vddh sg13_hv_pmos w=4u l=1u ng=1   ; idac cascode 1
-XP2 x2 nd vddh vddh sg13_hv_pmos w=12u l=48u ng=1   ; idac unit 2: precision unit, 576 um2
+XP2 x2 nd vddh vddh sg13_hv_pmos w=10u l=40u ng=1   ; idac unit 2: precision unit, 400 um2
 XQ2 idac vbpc x2 vddh sg13_hv_pmos w=4u l=1u ng=1   ; idac cascode 2
-XP3 x3 nd vddh vddh sg13_hv_pmos w=12u l=48u ng=1   ; idac unit 3: precision unit, 576 um2
+XP3 x3 nd vddh vddh sg13_hv_pmos w=10u l=40u ng=1   ; idac unit 3: precision unit, 400 um2
 XQ3 idac vbpc x3 vddh sg13_hv_pmos w=4u l=1u ng=1   ; idac cascode 3
-XP4 x4 nd vddh vddh sg13_hv_pmos w=12u l=48u ng=1   ; idac unit 4: precision unit, 576 um2
+XP4 x4 nd vddh vddh sg13_hv_pmos w=10u l=40u ng=1   ; idac unit 4: precision unit, 400 um2
 XQ4 idac vbpc x4 vddh sg13_hv_pmos w=4u l=1u ng=1   ; idac cascode 4
-* ibea = 10 Iu
+* ibea = 12 Iu: the amplifier's bias (its slew sets code_step at slow)
 XP5 x5 nd vddh vddh sg13_hv_pmos w=2.9u l=12u ng=1   ; ibea unit 1
 XQ5 ibea vbpc x5 vddh sg13_hv_pmos w=4u l=1u ng=1   ; ibea cascode 1
 XP6 x6 nd vddh vddh sg13_hv_pmos w=2.9u l=12u ng=1   ; ibea unit 2
@@ -76,6 +79,10 @@ XP13 x13 nd vddh vddh sg13_hv_pmos w=2.9u l=12u ng=1 ; ibea unit 9
 XQ13 ibea vbpc x13 vddh sg13_hv_pmos w=4u l=1u ng=1 ; ibea cascode 9
 XP14 x14 nd vddh vddh sg13_hv_pmos w=2.9u l=12u ng=1 ; ibea unit 10
 XQ14 ibea vbpc x14 vddh sg13_hv_pmos w=4u l=1u ng=1 ; ibea cascode 10
+XP24 x24 nd vddh vddh sg13_hv_pmos w=2.9u l=12u ng=1 ; ibea unit 11
+XQ24 ibea vbpc x24 vddh sg13_hv_pmos w=4u l=1u ng=1 ; ibea cascode 11
+XP25 x25 nd vddh vddh sg13_hv_pmos w=2.9u l=12u ng=1 ; ibea unit 12
+XQ25 ibea vbpc x25 vddh sg13_hv_pmos w=4u l=1u ng=1 ; ibea cascode 12
 * ibtrm = 4 Iu
 XP15 x15 nd vddh vddh sg13_hv_pmos w=2.9u l=12u ng=1 ; ibtrm unit 1
 XQ15 ibtrm vbpc x15 vddh sg13_hv_pmos w=4u l=1u ng=1 ; ibtrm cascode 1

@@ -142,7 +142,9 @@ for kind, tokens, built, width in built_rows:
     row_ys.append(row_y)
 
 # ---- compensation capacitors over the trim array, wired in Metal5 and TopMetal1 (used nowhere else)
-cap = pcell("cmim", w="33.7u", l="33.7u")
+# the size is the schematic's (both capacitors alike)
+cc = next(v for n, (k, pins, v) in devices.items() if k == "cap_cmim")
+cap = pcell("cmim", w=cc["w"], l=cc["l"])
 caps = [("ccp", 30.0, row_ys[1]), ("ccn", 30.0, row_ys[1] + 42.0)]
 for bottom_net, cx, cy in caps:
     kit.place(cap, cx, cy)

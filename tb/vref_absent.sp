@@ -38,7 +38,7 @@ iload vout 0 pwl 0 0 12u 0 12.01u 500u 17u 500u 17.01u 0
 * every configuration running this bench simulates: signoff rewrites a schematic path only for a
 * cell instantiated in the deck itself. A name that is not there would leave the gates floating,
 * so the bench also prints how far nd sits below VDDH (nd_drop_v), which the copy's row needs.
-xpiu xiu xdut.xloop.xref.xugen_nd vddh vddh sg13_hv_pmos w=6u l=24u ng=1
+xpiu xiu xdut.xloop.xref.xugen_nd vddh vddh sg13_hv_pmos w=10u l=40u ng=1
 xqiu niu xdut.xloop.xref.xugen_vbpc xiu vddh sg13_hv_pmos w=4u l=1u ng=1
 vmiu niu 0 0
 
