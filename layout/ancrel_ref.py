@@ -135,7 +135,8 @@ for n in copies:
 # (the smallest bits nearest the switches: at code 15 every steered drain's wiring is on fb)
 cascodes = sorted(named(r"XCR\d+|XC\d[A-Z]", "ancrel_fbdac"), key=lambda n: (not n.startswith("XCR"), -len(
     [c for c, (_, pins, _) in devices.items() if pins[0] == devices[n][1][0]]), devices[n][1][0]))
-caps = [n for n, (k, _, _) in devices.items() if k == "cap_cmim"]
+# fb's capacitor first, so that it sits lowest and fb's column stays short
+caps = sorted((n for n, (k, _, _) in devices.items() if k == "cap_cmim"), key=lambda n: "fb" not in devices[n][1])
 code_n = [n for n, (k, _, _) in devices.items() if k == "sg13_hv_nmos" and is_code(n) and n not in cascodes]
 code_p = [n for n, (k, _, _) in devices.items() if k == "sg13_hv_pmos" and is_code(n)]
 
@@ -165,14 +166,24 @@ def fill(names, first=()):
     return rows + ([row] if row else [])
 
 
+def pieces(name):
+    """A device wider than 12 um in equal pieces, so that no part of it lies 20 um from its row's ties."""
+    count = int(-(-um(devices[name][2]["w"]) // 12.0))
+    return [f"{name}/{count}"] * count if count > 1 else [name]
+
+
 def generic(kind):
     """Unplaced devices of a kind, those on a sensitive net first."""
     names = [n for n, (k, _, _) in devices.items() if n not in placed and k == kind]
-    return sorted(names, key=lambda n: not SENSITIVE & set(devices[n][1]))
+    return [t for n in sorted(names, key=lambda n: not SENSITIVE & set(devices[n][1])) for t in pieces(n)]
 
 
-def quiet(name):
-    return not SENSITIVE & set(devices[name][1])
+def device_of(token):
+    return token.split("/")[0].split("=")[-1]
+
+
+def quiet(token):
+    return not SENSITIVE & set(devices[device_of(token)][1])
 
 
 # a device that does not fit in the first generic row and has no sensitive net may share the code row
@@ -181,11 +192,14 @@ p_rows = fill(generic("sg13_hv_pmos"), [n for c in copies for n in [c] + cascode
 spill = {kind: [n for r in found[1:] for n in r if quiet(n)] for kind, found in (("n", n_rows), ("p", p_rows))}
 n_rows = n_rows[:1] + fill([n for r in n_rows[1:] for n in r if not quiet(n)])
 p_rows = p_rows[:1] + fill([n for r in p_rows[1:] for n in r if not quiet(n)])
-# the steering and code rows first, so that fb's column from its pin at the bottom stays short
-rows = [("n", r) for r in fill(cascodes + code_n + spill["n"])]
-rows += [("p", r) for r in fill(code_p + spill["p"])] + dac_rows
-rows += [("n", r) for r in n_rows] + [("p", r) for r in p_rows] + [("p", precision_row)]
-rows = [(kind, tokens) for kind, tokens in rows if tokens]
+# bands of rows side by side, the first row of a band at the right; the steering and code rows
+# first, so that fb's column from its pin at the bottom stays short, and in a band of their own,
+# so that the code lines share no channel with another row's sensitive nets
+code_band = [("n", r) for r in fill(cascodes + code_n + spill["n"])] + [("p", r) for r in fill(code_p + spill["p"])]
+bands = [[row] for row in dac_rows] + [[("n", r)] for r in n_rows] + [[("p", r)] for r in p_rows]
+bands = [code_band] + bands + [[("p", precision_row)]]
+bands = [[(kind, tokens) for kind, tokens in band if tokens] for band in bands]
+bands = [band for band in bands if band]
 
 
 # ---- nets: supplies first, then the others; sensitive ones apart from the rest
@@ -258,32 +272,44 @@ def place_risers(clear=()):
 risers = place_risers()
 print(f"ancrel_ref: resistor block {block_right - BLOCK_LEFT:.1f} x {block_top - BLOCK_BOTTOM:.1f} um, {len(risers)} risers")
 
-# ---- rows in x: right-aligned, each with a gate channel below (2i) and a source/drain channel above (2i+1)
-built_rows = []
-for kind, tokens in rows:
-    built = [(t, *item(t)) for t in tokens]
-    built_rows.append((kind, built, sum(b[2].width() for b in built) + GAP * (len(built) - 1)))
-ROW_RIGHT = max(max(rx for *_, rx, _ in risers) + 4.0, max(width for *_, width in built_rows) + 6.0)
-print(f"ancrel_ref: {len(devices)} devices, {len(resistors)} resistor units, {len(rows)} rows")
-# pads: (x, row, height above the row's tie strip or None for an absolute one, side, net, channel)
+# ---- bands in x: right-aligned, each with a gate channel below (2i+1) and a source/drain channel above
+# (2i+2), shared by its rows; neighbouring rows BAND_GAP apart, clear of each other's strips and wells
+BAND_GAP = 8.0
+built_bands = []
+for band in bands:
+    built_band = []
+    for kind, tokens in band:
+        built = [(t, *item(t)) for t in tokens]
+        built_band.append((kind, built, sum(b[2].width() for b in built) + GAP * (len(built) - 1)))
+    built_bands.append(built_band)
+ROW_RIGHT = max(max(rx for *_, rx, _ in risers) + 4.0,
+                max(sum(w for *_, w in band) + BAND_GAP * (len(band) - 1) for band in built_bands) + 6.0)
+print(f"ancrel_ref: {len(devices)} devices, {len(resistors)} resistor units, "
+      f"{sum(len(band) for band in bands)} rows in {len(bands)} bands")
+# pads: (x, band, height above the band's tie strips or None for an absolute one, side, net, channel)
 pads = [(rx, None, hy, "down", net, 0) for hx, hy, rx, net in risers]
-# channel 0 is the resistor block's own; row i has channels 2i+1 below and 2i+2 above
+# channel 0 is the resistor block's own
 places, channel_nets = [], [set()]
-for index, (kind, built, width) in enumerate(built_rows):
-    supply = "vss" if kind == "n" else "vddh"
-    row_left = ROW_RIGHT - width
-    # the strip's own pad at its right end, clear of the resistor block's risers
-    pads.append((ROW_RIGHT + 0.5, index, 0.5, "down", supply, 2 * index + 1))
-    x, here = row_left, []
-    for token, cell, active, ts in built:
-        dx, rise = x - active.left, 2.0 - active.bottom
-        here.append((cell, dx, rise, ts))
-        for term in ts:
-            if term[0] != "shape":
-                pads.append((term[0] + dx, index, term[1] + rise, term[2], term[3], 2 * index + 1 + (term[2] == "up")))
-        x += active.width() + GAP
-    places.append((kind, row_left, here))
-    channel_nets += [{supply}, set()]
+for index, built_band in enumerate(built_bands):
+    row_right, here_band = ROW_RIGHT, []
+    channel_nets += [set(), set()]
+    for kind, built, width in built_band:
+        supply = "vss" if kind == "n" else "vddh"
+        row_left = row_right - width
+        # the strip's own pad at its right end, clear of the resistor block's risers
+        pads.append((row_right + 0.5, index, 0.5, "down", supply, 2 * index + 1))
+        channel_nets[2 * index + 1].add(supply)
+        x, here = row_left, []
+        for token, cell, active, ts in built:
+            dx, rise = x - active.left, 2.0 - active.bottom
+            here.append((cell, dx, rise, ts))
+            for term in ts:
+                if term[0] != "shape":
+                    pads.append((term[0] + dx, index, term[1] + rise, term[2], term[3], 2 * index + 1 + (term[2] == "up")))
+            x += active.width() + GAP
+        here_band.append((kind, row_left, row_right, here))
+        row_right = row_left - BAND_GAP
+    places.append(here_band)
 risers = place_risers([p[0] for p in pads if p[5] == 1])
 if max(rx for *_, rx, _ in risers) > ROW_RIGHT - 1.0:
     raise RuntimeError("ancrel_ref: the resistor block's risers reach the strips' pads")
@@ -306,12 +332,15 @@ for net in spine_nets:
         xx += 2.0 if SENSITIVE & {net, last} else max(spacing(net, last), 1.0 if (POWER | cap_nets) & {net, last} else 0.6)
     w = 2.0 if net in POWER else 0.3
     spine_x[net], xx, last = xx + w / 2, xx + w, net
-spine_right = xx
+# the spine runs over the rows' right ends, 1 um inside them
+shift = xx - (ROW_RIGHT - 1.0)
+spine_x = {net: x - shift for net, x in spine_x.items()}
+spine_right = xx - shift
 uses = {}
 for pad in pads:
     uses.setdefault(pad[4], set()).add(pad[5])
 local_x = {"fb": ROW_RIGHT + 2.6}
-taken = [(local_x["fb"], 0, len(channel_nets), "fb")]
+taken = [(x, 0, len(channel_nets), net) for net, x in [("fb", local_x["fb"])] + list(spine_x.items())]
 for net in sorted(uses, key=ORDER.index):
     if net in spine_x or net in local_x or (len(uses[net]) < 2 and net not in cap_nets):
         continue
@@ -320,7 +349,7 @@ for net in sorted(uses, key=ORDER.index):
     cx = xs[len(xs) // 2]
 
     def clash(cx):
-        return any(abs(cx - x0) < (2.4 if SENSITIVE & {net, other} else 0.8) and low <= c1 and c0 <= high
+        return any(abs(cx - x0) < (2.4 if (SENSITIVE | POWER) & {net, other} else 0.8) and low <= c1 and c0 <= high
                    for x0, c0, c1, other in taken)
     while clash(cx):
         cx += 0.8
@@ -372,31 +401,32 @@ def plan(index):
     return tracks, yy + 0.3
 
 
-# ---- rows in y, each on its tie strip; thick oxide over the row, one NWell over a pmos row
+# ---- bands in y, each row on its tie strip; thick oxide over the row, one NWell over a pmos row
 plans = [plan(i) for i in range(len(channel_nets))]
-STRIP_RIGHT = ROW_RIGHT + 1.0
 channel_y, row_ys, y = [block_top + 1.0], [], block_top + 1.0 + plans[0][1]
-for index, (kind, row_left, here) in enumerate(places):
+for index, here_band in enumerate(places):
     channel_y.append(y)
-    y += plans[2 * index + 2][1] + 1.0
-    row_y = y
-    strip_left = row_left - 2.5
-    tap = kit.pcell("ptap1" if kind == "n" else "ntap1", w=f"{STRIP_RIGHT - strip_left:.3f}u", l="1u")
-    kit.place(tap, strip_left, row_y)
-    box("m1", strip_left, row_y, STRIP_RIGHT, row_y + 1.0)
-    top_edge = row_y + 2.0
-    for cell, dx, rise, ts in here:
-        kit.place(cell, dx, row_y + rise)
-        for term in ts:
-            if term[0] == "shape":
-                for layer, a, b, c, d in term[1]:
-                    box(layer, a + dx, b + row_y + rise, c + dx, d + row_y + rise)
-        top_edge = max([top_edge, row_y + rise + max(cell.dbbox().top, 0.0)] +
-                       [row_y + rise + t[1] + 0.3 for t in ts if t[0] != "shape"])
-    box("tgo", strip_left - 0.7, row_y - 0.8, STRIP_RIGHT + 0.7, top_edge + 0.8)
-    if kind == "p":
-        box("nwell", strip_left - 1.0, row_y - 1.0, STRIP_RIGHT + 1.0, top_edge + 1.0)
-    y = top_edge + 1.0
+    y += plans[2 * index + 1][1] + 1.0
+    row_y, band_top = y, y + 2.0
+    for kind, row_left, row_right, here in here_band:
+        strip_left, strip_right = row_left - 2.5, row_right + 1.0
+        tap = kit.pcell("ptap1" if kind == "n" else "ntap1", w=f"{strip_right - strip_left:.3f}u", l="1u")
+        kit.place(tap, strip_left, row_y)
+        box("m1", strip_left, row_y, strip_right, row_y + 1.0)
+        top_edge = row_y + 2.0
+        for cell, dx, rise, ts in here:
+            kit.place(cell, dx, row_y + rise)
+            for term in ts:
+                if term[0] == "shape":
+                    for layer, a, b, c, d in term[1]:
+                        box(layer, a + dx, b + row_y + rise, c + dx, d + row_y + rise)
+            top_edge = max([top_edge, row_y + rise + max(cell.dbbox().top, 0.0)] +
+                           [row_y + rise + t[1] + 0.3 for t in ts if t[0] != "shape"])
+        box("tgo", strip_left - 0.7, row_y - 0.8, strip_right + 0.7, top_edge + 0.8)
+        if kind == "p":
+            box("nwell", strip_left - 1.0, row_y - 1.0, strip_right + 1.0, top_edge + 1.0)
+        band_top = max(band_top, top_edge)
+    y = band_top + 1.0
     channel_y.append(y)
     y += plans[2 * index + 2][1]
     row_ys.append(row_y)
@@ -417,11 +447,14 @@ for hx, hy, rx, _ in risers:
     box("m1", hx, hy - 0.15, rx, hy + 0.15)
 
 # ---- capacitors over the rows, one above the other, wired in Metal5 and TopMetal1 (used nowhere else)
-cap_places, cy = [], row_ys[1]
+cap_places, cy = [], row_ys[0]
 for name in caps:
     _, (top_net, bottom_net), values = devices[name]
     cell = kit.pcell("cmim", w=values["w"], l=values["l"])
     cx = ROW_RIGHT - um(values["w"]) - 3.0
+    # the top plate's landing pad on Metal5 must stay off the bottom plate
+    if cx - 3.0 < columns[top_net] < cx + um(values["w"]) + 3.0:
+        cx = columns[top_net] - um(values["w"]) - 3.0
     kit.place(cell, cx, cy)
     cap_places.append((top_net, bottom_net, cx, cy))
     cy += um(values["l"]) + 8.0
@@ -477,8 +510,8 @@ for net in spine_nets:
         kit.pin(net, spine_x[net] - w / 2, label_y, spine_x[net] + w / 2, label_y + 1.0)
 
 # ---- substrate-tie guard ring on Metal1, tied to vss at the vss column
-left_edge = min([BLOCK_LEFT] + [rx for *_, rx, _ in risers] + [row_left - 3.5 for _, row_left, _ in places])
-inner = pya.DBox(left_edge - 2.0, -1.0, spine_right + 1.0, label_y + 2.0)
+left_edge = min([BLOCK_LEFT] + [rx for *_, rx, _ in risers] + [row[1] - 3.5 for band in places for row in band])
+inner = pya.DBox(left_edge - 2.0, -1.0, max(spine_right, local_x["fb"] + 0.15, ROW_RIGHT + 2.0) + 1.0, label_y + 2.0)
 vx = spine_x["vss"]
 box("m4", vx - 1.0, label_y + 1.0, vx + 1.0, inner.top + 1.0)
 kit.guard_ring(inner, vx, sides="bottom top left right", inset=0.5)
