@@ -16,6 +16,9 @@ POWER = {"vddh", "vss"}
 SHIELDED = {"idac", "xdac_m", "xugen_nd", "xugen_ng", "xugen_ngf", "xugen_na", "xugen_vs", "xugen_tail", "xugen_vbn"}
 # spaced: wider gaps only, since a shield would add to fb's capacitance budget
 SPACED = {"fb", "out", "vref"}
+# fb and the steered drains, which are on fb at code 15: 1.5 um from any other track
+FB_SIDE = {"fb", "xdac_d0", "xdac_d1", "xdac_d2", "xdac_d3"}
+SPACED |= FB_SIDE
 SENSITIVE = SHIELDED | SPACED
 CODE = re.compile(r"s\d|xdac_s\db|xdac_d\d")
 DRAWN = {"sg13_hv_nmos", "sg13_hv_pmos", "rhigh", "cap_cmim"}
@@ -393,8 +396,8 @@ def plan(index):
     tracks, yy, last = [], 0.3, None
     for group, w in stack:
         if last is not None:
-            # fb 1.5 um from anything: its budget is tight
-            gap = 1.5 if set(group + last) & BESIDE else 0.6 if set(group + last) & SHIELDED else 0.0
+            # fb's side 1.5 um from anything: its budget is tight
+            gap = 1.5 if set(group + last) & FB_SIDE else 0.6 if set(group + last) & SHIELDED else 0.0
             yy += max([gap] + [spacing(a, b) for a in group for b in last])
         tracks.append((group, yy + w / 2, w))
         yy, last = yy + w, group
