@@ -377,22 +377,25 @@ def plan(index):
     """Tracks (nets, centre from the channel's bottom, width) and the channel's height."""
     found, here = channel_nets[index], spans[index]
     shielded = sorted(SHIELDED & found, key=ORDER.index)
-    stack = []
+    # fb's side nearest the pads (a source/drain channel's bottom, a gate channel's top), so that
+    # its straps stay short
+    near = [([n], width_of(n)) for n in sorted(FB_SIDE & found, key=ORDER.index)]
+    stack = [] if index % 2 else near
     if shielded:
         for net in shielded:
             stack += [(["vss"], 0.3), ([net], 0.3)]
         stack.append((["vss"], 0.3))
-    own = [n for n in found - SHIELDED if n in SPACED or n in POWER]
+    own = [n for n in found - SHIELDED - FB_SIDE if n in SPACED or n in POWER]
     stack += [([n], width_of(n)) for n in sorted(own, key=ORDER.index) if not (n == "vss" and shielded)]
     shared = []
-    for net in sorted(found - SHIELDED - set(own), key=lambda n: (here[n][0], n)):
+    for net in sorted(found - SHIELDED - FB_SIDE - set(own), key=lambda n: (here[n][0], n)):
         for track in shared:
             if here[track[-1]][1] + 0.6 <= here[net][0]:
                 track.append(net)
                 break
         else:
             shared.append([net])
-    stack += [(track, 0.3) for track in shared]
+    stack += [(track, 0.3) for track in shared] + (near if index % 2 else [])
     tracks, yy, last = [], 0.3, None
     for group, w in stack:
         if last is not None:
