@@ -220,13 +220,16 @@ def width_of(net):
 def spacing(net, other):
     # wider beside sensitive nets: long parallel runs couple about 0.1 fF/um at 0.3 um
     both = {net, other}
+    # a shield at the least spacing: it adds capacitance to the supplies only
+    if "vss" in both and both & SHIELDED:
+        return 0.3
     return 1.2 if both <= SENSITIVE else 0.6 if both & (SENSITIVE | POWER) else 0.3
 
 
 # ---- resistor block: units turned to lie along x, stacked upwards, each turned so that it meets
 # its neighbour at the same end
 RGAP = 1.0
-BLOCK_LEFT, BLOCK_BOTTOM = 8.0, 1.0
+BLOCK_LEFT, BLOCK_BOTTOM = 14.5, 1.0
 block, y, last = [], BLOCK_BOTTOM, None
 for token in resistors:
     cell, body, terms = item(token)
@@ -400,7 +403,7 @@ def plan(index):
     for group, w in stack:
         if last is not None:
             # fb's side 1.5 um from anything: its budget is tight
-            gap = 1.5 if set(group + last) & FB_SIDE else 0.6 if set(group + last) & SHIELDED else 0.0
+            gap = 1.5 if set(group + last) & FB_SIDE else 0.0
             yy += max([gap] + [spacing(a, b) for a in group for b in last])
         tracks.append((group, yy + w / 2, w))
         yy, last = yy + w, group
