@@ -412,10 +412,11 @@ def plan(index):
 
 # ---- bands in y, each row on its tie strip; thick oxide over the row, one NWell over a pmos row
 plans = [plan(i) for i in range(len(channel_nets))]
+MARGIN = 0.3  # from a channel's tracks to the rows' pads: their layers differ
 channel_y, row_ys, y = [block_top + 1.0], [], block_top + 1.0 + plans[0][1]
 for index, here_band in enumerate(places):
     channel_y.append(y)
-    y += plans[2 * index + 1][1] + 1.0
+    y += plans[2 * index + 1][1] + MARGIN
     row_y, band_top = y, y + 2.0
     for kind, row_left, row_right, here in here_band:
         strip_left, strip_right = row_left - 2.5, row_right + 1.0
@@ -435,7 +436,7 @@ for index, here_band in enumerate(places):
         if kind == "p":
             box("nwell", strip_left - 1.0, row_y - 1.0, strip_right + 1.0, top_edge + 1.0)
         band_top = max(band_top, top_edge)
-    y = band_top + 1.0
+    y = band_top + MARGIN
     channel_y.append(y)
     y += plans[2 * index + 2][1]
     row_ys.append(row_y)
