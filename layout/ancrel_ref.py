@@ -326,9 +326,9 @@ for found in channel_nets:
     if SHIELDED & found:
         found.add("vss")
 
-# ---- columns: the spine right of the rows (the ports, out beside fb, the code lines at the right
-# end, beyond VDDH), fb's between the rows and the spine, and a Metal4 column among the rows for
-# every other net in several channels or on a capacitor, a sensitive one 2.4 um from any other
+# ---- columns: the spine over the rows' right ends (the ports, the code lines at the right end,
+# beyond VDDH), fb's right of the rows, and a Metal4 column among the rows for every other net in
+# several channels or on a capacitor, a sensitive one 2.4 um from any other
 SPINE_ORDER = ["out", "vss", "ibea", "ibtrm", "ibbod", "vref", "vddh"]
 spine_nets = sorted(set(PORTS) - BESIDE, key=lambda n: (n not in SPINE_ORDER, SPINE_ORDER.index(n) if n in SPINE_ORDER else 0, n))
 spine_x, xx, last = {}, ROW_RIGHT + 5.0, None
@@ -412,7 +412,7 @@ def plan(index):
 
 # ---- bands in y, each row on its tie strip; thick oxide over the row, one NWell over a pmos row
 plans = [plan(i) for i in range(len(channel_nets))]
-MARGIN = 0.3  # from a channel's tracks to the rows' pads: their layers differ
+MARGIN = 0.3  # tracks to the rows' pads, which are on other layers
 channel_y, row_ys, y = [block_top + 1.0], [], block_top + 1.0 + plans[0][1]
 for index, here_band in enumerate(places):
     channel_y.append(y)
