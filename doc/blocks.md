@@ -54,6 +54,12 @@ an end dummy at each end. The DAC's gate line m, its bias idac, the generator's 
 nodes run between VSS tracks, and the switches, inverters and their code lines have rows of
 their own.
 
+The drawn reference measures 386.9 um × 274.4 um (106,185 um²). From the bottom, it contains
+the resistor block, a band with the steering and code rows, the DAC array, a band with the OTA
+row, the bias copies and the precision row. Rows in one band lie side by side and share the
+channels below and above them, and the code rows keep a band to themselves. The port columns run
+over the rows' right ends, and fb's column lies right of them.
+
 ## Error amplifier (ancrel_ea)
 
 A PMOS-input folded cascode (NMOS folding sinks with NMOS cascodes, a wide-swing PMOS cascode

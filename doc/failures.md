@@ -980,3 +980,42 @@ code_step at typ went from 1,424 ns to 893 ns (`signoff sim signoff/ancrel.toml 
   cannot do yet, since every track runs to the spine at the right. A scratch copy with the four
   devices still to come (a follower, four w=4u l=40u bias units and a 50 x 50 um MIM on m) placed
   them in the generic rows and over the rows, with DRC and LVS clean and the same area.
+
+The compaction for issue 18 places rows side by side in bands that share their channels (the
+steering and code rows in a band of their own), runs the spine over the rows' right ends and
+brings the cell to 386.9 × 274.4 um (106,185 um²). The cell measured 141,512 um² with the
+follower, XCM and the two ibc copies in the schematic. The limit of 80,000 um² is not met.
+
+- **idac shorted to VSS by XCM.** The first LVS with the new schematic merged idac into VSS.
+  XCM's top plate lands on Metal5 at idac's column, and that column ran under the capacitor, so
+  the landing pad lay inside the bottom plate's Metal5. Fix: a capacitor whose top net's column
+  would lie under it is moved left of that column.
+- **XFM beyond the ties' reach.** XFM (w = 24 um, one finger) reached more than 20 um from its
+  row's tie strip (LU.b). Fix: a device wider than 12 um is drawn in equal pieces of at most
+  12 um, which LVS joins in parallel.
+- **Channel heights.** Each channel below a row was given the height of the channel above it,
+  so most gate channels had microns to spare and a few were short. Each channel is now as tall as
+  its own tracks, with its tracks 0.3 um from the rows' pads instead of 1.0 um.
+- **fb over its budget again.** With the follower and bias changes in the schematic,
+  fb_node_capacitance read 265.7 fF at typ on the old floorplan, and 271.8 fF once the code rows
+  shared a band. At code 15 every steered drain is on fb, and the drains' tracks ran 0.3 um from
+  the sink drains' tracks, which the cascodes hold at a low impedance. Fix: the steered drains
+  keep 1.5 um from other tracks as fb does (250.2 fF), and fb and the steered drains lie nearest
+  the pads in each channel, so their straps are short. Result: 240.0 fF at typ and 239.4 fF at
+  fast, with fb_capacitance 152.9 to 155.1 fF. Gaps of 2 um read 252.2 fF because the straps
+  grew longer, and the inverters' pmos right of the switches read 252.0 fF because fb's track
+  then crossed that row. Both were dropped.
+- **Shields at the least spacing.** The VSS shields now lie 0.3 um from their nets (0.6 um
+  before), which saves 0.6 um of channel for each shielded net. m's capacitance to the supplies
+  rose to 791 fF, about 6 % of its gate capacitance, and code_step reads 843 ns at typ.
+- **Area not met.** The DAC array (374 um with its dummy columns) and the resistor block (306 um,
+  with its risers about 340 um) cannot lie side by side, so they are stacked. At the cell's width
+  of 387 um, 80,000 um² allows a height of 207 um, and the block with its channel (93 um), the
+  code band (33 um) and the DAC's five bands (66 um) already take 192 um. The OTA band (37 um),
+  the bias band (24 um) and the precision band (22 um) cannot merge: the OTA row (183 um) and the
+  bias row (365 um) together exceed the width, the precision row (347 um) leaves no room beside
+  it, and bias copies beside the code rows would bring nd into the code lines' channels. Beside
+  the resistor block there are about 30 um. Even with the bands' empty space (about 15,000 um²,
+  left of the OTA and code rows and right of the block) filled, the cell would stay near
+  91,000 um². Reaching 80,000 um² needs another shape for the DAC array or the resistor block,
+  which changes structures that this pass was asked to keep.
