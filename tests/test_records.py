@@ -87,3 +87,51 @@ def test_record_lists_stopped_runs(tmp_path):
     assert "| power_up/typ_sample_1 | doAnalyses: TRAN:  Timestep too small; time = 0.000167279 |" in page
     assert "typ_sample_2" not in page
     assert "no table" in record_runs.record("T", "how", [str(tmp_path / "none")])
+
+
+LIBRARY = {"library": {"cells": ["ancrel_ref", "ancrel_core", "ancrel_bod", "ancrel_ls"]},
+           "cell": [{"name": "ancrel_ref", "layout": "ref.gds", "parasitics": "c"},
+                    {"name": "ancrel_core", "layout": "core.gds", "parasitics": "c"}]}
+
+
+def ran_on(bench):
+    config = {**LIBRARY, "bench": [{"name": "b", **bench}], "spec": [{"name": "r", "figure": "b.x"}]}
+    return results_table.netlists(config)["r"]
+
+
+@pytest.mark.parametrize("bench, text", [
+    ({"deck": "tests/cases/netlist_macro.sp"}, "extracted core and reference, schematic bod and shifters"),
+    ({"deck": "tests/cases/netlist_ref.sp"}, "extracted reference"),
+    ({"deck": "tests/cases/netlist_bod.sp"}, "schematic bod"),
+    ({"command": "python3 tb/x.py", "cell": ["ancrel_ls", "ancrel_core"]}, "extracted core, schematic shifters"),
+    ({"command": "python3 layout/rules.py a.gds", "no_corners": "counts shapes"}, None),
+])
+def test_netlist_known(bench, text):
+    print(f"netlist column: {text}")
+    assert ran_on(bench) == text
+
+
+@pytest.mark.parametrize("bench", [{"deck": "tests/cases/none.sp"}, {"deck": "tests/cases/netlist_unknown.sp"},
+                                   {"command": "python3 tb/x.py", "cell": ["ancrel_pump"]},
+                                   {"command": "python3 tb/x.py"}])
+def test_netlist_unplaced_fails(bench):
+    print("netlist column: a missing deck, an unknown cell or an unplaced bench fails")
+    with pytest.raises(SystemExit):
+        ran_on(bench)
+
+
+def test_netlist_against_signoff_label():
+    print("netlist column: signoff's label stays where no cells ran, and must agree where they did")
+    assert results_table.column("seq_bench", None, ["configured"]) == "configured"
+    assert results_table.column("ugen_pm", "extracted reference", ["configured"]) == "extracted reference"
+    assert results_table.column("ugen_pm", "extracted reference", []) == "-"
+    with pytest.raises(SystemExit):
+        results_table.column("ugen_pm", "extracted reference", ["schematic"])
+
+
+def test_netlist_every_bench_placed():
+    print("netlist column: every row of the project's configuration is placed")
+    found = results_table.netlists(results_table.configuration())
+    assert found["phase_margin"] == "extracted core and reference, schematic bod and shifters"
+    assert found["ugen_pm"] == "extracted reference" and found["trim_lsb"] == "extracted core"
+    assert found["seq_bench"] is None and found["latchup_ties"] is None

@@ -1,0 +1,2 @@
+* netlist case: the macro's top level
+.include ../../ip/ancrel.sp
