@@ -64,19 +64,23 @@ The drawn core measures 197.1 um × 323.3 um (63,737 um²) and the drawn referen
 The figures below come from the whole run in a fresh clone on two cores (`.ci/run` with an empty
 HOME under `taskset -c 0,1`, commit c5ec440, started 2026-12-25 19:15 UTC, 77 minutes, verdict
 SIGNOFF OPEN: every failed item is on the pending list; all planted faults caught), typed out by
-`scripts/results_table.py` from its `spec/values.csv`. Every transistor figure is from the two
-drawn blocks' extractions (capacitance only), the core and the reference (generator and feedback
-DAC), with the brown-out detector and level shifters as schematics with estimated wire loads,
-which signoff's table calls "schematic" as some blocks are schematics; "configured" marks the
-rows that ran on drawn blocks alone (the reference: ugen_pm, ugen_startup, ugen_dip and their
-VREF rows, dac_copy, fb_capacitance; the core: trim_lsb, trim_step_min), count shapes in a GDS
-(latchup_ties, wide_spacing and the reference's), or are the sequencer's logic (seq_bench and
-seq_reset in Icarus around the model, seq_route, seq_setup and seq_hold from the OpenROAD flow).
-model_agree compares the real-number model with that netlist, and model_ideal is the model's own
-error, its parameters taken from block runs on that netlist. "typical" is the typical corner (its
-range over the mismatch samples where the row has them), "every corner run" spans typ, slow and
-fast and their samples. Limits are the specification's, and from cal_timed_code on the project's
-own. What is not met is listed in `signoff/pending`.
+`scripts/results_table.py` from its `spec/values.csv`. The netlist column names the cells that
+each row's bench simulated, as the configuration sets them. The two drawn blocks, the core and the
+reference (generator and feedback DAC), run from their extractions (capacitance only). The
+brown-out detector and the level shifters run as schematics with estimated wire loads. Most rows
+ran on the whole macro ("extracted core and reference, schematic bod and shifters"), and the block
+benches name their own cells (for example "extracted reference" for ugen_pm and dac_copy,
+"extracted core" for trim_lsb and trim_step_min, "schematic shifters" for cal_gap_on). Rows that
+simulate no cells keep signoff's own label "configured". These count shapes in a GDS (latchup_ties,
+wide_spacing and the reference's) or are the sequencer's logic (seq_bench and seq_reset in Icarus
+around the model, seq_route, seq_setup and seq_hold from the OpenROAD flow). The table below was
+typed before the column named the cells, so it still shows signoff's labels, "schematic" where a
+bench holds a schematic cell and "configured" for the rest. model_agree compares the real-number
+model with the whole macro, and model_ideal is the model's own error, its parameters taken from
+block runs on the whole macro. "typical" is the typical corner (its range over the mismatch
+samples where the row has them), "every corner run" spans typ, slow and fast and their samples.
+Limits are the specification's, and from cal_timed_code on the project's own. What is not met is
+listed in `signoff/pending`.
 
 | row | limit | typical | every corner run | netlist | status |
 |---|---|---|---|---|---|
