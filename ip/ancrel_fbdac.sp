@@ -20,7 +20,7 @@ XCF fb out cap_cmim w=26u l=26u                     ; Cff, 1.0 pF, Rfix * Cff = 
 * time constant that set code_step, the start-up's tail and the recovery after calibration).
 * Loop: gm of the four reference units (about 18 uS) into Cc on iref, 1.5 pF: crossover near 2 MHz;
 * the second pole, m's 10 pF against the follower's and the diode's gm (about 300 uS), is near 5 MHz.
-XFM vddh iref m vss sg13_hv_nmos w=24u l=0.5u ng=1  ; follower: short and wide for a low Vgs, so iref stays 0.25 V inside the generator copy's compliance at 3.0 V
+XFM vddh iref m vss sg13_hv_nmos w=24u l=0.6u ng=1  ; follower: short and wide for a low Vgs (iref 0.2 V inside the copy's compliance at 3.0 V); l=0.5u stopped bod's op
 XFB m m vss vss sg13_hv_nmos w=8u l=5u ng=1         ; follower's bias diode: W/L 16x the unit's, 10 to 15 uA; pulls m down when the sinks return charge
 XCM iref vss cap_cmim w=31.6u l=31.6u               ; loop's dominant pole, 1.5 pF (1000 um2)
 * Cascode bias: 2 Iu from the generator through Rb to m, 0.45 V above m whatever m's corner, so the

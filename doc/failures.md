@@ -1054,3 +1054,72 @@ step (167.01 us) and before its 500 uA load (168 us). Sample 2 met every row (er
 t_pgood_us 65.5, t_settle_us 55.8). The cause is not found yet, and no fix is made in this stage.
 Note that signoff gives a row no figure at all when one of its samples stops, so the record now
 lists the stopped runs with ngspice's message.
+
+Scratch figures below come from ngspice on copies of the reference alone (its schematic, fb and out
+held by sources, codes through 1 kohm) or of a bench's run folder, and from signoff sim with a
+scratch configuration that runs the reference as a schematic and the core extracted ("schematic
+reference"); the last column of each line names the run.
+
+- **The gate line driven by a follower (kept).** iref (the generator's 4 Iu) now flows into the
+  reference cascodes' drains, the loop's only high-impedance node, with Cc = 1.5 pF there; a
+  follower XFM (gate iref, source m) drives the 19 gates, biased by a diode XFB at m; the cascode
+  gates ibc come from a 2 Iu copy through Rb (215 kohm) to m. On the reference alone at typ, with
+  fb pulled to 0.3 V for 0.5 us at code 15, m recovered to 0.1 % 1.54 us after fb returned, and
+  410 ns with the follower (w=8u l=1u, XFB w=8u l=5u); a code 0 to 15 step with fb held moved m
+  out of its 0.1 % band for 514 ns before and not at all after. dac_copy is unchanged (the DAC's
+  current at code 15 moved by 0.002 % at every corner).
+- **First follower too tall for the copy (not kept).** With w=8u l=1u, iref sat at 2.147 V at
+  ss, 85 C, 3.0 V, 0.08 V from the source of the generator's idac cascodes. w=24u l=0.5u
+  (short and wide, a lower Vgs) puts iref at 1.97 to 1.98 V at slow and slow-hot.
+- **A capacitor from ibc to m (not kept).** The fb dip kicks ibc by -0.34 V and +0.69 V through
+  the 19 cascode gates. 2 pF from ibc to m cut the recovery from 410 to 380 ns but passed the kick
+  to m (excursion +30 mV against +21 mV).
+- **ugen_startup after the follower: the generator's nd, not m.** signoff sim of ugen_start at the
+  crossing slow_hot_3v0 (10 us ramp, commit 7359cd6, both blocks extracted) read 1.39 % (1.38 %
+  with the wider follower). Saved device currents show Iu in Rset settled 9 us after the ramp,
+  but the master unit still 1.2 % below it at 20 us: nd carries the gates of the 24 PMOS units
+  (about 10 pF with 576 um2 precision units), charged by the master's gm alone, with a time
+  constant of 3.7 to 3.9 us there; the copies follow the master. On the schematic the row read
+  1.12 %.
+- **Attempt 1, a weaker copy sense (not kept).** XSD2 at l = 8 um keeps the start-up on until the
+  copies run higher: 0.29 % at the worst crossing (schematic, all ten crossings and both ramps),
+  but while VREF is absent the copies then wait at 0.77 uA at slow, and vref_late_vout read
+  3.000 V at slow (signoff sim of vref_absent at slow and fast, both blocks extracted).
+- **Attempt 2, a second copy sense only while VREF is absent (not kept).** XSD2 at l = 8 um plus
+  an equal sense switched by a VREF-absent flag (a weak pull-up against an NMOS on VREF): the
+  copies waited at 0.42 to 0.50 uA and ugen_startup read 0.29 %, but vref_late_vout still read
+  3.000 V at slow. When VREF arrives the flag falls at once, before vs rises, and the start-up
+  pulls nd again.
+- **Attempt 3, smaller precision units (kept).** The master and the four idac units went from
+  w=12u l=48u to w=10u l=40u (400 um2, W/L unchanged): nd's load falls by a third. ugen_startup
+  on the schematic at all ten crossings and both ramps: 0.20 % at worst (slow_hot_3v0, 10 us
+  ramp; 1.12 % before); 289 um2 gave 0.033 %, but 400 um2 keeps the mismatch at 0.081 % a unit
+  (idac against the diode 0.091 %, 0.075 % before). vref_late_vout read 2.6997 V at fast and the
+  other VREF-absent rows were met (schematic reference).
+- **code_step at slow is the amplifier's slew.** With the follower, code_step read 886, 1,320 and
+  580 ns at typ, slow and fast (commit 7359cd6, both blocks extracted). m moved by at most 2.4 mV
+  during the slow step; VOUT slewed at about 1.8 V/us and overshot by 48 mV. The amplifier's tail
+  is 10 Iu into 3.4 pF of Cc. Its bias at 14 Iu gave 877 ns at slow but Iq 657 uA at fast (limit
+  600, not kept); 12 Iu gave 1,018 ns; 12 Iu with Cc at 2 x 1.44 pF gives 837 ns at slow, 388 ns
+  at typ (code_step_down 708 ns, code_step_carry 421 ns at slow), phase margin 62.2 degrees at
+  worst (67.4 before), Iq 555 uA at fast (schematic reference). The core's layout drew Cc at a
+  fixed 33.7 um, so the first Cc run read the old value from the extraction; the core now takes
+  Cc's size from the schematic.
+- **A drawing whose extraction no bench checks.** After the merge of the redrawn reference with
+  the follower, the extraction had idac shorted to VSS and XCM's top plate open (its landing pad
+  inside its own bottom plate), and code_step stopped at its operating point. Benches run
+  signoff's extraction without its LVS, so a wrong drawing shows only as a bench that stops or a
+  figure that moves. Fix: the landing pad moved (stage 6 layout notes); every drawing change is
+  followed by `signoff run signoff/ancrel_ref.toml --only drc,lvs`.
+- **Noise at code 15, attempt 1: the follower's loop passes the unit noise to 1 MHz.** noise_int
+  at code 15, typ, schematic reference: 213.6 uV on the circuits of 6fb9483, 292.2 uV with the
+  follower. noise_parts: the master (16 %), the idac units (31 %) and the reference units (34 %).
+  The diode-connected reference filtered its own and idac's noise above about 0.3 MHz (its gm
+  into m's 10 pF); the follower's loop crosses near 2 MHz, so the same noise reaches VOUT up to
+  the band's end. The 576 um2 units give 284.5 uV: the units' size is a small part of it.
+- **Noise, attempt 2: Cff at 2 pF (not kept).** 266.5 uV at typ and 283.5 uV at slow, but
+  code_step 1,035 ns at typ and 1,650 ns at slow (schematic reference).
+- **Noise, attempt 3: Cc on iref at 6 pF (not kept).** The loop's crossover falls to about
+  0.5 MHz: 233.6 uV at typ (267.9 uV at 3 pF), but code_step rose from 388 to 702 ns at typ and
+  the capacitor needs 4,000 um2 (schematic reference). Left: a filter on m that is bypassed while
+  the line must move, which needs the sequencer's BIAS and CAL in the reference cell (stage 7).
