@@ -1123,3 +1123,12 @@ reference"); the last column of each line names the run.
   0.5 MHz: 233.6 uV at typ (267.9 uV at 3 pF), but code_step rose from 388 to 702 ns at typ and
   the capacitor needs 4,000 um2 (schematic reference). Left: a filter on m that is bypassed while
   the line must move, which needs the sequencer's BIAS and CAL in the reference cell (stage 7).
+- **The follower at l = 0.5 um stopped bod's operating point (not kept).** In make crossings on
+  commit 35c6a82 (both blocks extracted) bod stopped at slow_cold_3v0 and ss_passives_bcs with
+  "Transient op failed, timestep too small", and so did the nominal run of bod at slow in
+  signoff/ancrel.toml (its ten mismatch samples ran); ugen_start met ugen_startup at every
+  crossing (0.343 % at worst, slow_hot_3v0, 10 us ramp). The same bench on the schematic reference
+  found its operating point, and so did the extraction with the follower at w=24u l=0.6u, 16u 0.5u
+  failing like 24u 0.5u: a numerical edge of the short device's model in a high-gain loop, not a
+  second state. Fix: l = 0.6 um, which puts iref at 2.00 to 2.01 V at slow and slow-hot (0.03 V
+  higher).
