@@ -46,7 +46,7 @@ def is_code(name):
 
 
 # ---- resistor block: Rfix at the centre of the Rset units, a dummy unit at each end, the small
-# resistors above the top dummy where their nets meet the rows
+# resistors beyond the right dummy
 rfix = next(n for n, (k, pins, _) in devices.items() if k == "rhigh" and set(pins[:2]) == {"out", "fb"})
 size = (devices[rfix][2]["w"], devices[rfix][2]["l"])
 rset = [n for n, (k, _, v) in devices.items() if k == "rhigh" and n != rfix and (v["w"], v["l"]) == size]
@@ -57,7 +57,7 @@ resistors = [f"DUMMY={rfix}"] + rset[:half] + [rfix] + rset[half:] + [f"DUMMY={r
 
 # ---- DAC array: point-symmetric pairs of slots, shared out so that each bit's and the
 # reference's first and second moments match the reference's as closely as the counts allow
-DAC_ROWS, DAC_COLUMNS = 3, 7
+DAC_ROWS, DAC_COLUMNS = 5, 5
 DAC_PITCH = (41.7, 13.0)  # column and row pitch (um) that weigh the moments
 groups = {}
 for n in named(r"XMR\d+|XM\d[A-Z]", "ancrel_fbdac"):
@@ -123,9 +123,12 @@ dac_rows.append(("n", [dummy_unit] * (DAC_COLUMNS + 2)))
 # ---- OTA pair in one row, ABBA BAAB: common centroid with matched second moments
 pair_row = ["DUMMY=XM1/4", "XM1/4", "XM2/4", "XM2/4", "XM1/4", "XM2/4", "XM1/4", "XM1/4", "XM2/4", "DUMMY=XM1/4"]
 
-# ---- precision PMOS row: the master between the idac units, an end dummy at each end
-precision = [n for n in ("XP1", "XP2", "XP0", "XP3", "XP4") if n in devices]
-precision_row = [f"DUMMY={precision[0]}"] + precision + [f"DUMMY={precision[0]}"]
+# ---- precision PMOS rows: the idac units at the corners of two rows, each diagonal pair
+# point-symmetric about the centre, the master above a dummy at the centre, end dummies
+precision = [n for n in ("XP1", "XP0", "XP2", "XP4", "XP3") if n in devices]
+precision_dummy = f"DUMMY={precision[0]}"
+precision_rows = [[precision_dummy] + precision[3:4] + [precision_dummy] + precision[4:] + [precision_dummy],
+                  [precision_dummy] + precision[:3] + [precision_dummy]]
 copies = sorted((n for n in named(r"XP\d+", "ancrel_ugen") if n not in precision), key=lambda n: int(n[2:]))
 # each bias copy with its cascode beside it, the device whose source is its drain
 cascode_of = {}
@@ -153,18 +156,18 @@ def width_of_tokens(tokens):
     return sum(item(t)[1].width() for t in tokens) + GAP * (len(tokens) - 1)
 
 
-ROW_WIDTH = max(width_of_tokens(tokens) for _, tokens in dac_rows + [("p", precision_row)])
+ROW_WIDTH = max(width_of_tokens(tokens) for tokens in [t for _, t in dac_rows] + precision_rows)
 
 
 def fill(names, first=()):
-    """Rows of at most ROW_WIDTH, in the order given, the first one starting with first."""
-    rows, row, width = [], list(first), width_of_tokens(first) + GAP if first else 0.0
-    for n in names:
-        w = item(n)[1].width() + GAP
+    """Rows of at most ROW_WIDTH, in the order given, after the groups in first, each kept in one row."""
+    rows, row, width = [], [], 0.0
+    for group in [list(g) for g in first] + [[n] for n in names]:
+        w = width_of_tokens(group) + GAP
         if row and width + w > ROW_WIDTH:
             rows.append(row)
             row, width = [], 0.0
-        row.append(n)
+        row += group
         width += w
     return rows + ([row] if row else [])
 
@@ -190,8 +193,8 @@ def quiet(token):
 
 
 # a device that does not fit in the first generic row and has no sensitive net may share the code row
-n_rows = fill(generic("sg13_hv_nmos"), pair_row)
-p_rows = fill(generic("sg13_hv_pmos"), [n for c in copies for n in [c] + cascode_of[c]])
+n_rows = fill(generic("sg13_hv_nmos"), [pair_row])
+p_rows = fill(generic("sg13_hv_pmos"), [[c] + cascode_of[c] for c in copies])
 spill = {kind: [n for r in found[1:] for n in r if quiet(n)] for kind, found in (("n", n_rows), ("p", p_rows))}
 n_rows = n_rows[:1] + fill([n for r in n_rows[1:] for n in r if not quiet(n)])
 p_rows = p_rows[:1] + fill([n for r in p_rows[1:] for n in r if not quiet(n)])
@@ -199,8 +202,17 @@ p_rows = p_rows[:1] + fill([n for r in p_rows[1:] for n in r if not quiet(n)])
 # first, so that fb's column from its pin at the bottom stays short, and in a band of their own,
 # so that the code lines share no channel with another row's sensitive nets
 code_band = [("n", r) for r in fill(cascodes + code_n + spill["n"])] + [("p", r) for r in fill(code_p + spill["p"])]
-bands = [[row] for row in dac_rows] + [[("n", r)] for r in n_rows] + [[("p", r)] for r in p_rows]
-bands = [code_band] + bands + [[("p", precision_row)]]
+# the other rows side by side where they fit
+BAND_GAP = 8.0
+generic_bands = []
+for kind, tokens in [("n", r) for r in n_rows] + [("p", r) for r in p_rows]:
+    for here in generic_bands:
+        if sum(width_of_tokens(t) + BAND_GAP for _, t in here) + width_of_tokens(tokens) <= ROW_WIDTH:
+            here.append((kind, tokens))
+            break
+    else:
+        generic_bands.append([(kind, tokens)])
+bands = [code_band] + [[row] for row in dac_rows] + generic_bands + [[("p", row)] for row in precision_rows]
 bands = [[(kind, tokens) for kind, tokens in band if tokens] for band in bands]
 bands = [band for band in bands if band]
 
@@ -226,61 +238,55 @@ def spacing(net, other):
     return 1.2 if both <= SENSITIVE else 0.6 if both & (SENSITIVE | POWER) else 0.3
 
 
-# ---- resistor block: units turned to lie along x, stacked upwards, each turned so that it meets
-# its neighbour at the same end
+# ---- resistor block: units side by side, each folded with its heads at the top, where they meet
+# the block's channel, and turned so that it meets its neighbour at the same heads. The units
+# take as many legs as the rows' width allows, so that the block is as low as it can be; every
+# other resistor the fewest legs that keep it within a unit's height.
 RGAP = 1.0
-BLOCK_LEFT, BLOCK_BOTTOM = 14.5, 1.0
-block, y, last = [], BLOCK_BOTTOM, None
+BLOCK_LEFT, BLOCK_BOTTOM = 6.0, 1.0
+
+
+def block_width(bends):
+    return len([t for t in resistors if t not in other_r]) * (item(rfix, bends=bends)[1].width() + RGAP) - RGAP
+
+
+unit_bends = max([b for b in range(1, 12, 2) if block_width(b) <= ROW_WIDTH] or [1])
+unit_leg = item(rfix, bends=unit_bends)[1].height()
+built_block = []
 for token in resistors:
-    cell, body, terms = item(token)
-    (xl, _, _, left_net), (xr, _, _, right_net) = terms
-    if last and (right_net == last[0] or left_net == last[1]):
+    bends = unit_bends if token not in other_r else next(b for b in range(1, 99, 2) if item(token, bends=b)[1].height() <= unit_leg)
+    built_block.append((token, *item(token, bends=bends)))
+block_top = BLOCK_BOTTOM + max(cell.dbbox().height() for _, cell, *_ in built_block)
+block, x, last = [], BLOCK_LEFT, None
+for token, cell, body, terms in built_block:
+    # R180 takes (x, y) to (dx - x, dy - y): the cell's right head comes to the left
+    dx, dy = x - body.left + body.width(), block_top + cell.dbbox().bottom
+    (xl, yl, _, right_net), (xr, yr, _, left_net) = terms
+    if last is not None and right_net == last:
         left_net, right_net = right_net, left_net
     # fb leaves on the right, next to its column
     if token == rfix and left_net in BESIDE:
         left_net, right_net = right_net, left_net
-    # R270 takes (x, y) to (y + dx, dy - x): the body's width lies along y from y upwards
-    dx, dy = BLOCK_LEFT, y + body.right
-    heads = [(terms[0][1] + dx, dy - xl, left_net), (terms[1][1] + dx, dy - xr, right_net)]
+    heads = [(dx - xr, dy - yr, left_net), (dx - xl, dy - yl, right_net)]
     block.append((cell, dx, dy, heads))
-    last, y = (left_net, right_net), y + body.width() + RGAP
-block_top = y - RGAP
-block_right = max(h[0] for *_, heads in block for h in heads)
-# join neighbours' heads on Metal1 where they share a net at the same end
+    last, x = right_net, x + body.width() + RGAP
+block_right = x - RGAP
+# join neighbours' heads on Metal1 where they share a net
 straps = []
 for (*_, a), (*_, b) in zip(block, block[1:]):
-    for end in (0, 1):
-        if a[end][2] == b[end][2] and abs(a[end][0] - b[end][0]) < 0.01:
-            straps.append((a[end][0], a[end][1], b[end][1], a[end][2]))
+    if a[1][2] == b[0][2] and abs(a[1][1] - b[0][1]) < 0.1:
+        straps.append((a[1][0], b[0][0], a[1][1], a[1][2]))
 pins_on = {}
 for kind, pins, _ in devices.values():
     for net in pins[:3] if kind.startswith("sg13") else pins[:2]:
         pins_on[net] = pins_on.get(net, 0) + 1
 local = {net for *_, net in straps if pins_on[net] == 2 and net not in PORTS}
-# every other head leaves on Metal1 to a Metal2 riser of its own beside the block, clear of the
-# first row's gate straps, which come down into the same channel
-STUB_PITCH = 2.5
-
-
-def place_risers(clear=()):
-    found = []
-    for step, end in ((-STUB_PITCH, 0), (STUB_PITCH, 1)):
-        heads = [h[end] for *_, h in block if h[end][2] not in local]
-        rx = heads[0][0] + (1.5 if step > 0 else -1.5) if heads else 0.0
-        for hx, hy, net in heads:
-            while any(abs(rx - x) < 0.8 for x in clear):
-                rx += step / 2
-            found.append((hx, hy, rx, net))
-            rx += step
-    return found
-
-
-risers = place_risers()
-print(f"ancrel_ref: resistor block {block_right - BLOCK_LEFT:.1f} x {block_top - BLOCK_BOTTOM:.1f} um, {len(risers)} risers")
+heads = [h for *_, pair in block for h in pair if h[2] not in local]
+print(f"ancrel_ref: resistor block {block_right - BLOCK_LEFT:.1f} x {block_top - BLOCK_BOTTOM:.1f} um, "
+      f"units in {unit_bends + 1} legs, {len(heads)} heads to its channel")
 
 # ---- bands in x: right-aligned, each with a gate channel below (2i+1) and a source/drain channel above
 # (2i+2), shared by its rows; neighbouring rows BAND_GAP apart, clear of each other's strips and wells
-BAND_GAP = 8.0
 built_bands = []
 for band in bands:
     built_band = []
@@ -288,12 +294,11 @@ for band in bands:
         built = [(t, *item(t)) for t in tokens]
         built_band.append((kind, built, sum(b[2].width() for b in built) + GAP * (len(built) - 1)))
     built_bands.append(built_band)
-ROW_RIGHT = max(max(rx for *_, rx, _ in risers) + 4.0,
-                max(sum(w for *_, w in band) + BAND_GAP * (len(band) - 1) for band in built_bands) + 6.0)
+ROW_RIGHT = max(block_right + 4.0, max(sum(w for *_, w in band) + BAND_GAP * (len(band) - 1) for band in built_bands) + 6.0)
 print(f"ancrel_ref: {len(devices)} devices, {len(resistors)} resistor units, "
       f"{sum(len(band) for band in bands)} rows in {len(bands)} bands")
 # pads: (x, band, height above the band's tie strips or None for an absolute one, side, net, channel)
-pads = [(rx, None, hy, "down", net, 0) for hx, hy, rx, net in risers]
+pads = [(hx, None, hy, "up", net, 0) for hx, hy, net in heads]
 # channel 0 is the resistor block's own
 places, channel_nets = [], [set()]
 for index, built_band in enumerate(built_bands):
@@ -302,7 +307,7 @@ for index, built_band in enumerate(built_bands):
     for kind, built, width in built_band:
         supply = "vss" if kind == "n" else "vddh"
         row_left = row_right - width
-        # the strip's own pad at its right end, clear of the resistor block's risers
+        # the strip's own pad at its right end
         pads.append((row_right + 0.5, index, 0.5, "down", supply, 2 * index + 1))
         channel_nets[2 * index + 1].add(supply)
         x, here = row_left, []
@@ -316,10 +321,6 @@ for index, built_band in enumerate(built_bands):
         here_band.append((kind, row_left, row_right, here))
         row_right = row_left - BAND_GAP
     places.append(here_band)
-risers = place_risers([p[0] for p in pads if p[5] == 1])
-if max(rx for *_, rx, _ in risers) > ROW_RIGHT - 1.0:
-    raise RuntimeError("ancrel_ref: the resistor block's risers reach the strips' pads")
-pads = [(rx, None, hy, "down", net, 0) for hx, hy, rx, net in risers] + [p for p in pads if p[1] is not None]
 for rx, row, ry, side, net, index in pads:
     channel_nets[index].add(net)
 for found in channel_nets:
@@ -448,13 +449,11 @@ for i, (tracks, _) in enumerate(plans):
         track_ys[i]["vss"] = vss_ys[0]
 routes = [(x, ry if row is None else row_ys[row] + ry, side, net, index) for x, row, ry, side, net, index in pads]
 
-# ---- resistor block, its heads joined by straps or carried to the first channel by their risers
+# ---- resistor block, its neighbours' heads joined by straps
 for cell, dx, dy, _ in block:
-    kit.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DTrans.R270, pya.DVector(dx, dy))))
-for sx, y0, y1, _ in straps:
-    box("m1", sx - 0.13, y0, sx + 0.13, y1)
-for hx, hy, rx, _ in risers:
-    box("m1", hx, hy - 0.15, rx, hy + 0.15)
+    kit.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DTrans.R180, pya.DVector(dx, dy))))
+for x0, x1, sy, _ in straps:
+    box("m1", x0, sy - 0.13, x1, sy + 0.13)
 
 # ---- capacitors over the rows, one above the other, wired in Metal5 and TopMetal1 (used nowhere else)
 cap_places, cy = [], row_ys[0]
@@ -520,7 +519,7 @@ for net in spine_nets:
         kit.pin(net, spine_x[net] - w / 2, label_y, spine_x[net] + w / 2, label_y + 1.0)
 
 # ---- substrate-tie guard ring on Metal1, tied to vss at the vss column
-left_edge = min([BLOCK_LEFT] + [rx for *_, rx, _ in risers] + [row[1] - 3.5 for band in places for row in band])
+left_edge = min([BLOCK_LEFT - 1.0] + [row[1] - 3.5 for band in places for row in band])
 inner = pya.DBox(left_edge - 2.0, -1.0, max(spine_right, local_x["fb"] + 0.15, ROW_RIGHT + 2.0) + 1.0, label_y + 2.0)
 vx = spine_x["vss"]
 box("m4", vx - 1.0, label_y + 1.0, vx + 1.0, inner.top + 1.0)
