@@ -30,7 +30,7 @@ def test_reference_on_its_own_nets():
     assert devices["XRB"][1] == ["ibc", "m", "vss"]
     assert devices["XCR1"][1][:2] == ["idac", "ibc"]  # the DAC's iref is the generator's idac
     assert devices["XQ1"][1][0] == "idac"
-    assert devices["XP0"][2]["w"] == "12u" and devices["XP0"][2]["l"] == "48u"
+    assert devices["XP0"][2]["w"] == "10u" and devices["XP0"][2]["l"] == "40u"
     assert len([n for n, d in devices.items() if d[0] == "rhigh" and d[2]["l"] == "305.8u"]) == 13
     assert not [n for n, d in devices.items() if d[0] == "cparasitic"]
 
