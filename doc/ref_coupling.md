@@ -1,6 +1,6 @@
 # Largest couplings in the drawn reference
 
-Written by make coupling from the extracted layout of ancrel_ref (`build/signoff/ancrel_ref/netlists/ancrel_ref.spice`, written by `signoff run signoff/ancrel_ref.toml --only drc,lvs,pex` on commit 186fb3b).
+Written by make coupling from the extracted layout of ancrel_ref (`build/signoff/ancrel_ref/netlists/ancrel_ref.spice`, written by `signoff run signoff/ancrel_ref.toml --only drc,lvs,pex` on commit d064941).
 
 Each table lists the largest capacitances from the net to other signal nets in the extracted layout, summed over the extraction's capacitors; the supplies (VSS with the substrate, and VDDH) are given as one total below it.
 
@@ -8,34 +8,34 @@ Each table lists the largest capacitances from the net to other signal nets in t
 
 | other net | fF |
 |---|---|
-| xugen_ng | 2.10 |
-| idac | 1.12 |
-| xugen_ngf | 1.00 |
-| xugen_vs | 0.99 |
-| net_171_38_165_08 | 0.84 |
+| xugen_ng | 3.10 |
+| idac | 2.91 |
+| xugen_vbpc | 1.14 |
+| net_88_02_185_26 | 1.09 |
+| net_129_7_185_26 | 0.83 |
 
-To the supplies: 791.2 fF.
+To the supplies: 725.0 fF.
 
 ## idac
 
 | other net | fF |
 |---|---|
-| xdac_m | 1.12 |
-| net_296_68_102_7 | 0.90 |
-| net_213_06_165_08 | 0.90 |
-| net_88_02_152_56 | 0.90 |
-| xdac_x0a | 0.89 |
+| xdac_m | 2.91 |
+| net_205_96_97_74 | 1.98 |
+| net_100_94_217_5 | 1.09 |
+| net_103_62_217_5 | 1.09 |
+| net_98_26_217_5 | 1.09 |
 
-To the supplies: 46.2 fF.
+To the supplies: 80.8 fF.
 
 ## fb
 
 | other net | fF |
 |---|---|
 | out | 2.86 |
-| net_320_3_32_44 | 1.29 |
-| xdac_d1 | 0.82 |
-| xdac_d2 | 0.80 |
-| xdac_d3 | 0.79 |
+| xdac_d1 | 0.83 |
+| xdac_d2 | 0.81 |
+| xdac_d3 | 0.80 |
+| xdac_d0 | 0.78 |
 
-To the supplies: 15.4 fF.
+To the supplies: 16.9 fF.
