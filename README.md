@@ -20,8 +20,8 @@ each corner and is checked against the transistors. The sequencer has a self-che
 around the model, a reset test in Icarus, and goes through the kit's stock OpenROAD flow. The
 datasheet, written for integrators, is `doc/datasheet.md`.
 
-The drawn core measures 197.1 um × 323.3 um (63,737 um²) and the drawn reference 386.9 um ×
-274.4 um (106,185 um², above its limit of 80,000 um²); `make layout` writes both.
+The drawn core measures 197.1 um × 323.3 um (63,737 um²) and the drawn reference 307.6 um ×
+307.6 um (94,616 um², above its limit of 80,000 um²); `make layout` writes both.
 
 ![the drawn core](doc/core_layout.png) ![the drawn reference](doc/ref_layout.png)
 

@@ -44,21 +44,25 @@ cascode, form the bits of 1, 2, 4 and 8 units. Each bit's current is steered to 
 or to VDDH (bit 0) through a small NMOS pair, so the sinks never turn off. The VSEL pins are
 VDDH-level inputs; their complements come from small hv inverters inside the block.
 
-In the drawn reference the 4 reference units and 15 sinks fill a 3 × 7 array, with a row of
-dummy units above and below and a dummy column at each end. The units are placed in
-point-symmetric pairs, so every group's centroid is the array's centre, and the pairs are shared
-out so that each bit's second moments come as close to the reference's as 3 rows allow. Bit 0 is
-a single unit, so it sits in the centre slot: its first moments vanish there, but its second
-moments cannot match the reference's. The generator's master and idac units share one row with
-an end dummy at each end. The DAC's gate line m, its bias idac, the generator's nd and the OTA's
+In the drawn reference the 4 reference units and 15 sinks fill 5 × 5 slots inside a ring of
+dummy units. The units are placed in point-symmetric pairs, so every group's centroid is the
+array's centre, and the pairs are shared out so that each bit's second moments come as close to
+the reference's as the slots allow. Bit 0 is a single unit, so it sits in the centre slot: its
+first moments vanish there, but its second moments cannot match the reference's. The generator's
+master and idac units lie in two rows with an end dummy at each end. The idac units take the
+four corners, each diagonal pair point-symmetric about the centre, and the master sits above a
+dummy in the middle. The DAC's gate line m, its bias idac, the generator's nd and the OTA's
 nodes run between VSS tracks, and the switches, inverters and their code lines have rows of
 their own.
 
-The drawn reference measures 386.9 um × 274.4 um (106,185 um²). From the bottom, it contains
+The drawn reference measures 307.6 um × 307.6 um (94,616 um²). From the bottom, it contains
 the resistor block, a band with the steering and code rows, the DAC array, a band with the OTA
-row, the bias copies and the precision row. Rows in one band lie side by side and share the
-channels below and above them, and the code rows keep a band to themselves. The port columns run
-over the rows' right ends, and fb's column lies right of them.
+row, the bias copies and the two precision rows. Each Rset unit and Rfix is drawn folded in four
+legs, which the extraction reads as one rhigh of the schematic's w and l, and the units stand
+side by side with Rfix in the middle, a dummy unit at each end and their heads at the top. Rows
+in one band lie side by side and share the channels below and above them, and the code rows keep
+a band to themselves. The port columns run over the rows' right ends, and fb's column lies right
+of them.
 
 ## Error amplifier (ancrel_ea)
 
