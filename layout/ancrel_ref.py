@@ -7,7 +7,7 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from kit import ROOT, Kit, flatten, subckts, um  # noqa: E402
+from kit import ROOT, Kit, flatten, fmt, subckts, um  # noqa: E402
 
 OUT = globals().get("out") or os.path.join(ROOT, "build/layout/ancrel_ref.gds")
 PORTS = subckts("ip/ancrel_ref.sp")["ancrel_ref"]["ports"]
@@ -53,6 +53,87 @@ rset = [n for n, (k, _, v) in devices.items() if k == "rhigh" and n != rfix and 
 other_r = [n for n, (k, _, _) in devices.items() if k == "rhigh" and n != rfix and n not in rset]
 half = len(rset) // 2
 resistors = [f"DUMMY={rfix}"] + rset[:half] + [rfix] + rset[half:] + [f"DUMMY={rfix}"] + other_r
+
+
+# ---- resistor block: each resistor drawn as an even number of straight segments in series, side
+# by side and joined on Metal1 at alternate ends, so that both of its ends are at the top, where
+# they meet the block's channel; LVS joins the segments into one resistor. The kit's bent rhigh
+# is not used: its model counts a bend as about half the length that LVS counts.
+SEGMENTS = 4
+RGAP = 1.0
+# a resistor's own segments closer, their implant and salicide blocks joined across the gap
+SEGMENT_GAP = 0.4
+BLOCKS = [(14, 0), (7, 0), (111, 0), (28, 0)]  # pSD, nSD, EXTBlock, SalBlock
+BLOCK_LEFT, BLOCK_BOTTOM = 6.0, 1.0
+
+
+def segment(w, l):
+    """A straight rhigh: its cell, its poly's left and right, its bottom and top heads' centres."""
+    cell = kit.pcell("rhigh", w=fmt(w), l=fmt(l))
+    poly = kit.shapes_of(cell, "poly")
+    heads = sorted(kit.shapes_of(cell, "m1"), key=lambda b: b.bottom)
+    return cell, min(b.left for b in poly), max(b.right for b in poly), (heads[0].center(), heads[-1].center())
+
+
+
+
+def segment_length(w, l, count):
+    """Equal segments whose sum has the resistance of one piece of length l. Each further segment
+    adds two heads, rzspec / w each in the kit's model (80 ohm um), about 0.12 um of body at
+    1360 ohm/sq, so the segments are shortened by that much (on the 5 nm grid), unless that
+    would take more than 0.5 % off l (LVS allows 1 %)."""
+    head = 2 * 80.0 / w * (w - 0.04) / 1360.0
+    cut = (count - 1) * head if (count - 1) * head <= 0.005 * l else 0.0
+    return round((l - cut) / count / 0.005) * 0.005
+
+
+unit_length = um(size[1]) / SEGMENTS
+built_block = []
+for token in resistors:
+    name = token.split("=")[-1]
+    _, nodes, values = devices[name]
+    w, l = um(values["w"]), um(values["l"])
+    count = SEGMENTS if token not in other_r else next(n for n in range(2, 99, 2) if l / n <= unit_length)
+    nets = ["vss", "vss"] if token.startswith("DUMMY=") else nodes[:2]
+    built_block.append((token, segment(w, segment_length(w, l, count)), count, nets))
+block_top = BLOCK_BOTTOM + max(cell.dbbox().height() for _, (cell, *_), _, _ in built_block)
+block, joints, x, last = [], [], BLOCK_LEFT, None
+for index, (token, (cell, left, right, (bottom, top)), count, (left_net, right_net)) in enumerate(built_block):
+    # turned to meet the previous resistor, or else the next one, at the same net
+    following = built_block[index + 1][3] if index + 1 < len(built_block) else []
+    if left_net != last and (right_net == last or left_net in following):
+        left_net, right_net = right_net, left_net
+    # fb leaves on the right, next to its column
+    if token == rfix and left_net in BESIDE:
+        left_net, right_net = right_net, left_net
+    dy = block_top - cell.dbbox().top
+    xs = [x - left + i * (right - left + SEGMENT_GAP) for i in range(count)]
+    for i, dx in enumerate(xs):
+        kit.place(cell, dx, dy)
+        if i:
+            joint = bottom if i % 2 else top
+            joints.append((xs[i - 1] + joint.x, dx + joint.x, dy + joint.y))
+            for layer in BLOCKS:
+                found = cell.dbbox_per_layer(kit.layout.layer(*layer))
+                kit.top.shapes(kit.layout.layer(*layer)).insert(
+                    pya.DBox(xs[i - 1] + found.right - 0.3, dy + found.bottom, dx + found.left + 0.3, dy + found.top))
+    heads = [(xs[0] + top.x, dy + top.y, left_net), (xs[-1] + top.x, dy + top.y, right_net)]
+    block.append((cell, heads))
+    last, x = right_net, xs[-1] + right - left + RGAP
+block_right = x - RGAP
+# join neighbours' heads on Metal1 where they share a net
+straps = []
+for (_, a), (_, b) in zip(block, block[1:]):
+    if a[1][2] == b[0][2] and abs(a[1][1] - b[0][1]) < 0.01:
+        straps.append((a[1][0], b[0][0], a[1][1], a[1][2]))
+pins_on = {}
+for kind, pins, _ in devices.values():
+    for net in pins[:3] if kind.startswith("sg13") else pins[:2]:
+        pins_on[net] = pins_on.get(net, 0) + 1
+local = {net for *_, net in straps if pins_on[net] == 2 and net not in PORTS}
+heads = [h for _, pair in block for h in pair if h[2] not in local]
+print(f"ancrel_ref: resistor block {block_right - BLOCK_LEFT:.1f} x {block_top - BLOCK_BOTTOM:.1f} um, "
+      f"units in {SEGMENTS} segments, {len(heads)} heads to its channel")
 
 
 # ---- DAC array: point-symmetric pairs of slots, shared out so that each bit's and the
@@ -156,7 +237,7 @@ def width_of_tokens(tokens):
     return sum(item(t)[1].width() for t in tokens) + GAP * (len(tokens) - 1)
 
 
-ROW_WIDTH = max(width_of_tokens(tokens) for tokens in [t for _, t in dac_rows] + precision_rows)
+ROW_WIDTH = max([width_of_tokens(tokens) for tokens in [t for _, t in dac_rows] + precision_rows] + [block_right - BLOCK_LEFT])
 
 
 def fill(names, first=()):
@@ -237,53 +318,6 @@ def spacing(net, other):
         return 0.3
     return 1.2 if both <= SENSITIVE else 0.6 if both & (SENSITIVE | POWER) else 0.3
 
-
-# ---- resistor block: units side by side, each folded with its heads at the top, where they meet
-# the block's channel, and turned so that it meets its neighbour at the same heads. The units
-# take as many legs as the rows' width allows, so that the block is as low as it can be; every
-# other resistor the fewest legs that keep it within a unit's height.
-RGAP = 1.0
-BLOCK_LEFT, BLOCK_BOTTOM = 6.0, 1.0
-
-
-def block_width(bends):
-    return len([t for t in resistors if t not in other_r]) * (item(rfix, bends=bends)[1].width() + RGAP) - RGAP
-
-
-unit_bends = max([b for b in range(1, 12, 2) if block_width(b) <= ROW_WIDTH] or [1])
-unit_leg = item(rfix, bends=unit_bends)[1].height()
-built_block = []
-for token in resistors:
-    bends = unit_bends if token not in other_r else next(b for b in range(1, 99, 2) if item(token, bends=b)[1].height() <= unit_leg)
-    built_block.append((token, *item(token, bends=bends)))
-block_top = BLOCK_BOTTOM + max(cell.dbbox().height() for _, cell, *_ in built_block)
-block, x, last = [], BLOCK_LEFT, None
-for token, cell, body, terms in built_block:
-    # R180 takes (x, y) to (dx - x, dy - y): the cell's right head comes to the left
-    dx, dy = x - body.left + body.width(), block_top + cell.dbbox().bottom
-    (xl, yl, _, right_net), (xr, yr, _, left_net) = terms
-    if last is not None and right_net == last:
-        left_net, right_net = right_net, left_net
-    # fb leaves on the right, next to its column
-    if token == rfix and left_net in BESIDE:
-        left_net, right_net = right_net, left_net
-    heads = [(dx - xr, dy - yr, left_net), (dx - xl, dy - yl, right_net)]
-    block.append((cell, dx, dy, heads))
-    last, x = right_net, x + body.width() + RGAP
-block_right = x - RGAP
-# join neighbours' heads on Metal1 where they share a net
-straps = []
-for (*_, a), (*_, b) in zip(block, block[1:]):
-    if a[1][2] == b[0][2] and abs(a[1][1] - b[0][1]) < 0.1:
-        straps.append((a[1][0], b[0][0], a[1][1], a[1][2]))
-pins_on = {}
-for kind, pins, _ in devices.values():
-    for net in pins[:3] if kind.startswith("sg13") else pins[:2]:
-        pins_on[net] = pins_on.get(net, 0) + 1
-local = {net for *_, net in straps if pins_on[net] == 2 and net not in PORTS}
-heads = [h for *_, pair in block for h in pair if h[2] not in local]
-print(f"ancrel_ref: resistor block {block_right - BLOCK_LEFT:.1f} x {block_top - BLOCK_BOTTOM:.1f} um, "
-      f"units in {unit_bends + 1} legs, {len(heads)} heads to its channel")
 
 # ---- bands in x: right-aligned, each with a gate channel below (2i+1) and a source/drain channel above
 # (2i+2), shared by its rows; neighbouring rows BAND_GAP apart, clear of each other's strips and wells
@@ -449,9 +483,9 @@ for i, (tracks, _) in enumerate(plans):
         track_ys[i]["vss"] = vss_ys[0]
 routes = [(x, ry if row is None else row_ys[row] + ry, side, net, index) for x, row, ry, side, net, index in pads]
 
-# ---- resistor block, its neighbours' heads joined by straps
-for cell, dx, dy, _ in block:
-    kit.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DTrans.R180, pya.DVector(dx, dy))))
+# ---- resistor block: segments joined, neighbours' heads joined by straps
+for x0, x1, jy in joints:
+    box("m1", x0, jy - 0.13, x1, jy + 0.13)
 for x0, x1, sy, _ in straps:
     box("m1", x0, sy - 0.13, x1, sy + 0.13)
 

@@ -113,8 +113,8 @@ class Kit:
         self.top.shapes(self.layout.layer(*L["m4txt"])).insert(pya.DText(net, (x0 + x1) / 2, (y0 + y1) / 2))
 
     # ---- one item: its cell, its terminals (x, y, side, net) in its own frame with Activ's corner at 0,0
-    # NAME/k is one of k equal pieces of a device; DUMMY a pmos dummy tied to vddh; bends fold a resistor
-    def item(self, token, tall=1.0, bends=0):
+    # NAME/k is one of k equal pieces of a device; DUMMY a pmos dummy tied to vddh
+    def item(self, token, tall=1.0):
         if token in ("PTAP", "NTAP"):
             cell = self.pcell("ptap1" if token == "PTAP" else "ntap1", w="1u", l=fmt(tall))
             active = self.shapes_of(cell, "activ")[0]
@@ -133,16 +133,10 @@ class Kit:
             total_ng = int(values.get("ng", "1")) * m
             w, l, ng = um(values["w"]) * m / count, um(values["l"]), max(1, total_ng // count)
         if kind == "rhigh":
-            if bends:
-                # equal legs: the extraction counts each bend as 2w + 0.18 um (the legs' spacing) of length
-                l = (l - bends * (2 * w + 0.18)) / (bends + 1)
-                cell = self.pcell("rhigh", w=fmt(w), l=fmt(l), b=str(bends))
-            else:
-                cell = self.pcell("rhigh", w=fmt(w), l=fmt(l))
+            cell = self.pcell("rhigh", w=fmt(w), l=fmt(l))
             body = self.shapes_of(cell, "poly")
-            # folded with an odd number of bends, both heads lie at the bottom
-            heads = sorted(self.shapes_of(cell, "m1"), key=lambda b: b.left if bends else b.bottom)
-            box_ = pya.DBox(min(b.left for b in body), 0, max(b.right for b in body), l)
+            heads = sorted(self.shapes_of(cell, "m1"), key=lambda b: b.bottom)
+            box_ = pya.DBox(body[0].left, 0, body[0].right, l)
             return cell, box_, [(heads[0].center().x, heads[0].center().y, "down", nodes[1]),
                                 (heads[-1].center().x, heads[-1].center().y, "up", nodes[0])]
         return self.transistor(kind, nodes, w, l, ng)
