@@ -97,7 +97,7 @@ for token in resistors:
     nets = ["vss", "vss"] if token.startswith("DUMMY=") else nodes[:2]
     built_block.append((token, segment(w, segment_length(w, l, count)), count, nets))
 block_top = BLOCK_BOTTOM + max(cell.dbbox().height() for _, (cell, *_), _, _ in built_block)
-block, joints, x, last = [], [], BLOCK_LEFT, None
+block, joints, end, last, last_cell, last_x = [], [], None, None, None, 0.0
 for index, (token, (cell, left, right, (bottom, top)), count, (left_net, right_net)) in enumerate(built_block):
     # turned to meet the previous resistor, or else the next one, at the same net
     following = built_block[index + 1][3] if index + 1 < len(built_block) else []
@@ -107,20 +107,25 @@ for index, (token, (cell, left, right, (bottom, top)), count, (left_net, right_n
     if token == rfix and left_net in BESIDE:
         left_net, right_net = right_net, left_net
     dy = block_top - cell.dbbox().top
-    xs = [x - left + i * (right - left + SEGMENT_GAP) for i in range(count)]
+    # neighbours of one size at the segments' own pitch, so that every Rset-sized segment has the same
+    same = cell is last_cell
+    start = BLOCK_LEFT if end is None else end + (SEGMENT_GAP if same else RGAP)
+    xs = [start - left + i * (right - left + SEGMENT_GAP) for i in range(count)]
     for i, dx in enumerate(xs):
         kit.place(cell, dx, dy)
         if i:
             joint = bottom if i % 2 else top
             joints.append((xs[i - 1] + joint.x, dx + joint.x, dy + joint.y))
+        if i or same:
+            before = xs[i - 1] if i else last_x
             for layer in BLOCKS:
                 found = cell.dbbox_per_layer(kit.layout.layer(*layer))
                 kit.top.shapes(kit.layout.layer(*layer)).insert(
-                    pya.DBox(xs[i - 1] + found.right - 0.3, dy + found.bottom, dx + found.left + 0.3, dy + found.top))
+                    pya.DBox(before + found.right - 0.3, dy + found.bottom, dx + found.left + 0.3, dy + found.top))
     heads = [(xs[0] + top.x, dy + top.y, left_net), (xs[-1] + top.x, dy + top.y, right_net)]
     block.append((cell, heads))
-    last, x = right_net, xs[-1] + right - left + RGAP
-block_right = x - RGAP
+    last, last_cell, last_x, end = right_net, cell, xs[-1], xs[-1] + right
+block_right = end
 # join neighbours' heads on Metal1 where they share a net
 straps = []
 for (_, a), (_, b) in zip(block, block[1:]):
