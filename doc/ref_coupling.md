@@ -1,6 +1,6 @@
 # Largest couplings in the drawn reference
 
-Written by make coupling from the extracted layout of ancrel_ref (`build/signoff/ancrel_ref/netlists/ancrel_ref.spice`, written by `signoff run signoff/ancrel_ref.toml --only drc,lvs,pex` on commit 97238b7).
+Written by make coupling from the extracted layout of ancrel_ref (`build/signoff/ancrel_ref/netlists/ancrel_ref.spice`, written by `signoff run signoff/ancrel_ref.toml --only drc,lvs,pex` on commit 73c7108).
 
 Each table lists the largest capacitances from the net to other signal nets in the extracted layout, summed over the extraction's capacitors; the supplies (VSS with the substrate, and VDDH) are given as one total below it.
 
@@ -9,10 +9,10 @@ Each table lists the largest capacitances from the net to other signal nets in t
 | other net | fF |
 |---|---|
 | xugen_ng | 3.13 |
-| idac | 2.90 |
+| idac | 2.91 |
 | xugen_vbpc | 1.14 |
-| net_97_26_185_605 | 1.09 |
-| net_138_94_185_605 | 0.83 |
+| net_88_86_185_605 | 1.09 |
+| net_130_54_185_605 | 0.83 |
 
 To the supplies: 725.0 fF.
 
@@ -20,11 +20,11 @@ To the supplies: 725.0 fF.
 
 | other net | fF |
 |---|---|
-| xdac_m | 2.90 |
-| net_215_2_98_085 | 1.98 |
-| net_107_5_217_845 | 1.09 |
-| net_110_18_217_845 | 1.09 |
-| net_112_86_217_845 | 1.09 |
+| xdac_m | 2.91 |
+| net_206_8_98_085 | 1.98 |
+| net_101_78_217_845 | 1.09 |
+| net_104_46_217_845 | 1.09 |
+| net_99_1_217_845 | 1.09 |
 
 To the supplies: 80.8 fF.
 
@@ -38,4 +38,4 @@ To the supplies: 80.8 fF.
 | xdac_d3 | 0.80 |
 | xdac_d0 | 0.78 |
 
-To the supplies: 17.0 fF.
+To the supplies: 16.7 fF.
