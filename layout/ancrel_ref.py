@@ -55,13 +55,13 @@ half = len(rset) // 2
 resistors = [f"DUMMY={rfix}"] + rset[:half] + [rfix] + rset[half:] + [f"DUMMY={rfix}"] + other_r
 
 
-# ---- resistor block: each resistor drawn as an even number of straight segments in series, side
-# by side and joined on Metal1 at alternate ends, so that both of its ends are at the top, where
-# they meet the block's channel; LVS joins the segments into one resistor. The kit's bent rhigh
-# is not used: its model counts a bend as about half the length that LVS counts.
+# Each resistor is drawn as an even number of straight segments in series, side by side and
+# joined on Metal1 at alternate ends, so that both of its ends meet the block's channel at the
+# top; LVS joins the segments into one resistor. The kit's bent rhigh is not used: its model
+# counts a bend as about half the length that LVS counts.
 SEGMENTS = 4
 RGAP = 1.0
-# a resistor's own segments closer, their implant and salicide blocks joined across the gap
+# neighbours of one size closer, their implant and salicide blocks joined across the gap
 SEGMENT_GAP = 0.4
 BLOCKS = [(14, 0), (7, 0), (111, 0), (28, 0)]  # pSD, nSD, EXTBlock, SalBlock
 BLOCK_LEFT, BLOCK_BOTTOM = 6.0, 1.0
@@ -73,8 +73,6 @@ def segment(w, l):
     poly = kit.shapes_of(cell, "poly")
     heads = sorted(kit.shapes_of(cell, "m1"), key=lambda b: b.bottom)
     return cell, min(b.left for b in poly), max(b.right for b in poly), (heads[0].center(), heads[-1].center())
-
-
 
 
 def segment_length(w, l, count):
@@ -107,7 +105,8 @@ for index, (token, (cell, left, right, (bottom, top)), count, (left_net, right_n
     if token == rfix and left_net in BESIDE:
         left_net, right_net = right_net, left_net
     dy = block_top - cell.dbbox().top
-    # neighbours of one size at the segments' own pitch, so that every Rset-sized segment has the same
+    # neighbours of one size at the segments' own pitch, so that every Rset-sized segment has the
+    # same neighbours
     same = cell is last_cell
     start = BLOCK_LEFT if end is None else end + (SEGMENT_GAP if same else RGAP)
     xs = [start - left + i * (right - left + SEGMENT_GAP) for i in range(count)]
@@ -116,6 +115,7 @@ for index, (token, (cell, left, right, (bottom, top)), count, (left_net, right_n
         if i:
             joint = bottom if i % 2 else top
             joints.append((xs[i - 1] + joint.x, dx + joint.x, dy + joint.y))
+        # the joining blocks overlap both neighbours, so that no notch is left beside their heads
         if i or same:
             before = xs[i - 1] if i else last_x
             for layer in BLOCKS:
