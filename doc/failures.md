@@ -1021,53 +1021,66 @@ follower, XCM and the two ibc copies in the schematic. The limit of 80,000 um² 
   which changes structures that this pass was asked to keep.
 
 The second compaction for issue 18 changes the shapes of the resistor block, the DAC array and
-the precision row, and brings the cell to 307.6 × 307.6 um (94,616 um²). Every Rset-sized unit
-is drawn as the kit's rhigh PCell with three bends (four legs of 69.955 um), and the extraction
-reads each one as a single rhigh of w = 4.24 um and l = 305.8 um, because Magic counts each bend
-as 2w + 0.18 um of length. The units stand side by side with their heads at the top, where they
-meet the block's channel, so the risers beside the block are gone. The DAC fills 5 × 5 slots
-inside a ring of dummies, and the precision units lie in two rows. The limit of 80,000 um² is
-still not met.
+the precision row, and brings the cell to 307.6 × 308.0 um (94,722 um²). Each Rset unit, Rfix
+and the dummies are drawn as four straight rhigh segments in series, side by side and joined on
+Metal1 at alternate ends, so that both ends of a unit are at the top, where they meet the
+block's channel. LVS joins the segments into one rhigh of w = 4.24 um. The DAC fills 5 × 5
+slots inside a ring of dummies, and the precision units lie in two rows. The limit of
+80,000 um² is still not met.
 
-- **Rset chain shorted to VSS.** The first LVS of the folded block put every Rset unit on VSS.
-  The folded PCell draws its two heads 0.04 um apart in y, so sorting the heads by their bottom
-  edge put the right head first, and the straps between neighbours ran across whole units. Fix:
-  a folded resistor's heads are taken in the order of x.
+- **The kit's bent rhigh reads low in simulation.** The units were first drawn with the PCell's
+  bends (three bends, four legs of 69.955 um). Magic counts each bend as 2w + 0.18 um of length
+  and read l = 305.8 um, so LVS passed. The extraction that the benches simulate keeps the leg
+  length and the bend count, and the kit's model counts a bend as 2w/1.85 + 0.18 um, so Rfix
+  read 96.15 kOhm in fbdac_dc and ref_sink_error read +3.8 to +4.4 % (limit 0.6 %). No leg
+  length satisfies both LVS's 1 % and the model, since the two counts differ by 1.3 % of l for
+  each bend. Fix: straight segments joined on Metal1, as above.
+- **Extra heads in series.** Each further segment adds two heads, which the kit's model counts
+  as rzspec / w each, about 0.12 um of body at typ. Four straight segments of l/4 read 0.11 %
+  above one piece (100.124 against 100.011 kOhm). Fix: the segments are shortened by that
+  amount (76.365 um each, l = 305.46 um in LVS, inside its 1 %). Rfix reads 100.01 kOhm and
+  ref_sink_corners reads -0.015 to +0.002 %. The loop-probe resistor XRG keeps its full length,
+  since its correction would exceed 0.5 % of l.
+- **Heads that met no neighbour.** Each unit was turned only to meet the previous one at the same
+  net, so XR1 put r1 at its left end and no strap formed along the chain (34 heads went to the
+  channel instead of 14). Fix: a resistor that cannot meet the previous one is turned to meet
+  the next one.
+- **Segment spacing.** Separate rhigh cells need 1.0 um between them (pSD.b, EXTB.b and Sal.b),
+  which made the block 325 um wide and the cell 344.5 um (106,335 um²). Fix: neighbours of the
+  Rset size are 0.4 um apart, with their pSD, nSD, EXTBlock and SalBlock joined across the gap.
+  The first joins left 0.04 um notches at the heads (EXTB.b), so the joining shapes now overlap
+  both neighbours by 0.3 um. The block is 287.6 um wide, and every unit-sized segment has the
+  same pitch and neighbours.
 - **Bias row wider than the cell.** The bias copies with their cascodes were given to the row
   filler as one block, which never wraps, so that row stayed 343 um wide against the DAC's
   291 um. Fix: each copy and its cascode form a group that is kept in one row, and rows wrap
   between groups. The rows other than the code, DAC and precision rows then go into the first
   band with room for them.
-- **Folded resistance by the kit's formula.** The kit's PCell counts a bend as 2w/1.85 + 0.18 um
-  of length, against Magic's 2w + 0.18 um. With legs sized for the extraction, a four-leg unit
-  is therefore about 3.9 % lower in resistance than a straight one by the kit's own formula,
-  which the extraction cannot show (LVS allows 1 % on l). Every Rset unit and Rfix have the same
-  bends, so Rfix/Rset and the DAC's step stay as they were, but Iu at typ would be about 3.9 %
-  higher on silicon, well within rhigh's corner spread. Two legs would keep both figures within
-  0.4 % of each other, but such a block is 151 × 157 um and makes the cell larger in this
-  floorplan. This is left open.
+- **Bias copies beside the precision rows (tried, not kept).** Groups placed in the free space
+  beside the precision rows raised those bands' channels from 2 to 3 um to 8 to 11 um, and the
+  cell grew to 109,825 um².
 - **Matching cost of the new shapes.** The DAC's moment error over 5 × 5 slots is 5,285 unit
   um² (4,978 over 3 × 7). Bit 3 takes the four corners and four slots next to the centre, the
   reference four slots on the edges in a pinwheel, and bit 0 the centre slot, and six slots
-  inside the ring hold dummies. The precision units lie in two rows: the idac units at the
-  four corners, each diagonal pair point-symmetric about the centre, and the master above a
-  dummy at the centre, so the master sits half a band pitch (about 19 um) above the idac units'
+  inside the ring hold dummies. The precision units lie in two rows: the idac units at the four
+  corners, each diagonal pair point-symmetric about the centre, and the master above a dummy at
+  the centre, so the master sits half a band pitch (about 9 um) above the idac units'
   centroid. A vertical gradient now reaches the master's ratio to idac, which the single row
-  did not allow. Horizontal gradients still cancel.
-- **Couplings of the new floorplan.** xdac_m–idac rose from 1.12 to 2.91 fF and xdac_m–xugen_ng
-  from 2.10 to 3.10 fF, along the longer columns over the taller DAC array. Rfix's two heads
-  now rise side by side into the block's channel, so fb–out reads 2.86 fF, which lies across
-  Rfix and adds to Cff. fb_node_capacitance reads 237.3 fF at typ and 234.1 fF at fast, with
-  fb_capacitance 152.3 to 153.9 fF. code_step reads 585.5 ns at typ.
-- **Area not met.** The DAC array with its dummy ring is 291 um wide and the folded block
-  289 um, so the cell is about 308 um wide, and 80,000 um² allows a height of about 260 um. The
-  block with its channels (94 um), the code band (28 um), the DAC's seven bands (92 um), the OTA
-  band (35 um), the bias band (17 um) and the two precision bands (34 um) take 300 um. The rows
-  other than the code, DAC and precision rows are 550 um long, more than the free space beside
-  the precision and OTA rows, so the bias band cannot go. The code band cannot take other rows,
-  since its channels carry the code lines, and the block leaves no room beside it. Reaching
-  80,000 um² needs DAC and bias rows that share their tie strips (mirrored row pairs), or a
-  channel router that runs rows beside the block.
+  did not allow. Horizontal gradients still cancel. The resistor units keep Rfix in the middle
+  and a dummy at each end.
+- **Couplings of the new floorplan.** xdac_m–idac rose from 1.12 to 2.91 fF and
+  xdac_m–xugen_ng from 2.10 to 3.13 fF, along the longer columns over the taller DAC array.
+  Rfix's two ends now rise side by side into the block's channel, so fb–out reads 2.86 fF,
+  which lies across Rfix and adds to Cff. fb_node_capacitance reads 243.2 fF at typ and
+  240.0 fF at fast (limit 250), with fb_capacitance 157.9 to 159.2 fF.
+- **Area not met.** The DAC array with its dummy ring is 291 um wide, so the cell is 308 um wide,
+  and 80,000 um² allows a height of about 260 um. The block with its channels (96 um), the code
+  band (28 um), the DAC's seven bands (92 um), the OTA band (35 um), the bias band (17 um) and
+  the two precision bands (34 um) take 301 um. The rows other than the code, DAC and precision
+  rows do not fit beside the OTA and precision rows, so the bias band cannot go. The code band
+  cannot take other rows, since its channels carry the code lines, and the block leaves no room
+  beside it. Reaching 80,000 um² needs DAC and bias rows that share their tie strips (mirrored
+  row pairs), or a channel router that runs rows beside the block.
 
 ## Stage 6: the DAC's gate line
 
