@@ -21,7 +21,7 @@ around the model, a reset test in Icarus, and goes through the kit's stock OpenR
 datasheet, written for integrators, is `doc/datasheet.md`.
 
 The drawn core measures 197.1 um × 323.3 um (63,737 um²) and the drawn reference 307.6 um ×
-307.6 um (94,616 um², above its limit of 80,000 um²); `make layout` writes both.
+308.0 um (94,722 um², above its limit of 80,000 um²); `make layout` writes both.
 
 ![the drawn core](doc/core_layout.png) ![the drawn reference](doc/ref_layout.png)
 

@@ -55,14 +55,15 @@ dummy in the middle. The DAC's gate line m, its bias idac, the generator's nd an
 nodes run between VSS tracks, and the switches, inverters and their code lines have rows of
 their own.
 
-The drawn reference measures 307.6 um × 307.6 um (94,616 um²). From the bottom, it contains
+The drawn reference measures 307.6 um × 308.0 um (94,722 um²). From the bottom, it contains
 the resistor block, a band with the steering and code rows, the DAC array, a band with the OTA
-row, the bias copies and the two precision rows. Each Rset unit and Rfix is drawn folded in four
-legs, which the extraction reads as one rhigh of the schematic's w and l, and the units stand
-side by side with Rfix in the middle, a dummy unit at each end and their heads at the top. Rows
-in one band lie side by side and share the channels below and above them, and the code rows keep
-a band to themselves. The port columns run over the rows' right ends, and fb's column lies right
-of them.
+row, the bias copies and the two precision rows. Each Rset unit and Rfix is drawn as four
+straight segments in series, joined on Metal1 at alternate ends, which LVS reads as one rhigh.
+The segments are shortened by the resistance of their extra heads, so that a unit has the
+schematic's resistance. The units stand side by side at one pitch, with Rfix in the middle, a
+dummy unit at each end and both ends of every unit at the top. Rows in one band lie side by side
+and share the channels below and above them, and the code rows keep a band to themselves. The
+port columns run over the rows' right ends, and fb's column lies right of them.
 
 ## Error amplifier (ancrel_ea)
 
