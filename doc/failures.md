@@ -1072,7 +1072,8 @@ slots inside a ring of dummies, and the precision units lie in two rows. The lim
   xdac_m–xugen_ng from 2.10 to 3.13 fF, along the longer columns over the taller DAC array.
   Rfix's two ends now rise side by side into the block's channel, so fb–out reads 2.86 fF,
   which lies across Rfix and adds to Cff. fb_node_capacitance reads 243.2 fF at typ and
-  240.0 fF at fast (limit 250), with fb_capacitance 157.9 to 159.2 fF.
+  240.0 fF at fast (limit 250), with fb_capacitance 157.9 to 159.2 fF. code_step reads
+  614.5 ns at typ, against 590.8 ns on the drawing of fb44126 with the same schematic.
 - **Area not met.** The DAC array with its dummy ring is 291 um wide, so the cell is 308 um wide,
   and 80,000 um² allows a height of about 260 um. The block with its channels (96 um), the code
   band (28 um), the DAC's seven bands (92 um), the OTA band (35 um), the bias band (17 um) and
