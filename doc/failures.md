@@ -1038,9 +1038,11 @@ slots inside a ring of dummies, and the precision units lie in two rows. The lim
 - **Extra heads in series.** Each further segment adds two heads, which the kit's model counts
   as rzspec / w each, about 0.12 um of body at typ. Four straight segments of l/4 read 0.11 %
   above one piece (100.124 against 100.011 kOhm). Fix: the segments are shortened by that
-  amount (76.365 um each, l = 305.46 um in LVS, inside its 1 %). Rfix reads 100.01 kOhm and
-  ref_sink_corners reads -0.015 to +0.002 %. The loop-probe resistor XRG keeps its full length,
-  since its correction would exceed 0.5 % of l.
+  amount (76.365 um each, l = 305.46 um in LVS, inside its 1 %). Rfix reads 100.01 kOhm,
+  ref_sink_corners reads -0.015 to +0.002 % and ref_sink_error -0.537 to +0.226 % over its ten
+  samples (-0.303 to +0.240 % on the drawing of fb44126). Each segment draws its own mismatch
+  from its own area, so a unit's spread is that of one piece. The loop-probe resistor XRG keeps
+  its full length, since its correction would exceed 0.5 % of l.
 - **Heads that met no neighbour.** Each unit was turned only to meet the previous one at the same
   net, so XR1 put r1 at its left end and no strap formed along the chain (34 heads went to the
   channel instead of 14). Fix: a resistor that cannot meet the previous one is turned to meet
