@@ -1048,7 +1048,7 @@ slots inside a ring of dummies, and the precision units lie in two rows. The lim
   channel instead of 14). Fix: a resistor that cannot meet the previous one is turned to meet
   the next one.
 - **Segment spacing.** Separate rhigh cells need 1.0 um between them (pSD.b, EXTB.b and Sal.b),
-  which made the block 325 um wide and the cell 344.5 um (106,335 um²). Fix: neighbours of the
+  which made the block 325 um wide and the cell 344.5 um wide (106,335 um²). Fix: neighbours of the
   Rset size are 0.4 um apart, with their pSD, nSD, EXTBlock and SalBlock joined across the gap.
   The first joins left 0.04 um notches at the heads (EXTB.b), so the joining shapes now overlap
   both neighbours by 0.3 um. The block is 287.6 um wide, and every unit-sized segment has the
