@@ -2,8 +2,8 @@ ANCREL design review record
 ===========================
 
 Findings of the review of the plan (R1 to R13), of its second reading (cases 1 to 3) and of the
-review of the first cut (F1 to F7) and of the built macro (G1 to G6), with the lesser remarks that the datasheet or a fault
-carries at the end. Each row gives the failing case, its severity, the fix or the
+review of the first cut (F1 to F7), of the built macro (G1 to G6) and of the drawn reference (H1 to
+H9), with the lesser remarks that the datasheet or a fault carries at the end. Each row gives the failing case, its severity, the fix or the
 reason for none, and the test or run that covers it in ``signoff run signoff/ancrel.toml`` (or the
 make target named). Figures of these runs are in the README's table of results; what is not met
 yet is in ``signoff/pending``.
@@ -243,6 +243,80 @@ yet is in ``signoff/pending``.
        trim_step_min holds the smallest step to half the mean step or more at every corner.
      - fb_node (fb_node_capacitance); fbdac_dc (fb_capacitance); trim_sweep (trim_lsb,
        trim_step_min).
+   * - H1
+     - The DAC's gate line m (about 10 pF of sink gates) was held by the four reference units at
+       4 Iu: a 0.5 to 0.65 us time constant that set ugen_startup at a slow, hot corner (1.45 %),
+       code_step (1,424 ns at typ) and the recovery after each calibration trial.
+     - serious
+     - A follower XFM drives m from the reference cascodes' drain iref, the loop's one
+       high-impedance node (1.5 pF there); the cascode bias comes from a 2 Iu copy through Rb to
+       m. The generator's precision units went to 400 um2, so its gate line nd (24 PMOS gates)
+       settles three times faster after a supply ramp. The amplifier's bias went to 12 Iu and its
+       Cc to 2 x 1.44 pF, for the slew of a code step at slow. Failure notes, "Stage 6: the DAC's
+       gate line".
+     - ugen_start at every crossing (``make crossings``, ugen_startup and ugen_startup_vref);
+       code_step, code_steps (code_step_down, code_step_carry); function (function_typ); probe_m
+       (``make probe``: m's excursion and recovery, fb, the charge from fb, the bit drains).
+   * - H2
+     - idac, m and the generator's OTA nodes ran 0.3 um from code lines and from each other in
+       the drawing (12.5 fF idac to s0, 15.4 fF idac to ng, 11.0 fF m to ngf).
+     - moderate
+     - The sensitive nets run between VSS shields, and the steering and code rows have a band of
+       their own, clear of the DAC's and the generator's channels.
+     - ``make coupling`` (doc/ref_coupling.md: the largest extracted couplings onto m, idac and
+       fb); code_step on the extraction.
+   * - H3
+     - A calibration trial's decision depends on the previous one (the DAC recovering from fb at
+       0 V, the output stage's gate still slewing).
+     - moderate
+     - In part: the follower brings m back after a trial in 1.2 us instead of 3.7 us (probe_m).
+       The amplifier's start state is stage 7's.
+     - cal_trial (cal_wrong_decisions); cal_timed at slow (cal_timed_code, pending);
+       ``make cal-records``.
+   * - H4
+     - Output noise at code 15 is the unit current's (210 uV, limit 100 uV).
+     - moderate (stretch rows)
+     - None kept: three recorded attempts (Cff at 2 pF, Cc at 6 pF on iref) cost code_step more
+       than they gain; a filter on m bypassed during BIAS, CAL and code changes needs the
+       sequencer's signals in the reference cell (stage 7). The follower's loop passes the
+       unit noise up to 1 MHz, so noise_int at code 15 is higher than before.
+     - noise (noise_int, noise_1k, noise_100k at codes 0 and 15); signoff/pending.
+   * - H5
+     - PSRR at 1 MHz is 18.5 to 24.7 dB (limit 25) through the output stage's gate.
+     - moderate (stretch row)
+     - Stage 7 (issue 19).
+     - psrr; signoff/pending.
+   * - H6
+     - The DAC array did not cancel a quadratic gradient, had no dummy rows, and the precision
+       PMOS row had no end dummies.
+     - minor
+     - A 5 x 5 array in a dummy ring, units in point-symmetric pairs with each bit's second
+       moments matched to the reference's as far as the count allows, bit 0 in the centre; the
+       precision units in two rows with end dummies (the master sits about 9 um above the idac
+       units' centroid, which the notes record).
+     - ref_sink (ref_sink_error over ten samples); signoff/ancrel_ref.toml (DRC, LVS).
+   * - H7
+     - code_step timed 0 to 15 only; the crossings had no slow-hot or fast-cold corner; their
+       record was of an older circuit; the README's netlist column said "schematic".
+     - minor
+     - code_steps times 15 to 0 and 7 to 8; the crossings run each process at both temperature
+       and supply ends and were rerun on this stage's circuit; the netlist column names the
+       extracted and schematic cells of each bench.
+     - code_steps; ``make crossings`` (doc/crossings.md); scripts/results_table.py with
+       tests/test_records.py.
+   * - H8
+     - The reference was drawn at 118,645 um2 with its upper part empty.
+     - minor
+     - Rows side by side in bands, the Rset units in four segments each, the DAC array squarer:
+       94,722 um2. The 80,000 um2 of the issue is not reached after three recorded attempts
+       (failure notes, "Stage 6 layout"); pending.
+     - signoff/ancrel_ref.toml (area figure, DRC, LVS); signoff/pending.
+   * - H9
+     - A whole power-up stopped with "timestep too small" on one mismatch draw at typ.
+     - minor
+     - With this stage's circuits the same draw runs to the end; power_up over three samples at
+       each of typ, slow and fast is a make target with a record.
+     - ``make power-up-samples`` (doc/power_up_samples.md).
    * - Built macro, lesser
      - With CLK stopped during calibration VOUT stays at a rail and PGOOD low, unbounded in time.
      - minor

@@ -1,69 +1,160 @@
 # ANCREL crossings
 
-Written by make crossings from one signoff run of signoff/crossings/ancrel_crossings.toml: each block's shortest bench at the crossings of the specification's ranges, schematic blocks with the extracted core.
+Written by make crossings from one signoff run of signoff/crossings/ancrel_crossings.toml: each block's shortest bench at the crossings of the specification's ranges, the extracted core and reference with schematic bod and shifters.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| ugen_pm | at least 50 | 60.343 | deg | ss_passives_bcs | 60.343 | 67.493 | met on the schematic |
-| dac_copy | at least 0.9985, at most 1.0015 | 1 |  | ff_passives_wcs | 1 | 1 | met on the schematic |
-| ea_pm | at least 50 | 65.834 | deg | fast_hot_3v0 | 65.834 | 82.002 | met |
-| ea_droop | at most 300 | 90.385 | mV | slow_cold | 72.544 | 90.385 | met |
-| trim_lsb | at most 2.1 | 2.0227 | mV | fast_hot_3v0 | 1.2931 | 2.0227 | met |
-| trim_span_hi | at least 30 | 41.353 | mV | slow_cold | 41.353 | 64.738 | met |
-| trim_span_lo | at least 30 | 40.114 | mV | slow_cold | 40.114 | 62.694 | met |
-| cal_gap_on | at least 20 | 51.994 | ns | fast_hot_3v0 | 51.994 | 144.09 | met on the schematic |
-| cal_gap_off | at least 20 | 46.61 | ns | fast_hot_3v0 | 46.61 | 115.06 | met on the schematic |
-| bod_fall | at least 2.69, at most 2.81 | 2.7528 | V | fast_hot_3v0 | 2.7502 | 2.7528 | met on the schematic |
-| bod_hyst | at least 30, at most 120 | 71.893 | mV | fast_hot_3v0 | 71.893 | 77.458 | met on the schematic |
-| ok_without_vref | at most 0.1 | 9.1337e-08 | V | ff_passives_wcs | 1.9501e-12 | 9.1337e-08 | met on the schematic |
+| ugen_pm | at least 50 | 57.976 | deg | fast_cold_3v0 | 57.976 | 66.242 | met |
+| ugen_startup | at most 1 | 0.28435 | % | slow_hot_3v0 tramp=10u | 0 | 0.28435 | met |
+| ugen_startup_vref | at most 1 | 0.29944 | % | slow_hot_3v0 tramp=10u | 0.012632 | 0.29944 | met |
+| dac_copy | at least 0.9985, at most 1.0015 | 0.99996 |  | fast_hot_3v0 | 0.99996 | 1 | met |
+| ea_pm | at least 50 | 60.158 | deg | fast_hot_3v0 | 60.158 | 78.198 | met |
+| ea_droop | at most 300 | 100.88 | mV | slow_hot_3v0 | 62.923 | 100.88 | met |
+| trim_lsb | at most 2.1 | 2.0202 | mV | fast_hot_3v0 | 1.2354 | 2.0202 | met |
+| trim_span_hi | at least 30 | 39.507 | mV | slow_cold_3v6 | 39.507 | 64.66 | met |
+| trim_span_lo | at least 30 | 38.325 | mV | slow_cold_3v6 | 38.325 | 62.616 | met |
+| cal_gap_on | at least 20 | 51.955 | ns | fast_hot_3v6 | 51.955 | 144.82 | met on the schematic |
+| cal_gap_off | at least 20 | 45.91 | ns | fast_hot_3v6 | 45.91 | 115.57 | met on the schematic |
+| bod_fall | at least 2.69, at most 2.81 |  | V |  |  |  | not measured |
+| bod_hyst | at least 30, at most 120 |  | mV |  |  |  | not measured |
+| ok_without_vref | at most 0.1 |  | V |  |  |  | not measured |
 
 | row | where | value | netlist |
 |---|---|---|---|
-| ugen_pm | slow_cold | 67.22 deg | schematic |
-| ugen_pm | fast_hot_3v0 | 60.45 deg | schematic |
-| ugen_pm | ss_passives_bcs | 60.34 deg | schematic |
-| ugen_pm | ff_passives_wcs | 67.49 deg | schematic |
-| dac_copy | slow_cold | 1  | schematic |
-| dac_copy | fast_hot_3v0 | 1  | schematic |
-| dac_copy | ss_passives_bcs | 1  | schematic |
-| dac_copy | ff_passives_wcs | 1  | schematic |
-| ea_pm | slow_cold | 82 deg | configured |
-| ea_pm | fast_hot_3v0 | 65.83 deg | configured |
-| ea_pm | ss_passives_bcs | 74.28 deg | configured |
-| ea_pm | ff_passives_wcs | 75.66 deg | configured |
-| ea_droop | slow_cold | 90.39 mV | configured |
-| ea_droop | fast_hot_3v0 | 75.64 mV | configured |
-| ea_droop | ss_passives_bcs | 72.54 mV | configured |
-| ea_droop | ff_passives_wcs | 88.03 mV | configured |
-| trim_lsb | slow_cold | 1.293 mV | configured |
-| trim_lsb | fast_hot_3v0 | 2.023 mV | configured |
-| trim_lsb | ss_passives_bcs | 1.46 mV | configured |
-| trim_lsb | ff_passives_wcs | 1.764 mV | configured |
-| trim_span_hi | slow_cold | 41.35 mV | configured |
-| trim_span_hi | fast_hot_3v0 | 64.74 mV | configured |
-| trim_span_hi | ss_passives_bcs | 46.7 mV | configured |
-| trim_span_hi | ff_passives_wcs | 56.42 mV | configured |
-| trim_span_lo | slow_cold | 40.11 mV | configured |
-| trim_span_lo | fast_hot_3v0 | 62.69 mV | configured |
-| trim_span_lo | ss_passives_bcs | 45.3 mV | configured |
-| trim_span_lo | ff_passives_wcs | 54.71 mV | configured |
-| cal_gap_on | slow_cold | 144.1 ns | schematic |
-| cal_gap_on | fast_hot_3v0 | 51.99 ns | schematic |
-| cal_gap_on | ss_passives_bcs | 71.89 ns | schematic |
-| cal_gap_on | ff_passives_wcs | 103.1 ns | schematic |
-| cal_gap_off | slow_cold | 115.1 ns | schematic |
-| cal_gap_off | fast_hot_3v0 | 46.61 ns | schematic |
-| cal_gap_off | ss_passives_bcs | 58.58 ns | schematic |
-| cal_gap_off | ff_passives_wcs | 89.92 ns | schematic |
-| bod_fall | slow_cold | 2.752 V | schematic |
-| bod_fall | fast_hot_3v0 | 2.753 V | schematic |
-| bod_fall | ss_passives_bcs | 2.753 V | schematic |
-| bod_fall | ff_passives_wcs | 2.75 V | schematic |
-| bod_hyst | slow_cold | 73.79 mV | schematic |
-| bod_hyst | fast_hot_3v0 | 71.89 mV | schematic |
-| bod_hyst | ss_passives_bcs | 71.99 mV | schematic |
-| bod_hyst | ff_passives_wcs | 77.46 mV | schematic |
-| ok_without_vref | slow_cold | 1.95e-12 V | schematic |
-| ok_without_vref | fast_hot_3v0 | 7.366e-08 V | schematic |
-| ok_without_vref | ss_passives_bcs | 1.95e-12 V | schematic |
-| ok_without_vref | ff_passives_wcs | 9.134e-08 V | schematic |
+| ugen_pm | slow_cold_3v0 | 65.37 deg | configured |
+| ugen_pm | slow_cold_3v6 | 65.44 deg | configured |
+| ugen_pm | slow_hot_3v0 | 66.21 deg | configured |
+| ugen_pm | slow_hot_3v6 | 66.24 deg | configured |
+| ugen_pm | fast_cold_3v0 | 57.98 deg | configured |
+| ugen_pm | fast_cold_3v6 | 58.02 deg | configured |
+| ugen_pm | fast_hot_3v0 | 59.05 deg | configured |
+| ugen_pm | fast_hot_3v6 | 59.06 deg | configured |
+| ugen_pm | ss_passives_bcs | 58.95 deg | configured |
+| ugen_pm | ff_passives_wcs | 65.62 deg | configured |
+| ugen_startup | slow_cold_3v0 tramp=10u | 0.0007999 % | configured |
+| ugen_startup | slow_cold_3v0 tramp=1m | 3.636e-05 % | configured |
+| ugen_startup | slow_cold_3v6 tramp=10u | 0.04642 % | configured |
+| ugen_startup | slow_cold_3v6 tramp=1m | 3.635e-05 % | configured |
+| ugen_startup | slow_hot_3v0 tramp=10u | 0.2843 % | configured |
+| ugen_startup | slow_hot_3v0 tramp=1m | 8.19e-05 % | configured |
+| ugen_startup | slow_hot_3v6 tramp=10u | 0.08324 % | configured |
+| ugen_startup | slow_hot_3v6 tramp=1m | 8.188e-05 % | configured |
+| ugen_startup | fast_cold_3v0 tramp=10u | 0.003537 % | configured |
+| ugen_startup | fast_cold_3v0 tramp=1m | 2.183e-05 % | configured |
+| ugen_startup | fast_cold_3v6 tramp=10u | 0.001004 % | configured |
+| ugen_startup | fast_cold_3v6 tramp=1m | 0 % | configured |
+| ugen_startup | fast_hot_3v0 tramp=10u | 0.02969 % | configured |
+| ugen_startup | fast_hot_3v0 tramp=1m | 0 % | configured |
+| ugen_startup | fast_hot_3v6 tramp=10u | 0.01465 % | configured |
+| ugen_startup | fast_hot_3v6 tramp=1m | 1.639e-05 % | configured |
+| ugen_startup | ss_passives_bcs tramp=10u | 0.008058 % | configured |
+| ugen_startup | ss_passives_bcs tramp=1m | 2.184e-05 % | configured |
+| ugen_startup | ff_passives_wcs tramp=10u | 0.05103 % | configured |
+| ugen_startup | ff_passives_wcs tramp=1m | 0.0001092 % | configured |
+| ugen_startup_vref | slow_cold_3v0 tramp=10u | 0.01892 % | configured |
+| ugen_startup_vref | slow_cold_3v0 tramp=1m | 0.01808 % | configured |
+| ugen_startup_vref | slow_cold_3v6 tramp=10u | 0.06212 % | configured |
+| ugen_startup_vref | slow_cold_3v6 tramp=1m | 0.01667 % | configured |
+| ugen_startup_vref | slow_hot_3v0 tramp=10u | 0.2994 % | configured |
+| ugen_startup_vref | slow_hot_3v0 tramp=1m | 0.01506 % | configured |
+| ugen_startup_vref | slow_hot_3v6 tramp=10u | 0.06449 % | configured |
+| ugen_startup_vref | slow_hot_3v6 tramp=1m | 0.01964 % | configured |
+| ugen_startup_vref | fast_cold_3v0 tramp=10u | 0.01619 % | configured |
+| ugen_startup_vref | fast_cold_3v0 tramp=1m | 0.01263 % | configured |
+| ugen_startup_vref | fast_cold_3v6 tramp=10u | 0.02544 % | configured |
+| ugen_startup_vref | fast_cold_3v6 tramp=1m | 0.02544 % | configured |
+| ugen_startup_vref | fast_hot_3v0 tramp=10u | 0.04544 % | configured |
+| ugen_startup_vref | fast_hot_3v0 tramp=1m | 0.01574 % | configured |
+| ugen_startup_vref | fast_hot_3v6 tramp=10u | 0.02564 % | configured |
+| ugen_startup_vref | fast_hot_3v6 tramp=1m | 0.0257 % | configured |
+| ugen_startup_vref | ss_passives_bcs tramp=10u | 0.03651 % | configured |
+| ugen_startup_vref | ss_passives_bcs tramp=1m | 0.02844 % | configured |
+| ugen_startup_vref | ff_passives_wcs tramp=10u | 0.03179 % | configured |
+| ugen_startup_vref | ff_passives_wcs tramp=1m | 0.03247 % | configured |
+| dac_copy | slow_cold_3v0 | 1  | configured |
+| dac_copy | slow_cold_3v6 | 1  | configured |
+| dac_copy | slow_hot_3v0 | 1  | configured |
+| dac_copy | slow_hot_3v6 | 1  | configured |
+| dac_copy | fast_cold_3v0 | 1  | configured |
+| dac_copy | fast_cold_3v6 | 1  | configured |
+| dac_copy | fast_hot_3v0 | 1  | configured |
+| dac_copy | fast_hot_3v6 | 1  | configured |
+| dac_copy | ss_passives_bcs | 1  | configured |
+| dac_copy | ff_passives_wcs | 1  | configured |
+| ea_pm | slow_cold_3v0 | 76.28 deg | configured |
+| ea_pm | slow_cold_3v6 | 78.2 deg | configured |
+| ea_pm | slow_hot_3v0 | 68.79 deg | configured |
+| ea_pm | slow_hot_3v6 | 70.07 deg | configured |
+| ea_pm | fast_cold_3v0 | 69.34 deg | configured |
+| ea_pm | fast_cold_3v6 | 70.84 deg | configured |
+| ea_pm | fast_hot_3v0 | 60.16 deg | configured |
+| ea_pm | fast_hot_3v6 | 61.23 deg | configured |
+| ea_pm | ss_passives_bcs | 68.17 deg | configured |
+| ea_pm | ff_passives_wcs | 70.61 deg | configured |
+| ea_droop | slow_cold_3v0 | 91.65 mV | configured |
+| ea_droop | slow_cold_3v6 | 84.96 mV | configured |
+| ea_droop | slow_hot_3v0 | 100.9 mV | configured |
+| ea_droop | slow_hot_3v6 | 94.83 mV | configured |
+| ea_droop | fast_cold_3v0 | 68.23 mV | configured |
+| ea_droop | fast_cold_3v6 | 62.92 mV | configured |
+| ea_droop | fast_hot_3v0 | 77.36 mV | configured |
+| ea_droop | fast_hot_3v6 | 72.34 mV | configured |
+| ea_droop | ss_passives_bcs | 73.91 mV | configured |
+| ea_droop | ff_passives_wcs | 89.61 mV | configured |
+| trim_lsb | slow_cold_3v0 | 1.288 mV | configured |
+| trim_lsb | slow_cold_3v6 | 1.235 mV | configured |
+| trim_lsb | slow_hot_3v0 | 1.901 mV | configured |
+| trim_lsb | slow_hot_3v6 | 1.828 mV | configured |
+| trim_lsb | fast_cold_3v0 | 1.394 mV | configured |
+| trim_lsb | fast_cold_3v6 | 1.348 mV | configured |
+| trim_lsb | fast_hot_3v0 | 2.02 mV | configured |
+| trim_lsb | fast_hot_3v6 | 1.955 mV | configured |
+| trim_lsb | ss_passives_bcs | 1.459 mV | configured |
+| trim_lsb | ff_passives_wcs | 1.755 mV | configured |
+| trim_span_hi | slow_cold_3v0 | 41.19 mV | configured |
+| trim_span_hi | slow_cold_3v6 | 39.51 mV | configured |
+| trim_span_hi | slow_hot_3v0 | 60.83 mV | configured |
+| trim_span_hi | slow_hot_3v6 | 58.46 mV | configured |
+| trim_span_hi | fast_cold_3v0 | 44.57 mV | configured |
+| trim_span_hi | fast_cold_3v6 | 43.09 mV | configured |
+| trim_span_hi | fast_hot_3v0 | 64.66 mV | configured |
+| trim_span_hi | fast_hot_3v6 | 62.57 mV | configured |
+| trim_span_hi | ss_passives_bcs | 46.66 mV | configured |
+| trim_span_hi | ff_passives_wcs | 56.14 mV | configured |
+| trim_span_lo | slow_cold_3v0 | 39.94 mV | configured |
+| trim_span_lo | slow_cold_3v6 | 38.33 mV | configured |
+| trim_span_lo | slow_hot_3v0 | 58.95 mV | configured |
+| trim_span_lo | slow_hot_3v6 | 56.69 mV | configured |
+| trim_span_lo | fast_cold_3v0 | 43.23 mV | configured |
+| trim_span_lo | fast_cold_3v6 | 41.8 mV | configured |
+| trim_span_lo | fast_hot_3v0 | 62.62 mV | configured |
+| trim_span_lo | fast_hot_3v6 | 60.63 mV | configured |
+| trim_span_lo | ss_passives_bcs | 45.24 mV | configured |
+| trim_span_lo | ff_passives_wcs | 54.43 mV | configured |
+| cal_gap_on | slow_cold_3v0 | 144.8 ns | schematic |
+| cal_gap_on | slow_cold_3v6 | 143.1 ns | schematic |
+| cal_gap_on | slow_hot_3v0 | 104.6 ns | schematic |
+| cal_gap_on | slow_hot_3v6 | 104.5 ns | schematic |
+| cal_gap_on | fast_cold_3v0 | 72.49 ns | schematic |
+| cal_gap_on | fast_cold_3v6 | 70.95 ns | schematic |
+| cal_gap_on | fast_hot_3v0 | 52.47 ns | schematic |
+| cal_gap_on | fast_hot_3v6 | 51.95 ns | schematic |
+| cal_gap_on | ss_passives_bcs | 72.48 ns | schematic |
+| cal_gap_on | ff_passives_wcs | 103.5 ns | schematic |
+| cal_gap_off | slow_cold_3v0 | 115.6 ns | schematic |
+| cal_gap_off | slow_cold_3v6 | 115.6 ns | schematic |
+| cal_gap_off | slow_hot_3v0 | 93.89 ns | schematic |
+| cal_gap_off | slow_hot_3v6 | 92.06 ns | schematic |
+| cal_gap_off | fast_cold_3v0 | 57.11 ns | schematic |
+| cal_gap_off | fast_cold_3v6 | 57.32 ns | schematic |
+| cal_gap_off | fast_hot_3v0 | 46.83 ns | schematic |
+| cal_gap_off | fast_hot_3v6 | 45.91 ns | schematic |
+| cal_gap_off | ss_passives_bcs | 58.95 ns | schematic |
+| cal_gap_off | ff_passives_wcs | 90.15 ns | schematic |
+
+Runs that stopped:
+
+| run | message |
+|---|---|
+| bod/slow_cold_3v6 | Error: Transient op failed, timestep too small |
+| bod/ss_passives_bcs | doAnalyses: TRAN:  Timestep too small; time = 0.00168975, timestep = 6.25e-19: trouble with node "vh" |
