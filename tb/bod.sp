@@ -31,6 +31,10 @@ XDUT vddh_b 0 vref ib ok ancrel_bod
 XLS vh vl 0 0 0 0 0 0 0 0 0 ok
 + t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 cal calb cca ccb cmp_l ok_l ancrel_ls
 
+* every node gets 1 TOhm to ground (at most 3.6 pA, a millionth of the 2 uA bias): without it ngspice
+* stopped 2 to 5 of each corner's 10 runs at quiet points ("timestep too small") on stage 6's
+* circuits; the suspect, not proven, is the DAC's new high-impedance node iref (failure notes, Stage 6)
+.options rshunt=1e12
 .control
 save v(vh) v(ok) v(vref) i(vmh) i(vmib)
 * steps of 1 us at most: the ramps take 1 ms, and ngspice refines the step where ok switches

@@ -1197,3 +1197,14 @@ reference"); the last column of each line names the run.
   failing like 24u 0.5u: a numerical edge of the short device's model in a high-gain loop, not a
   second state. Fix: l = 0.6 um, which puts iref at 2.00 to 2.01 V at slow and slow-hot (0.03 V
   higher).
+- **bod stops at quiet points on this stage's circuits (mended in the bench).** signoff sim of bod
+  on commit 4f94f03 (both blocks extracted) stopped 2 of 10 runs at typ with "timestep too small;
+  trouble with node vh" at times where no node moves (vh ramping at 0.8 V/ms, every other node
+  steady to 0.1 mV in a copy that saved them), and the reference as a schematic stopped 1 of 10; a
+  copy of a stopped run with more vectors saved ran through, so the stop depends on the step
+  sequence, not on an event. The same bench passed every run before this stage. Not kept: 10 ohm
+  in place of the 1 ohm rail source (11 of 30 runs stopped). Kept: `.options rshunt=1e12` in the
+  bod deck, 1 TOhm from every node to ground (at most 3.6 pA, a millionth of the bod's 2 uA bias):
+  30 of 30 runs and the three crossings that had stopped ran, bod_fall 2.744 to 2.754 V. The suspect
+  is the DAC's new node iref, whose only DC paths are two cascoded current sources; this is not
+  proven, and the other benches did not stop.
