@@ -4,7 +4,7 @@
 import sys
 from pathlib import Path
 
-from spice_deck import (BenchError, drain_current, leaf_devices, read_figures, resistor_between, resistor_chain,
+from spice_deck import (BenchError, drain_current, leaf_devices, read_figures, resistor_chain,
                         run_deck, runs_from, signoff_env)
 
 REF = "xdut.xloop.xref."
@@ -24,10 +24,13 @@ def probe_lines(netlist_text):
     """The deck's save line and its Rset, Iu, Rfix and idac lines, from the devices on the nets
     (schematic or extraction alike); idac is the current into the four reference cascodes."""
     devices = leaf_devices(netlist_text, "ancrel_ref")
+    # the drawing makes each unit of several series segments (Rfix's count), which the extraction
+    # keeps apart; Rset is then twelve times Rfix's segments
     chain = resistor_chain(devices, "xugen_vs", "vss")
-    if len(chain) != 12:
-        raise BenchError(f"Rset has {len(chain)} units, not 12")
-    rfix = resistor_between(devices, "out", "fb")
+    segments = len(resistor_chain(devices, "out", "fb"))
+    if len(chain) != 12 * segments:
+        raise BenchError(f"Rset has {len(chain)} segments, not 12 units of Rfix's {segments}")
+    rfix = resistor_chain(devices, "out", "fb")[0][0]
     idac = drain_current(REF, devices, "idac", 4)
     pins = {path: nets[:2] for path, _, nets, _ in devices}
     vs = [n for n in pins[chain[0][0]] if n != chain[0][1]][0]

@@ -92,8 +92,23 @@ def test_gain_parts_probes_need_twelve_units():
     assert "let isink = n.xdut.xloop.xref.x20.nr1#flow(b_re1)" in lines
     assert "/ n.xdut.xloop.xref.x11.nr1#flow(b_re1)" in lines.splitlines()[-3]
     assert "[ids]" not in save and lines.splitlines()[-1].count("[ids]") == 4
-    with pytest.raises(BenchError, match="3 units"):
+    with pytest.raises(BenchError, match="3 segments, not 12 units of Rfix's 1"):
         gain_parts.probe_lines(HIER.replace("subckt ref ", "subckt ancrel_ref ").replace(".ends ref", ".ends"))
+
+
+def test_gain_parts_units_in_segments():
+    print("gain_parts: units drawn in two segments each, Rfix too: 24 steps of Rset; a 23-step chain fails")
+    import gain_parts
+    steps = "\n".join(f"XS{i} n{i} n{i + 1} vss rhigh l=152.9u w=4.24u" for i in range(24))
+    rfix = "\nX40 out f1 vss rhigh l=152.9u w=4.24u\nX41 f1 fb vss rhigh l=152.9u w=4.24u\n"
+    text = (".subckt ancrel_ref vddh vss out fb\n" + steps.replace("n0 ", "xugen_vs ").replace("n24 ", "vss ")
+            + rfix + CASCODES + ".ends\n")
+    _, lines = gain_parts.probe_lines(text)
+    assert lines.count("let rset = rset +") == 24
+    assert "let isink = n.xdut.xloop.xref.x40.nr1#flow(b_re1)" in lines
+    short = text.replace("XS23 n23 vss vss", "XS23 n23 n24 vss").replace("XS22 n22 n23", "XS22 n22 vss")
+    with pytest.raises(BenchError, match="23 segments, not 12 units of Rfix's 2"):
+        gain_parts.probe_lines(short)
 
 
 def test_units_drawn_either_way_round():

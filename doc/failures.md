@@ -1208,3 +1208,8 @@ reference"); the last column of each line names the run.
   30 of 30 runs and the three crossings that had stopped ran, bod_fall 2.744 to 2.754 V. The suspect
   is the DAC's new node iref, whose only DC paths are two cascoded current sources; this is not
   proven, and the other benches did not stop.
+- **gain_parts could not read the segmented Rset.** The redrawn resistor block makes each unit of
+  four series segments, which the extraction keeps as 48 rhigh devices, and gain_parts stopped
+  with "Rset has 48 units, not 12" (every sample). Fix: Rset is read as twelve times Rfix's count
+  of segments, found the same way from out to fb (test). The first run after it: gain_error -0.458
+  to +0.233 % over three corners and ten samples each, 2 of 30 outside the stretch limit (pending).
