@@ -31,7 +31,9 @@ The drawn core measures 197.1 um × 323.3 um (63,737 um²) and the drawn referen
  VDDH 3.0-3.6 V                                                          VDDL 1.2 V
    |                                                                         |
  VREF ─┬─► [ugen] OTA + NMOS follower: Vref on Rset = 12 units ─ cascoded PMOS copies of Iu
-       │                          ├─► idac 4 Iu ─► [fbdac] 4 b cascoded sinks, steered, sink code·Iu from FB
+       │                          ├─► idac 4 Iu ─► [fbdac] 4 b cascoded sinks, steered, sink code·Iu from FB;
+       │                          │      their gate line driven by a follower from the reference's cascode drain
+       │                          ├─► ibc 2 Iu ─► fbdac cascode bias (through Rb to the gate line)
        │                          ├─► ibea, ibtrm ─► [core = ea + trim]
        │                          └─► ibbod ─► [bod] ── ok (VDDH good AND Vref present) ──┐
        └──inp──► [ea] folded cascode ─► class-AB ─► VOUT ─┬─ 50 pF + 0..500 uA            │

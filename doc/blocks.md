@@ -13,13 +13,15 @@ comes from a cascoded PMOS diode whose gate is taken from the cascode drain. The
 copies hang on that diode node, which is a low-impedance node outside the OTA loop, and are
 cascoded like the diode, so every unit sits at the same drain voltage. Each matched unit is its
 own instance, so it draws its own mismatch. The diode and the four idac units set the output's
-gain, so they are about sixteen times the area of the bias copies, whose small gates keep the
-generator's settling short.
+gain, so they are about eleven times the area of the bias copies (400 um² against 35 um²). All
+24 units' gates hang on the diode node nd, charged by the diode's gm alone: its time constant sets
+how far the copies lag Iu after a supply ramp, which is why the precision units are not larger.
 
 | output | current | next stage |
 |---|---|---|
 | idac | 4 Iu | feedback DAC reference |
-| ibea | 10 Iu | error amplifier bias |
+| ibea | 12 Iu | error amplifier bias |
+| ibc | 2 Iu | feedback DAC cascode bias |
 | ibtrm | 4 Iu | trim DAC reference |
 | ibbod | 2 Iu | brown-out detector bias |
 
@@ -35,11 +37,17 @@ Rfix, one rhigh unit of the same geometry as the Rset units, runs from VOUT to t
 feedback node fb, with Cff of about 1 pF (cap_cmim) across it. The DAC sinks code × Iu from fb,
 so VOUT = Vfb + Rfix · code · Iu = 1.2 V · (1 + code / 12).
 
-The 4 Iu reference enters at the iref pin, which is the cascode-bias node. It flows through a
-bias resistor Rb into the common drain of four reference cascodes, whose drain is also the gate
-of the four reference units. The reference is therefore a cascoded diode under the sinks' own
-cascode bias, and reference and sinks share their drain voltage. The cascode bias is
-4 Iu · Rb = 0.4 V · Rb / R_unit, the same at every corner. Fifteen unit sinks, each with its own
+The 4 Iu reference enters at the iref pin and flows into the common drain of four reference
+cascodes, over the four reference units. That drain is the loop's one high-impedance node, with
+1.5 pF (Cc) on it. A follower, w=24 um l=0.6 um with its gate on iref and a diode of about 16
+units' W/L as its load, drives the gate line m of the reference units and the sinks; the loop
+sets m where the reference units carry iref, and the follower holds m at about 3 kOhm against the
+charge that the sinks draw when fb dips, where the diode-connected reference of the stages before
+held it at about 57 kOhm. The cascode bias ibc comes from a 2 Iu copy of the generator through a
+bias resistor Rb to m, so it sits 2 Iu · Rb above m, about 0.45 V and the same at every corner (Iu · Rb is VREF times a
+ratio of rhigh resistances),
+and reference and sinks share their drain voltage. iref sits a follower's Vgs above m, 1.9 to
+2.0 V, inside the generator's idac copies' range at VDDH 3.0 V. Fifteen unit sinks, each with its own
 cascode, form the bits of 1, 2, 4 and 8 units. Each bit's current is steered to fb (VSEL bit 1)
 or to VDDH (bit 0) through a small NMOS pair, so the sinks never turn off. The VSEL pins are
 VDDH-level inputs; their complements come from small hv inverters inside the block.
@@ -82,9 +90,9 @@ The folding nodes tp (output branch) and tn (mirror branch) take the trim curren
 
 | current (typical) | value |
 |---|---|
-| ib | 10 uA |
-| first stage and class-AB control | 38 uA |
-| output stage at rest | 170 uA at code 0, 205 to 220 uA at code 15 |
+| ib | 12 uA (10 uA before stage 6; the rows below are stage 5's operating point scaled by 1.2, not rerun) |
+| first stage and class-AB control | about 46 uA |
+| output stage at rest | about 205 uA at code 0, 245 to 265 uA at code 15 |
 
 ## Offset-trim DAC (ancrel_trim)
 

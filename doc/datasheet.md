@@ -21,7 +21,9 @@ cancel in VOUT. The loop's gain and phase do not change with the code.
  VDDH 3.0-3.6 V                                                          VDDL 1.2 V
    |                                                                         |
  VREF ─┬─► [ugen] OTA + NMOS follower: Vref on Rset = 12 units ─ cascoded PMOS copies of Iu
-       │                          ├─► idac 4 Iu ─► [fbdac] 4 b cascoded sinks, steered, sink code·Iu from FB
+       │                          ├─► idac 4 Iu ─► [fbdac] 4 b cascoded sinks, steered, sink code·Iu from FB;
+       │                          │      their gate line driven by a follower from the reference's cascode drain
+       │                          ├─► ibc 2 Iu ─► fbdac cascode bias (through Rb to the gate line)
        │                          ├─► ibea, ibtrm ─► [core = ea + trim]
        │                          └─► ibbod ─► [bod] ── ok (VDDH good AND Vref present) ──┐
        └──inp──► [ea] folded cascode ─► class-AB ─► VOUT ─┬─ 50 pF + 0..500 uA            │
@@ -251,13 +253,17 @@ The drawn core (error amplifier, trim DAC and compensation) measures 197.1 um ×
 
 ![the drawn reference](ref_layout.png)
 
-The drawn reference (generator and feedback DAC) measures 362.3 um × 327.4 um, a first cut whose
-upper part is not yet filled. Its twelve Rset units and Rfix lie side by side in one row, Rfix at
-the centre and a dummy unit at each end; the generator's OTA pair is in common centroid; the four
-idac units flank the master unit, with the bias copies in the row below, each beside its
-cascode; the DAC's 4 reference and 15 sink units form one common-centroid array with dummies.
-Drawn alone (`signoff/ancrel_ref.toml`), the code-15 sink current stays within -0.34 to +0.33 %
-of 15 Iu over ten mismatch samples at typ (the whole run named under Electrical characteristics, extracted reference). The brown-out detector and the level shifters are
+The drawn reference (generator and feedback DAC) measures 307.6 um × 308.0 um (94,722 um²), in
+bands of rows that share their routing channels. Its twelve Rset units and Rfix, each drawn as four
+series segments of one shape, lie side by side in one block, Rfix at the centre and a dummy unit at
+each end; the generator's OTA pair is in common centroid; the five precision PMOS units (the
+master and the four idac units) lie in two rows with end dummies, the idac units at the corners;
+the DAC's 4 reference and 15 sink units form a 5 × 5 array inside a ring of dummies, in
+point-symmetric pairs, bit 0 at the centre. The DAC's gate line, its bias idac, the generator's
+gate line nd and its OTA nodes run between VSS shields, and the code lines have a band of their own
+(largest extracted couplings in `doc/ref_coupling.md`). Drawn alone (`signoff/ancrel_ref.toml`),
+the code-15 sink current stays within REF_SINK of 15 Iu over ten mismatch samples at typ (the
+whole run named under Electrical characteristics, extracted reference). The brown-out detector and the level shifters are
 schematics with estimated wire loads.
 
 ## Views

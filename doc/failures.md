@@ -1213,3 +1213,17 @@ reference"); the last column of each line names the run.
   with "Rset has 48 units, not 12" (every sample). Fix: Rset is read as twelve times Rfix's count
   of segments, found the same way from out to fb (test). The first run after it: gain_error -0.458
   to +0.233 % over three corners and ten samples each, 2 of 30 outside the stretch limit (pending).
+
+The probe's figures after this stage (signoff sim of probe_m at typ on commit bec55ef, the
+extracted reference and core with schematic bod and shifters), against those before:
+
+| event | m excursion | m recovery | lowest fb | charge from fb | bit drains, lowest | bit drains, highest |
+|---|---|---|---|---|---|---|
+| code 0 to 15 | -1.16 mV (-5.44) | 17 ns (1,636) | 0.596 V (0.509) | -0.14 pC (+0.13) | 0.582 to 0.594 V | 2.159 to 2.296 V |
+| calibration trial | -26.5 mV (-100.3) | 1,219 ns after the reclose (3,684) | -0.034 V (-0.040) | -46.4 pC (-41.5) | -0.034 to -0.028 V | 1.316 to 1.334 V |
+| code 15 to 0 | +0.86 mV (-2.56) | 0 ns, never out of the band (1,302) | 1.164 V (1.194) | +0.06 pC (+0.06) | 0.757 to 0.925 V | 2.159 to 2.294 V |
+
+The follower holds m within 1.2 mV through both code steps; in the trial the sinks still lose
+their current while fb sits at 0 V (the charge is the same), and m falls by a quarter as far and
+comes back three times sooner. Keeping the sinks out of triode in the trial needs the sequencer's
+cal in the reference cell (stage 7).
