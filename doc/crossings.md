@@ -15,9 +15,9 @@ Written by make crossings from one signoff run of signoff/crossings/ancrel_cross
 | trim_span_lo | at least 30 | 38.325 | mV | slow_cold_3v6 | 38.325 | 62.616 | met |
 | cal_gap_on | at least 20 | 51.955 | ns | fast_hot_3v6 | 51.955 | 144.82 | met on the schematic |
 | cal_gap_off | at least 20 | 45.91 | ns | fast_hot_3v6 | 45.91 | 115.57 | met on the schematic |
-| bod_fall | at least 2.69, at most 2.81 |  | V |  |  |  | not measured |
-| bod_hyst | at least 30, at most 120 |  | mV |  |  |  | not measured |
-| ok_without_vref | at most 0.1 |  | V |  |  |  | not measured |
+| bod_fall | at least 2.69, at most 2.81 | 2.7529 | V | fast_hot_3v0 | 2.7501 | 2.7529 | met on the schematic |
+| bod_hyst | at least 30, at most 120 | 71.928 | mV | fast_hot_3v0 | 71.928 | 77.839 | met on the schematic |
+| ok_without_vref | at most 0.1 | 9.1336e-08 | V | ff_passives_wcs | 1.9501e-12 | 9.1336e-08 | met on the schematic |
 
 | row | where | value | netlist |
 |---|---|---|---|
@@ -151,10 +151,33 @@ Written by make crossings from one signoff run of signoff/crossings/ancrel_cross
 | cal_gap_off | fast_hot_3v6 | 45.91 ns | schematic |
 | cal_gap_off | ss_passives_bcs | 58.95 ns | schematic |
 | cal_gap_off | ff_passives_wcs | 90.15 ns | schematic |
-
-Runs that stopped:
-
-| run | message |
-|---|---|
-| bod/slow_cold_3v6 | Error: Transient op failed, timestep too small |
-| bod/ss_passives_bcs | doAnalyses: TRAN:  Timestep too small; time = 0.00168975, timestep = 6.25e-19: trouble with node "vh" |
+| bod_fall | slow_cold_3v0 | 2.752 V | schematic |
+| bod_fall | slow_cold_3v6 | 2.75 V | schematic |
+| bod_fall | slow_hot_3v0 | 2.752 V | schematic |
+| bod_fall | slow_hot_3v6 | 2.751 V | schematic |
+| bod_fall | fast_cold_3v0 | 2.752 V | schematic |
+| bod_fall | fast_cold_3v6 | 2.751 V | schematic |
+| bod_fall | fast_hot_3v0 | 2.753 V | schematic |
+| bod_fall | fast_hot_3v6 | 2.752 V | schematic |
+| bod_fall | ss_passives_bcs | 2.753 V | schematic |
+| bod_fall | ff_passives_wcs | 2.75 V | schematic |
+| bod_hyst | slow_cold_3v0 | 73.85 mV | schematic |
+| bod_hyst | slow_cold_3v6 | 77.84 mV | schematic |
+| bod_hyst | slow_hot_3v0 | 73.4 mV | schematic |
+| bod_hyst | slow_hot_3v6 | 77.22 mV | schematic |
+| bod_hyst | fast_cold_3v0 | 72.44 mV | schematic |
+| bod_hyst | fast_cold_3v6 | 75.13 mV | schematic |
+| bod_hyst | fast_hot_3v0 | 71.93 mV | schematic |
+| bod_hyst | fast_hot_3v6 | 74.53 mV | schematic |
+| bod_hyst | ss_passives_bcs | 72.04 mV | schematic |
+| bod_hyst | ff_passives_wcs | 77.51 mV | schematic |
+| ok_without_vref | slow_cold_3v0 | 1.95e-12 V | schematic |
+| ok_without_vref | slow_cold_3v6 | 2.912e-12 V | schematic |
+| ok_without_vref | slow_hot_3v0 | 5.784e-09 V | schematic |
+| ok_without_vref | slow_hot_3v6 | 6e-09 V | schematic |
+| ok_without_vref | fast_cold_3v0 | 1.052e-09 V | schematic |
+| ok_without_vref | fast_cold_3v6 | 3.64e-09 V | schematic |
+| ok_without_vref | fast_hot_3v0 | 7.366e-08 V | schematic |
+| ok_without_vref | fast_hot_3v6 | 9.134e-08 V | schematic |
+| ok_without_vref | ss_passives_bcs | 1.95e-12 V | schematic |
+| ok_without_vref | ff_passives_wcs | 9.134e-08 V | schematic |
