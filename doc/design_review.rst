@@ -254,7 +254,7 @@ yet is in ``signoff/pending``.
        settles three times faster after a supply ramp. The amplifier's bias went to 12 Iu and its
        Cc to 2 x 1.44 pF, for the slew of a code step at slow. Failure notes, "Stage 6: the DAC's
        gate line".
-     - ugen_start at every crossing (``make crossings``, ugen_startup and ugen_startup_vref);
+     - ugen_start at every crossing (``make crossings``: ugen_startup 0.284 % at worst);
        code_step, code_steps (code_step_down, code_step_carry); function (function_typ); probe_m
        (``make probe``: m's excursion and recovery, fb, the charge from fb, the bit drains).
    * - H2
