@@ -57,15 +57,18 @@ The drawn core measures 197.1 um × 323.3 um (63,737 um²) and the drawn referen
 | `tb/` | the benches (plain ngspice decks), their fragments in `tb/inc/`, the measurement scripts `measure.py`, `cal_timed.py`, `cal_trial.py`, `gain_parts.py`, `model_bench.py`, `noise_parts.py` and `trim_search.py` (with `spice_deck.py`, which runs a deck at signoff's corner and finds a cell's devices by their nets, and `warm_op.py`, which starts an analysis from a stored solution; `trim_macro.sp` is the trim benches' circuit), the model's sweep `model_tb.sv` and its block decks `model_gen.sp` and `model_loop.sp`, the sequencer's benches around the model (`seq_tb.sv` with `seq_channel.sv`, `seq_reset.sv`, and the records' `seq_records_trim.sv` and `seq_records_bod.sv`), and `seq_random.sv` (a testbench wrapper that starts the sequencer from random register values) |
 | `tests/` | tests of the measurement and rule scripts; `tests/faults/` holds the planted faults, patches that signoff applies to a copy |
 | `signoff/` | `ancrel.toml` (the macro), `ancrel_core.toml` and `ancrel_ref.toml` (the drawn core and the drawn reference alone), `ancrel.limits.toml` (the locked limits), `crossings/` and `records/` (configurations of make targets outside CI), and `pending`, the list of open items |
-| `doc/` | the datasheet (`datasheet.md`), how the blocks work (`blocks.md`), the benches (`benches.md`), design failures with cause and fix (`failures.md`), the review table (`design_review.rst`), the records of the make targets run outside CI (`crossings.md`, `modes.md`, `cal_records.md`, `model_records.md`, `model_temperature.md`) |
+| `doc/` | the datasheet (`datasheet.md`), how the blocks work (`blocks.md`), the benches (`benches.md`), design failures with cause and fix (`failures.md`), the review table (`design_review.rst`), the records of the make targets run outside CI (`crossings.md`, `modes.md`, `cal_records.md`, `power_up_samples.md`, `ref_coupling.md`, `model_records.md`, `model_temperature.md`) |
 | `requirements.txt` | the Python packages that the scripts and tests import, which `.ci/run` installs into a new virtual environment |
 | `scripts/` | the README's and the datasheet's tables of results, the plots, and the records of the make targets |
 
 ## Results
 
 The figures below come from the whole run in a fresh clone on two cores (`.ci/run` with an empty
-HOME under `taskset -c 0,1`, commit c5ec440, started 2026-12-25 19:15 UTC, 77 minutes, verdict
-SIGNOFF OPEN: every failed item is on the pending list; all planted faults caught), typed out by
+HOME under `taskset -c 0,1`, commit bec55ef, started 2026-12-26 02:15 UTC, 91 minutes). Its spec
+check ended with every failed row on the pending list, but its verdict was SIGNOFF FAIL: one
+planted fault's patch (miller_controls_swapped) no longer applied to the amplifier after Cc
+changed. The patch has been regenerated since, and the fault check alone passes; the whole run was
+not repeated (`signoff/pending`, ci_time). The table is typed out by
 `scripts/results_table.py` from its `spec/values.csv`. The netlist column names the cells that
 each row's bench simulated, as the configuration sets them. The two drawn blocks, the core and the
 reference (generator and feedback DAC), run from their extractions (capacitance only). The
@@ -75,9 +78,7 @@ benches name their own cells (for example "extracted reference" for ugen_pm and 
 "extracted core" for trim_lsb and trim_step_min, "schematic shifters" for cal_gap_on). Rows that
 simulate no cells keep signoff's own label "configured". These count shapes in a GDS (latchup_ties,
 wide_spacing and the reference's) or are the sequencer's logic (seq_bench and seq_reset in Icarus
-around the model, seq_route, seq_setup and seq_hold from the OpenROAD flow). The table below was
-typed before the column named the cells, so it still shows signoff's labels, "schematic" where a
-bench holds a schematic cell and "configured" for the rest. model_agree compares the real-number
+around the model, seq_route, seq_setup and seq_hold from the OpenROAD flow). model_agree compares the real-number
 model with the whole macro, and model_ideal is the model's own error, its parameters taken from
 block runs on the whole macro. "typical" is the typical corner (its range over the mismatch
 samples where the row has them), "every corner run" spans typ, slow and fast and their samples.
@@ -86,89 +87,94 @@ listed in `signoff/pending`.
 
 | row | limit | typical | every corner run | netlist | status |
 |---|---|---|---|---|---|
-| function_typ | ≤ 25 mV | 6.4 | 6.4 | schematic | met |
-| regulation | ≤ 25 mV | 2.09 | 1.77 to 2.42 | schematic | met |
-| pgood_time | ≤ 80 us | 65.41 | 65.41 to 67.01 | schematic | met |
-| startup_settle | ≤ 80 us | 56.16 | 56.16 to 57.55 | schematic | met |
+| function_typ | ≤ 25 mV | 0.72 | 0.72 | extracted core and reference, schematic bod and shifters | met |
+| regulation | ≤ 25 mV | 0.7 | 0.53 to 1.37 | extracted core and reference, schematic bod and shifters | met |
+| pgood_time | ≤ 80 us | 65.21 | 65.21 to 66.61 | extracted core and reference, schematic bod and shifters | met |
+| startup_settle | ≤ 80 us | 55.83 | 55.83 to 57.47 | extracted core and reference, schematic bod and shifters | met |
 | seq_route | ≤ 0 | 0 | 0 | configured | met |
 | seq_setup | ≥ 0 ns | 9.207 | 9.207 | configured | met |
 | seq_hold | ≥ 0 ns | 0.1292 | 0.1292 | configured | met |
 | seq_bench | ≤ 0 | 0 | 0 | configured | met |
 | seq_reset | ≤ 0 | 0 | 0 | configured | met |
-| vout_error | ≤ 25 mV | 1.104 to 6.363 | 1.104 to 7.329 | schematic | met |
-| offset_untrimmed | reported | - | -8.079 to 6.657 | schematic | reported (stretch) |
-| trim_span | ≥ 30 mV | 47.95 to 52.08 | 37.98 to 62.38 | schematic | met |
-| load_droop | ≤ 300 mV | 83.74 | 75.77 to 89.95 | schematic | met |
-| load_settle | ≤ 500 ns | 74.5 | 50.5 to 95.5 | schematic | met |
-| phase_margin | ≥ 50 deg | 75.88 to 83.87 | 67.23 to 93.33 | schematic | met |
-| bod_fall | 2.69 to 2.81 V | 2.746 to 2.761 | 2.746 to 2.761 | schematic | met |
-| bod_hyst | 30 to 120 mV | 74.28 to 75.29 | 73.42 to 75.29 | schematic | met |
-| bod_rise | ≤ 2.95 V | 2.82 to 2.836 | 2.819 to 2.836 | schematic | met |
-| iq | ≤ 600 uA | 291.4 | 291.4 | schematic | met |
-| model_agree | ≤ 5 mV | 0.127 | 0.127 to 0.362 | schematic | met |
-| ugen_pm | ≥ 50 deg | 63.95 | 60.14 to 66.41 | configured | met |
-| ugen_startup | ≤ 1 % | 5e-05 to 0.162 | 1.638e-05 to 0.162 | configured | met |
-| code_step | ≤ 1000 ns | 1424 | 1075 to 1866 | schematic | missed (stretch) |
-| psrr | ≥ 25 dB | 21.15 | 18.54 to 24.72 | schematic | missed (stretch) |
-| cal_timed_code | ≤ 1 LSB | - | 4 | schematic | pending: missed |
-| cal_timed_error | ≤ 25 mV | - | 4.829 | schematic | met |
-| cal_wrong_decisions | ≤ 0 | 0 | 0 | schematic | met |
-| model_ideal | ≤ 25 mV | 0.976 | 0.708 to 1.736 | schematic | met |
-| vout_without_vref | ≤ 2.7 V | - | 1.388 to 1.639 | schematic | met |
-| iu_without_vref | ≤ 1 uA | - | 0.5511 | schematic | met |
-| ok_vref_absent | ≤ 0.1 V | - | 1.251e-06 to 1.252e-06 | schematic | met |
-| pgood_vref_absent | ≤ 0.1 V | - | 0.03499 to 0.03499 | schematic | met |
-| vref_late_vout | ≤ 2.725 V | - | 2.699 | schematic | met |
-| vref_late_pgood_time | ≤ 80 us | - | 59.82 | schematic | met |
-| vref_late_error | ≤ 25 mV | - | 1.526 | schematic | met |
-| late_vddl_pgood_low | ≤ 0.1 V | - | 0.03361 | schematic | met |
-| late_vddl_pgood_time | ≤ 80 us | - | 57.81 | schematic | met |
-| late_vddl_error | ≤ 25 mV | - | 0.476 | schematic | met |
-| late_vddl_untrimmed | reported | - | -2.654 | schematic | reported (stretch) |
-| recovery_time | ≤ 80 us | 55.71 | 55.31 to 56.61 | schematic | met |
-| pgood_drop | ≤ 2 us | 0.9629 | 0.681 to 1.225 | schematic | met |
-| vref_at_cal_exit | ≤ 10 mV | 0.484 | 0.484 to 0.678 | schematic | met |
-| release_overshoot | ≤ 300 mV | 67.94 | 65.04 to 69.92 | schematic | met |
-| release_settle | ≤ 500 ns | 78.5 | 57.5 to 100.5 | schematic | met |
-| ugen_dip | ≤ 1 % | 0.06593 to 0.08173 | 0.03597 to 0.1078 | configured | met |
-| ugen_startup_vref | ≤ 1 % | 0.006276 to 0.1558 | 0.006276 to 0.1638 | configured | met |
-| ugen_dip_vref | ≤ 1 % | 0.05971 to 0.07551 | 0.02565 to 0.1237 | configured | met |
-| dac_copy | 0.9985 to 1.0015 | 1 | 1 to 1 | configured | met |
-| fb_capacitance | ≤ 180 fF | 142.6 | 140.7 to 145.8 | configured | met |
-| fb_node_capacitance | ≤ 250 fF | 231.5 | 231.4 to 234.5 | schematic | met |
-| cal_gap_on | ≥ 20 ns | 89.04 | 51.95 to 144.8 | schematic | met |
-| cal_gap_off | ≥ 20 ns | 74.81 | 45.91 to 115.6 | schematic | met |
-| ok_without_vref | ≤ 0.1 V | 7.51e-10 | 1.95e-12 to 9.134e-08 | schematic | met |
-| trim_lsb | ≤ 2.1 mV | 1.613 | 1.288 to 1.955 | configured | met |
-| trim_step_min | ≥ 0.5 LSB | 0.9216 | 0.9216 to 0.9225 | configured | met |
-| trim_residual | ≤ 25 mV | 3.834 to 9.376 | 3.834 to 9.376 | schematic | met |
-| trim_drift | ≤ 25 mV | 1.289 to 6.764 | 1.289 to 6.764 | schematic | met |
+| vout_error | ≤ 25 mV | 1.253 to 4.794 | 1.253 to 6.555 | extracted core and reference, schematic bod and shifters | met |
+| offset_untrimmed | reported | - | -7.843 to 9.687 | extracted core and reference, schematic bod and shifters | reported (stretch) |
+| trim_span | ≥ 30 mV | 41.7 to 44.4 | 33.32 to 53.2 | extracted core and reference, schematic bod and shifters | met |
+| load_droop | ≤ 300 mV | 75.29 | 68.35 to 81.84 | extracted core and reference, schematic bod and shifters | met |
+| load_settle | ≤ 500 ns | 44.5 | 42.5 to 86.5 | extracted core and reference, schematic bod and shifters | met |
+| phase_margin | ≥ 50 deg | 72.3 to 79.53 | 62.31 to 89.51 | extracted core and reference, schematic bod and shifters | met |
+| bod_fall | 2.69 to 2.81 V | 2.744 to 2.754 | 2.744 to 2.754 | extracted reference, schematic bod and shifters | met |
+| bod_hyst | 30 to 120 mV | 74.45 to 75.14 | 73.58 to 75.14 | extracted reference, schematic bod and shifters | met |
+| bod_rise | ≤ 2.95 V | 2.819 to 2.829 | 2.818 to 2.829 | extracted reference, schematic bod and shifters | met |
+| iq | ≤ 600 uA | 374.2 | 374.2 | extracted core and reference, schematic bod and shifters | met |
+| model_agree | ≤ 5 mV | 0.075 | 0.075 to 0.252 | extracted core and reference, schematic bod and shifters | met |
+| ugen_pm | ≥ 50 deg | 62.88 | 59.06 to 65.37 | extracted reference | met |
+| ugen_startup | ≤ 1 % | 2.5e-05 to 0.0251 | 1.639e-05 to 0.0251 | extracted reference | met |
+| code_step | ≤ 1000 ns | 614.5 | 412.6 to 888.8 | extracted core and reference, schematic bod and shifters | met (stretch) |
+| psrr | ≥ 25 dB | 29.07 | 23.55 to 31.84 | extracted core and reference, schematic bod and shifters | missed (stretch) |
+| cal_timed_code | ≤ 1 LSB | - | 5 | extracted core and reference, schematic bod and shifters | pending: missed |
+| cal_timed_error | ≤ 25 mV | - | 5.274 | extracted core and reference, schematic bod and shifters | met |
+| cal_wrong_decisions | ≤ 0 | 0 | 0 | extracted core and reference, schematic bod and shifters | met |
+| model_ideal | ≤ 25 mV | 0.802 | 0.587 to 1.678 | extracted core and reference, schematic bod and shifters | met |
+| vout_without_vref | ≤ 2.7 V | - | 1.349 to 1.647 | extracted core and reference, schematic bod and shifters | met |
+| iu_without_vref | ≤ 1 uA | - | 0.547 | extracted core and reference, schematic bod and shifters | met |
+| ok_vref_absent | ≤ 0.1 V | - | 1.232e-06 to 1.233e-06 | extracted core and reference, schematic bod and shifters | met |
+| pgood_vref_absent | ≤ 0.1 V | - | 0.03499 to 0.03499 | extracted core and reference, schematic bod and shifters | met |
+| vref_late_vout | ≤ 2.725 V | - | 2.7 | extracted core and reference, schematic bod and shifters | met |
+| vref_late_pgood_time | ≤ 80 us | - | 59.62 | extracted core and reference, schematic bod and shifters | met |
+| vref_late_error | ≤ 25 mV | - | 1.504 | extracted core and reference, schematic bod and shifters | met |
+| late_vddl_pgood_low | ≤ 0.1 V | - | 0.03361 | extracted core and reference, schematic bod and shifters | met |
+| late_vddl_pgood_time | ≤ 80 us | - | 57.81 | extracted core and reference, schematic bod and shifters | met |
+| late_vddl_error | ≤ 25 mV | - | 0.521 | extracted core and reference, schematic bod and shifters | met |
+| late_vddl_untrimmed | reported | - | -0.312 | extracted core and reference, schematic bod and shifters | reported (stretch) |
+| code_step_down | ≤ 1000 ns | 508.6 | 318.7 to 759.9 | extracted core and reference, schematic bod and shifters | met (stretch) |
+| code_step_carry | ≤ 1000 ns | 265.1 | 156.7 to 414.1 | extracted core and reference, schematic bod and shifters | met (stretch) |
+| recovery_time | ≤ 80 us | 55.71 | 55.31 to 56.61 | extracted core and reference, schematic bod and shifters | met |
+| pgood_drop | ≤ 2 us | 0.9664 | 0.6834 to 1.229 | extracted core and reference, schematic bod and shifters | met |
+| vref_at_cal_exit | ≤ 10 mV | 0.485 | 0.485 to 0.679 | extracted core and reference, schematic bod and shifters | met |
+| release_overshoot | ≤ 300 mV | 63.62 | 60.81 to 66.13 | extracted core and reference, schematic bod and shifters | met |
+| release_settle | ≤ 500 ns | 53.5 | 45.5 to 77.5 | extracted core and reference, schematic bod and shifters | met |
+| ugen_dip | ≤ 1 % | 0.0016 to 0.002725 | 0.0006181 to 0.002999 | extracted reference | met |
+| ugen_startup_vref | ≤ 1 % | 0.005277 to 0.02074 | 0.005277 to 0.0257 | extracted reference | met |
+| ugen_dip_vref | ≤ 1 % | 0.005277 | 0.005277 to 0.0257 | extracted reference | met |
+| dac_copy | 0.9985 to 1.0015 | 1 | 1 to 1 | extracted reference | met |
+| fb_capacitance | ≤ 180 fF | 158 | 158 to 159.3 | extracted reference | met |
+| fb_node_capacitance | ≤ 250 fF | 244 | 240.9 to 247.9 | extracted core and reference, schematic bod and shifters | met |
+| cal_gap_on | ≥ 20 ns | 89.04 | 51.95 to 144.8 | schematic shifters | met |
+| cal_gap_off | ≥ 20 ns | 74.81 | 45.91 to 115.6 | schematic shifters | met |
+| ok_without_vref | ≤ 0.1 V | 7.51e-10 | 1.95e-12 to 9.134e-08 | extracted reference, schematic bod and shifters | met |
+| trim_lsb | ≤ 2.1 mV | 1.613 | 1.288 to 1.955 | extracted core | met |
+| trim_step_min | ≥ 0.5 LSB | 0.9216 | 0.9216 to 0.9225 | extracted core | met |
+| trim_residual | ≤ 25 mV | 3.746 to 7.445 | 3.746 to 7.445 | extracted core and reference, schematic bod and shifters | met |
+| trim_drift | ≤ 25 mV | 1.878 to 5.941 | 1.878 to 5.941 | extracted core and reference, schematic bod and shifters | met |
 | latchup_ties | ≤ 0 | 0 | 0 | configured | met |
 | wide_spacing | ≤ 0 | 0 | 0 | configured | met |
 | ref_latchup_ties | ≤ 0 | 0 | 0 | configured | met |
 | ref_wide_spacing | ≤ 0 | 0 | 0 | configured | met |
-| gain_error | -0.4 to 0.4 % | -0.3657 to 0.3815 | -0.3657 to 0.3815 | schematic | met (stretch) |
-| gain_part_rfix | reported | -0.213 to 0.4044 | -0.213 to 0.4044 | schematic | reported (stretch) |
-| gain_part_vos | reported | -0.04641 to 0.05971 | -0.04641 to 0.05971 | schematic | reported (stretch) |
-| gain_part_copy | reported | -0.1821 to 0.06541 | -0.1821 to 0.06541 | schematic | reported (stretch) |
-| gain_part_dac | reported | -0.1661 to 0.2677 | -0.1661 to 0.2677 | schematic | reported (stretch) |
-| gain_parts_sum | reported | -0.3662 to 0.3818 | -0.3662 to 0.3818 | schematic | reported (stretch) |
-| noise_int | ≤ 100 uV | 51.02 to 210.2 | 49.23 to 235.4 | schematic | missed (stretch) |
-| noise_1k | ≤ 300 nV/sqrt(Hz) | 223.6 to 620.7 | 201.2 to 702.5 | schematic | missed (stretch) |
-| noise_100k | ≤ 100 nV/sqrt(Hz) | 50.34 to 312.3 | 50.34 to 364.2 | schematic | missed (stretch) |
+| gain_error | -0.4 to 0.4 % | -0.3862 to 0.208 | -0.3862 to 0.208 | extracted core and reference, schematic bod and shifters | met (stretch) |
+| gain_part_rfix | reported | -0.2934 to 0.2121 | -0.2934 to 0.2121 | extracted core and reference, schematic bod and shifters | reported (stretch) |
+| gain_part_vos | reported | -0.02673 to 0.08088 | -0.02673 to 0.08088 | extracted core and reference, schematic bod and shifters | reported (stretch) |
+| gain_part_copy | reported | -0.1882 to 0.1032 | -0.1882 to 0.1032 | extracted core and reference, schematic bod and shifters | reported (stretch) |
+| gain_part_dac | reported | -0.2886 to 0.2326 | -0.2886 to 0.2326 | extracted core and reference, schematic bod and shifters | reported (stretch) |
+| gain_parts_sum | reported | -0.3867 to 0.2081 | -0.3867 to 0.2081 | extracted core and reference, schematic bod and shifters | reported (stretch) |
+| noise_int | ≤ 100 uV | 50.11 to 291.1 | 48.49 to 324.1 | extracted core and reference, schematic bod and shifters | missed (stretch) |
+| noise_1k | ≤ 300 nV/sqrt(Hz) | 220.2 to 633.6 | 198.1 to 715.7 | extracted core and reference, schematic bod and shifters | missed (stretch) |
+| noise_100k | ≤ 100 nV/sqrt(Hz) | 49.43 to 348.7 | 49.43 to 410.7 | extracted core and reference, schematic bod and shifters | missed (stretch) |
 
-The drawn core alone (`signoff/ancrel_core.toml`: DRC 0, LVS match, 63,737 um²) and the drawn
-reference alone (`signoff/ancrel_ref.toml`: DRC 0, LVS match, 118,645 um², ref_sink_error -0.339 to
-+0.332 % over ten samples at typ, the LVS fault ref_straps_cut caught) ended SIGNOFF PASS in the
-same run. The crossings are recorded in `doc/crossings.md` (make crossings on commit 8d504b7,
-SIGNOFF PASS); the circuit has changed since (the level shifters' reader and Miller switches'
-control in stage 4, the drawn reference and the generator's start-up in stage 5), and the
-crossings were not rerun. The mode rows at every corner and the timed calibration over mismatch
-were rerun on the drawn reference (`doc/modes.md`, `doc/cal_records.md`, on the circuits of
-commit f329f55).
+The whole run stopped after the macro's configuration (see the verdict above), so the drawn blocks'
+own configurations did not run in it. Run alone on commit 96b4a68, whose reference and core are
+those of bec55ef, the drawn reference (`signoff/ancrel_ref.toml`: DRC 0, LVS match, 94,722 um²,
+ref_sink_error -0.484 to +0.048 % over ten samples at typ, the LVS fault ref_straps_cut caught)
+ended SIGNOFF PASS; the drawn core (`signoff/ancrel_core.toml`, 63,737 um²) is unchanged in this
+stage but for Cc's size and was not run alone again.
+The records of the make targets outside CI are on this stage's circuits (commit bec55ef, the
+extracted core and reference with schematic bod and shifters): the crossings
+(`doc/crossings.md`: every row met at each process at both temperature and supply ends, ugen_startup
+0.284 % at worst), the mode rows at every corner (`doc/modes.md`, all met), power_up over three
+mismatch samples at each corner (`doc/power_up_samples.md`: every run to the end, regulation
+8.14 mV at worst) and the timed calibration over mismatch (`doc/cal_records.md`, 1 to 5 LSB).
 
 The function bench of that run (typical corner, extracted core and reference), plotted
-by `scripts/plot_function.py`: power-up, the six calibration trials, PGOOD at 65.4 us, then every
+by `scripts/plot_function.py`: power-up, the six calibration trials, PGOOD at 65.2 us, then every
 code at no load and 500 uA.
 
 ![function bench at typical](doc/function_typ.png)
@@ -199,20 +205,18 @@ the whole run above took 4.7). `make test` is what `.ci/run` runs. `.ci/run` fir
 virtual environment in `.venv` and installs `requirements.txt` into it, so a package missing from
 that file fails every run, then checks the machine's tools and runs `make test`.
 
-On two cores (`.ci/run` under `taskset -c 0,1` in a fresh clone of commit c5ec440 with an empty
-HOME, the run named above) the whole CI run took 4,613 s (77 minutes; it prints its own wall time),
-of which signoff's spec check took 4,319 s and the six planted faults of the macro 238 s; the core's
-and the reference's own configurations took under a minute each. That is still over the 75-minute
-aim, so ci_time stays on the pending list with this figure (82 minutes in stage 4, before the
-reference was drawn); other make targets used cores 2 to 7 of the machine during the run. The spec
-check's runs add up to 144 core-minutes (from the run folders' file times): 52 in the 30 trim_dc
-runs, 21 in power_up, 13 in cal_trial, 11 in bod, 8 in cal_timed, 6 in vref_absent and 6 in the
-model bench. In this stage trim_hold was folded into trim_dc's typical runs (it repeated their
-search on the same samples, 16 core-minutes), which about paid for the drawn reference's extraction
-(about a tenth more time in the co-simulated transients) and bod's shorter step. The earlier
-changes (failure notes, Stage 4): operating points started from stored solutions, trim_sweep in one
-transient, the clock's 10 ns edges, cal_timed's settled part once, and the mode rows and cal_timed
-at their worst corner in CI (`make modes`, `make cal-records`).
+On two cores (`.ci/run` under `taskset -c 0,1` in a fresh clone of commit bec55ef with an empty
+HOME, the run named above, while other make targets ran on cores 2 to 7) the whole CI run took
+5,489 s (91 minutes) and stopped after the macro's configuration on the stale fault patch, so the
+core's and the reference's own configurations (under a minute each) did not run. That is over the
+75-minute aim, so ci_time stays on the pending list with this figure (77 minutes for c5ec440). The
+spec check's runs add up to 176 core-minutes (from the run folders' file times): 62 in the 30
+trim_dc runs, 26 in power_up, 15 in cal_trial, 13 in bod's 33 runs, 9 in cal_timed, 7 in
+vref_absent, 7 in the model bench and 5 in code_steps, new in this stage. The earlier changes
+(failure notes, Stage 4 and Stage 5): operating points started from stored solutions, trim_sweep
+in one transient, the clock's 10 ns edges, cal_timed's settled part once, trim_hold folded into
+trim_dc, and the mode rows and cal_timed at their worst corner in CI (`make modes`,
+`make cal-records`).
 
 Both commands need the tools of this machine:
 ngspice 45 with d_cosim and Icarus's ivlng, Icarus Verilog, KLayout with its Python module,
@@ -232,6 +236,9 @@ Other targets, outside CI, write their records into `doc/`:
 | `make plots` | the load_step, loop_ac (codes 0 and 15, no load), bod and noise benches at the typical corner, plotted by `scripts/plot_benches.py` | `doc/load_step_typ.png`, `doc/loop_gain_typ.png`, `doc/bod_trips_typ.png`, `doc/noise_typ.png` |
 | `make modes` | vref_absent and late_vddl at typ, slow and fast (CI runs each of their rows at its worst corner) | `doc/modes.md` |
 | `make cal-records` | cal_timed at typ and fast over three mismatch samples, codes 0 and 15 (CI runs it at slow); run it with `JOBS=2` | `doc/cal_records.md` |
+| `make coupling` | the largest extracted couplings onto the DAC's gate line, its bias idac and fb, from the reference's extraction (`scripts/coupling.py`) | `doc/ref_coupling.md` |
+| `make probe` | the probe bench probe_m at typ: the DAC's gate line, fb and the bit drains through a 0 to 15 step, a calibration trial and a 15 to 0 step (no row reads it; figures in the failure notes) | |
+| `make power-up-samples` | power_up at typ, slow and fast over three mismatch samples each (CI runs it without mismatch); run it with `JOBS=3` | `doc/power_up_samples.md` |
 | `make flow` | the sequencer through the stock OpenROAD flow into `build/flow` (signoff runs the same script as the bench seq_flow) | |
 | `make model-temperature` | the model's block runs at -40 to 85 C with the trim code held | `doc/model_temperature.md` |
 | `make records` | the sequencer around the real-number model: one timed calibration for offsets 0.3 LSB on each side of every trim code, and 56 brown-out dips with the clock running and stopped | `doc/model_records.md` |

@@ -63,8 +63,8 @@ Hold RST_N low until VDDL is back in range, and the macro then calibrates again.
 VSEL has no register, so VOUT follows each bit as it arrives. Change the four bits together. A
 skew between the bits makes VOUT move towards the code seen in between for as long as the skew
 lasts. The model's typical parameters in the whole run named under Electrical characteristics
-(time constant 176 ns, slew rate 2.8 V/us) put a 10 ns skew at a change from 7 to 8, which passes
-through code 15 or code 0, at about 28 mV on VOUT for a moment. The transistor macro has not
+(time constant 149 ns, slew rate 3.75 V/us) put a 10 ns skew at a change from 7 to 8, which passes
+through code 15 or code 0, at about 38 mV on VOUT for a moment. The transistor macro has not
 been simulated with a skew.
 
 ## Operation
@@ -122,7 +122,7 @@ trip (recovery_time, at most 56.6 us in the same run).
 ## Electrical characteristics
 
 The table is typed out by `scripts/datasheet_table.py` from the `spec/values.csv` of one whole
-sign-off run: `.ci/run` in a fresh clone of commit c5ec440, on two cores, started 2026-12-25 19:15 UTC.
+sign-off run: `.ci/run` in a fresh clone of commit bec55ef, on two cores, started 2026-12-26 02:15 UTC.
 Each row's limit is the specification's, or the project's own from cal_timed_code on.
 Minimum and maximum span the typical, slow and fast corners and their mismatch samples.
 "typical" is the typical corner's nominal run, or the median of its samples where the row runs
@@ -133,76 +133,78 @@ column says what each row simulated.
 
 | row | parameter | limit | min | typical | max | simulated on | status |
 |---|---|---|---|---|---|---|---|
-| function_typ | Whole circuit with its sequencer: calibrate, then every code at no load and 500 uA | ≤ 25 mV | 6.4 | 6.4 | 6.4 | extracted core and reference, schematic bod and shifters | met |
-| regulation | Whole circuit with its sequencer, after power-up and after a brown-out: codes 8, 15 at 500 uA, and 0 | ≤ 25 mV | 1.77 | 2.09 | 2.42 | extracted core and reference, schematic bod and shifters | met |
-| pgood_time | Power-good after a 10 us supply ramp, code 8 | ≤ 80 us | 65.41 | 65.41 | 67.01 | extracted core and reference, schematic bod and shifters | met |
-| startup_settle | Output within 1% of its code-8 value after a 10 us supply ramp | ≤ 80 us | 56.16 | 56.16 | 57.55 | extracted core and reference, schematic bod and shifters | met |
+| function_typ | Whole circuit with its sequencer: calibrate, then every code at no load and 500 uA | ≤ 25 mV | 0.72 | 0.72 | 0.72 | extracted core and reference, schematic bod and shifters | met |
+| regulation | Whole circuit with its sequencer, after power-up and after a brown-out: codes 8, 15 at 500 uA, and 0 | ≤ 25 mV | 0.53 | 0.7 | 1.37 | extracted core and reference, schematic bod and shifters | met |
+| pgood_time | Power-good after a 10 us supply ramp, code 8 | ≤ 80 us | 65.21 | 65.21 | 66.61 | extracted core and reference, schematic bod and shifters | met |
+| startup_settle | Output within 1% of its code-8 value after a 10 us supply ramp | ≤ 80 us | 55.83 | 55.83 | 57.47 | extracted core and reference, schematic bod and shifters | met |
 | seq_route | Sequencer through the stock OpenROAD flow: routing violations | ≤ 0 | 0 | 0 | 0 | routed sequencer, OpenROAD | met |
 | seq_setup | Worst setup slack at the slow and fast corners, 5% derate | ≥ 0 ns | 9.207 | 9.207 | 9.207 | routed sequencer, OpenROAD | met |
 | seq_hold | Worst hold slack at the slow and fast corners, 5% derate | ≥ 0 ns | 0.1292 | 0.1292 | 0.1292 | routed sequencer, OpenROAD | met |
 | seq_bench | Self-checking sequencer bench around the model | ≤ 0 | 0 | 0 | 0 | sequencer RTL with the model, Icarus | met |
 | seq_reset | Outputs unknown after reset, in Icarus | ≤ 0 | 0 | 0 | 0 | sequencer RTL, Icarus | met |
-| vout_error | Output error after calibration, every code, at no load and at 500 uA | ≤ 25 mV | 1.104 | 3.42 (median) | 7.329 | extracted core and reference, schematic bod and shifters | met |
-| offset_untrimmed | Error-amplifier input offset before trim (reported) | reported | -8.079 | - | 6.657 | extracted core and reference, schematic bod and shifters | reported (stretch) |
-| trim_span | Offset-trim range, input-referred, the smaller of its two sides | ≥ 30 mV | 37.98 | 50.25 (median) | 62.38 | extracted core and reference, schematic bod and shifters | met |
-| load_droop | Droop for a 0 to 500 uA load step (10 ns edges) at code 15, 3.0 V supply | ≤ 300 mV | 75.77 | 83.74 (median) | 89.95 | extracted core and reference, schematic bod and shifters | met |
-| load_settle | Settling within 10 mV after the 0 to 500 uA load step, code 15, 3.0 V supply | ≤ 500 ns | 50.5 | 74.5 (median) | 95.5 | extracted core and reference, schematic bod and shifters | met |
-| phase_margin | Regulation-loop phase margin at codes 0 and 15, no load and 500 uA | ≥ 50 deg | 67.23 | 80.49 (median) | 93.33 | extracted core and reference, schematic bod and shifters | met |
-| bod_fall | Brown-out falling trip | 2.69 to 2.81 V | 2.746 | 2.752 (median) | 2.761 | extracted core and reference, schematic bod and shifters | met |
-| bod_hyst | Brown-out rising trip above the falling trip | 30 to 120 mV | 73.42 | 74.73 (median) | 75.29 | extracted core and reference, schematic bod and shifters | met |
-| bod_rise | Brown-out rising trip | ≤ 2.95 V | 2.819 | 2.827 (median) | 2.836 | extracted core and reference, schematic bod and shifters | met |
-| iq | Quiescent supply current at code 15, no load | ≤ 600 uA | 291.4 | 291.4 | 291.4 | extracted core and reference, schematic bod and shifters | met |
-| model_agree | Model's settled output against the transistors, every code, same corner | ≤ 5 mV | 0.127 | 0.127 | 0.362 | model against the extracted core and reference with schematic bod and shifters | met |
-| ugen_pm | Unit-current generator loop phase margin | ≥ 50 deg | 60.14 | 63.95 | 66.41 | extracted reference alone | met |
-| ugen_startup | Unit current 20 us after a supply ramp ends, against its settled value | ≤ 1 % | 1.638e-05 | 0.08102 (median) | 0.162 | extracted reference alone | met |
-| code_step | Code 0 to 15 step, settling within 10 mV | ≤ 1000 ns | 1075 | 1424 | 1866 | extracted core and reference, schematic bod and shifters | missed (stretch) |
-| psrr | Supply rejection at 1 MHz, code 8 | ≥ 25 dB | 18.54 | 21.15 | 24.72 | extracted core and reference, schematic bod and shifters | missed (stretch) |
-| cal_timed_code | Sequencer's found trim code against the settled .op search, pair offset 0.3 LSB above code 16, the worse of output codes 0 and 15 (F4, G3) | ≤ 1 LSB | 4 | - | 4 | extracted core and reference, schematic bod and shifters | pending: missed |
-| cal_timed_error | VOUT error at the output code after that timed calibration, the larger of codes 0 and 15, the vout_error limit (F4, G3) | ≤ 25 mV | 4.829 | - | 4.829 | extracted core and reference, schematic bod and shifters | met |
+| vout_error | Output error after calibration, every code, at no load and at 500 uA | ≤ 25 mV | 1.253 | 3.5 (median) | 6.555 | extracted core and reference, schematic bod and shifters | met |
+| offset_untrimmed | Error-amplifier input offset before trim (reported) | reported | -7.843 | - | 9.687 | extracted core and reference, schematic bod and shifters | reported (stretch) |
+| trim_span | Offset-trim range, input-referred, the smaller of its two sides | ≥ 30 mV | 33.32 | 42.12 (median) | 53.2 | extracted core and reference, schematic bod and shifters | met |
+| load_droop | Droop for a 0 to 500 uA load step (10 ns edges) at code 15, 3.0 V supply | ≤ 300 mV | 68.35 | 75.29 (median) | 81.84 | extracted core and reference, schematic bod and shifters | met |
+| load_settle | Settling within 10 mV after the 0 to 500 uA load step, code 15, 3.0 V supply | ≤ 500 ns | 42.5 | 44.5 (median) | 86.5 | extracted core and reference, schematic bod and shifters | met |
+| phase_margin | Regulation-loop phase margin at codes 0 and 15, no load and 500 uA | ≥ 50 deg | 62.31 | 76.03 (median) | 89.51 | extracted core and reference, schematic bod and shifters | met |
+| bod_fall | Brown-out falling trip | 2.69 to 2.81 V | 2.744 | 2.751 (median) | 2.754 | extracted core and reference, schematic bod and shifters | met |
+| bod_hyst | Brown-out rising trip above the falling trip | 30 to 120 mV | 73.58 | 74.76 (median) | 75.14 | extracted core and reference, schematic bod and shifters | met |
+| bod_rise | Brown-out rising trip | ≤ 2.95 V | 2.818 | 2.826 (median) | 2.829 | extracted core and reference, schematic bod and shifters | met |
+| iq | Quiescent supply current at code 15, no load | ≤ 600 uA | 374.2 | 374.2 | 374.2 | extracted core and reference, schematic bod and shifters | met |
+| model_agree | Model's settled output against the transistors, every code, same corner | ≤ 5 mV | 0.075 | 0.075 | 0.252 | model against the extracted core and reference with schematic bod and shifters | met |
+| ugen_pm | Unit-current generator loop phase margin | ≥ 50 deg | 59.06 | 62.88 | 65.37 | extracted reference alone | met |
+| ugen_startup | Unit current 20 us after a supply ramp ends, against its settled value | ≤ 1 % | 1.639e-05 | 0.01256 (median) | 0.0251 | extracted reference alone | met |
+| code_step | Code 0 to 15 step, settling within 10 mV | ≤ 1000 ns | 412.6 | 614.5 | 888.8 | extracted core and reference, schematic bod and shifters | met (stretch) |
+| psrr | Supply rejection at 1 MHz, code 8 | ≥ 25 dB | 23.55 | 29.07 | 31.84 | extracted core and reference, schematic bod and shifters | missed (stretch) |
+| cal_timed_code | Sequencer's found trim code against the settled .op search, pair offset 0.3 LSB above code 16, the worse of output codes 0 and 15 (F4, G3) | ≤ 1 LSB | 5 | - | 5 | extracted core and reference, schematic bod and shifters | pending: missed |
+| cal_timed_error | VOUT error at the output code after that timed calibration, the larger of codes 0 and 15, the vout_error limit (F4, G3) | ≤ 25 mV | 5.274 | - | 5.274 | extracted core and reference, schematic bod and shifters | met |
 | cal_wrong_decisions | Wrong single calibration decisions against the settled .op answer: pair offset 0.5 LSB on either side of a code's balance, each trial started from the rail that the last left, codes 0 and 15 at 0 and 500 uA (G3) | ≤ 0 | 0 | 0 | 0 | extracted core and reference, schematic bod and shifters | met |
-| model_ideal | Model's own worst error against 1.2 V + code x 100 mV, every code at both loads, the vout_error limit | ≤ 25 mV | 0.708 | 0.976 | 1.736 | model, from block runs on the extracted core and reference | met |
-| vout_without_vref | Highest VOUT at code 15 with VREF held at 0 V or at 0.6 V, VDDH ramp and 500 uA phase included (R5, F5) | ≤ 2.7 V | 1.388 | - | 1.639 | extracted core and reference, schematic bod and shifters | met |
-| iu_without_vref | One generator copy with VREF at 0 V: the start-up stays bounded (F5) | ≤ 1 uA | 0.5511 | - | 0.5511 | extracted core and reference, schematic bod and shifters | met |
-| ok_vref_absent | Highest ok with VREF at 0 V or 0.6 V, once VDDH is up (R5) | ≤ 0.1 V | 1.251e-06 | - | 1.252e-06 | extracted core and reference, schematic bod and shifters | met |
+| model_ideal | Model's own worst error against 1.2 V + code x 100 mV, every code at both loads, the vout_error limit | ≤ 25 mV | 0.587 | 0.802 | 1.678 | model, from block runs on the extracted core and reference | met |
+| vout_without_vref | Highest VOUT at code 15 with VREF held at 0 V or at 0.6 V, VDDH ramp and 500 uA phase included (R5, F5) | ≤ 2.7 V | 1.349 | - | 1.647 | extracted core and reference, schematic bod and shifters | met |
+| iu_without_vref | One generator copy with VREF at 0 V: the start-up stays bounded (F5) | ≤ 1 uA | 0.547 | - | 0.547 | extracted core and reference, schematic bod and shifters | met |
+| ok_vref_absent | Highest ok with VREF at 0 V or 0.6 V, once VDDH is up (R5) | ≤ 0.1 V | 1.232e-06 | - | 1.233e-06 | extracted core and reference, schematic bod and shifters | met |
 | pgood_vref_absent | Highest PGOOD with VREF at 0 V or 0.6 V (R5) | ≤ 0.1 V | 0.03499 | - | 0.03499 | extracted core and reference, schematic bod and shifters | met |
-| vref_late_vout | Highest VOUT at code 15 from a late VREF's arrival to calibration: the set value and the error limit (R5, F5) | ≤ 2.725 V | 2.699 | - | 2.699 | extracted core and reference, schematic bod and shifters | met |
-| vref_late_pgood_time | PGOOD after VREF arrives 20 us after VDDH is up, the pgood_time limit (R5) | ≤ 80 us | 59.82 | - | 59.82 | extracted core and reference, schematic bod and shifters | met |
-| vref_late_error | Settled VOUT error at code 15 after PGOOD, VREF 20 us late (R5) | ≤ 25 mV | 1.526 | - | 1.526 | extracted core and reference, schematic bod and shifters | met |
+| vref_late_vout | Highest VOUT at code 15 from a late VREF's arrival to calibration: the set value and the error limit (R5, F5) | ≤ 2.725 V | 2.7 | - | 2.7 | extracted core and reference, schematic bod and shifters | met |
+| vref_late_pgood_time | PGOOD after VREF arrives 20 us after VDDH is up, the pgood_time limit (R5) | ≤ 80 us | 59.62 | - | 59.62 | extracted core and reference, schematic bod and shifters | met |
+| vref_late_error | Settled VOUT error at code 15 after PGOOD, VREF 20 us late (R5) | ≤ 25 mV | 1.504 | - | 1.504 | extracted core and reference, schematic bod and shifters | met |
 | late_vddl_pgood_low | Highest PGOOD before calibration, VDDL 20 us after VDDH is up, sequencer from a random state (R4) | ≤ 0.1 V | 0.03361 | - | 0.03361 | extracted core and reference, schematic bod and shifters | met |
 | late_vddl_pgood_time | PGOOD after VDDL arrives, the pgood_time limit (R4) | ≤ 80 us | 57.81 | - | 57.81 | extracted core and reference, schematic bod and shifters | met |
-| late_vddl_error | Settled VOUT error at code 8 after PGOOD, VDDL late (R4) | ≤ 25 mV | 0.476 | - | 0.476 | extracted core and reference, schematic bod and shifters | met |
-| late_vddl_untrimmed | VOUT error at code 8 before VDDL arrives: regulated on the forced trim 100000 (R4, reported) | reported | -2.654 | - | -2.654 | extracted core and reference, schematic bod and shifters | reported (stretch) |
+| late_vddl_error | Settled VOUT error at code 8 after PGOOD, VDDL late (R4) | ≤ 25 mV | 0.521 | - | 0.521 | extracted core and reference, schematic bod and shifters | met |
+| late_vddl_untrimmed | VOUT error at code 8 before VDDL arrives: regulated on the forced trim 100000 (R4, reported) | reported | -0.312 | - | -0.312 | extracted core and reference, schematic bod and shifters | reported (stretch) |
+| code_step_down | Code 15 to 0 step, settling within 10 mV | ≤ 1000 ns | 318.7 | 508.6 (median) | 759.9 | extracted core and reference, schematic bod and shifters | met (stretch) |
+| code_step_carry | Code 7 to 8 step (every pin changes), settling within 10 mV | ≤ 1000 ns | 156.7 | 265.1 (median) | 414.1 | extracted core and reference, schematic bod and shifters | met (stretch) |
 | recovery_time | PGOOD again after a brown-out dip to 2.5 V ends (R7), the pgood_time budget | ≤ 80 us | 55.31 | 55.71 | 56.61 | extracted core and reference, schematic bod and shifters | met |
-| pgood_drop | PGOOD below VDDL/2 after VDDH falls through 2.81 V, the top of the falling-trip window, at 0.5 to 1.1 V/us (R6, F3) | ≤ 2 us | 0.681 | 0.9629 | 1.225 | extracted core and reference, schematic bod and shifters | met |
-| vref_at_cal_exit | VREF pin disturbance at the exit from calibration (R8) | ≤ 10 mV | 0.484 | 0.484 | 0.678 | extracted core and reference, schematic bod and shifters | met |
-| release_overshoot | Overshoot for the 500 uA to 0 load release (10 ns edges) at code 15, 3.0 V supply (F7), the droop limit | ≤ 300 mV | 65.04 | 67.94 (median) | 69.92 | extracted core and reference, schematic bod and shifters | met |
-| release_settle | Settling within 10 mV after the 500 uA to 0 load release, code 15, 3.0 V supply (F7) | ≤ 500 ns | 57.5 | 78.5 (median) | 100.5 | extracted core and reference, schematic bod and shifters | met |
-| ugen_dip | Unit current 20 us after a VDDH dip to 1.5 V ends, against its settled value (R7) | ≤ 1 % | 0.03597 | 0.07383 (median) | 0.1078 | extracted reference alone | met |
-| ugen_startup_vref | Iu in Rset and idac / 4, 20 us after a supply ramp ends, against VREF / Rset with Rset read in the same run: a generator settled at a wrong current fails it, not ugen_startup (G4) | ≤ 1 % | 0.006276 | 0.08102 (median) | 0.1638 | extracted reference alone | met |
-| ugen_dip_vref | Iu in Rset and idac / 4, 20 us after a VDDH dip to 1.5 V ends, against VREF / Rset read in the same run (R7, G4) | ≤ 1 % | 0.02565 | 0.06761 (median) | 0.1237 | extracted reference alone | met |
+| pgood_drop | PGOOD below VDDL/2 after VDDH falls through 2.81 V, the top of the falling-trip window, at 0.5 to 1.1 V/us (R6, F3) | ≤ 2 us | 0.6834 | 0.9664 | 1.229 | extracted core and reference, schematic bod and shifters | met |
+| vref_at_cal_exit | VREF pin disturbance at the exit from calibration (R8) | ≤ 10 mV | 0.485 | 0.485 | 0.679 | extracted core and reference, schematic bod and shifters | met |
+| release_overshoot | Overshoot for the 500 uA to 0 load release (10 ns edges) at code 15, 3.0 V supply (F7), the droop limit | ≤ 300 mV | 60.81 | 63.62 (median) | 66.13 | extracted core and reference, schematic bod and shifters | met |
+| release_settle | Settling within 10 mV after the 500 uA to 0 load release, code 15, 3.0 V supply (F7) | ≤ 500 ns | 45.5 | 53.5 (median) | 77.5 | extracted core and reference, schematic bod and shifters | met |
+| ugen_dip | Unit current 20 us after a VDDH dip to 1.5 V ends, against its settled value (R7) | ≤ 1 % | 0.0006181 | 0.002163 (median) | 0.002999 | extracted reference alone | met |
+| ugen_startup_vref | Iu in Rset and idac / 4, 20 us after a supply ramp ends, against VREF / Rset with Rset read in the same run: a generator settled at a wrong current fails it, not ugen_startup (G4) | ≤ 1 % | 0.005277 | 0.01301 (median) | 0.0257 | extracted reference alone | met |
+| ugen_dip_vref | Iu in Rset and idac / 4, 20 us after a VDDH dip to 1.5 V ends, against VREF / Rset read in the same run (R7, G4) | ≤ 1 % | 0.005277 | 0.005277 (median) | 0.0257 | extracted reference alone | met |
 | dac_copy | Code-15 sink current over 15 Iu, Iu read as VS over twelve Rfix (the Rset unit, in the same row), no mismatch (R2) | 0.9985 to 1.0015 | 1 | 1 | 1 | extracted reference alone | met |
-| fb_capacitance | DAC and wiring capacitance at fb, the DAC alone; the whole node with the extracted core is fb_node_capacitance (R13) | ≤ 180 fF | 140.7 | 142.6 | 145.8 | extracted reference alone | met |
-| fb_node_capacitance | The whole fb node to ground at codes 0 and 15, the larger: DAC, Rfix and Cff, wiring and the extracted core's input, fb and VOUT carrying the same AC, so Cff is left out (R13, G6) | ≤ 250 fF | 231.4 | 231.5 | 234.5 | extracted core and reference, schematic bod and shifters | met |
+| fb_capacitance | DAC and wiring capacitance at fb, the DAC alone; the whole node with the extracted core is fb_node_capacitance (R13) | ≤ 180 fF | 158 | 158 | 159.3 | extracted reference alone | met |
+| fb_node_capacitance | The whole fb node to ground at codes 0 and 15, the larger: DAC, Rfix and Cff, wiring and the extracted core's input, fb and VOUT carrying the same AC, so Cff is left out (R13, G6) | ≤ 250 fF | 240.9 | 244 | 247.9 | extracted core and reference, schematic bod and shifters | met |
 | cal_gap_on | Non-overlap of cal and calb entering calibration (R8) | ≥ 20 ns | 51.95 | 89.04 | 144.8 | extracted core and reference, schematic bod and shifters | met |
 | cal_gap_off | Non-overlap of cal and calb leaving calibration (R8) | ≥ 20 ns | 45.91 | 74.81 | 115.6 | extracted core and reference, schematic bod and shifters | met |
 | ok_without_vref | ok with VREF at 0 V (R5) | ≤ 0.1 V | 1.95e-12 | 7.51e-10 | 9.134e-08 | extracted core and reference, schematic bod and shifters | met |
 | trim_lsb | Mean trim step, input-referred (R3) | ≤ 2.1 mV | 1.288 | 1.613 | 1.955 | extracted core alone | met |
 | trim_step_min | Smallest of the 63 trim steps over the mean step, extracted core: a monotonic trim with half an LSB kept for mismatch (R3, G6) | ≥ 0.5 LSB | 0.9216 | 0.9216 | 0.9225 | extracted core alone | met |
-| trim_residual | Worst error at codes 0 and 15 with the found trim moved by -2 and +2 LSB (R11) | ≤ 25 mV | 3.834 | 6.33 (median) | 9.376 | extracted core and reference, schematic bod and shifters | met |
-| trim_drift | Worst error at codes 0 and 15 with the found trim held at -40 C and at 85 C | ≤ 25 mV | 1.289 | 3.75 (median) | 6.764 | extracted core and reference, schematic bod and shifters | met |
+| trim_residual | Worst error at codes 0 and 15 with the found trim moved by -2 and +2 LSB (R11) | ≤ 25 mV | 3.746 | 6.121 (median) | 7.445 | extracted core and reference, schematic bod and shifters | met |
+| trim_drift | Worst error at codes 0 and 15 with the found trim held at -40 C and at 85 C | ≤ 25 mV | 1.878 | 4.239 (median) | 5.941 | extracted core and reference, schematic bod and shifters | met |
 | latchup_ties | N+ areas outside NWell with a part farther than 20 um from a contacted substrate tie (LU.b), drawn core | ≤ 0 | 0 | 0 | 0 | drawn core's GDS | met |
 | wide_spacing | Spacing faults beside wide lines on Metal1 to Metal5 and TopMetal2, drawn core | ≤ 0 | 0 | 0 | 0 | drawn core's GDS | met |
 | ref_latchup_ties | N+ areas outside NWell with a part farther than 20 um from a contacted substrate tie (LU.b), drawn reference | ≤ 0 | 0 | 0 | 0 | drawn reference's GDS | met |
 | ref_wide_spacing | Spacing faults beside wide lines on Metal1 to Metal5 and TopMetal2, drawn reference | ≤ 0 | 0 | 0 | 0 | drawn reference's GDS | met |
-| gain_error | Rfix drop at code 15 against 1.5 V, trim 32, no load: the error that the offset trim cannot remove | -0.4 to 0.4 % | -0.3657 | 0.08805 (median) | 0.3815 | extracted core and reference, schematic bod and shifters | met (stretch) |
-| gain_part_rfix | Rfix against one Rset unit (the mean of the twelve), a part of gain_error (reported) | reported | -0.213 | 0.04038 (median) | 0.4044 | extracted core and reference, schematic bod and shifters | reported (stretch) |
-| gain_part_vos | Voltage across Rset against VREF, the generator OTA's offset, a part of gain_error (reported) | reported | -0.04641 | -0.001727 (median) | 0.05971 | extracted core and reference, schematic bod and shifters | reported (stretch) |
-| gain_part_copy | The generator's idac against 4 Iu (the current in Rset), a part of gain_error (reported) | reported | -0.1821 | -0.03434 (median) | 0.06541 | extracted core and reference, schematic bod and shifters | reported (stretch) |
-| gain_part_dac | The code-15 sink current (the current in Rfix) against 15/4 idac, a part of gain_error (reported) | reported | -0.1661 | 0.07581 (median) | 0.2677 | extracted core and reference, schematic bod and shifters | reported (stretch) |
-| gain_parts_sum | Sum of the four parts, which should stand within a few thousandths of a percent of gain_error (reported) | reported | -0.3662 | 0.08858 (median) | 0.3818 | extracted core and reference, schematic bod and shifters | reported (stretch) |
-| noise_int | Output noise, 10 Hz to 1 MHz, codes 0 and 15, no load, VREF and its 1 kohm noiseless (reported). The rail is common to every pixel reset at one instant, so its noise shows as row noise, which stays unseen near a tenth of the pixels' own random noise: a tenth of the 1.0 mV kTC noise of a 4 fF node | ≤ 100 uV | 49.23 | 130.6 (median) | 235.4 | extracted core and reference, schematic bod and shifters | missed (stretch) |
-| noise_1k | Output noise density at 1 kHz, codes 0 and 15 (reported): noise_int's budget as a flat 100 nV/sqrt(Hz) with a 1/f corner at 10 kHz, which adds about a tenth to the integral | ≤ 300 nV/sqrt(Hz) | 201.2 | 422.2 (median) | 702.5 | extracted core and reference, schematic bod and shifters | missed (stretch) |
-| noise_100k | Output noise density at 100 kHz, codes 0 and 15 (reported): the flat density of noise_int's budget over 1 MHz | ≤ 100 nV/sqrt(Hz) | 50.34 | 181.3 (median) | 364.2 | extracted core and reference, schematic bod and shifters | missed (stretch) |
+| gain_error | Rfix drop at code 15 against 1.5 V, trim 32, no load: the error that the offset trim cannot remove | -0.4 to 0.4 % | -0.3862 | -0.01407 (median) | 0.208 | extracted core and reference, schematic bod and shifters | met (stretch) |
+| gain_part_rfix | Rfix against one Rset unit (the mean of the twelve), a part of gain_error (reported) | reported | -0.2934 | -0.05464 (median) | 0.2121 | extracted core and reference, schematic bod and shifters | reported (stretch) |
+| gain_part_vos | Voltage across Rset against VREF, the generator OTA's offset, a part of gain_error (reported) | reported | -0.02673 | 0.0119 (median) | 0.08088 | extracted core and reference, schematic bod and shifters | reported (stretch) |
+| gain_part_copy | The generator's idac against 4 Iu (the current in Rset), a part of gain_error (reported) | reported | -0.1882 | -0.01319 (median) | 0.1032 | extracted core and reference, schematic bod and shifters | reported (stretch) |
+| gain_part_dac | The code-15 sink current (the current in Rfix) against 15/4 idac, a part of gain_error (reported) | reported | -0.2886 | 0.004218 (median) | 0.2326 | extracted core and reference, schematic bod and shifters | reported (stretch) |
+| gain_parts_sum | Sum of the four parts, which should stand within a few thousandths of a percent of gain_error (reported) | reported | -0.3867 | -0.01375 (median) | 0.2081 | extracted core and reference, schematic bod and shifters | reported (stretch) |
+| noise_int | Output noise, 10 Hz to 1 MHz, codes 0 and 15, no load, VREF and its 1 kohm noiseless (reported). The rail is common to every pixel reset at one instant, so its noise shows as row noise, which stays unseen near a tenth of the pixels' own random noise: a tenth of the 1.0 mV kTC noise of a 4 fF node | ≤ 100 uV | 48.49 | 170.6 (median) | 324.1 | extracted core and reference, schematic bod and shifters | missed (stretch) |
+| noise_1k | Output noise density at 1 kHz, codes 0 and 15 (reported): noise_int's budget as a flat 100 nV/sqrt(Hz) with a 1/f corner at 10 kHz, which adds about a tenth to the integral | ≤ 300 nV/sqrt(Hz) | 198.1 | 426.9 (median) | 715.7 | extracted core and reference, schematic bod and shifters | missed (stretch) |
+| noise_100k | Output noise density at 100 kHz, codes 0 and 15 (reported): the flat density of noise_int's budget over 1 MHz | ≤ 100 nV/sqrt(Hz) | 49.43 | 199.1 (median) | 410.7 | extracted core and reference, schematic bod and shifters | missed (stretch) |
 
 ## Output noise
 
@@ -214,18 +216,20 @@ driven through their real source impedances.
 
 | corner | code | 10 Hz to 1 MHz (uV rms) | at 1 kHz (nV/sqrt(Hz)) | at 100 kHz (nV/sqrt(Hz)) |
 |---|---|---|---|---|
-| typ | 0 | 51.02 | 223.6 | 50.34 |
-| typ | 15 | 210.2 | 620.7 | 312.3 |
-| slow | 0 | 49.23 | 201.2 | 51.12 |
-| slow | 15 | 235.4 | 702.5 | 364.2 |
+| typ | 0 | 50.11 | 220.2 | 49.43 |
+| typ | 15 | 291.1 | 633.6 | 348.7 |
+| slow | 0 | 48.49 | 198.1 | 50.32 |
+| slow | 15 | 324.1 | 715.7 | 410.7 |
 
 At code 0 most of the noise is Rfix's thermal noise (57 % of the power at typ) and the error
 amplifier's input pair and folding sinks (about 40 %); below about 10 kHz the amplifier's flicker
 noise leads. At higher codes the unit current's noise adds, multiplied by code × Rfix: at code 15
-the generator gives 46 % of the power (its master unit 21 %, the four idac units 24 %) and the
-DAC 43 % (the four reference units 27 %, the sinks most of the rest), Rfix 3.5 %, the amplifier
-under 3 % (`tb/noise_parts.py`, per-device contributions in the noise bench's post.log of the
-whole run named above, typ). Noise grows with the code, so a low code is the quieter setting. The
+the generator's master unit and four idac units and the DAC's four reference units give about
+four fifths of the power, Rfix about 2 % (`tb/noise_parts.py`, per-device contributions of a noise
+run at typ with the reference as a schematic on commit 88d75f9; failure notes, Stage 6). Since
+stage 6 a follower drives the DAC's gate line, and its loop passes that noise up to the band's
+end, where the diode-connected reference of stage 5 filtered it above about 0.3 MHz (210 uV at
+code 15 then). Noise grows with the code, so a low code is the quieter setting. The
 project's own stretch limits (100 uV, 300 and 100 nV/sqrt(Hz)) are met at code 0 and missed at
 code 15.
 
@@ -262,8 +266,9 @@ the DAC's 4 reference and 15 sink units form a 5 × 5 array inside a ring of dum
 point-symmetric pairs, bit 0 at the centre. The DAC's gate line, its bias idac, the generator's
 gate line nd and its OTA nodes run between VSS shields, and the code lines have a band of their own
 (largest extracted couplings in `doc/ref_coupling.md`). Drawn alone (`signoff/ancrel_ref.toml`),
-the code-15 sink current stays within REF_SINK of 15 Iu over ten mismatch samples at typ (the
-whole run named under Electrical characteristics, extracted reference). The brown-out detector and the level shifters are
+the code-15 sink current stays within -0.484 to +0.048 % of 15 Iu over ten mismatch samples at typ
+(`signoff run signoff/ancrel_ref.toml` on commit 96b4a68, whose reference is that of the whole run
+named under Electrical characteristics; extracted reference). The brown-out detector and the level shifters are
 schematics with estimated wire loads.
 
 ## Views
@@ -287,15 +292,15 @@ These rows are not met. Each is listed in `signoff/pending` with its best figure
 been tried.
 
 - cal_timed_code: after the sequencer's timed calibration, the found trim code can lie up to
-  4 LSB from the settled balance at slow (limit 1 LSB), with an offset just above code 16 at
-  code 15, and up to 3 LSB over mismatch at typical and fast. A trial that follows a strong low
-  decision opens while the loop still overshoots, as the DAC's sinks recover from fb at 0 V.
-  VOUT's error after such a calibration stays at 10.8 mV or less (cal_timed_error,
-  `doc/cal_records.md`), inside the ±25 mV output limit.
-- Stretch rows, which gate nothing: code_step (a 0 to 15 step settles in 1,866 ns at slow
-  against 1,000 ns; the DAC's gate line carries about 0.5 pF in the extraction), psrr
-  (18.54 dB at 1 MHz at the worst corner against 25 dB) and the three noise rows at code 15
-  (under Output noise).
+  5 LSB from the settled balance at slow (limit 1 LSB), with an offset just above code 16 at
+  code 15, and 1 to 5 LSB over mismatch at typical and fast. A trial that follows a strong low
+  decision opens while the loop still overshoots. VOUT's error after such a calibration stays at
+  7.2 mV or less (cal_timed_error, `doc/cal_records.md`), inside the ±25 mV output limit.
+- Stretch rows, which gate nothing: psrr (23.55 dB at 1 MHz at slow against 25 dB),
+  the three noise rows at code 15 (under Output noise), and gain_error (-0.386 to +0.208 % over ten
+  samples at typ in the whole run, and -0.458 % at worst over ten samples at slow outside it, against ±0.4 %; the offset trim cannot remove it, and it stays inside
+  the ±25 mV output limit).
+- The drawn reference measures 94,722 um² against the 80,000 um² that the project set itself.
 
 Not done in this release: LVS of the sequencer's routed layout (the flow's own LVS step does not
 run with this kit's installation), and the layout of the brown-out detector and level shifters,

@@ -1227,3 +1227,9 @@ The follower holds m within 1.2 mV through both code steps; in the trial the sin
 their current while fb sits at 0 V (the charge is the same), and m falls by a quarter as far and
 comes back three times sooner. Keeping the sinks out of triode in the trial needs the sequencer's
 cal in the reference cell (stage 7).
+- **Two planted faults no longer matched the circuit.** The whole CI run of bec55ef ended SIGNOFF
+  FAIL because tests/faults/miller_controls_swapped.patch did not apply to the amplifier once Cc's
+  lines changed (its context quoted the old size), and ugen_copies_halved applied only with fuzz
+  and added a second master of the old 576 um2. Fix: both patches regenerated at the present
+  lines (the second master now at the master's 400 um2), `git apply --check` on every patch, and
+  the fault check run alone. The whole run was not repeated in this stage.
