@@ -67,8 +67,8 @@ The figures below come from the whole run in a fresh clone on two cores (`.ci/ru
 HOME under `taskset -c 0,1`, commit bec55ef, started 2026-12-26 02:15 UTC, 91 minutes). Its spec
 check ended with every failed row on the pending list, but its verdict was SIGNOFF FAIL: one
 planted fault's patch (miller_controls_swapped) no longer applied to the amplifier after Cc
-changed. The patch has been regenerated since, and the fault check alone passes; the whole run was
-not repeated (`signoff/pending`, ci_time). The table is typed out by
+changed. The patch has been regenerated since and applies (`git apply --check`); neither the fault check
+nor the whole run was repeated to its end (`signoff/pending`, ci_time). The table is typed out by
 `scripts/results_table.py` from its `spec/values.csv`. The netlist column names the cells that
 each row's bench simulated, as the configuration sets them. The two drawn blocks, the core and the
 reference (generator and feedback DAC), run from their extractions (capacitance only). The

@@ -1231,5 +1231,5 @@ cal in the reference cell (stage 7).
   FAIL because tests/faults/miller_controls_swapped.patch did not apply to the amplifier once Cc's
   lines changed (its context quoted the old size), and ugen_copies_halved applied only with fuzz
   and added a second master of the old 576 um2. Fix: both patches regenerated at the present
-  lines (the second master now at the master's 400 um2), `git apply --check` on every patch, and
-  the fault check run alone. The whole run was not repeated in this stage.
+  lines (the second master now at the master's 400 um2), `git apply --check` on every patch. The
+  fault check and the whole run were not repeated to their end in this stage.
