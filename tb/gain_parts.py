@@ -27,10 +27,11 @@ def probe_lines(netlist_text):
     # the drawing makes each unit of several series segments (Rfix's count), which the extraction
     # keeps apart; Rset is then twelve times Rfix's segments
     chain = resistor_chain(devices, "xugen_vs", "vss")
-    segments = len(resistor_chain(devices, "out", "fb"))
+    rfix_chain = resistor_chain(devices, "out", "fb")
+    segments = len(rfix_chain)
     if len(chain) != 12 * segments:
         raise BenchError(f"Rset has {len(chain)} segments, not 12 units of Rfix's {segments}")
-    rfix = resistor_chain(devices, "out", "fb")[0][0]
+    rfix = rfix_chain[0][0]
     idac = drain_current(REF, devices, "idac", 4)
     pins = {path: nets[:2] for path, _, nets, _ in devices}
     vs = [n for n in pins[chain[0][0]] if n != chain[0][1]][0]
