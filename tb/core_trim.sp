@@ -11,8 +11,8 @@ XCref inp 0 cap_cmim w=81.65u l=81.65u
 * bias: one rhigh reference from the supply, copied by PMOS mirrors
 XRb pb 0 0 rhigh w=0.5u l=430u                            $ 1.17 Mohm: 2 uA at 3.3 V, typical
 XMb0 pb pb vddh vddh sg13_hv_pmos w=4u l=2u ng=1           $ reference diode
-XMbe ibea pb vddh vddh sg13_hv_pmos w=20u l=2u ng=2        $ ibea, 5 x: 10 uA
-XMbt ibtrm pb vddh vddh sg13_hv_pmos w=8u l=2u ng=1        $ ibtrm, 2 x: 4 uA
+XMbe ibea pb vddh vddh sg13_hv_pmos w=24u l=2u ng=2        $ ibea, 6 x: 12 uA, as the generator's 12 Iu
+XMbt ibtrm pb vddh vddh sg13_hv_pmos w=8u l=2u ng=1        $ ibtrm, 2 x: 4 uA, as its 4 Iu
 
 * logic: regulation levels through 1 kohm (cal = 0, calb = 1, cca = 1, ccb = 0)
 Vlo lo 0 0

@@ -22,7 +22,8 @@ XRs9 rs9 rs10 0 rhigh w=4.24u l=305.8u
 XRs10 rs10 rs11 0 rhigh w=4.24u l=305.8u
 XRs11 rs11 rs12 0 rhigh w=4.24u l=305.8u
 XRs12 rs12 0 0 rhigh w=4.24u l=305.8u
-Fea pbe 0 Vset 10
+* bench current mirrors, as the generator biases the core: 12 Iu into ibea, 4 Iu into ibtrm
+Fea pbe 0 Vset 12
 XMbe1 pbe pbe vddh vddh sg13_hv_pmos w=20u l=2u ng=2
 XMbe2 ibea pbe vddh vddh sg13_hv_pmos w=20u l=2u ng=2
 Ftr pbt 0 Vset 4
