@@ -169,9 +169,8 @@ yet is in ``signoff/pending``.
      - VSEL is binary and asynchronous: a skew between the bits at a change from 7 to 8 moves
        VOUT towards code 15 or 0 for a moment.
      - minor
-     - Datasheet: change the four bits together. The model's typical time constant and slew
-       rate (whole run of 72c56dc) put a 10 ns skew at about 28 mV; the transistors have not
-       been simulated with a skew.
+     - Datasheet: change the four bits together. The disturbance outlasts the skew, and on the
+       transistor macro it is larger than the model's first-order settling predicts.
      - doc/datasheet.md, Pins.
    * - Plan and first cut, lesser
      - Calibration puts a square wave between about 0 V and VDDH on the pixel rail for about
@@ -317,6 +316,12 @@ yet is in ``signoff/pending``.
      - With this stage's circuits the same draw runs to the end; power_up over three samples at
        each of typ, slow and fast is a make target with a record.
      - ``make power-up-samples`` (doc/power_up_samples.md).
+   * - Built macro, lesser
+     - trim_sweep, core_trim and ea_ol biased the amplifier at 10 Iu, not the generator's 12 Iu:
+       trim_lsb read 1.613 mV at typ.
+     - minor
+     - The three benches at 12 Iu; trim_lsb 1.365 mV at typ.
+     - trim_sweep (trim_lsb, trim_step_min); core_trim (core_trim_span).
    * - Built macro, lesser
      - With CLK stopped during calibration VOUT stays at a rail and PGOOD low, unbounded in time.
      - minor

@@ -69,7 +69,10 @@ check ended with every failed row on the pending list, but its verdict was SIGNO
 planted fault's patch (miller_controls_swapped) no longer applied to the amplifier after Cc
 changed. The patch has been regenerated since and applies (`git apply --check`); neither the fault check
 nor the whole run was repeated to its end (`signoff/pending`, ci_time). The table is typed out by
-`scripts/results_table.py` from its `spec/values.csv`. The netlist column names the cells that
+`scripts/results_table.py` from its `spec/values.csv`, but for the rows trim_lsb and trim_step_min,
+which the same script types out from trim_sweep with the amplifier biased as the generator biases
+it, 12 Iu into ibea (`signoff sim signoff/ancrel.toml trim_sweep` at typ, slow and fast on commit
+2a37849, extracted core alone). The netlist column names the cells that
 each row's bench simulated, as the configuration sets them. The two drawn blocks, the core and the
 reference (generator and feedback DAC), run from their extractions (capacitance only). The
 brown-out detector and the level shifters run as schematics with estimated wire loads. Most rows
@@ -142,8 +145,8 @@ listed in `signoff/pending`.
 | cal_gap_on | ≥ 20 ns | 89.04 | 51.95 to 144.8 | schematic shifters | met |
 | cal_gap_off | ≥ 20 ns | 74.81 | 45.91 to 115.6 | schematic shifters | met |
 | ok_without_vref | ≤ 0.1 V | 7.51e-10 | 1.95e-12 to 9.134e-08 | extracted reference, schematic bod and shifters | met |
-| trim_lsb | ≤ 2.1 mV | 1.613 | 1.288 to 1.955 | extracted core | met |
-| trim_step_min | ≥ 0.5 LSB | 0.9216 | 0.9216 to 0.9225 | extracted core | met |
+| trim_lsb | ≤ 2.1 mV | 1.365 | 1.091 to 1.66 | extracted core | met |
+| trim_step_min | ≥ 0.5 LSB | 0.9479 | 0.9473 to 0.9479 | extracted core | met |
 | trim_residual | ≤ 25 mV | 3.746 to 7.445 | 3.746 to 7.445 | extracted core and reference, schematic bod and shifters | met |
 | trim_drift | ≤ 25 mV | 1.878 to 5.941 | 1.878 to 5.941 | extracted core and reference, schematic bod and shifters | met |
 | latchup_ties | ≤ 0 | 0 | 0 | configured | met |

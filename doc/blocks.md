@@ -99,9 +99,12 @@ The folding nodes tp (output branch) and tn (mirror branch) take the trim curren
 The 4 Iu reference sinks into a diode of 45 unit devices (1.5 um × 20 um), so one unit carries
 about 89 nA. Bit k is 2^k units, whose current is steered by a pair of NMOS switches to tn (t_k =
 1, lowers VOUT) or to tp (tb_k = 1, raises VOUT). All 63 units always flow, so the folding
-branches keep their current at every code. The input-referred step is about 1.62 mV and the span
-about ±50 mV at typical (trim_sweep, typ, extracted core); the step grows to 2.02 mV fast and hot
-at 3.0 V (trim_sweep at the crossing fast_hot_3v0). A rising code lowers VOUT in calibration; the
+branches keep their current at every code. With the amplifier biased as the generator biases it
+(12 Iu into ibea, 4 Iu into ibtrm), the input-referred step is 1.37 mV at typical, 1.09 mV at
+slow and 1.66 mV at fast, and the span is +43.7 / -42.3 mV at typical and +34.9 / -33.8 mV at
+slow. These figures come from signoff sim of trim_sweep at typ, slow and fast on commit 2a37849
+(extracted core alone). The step grows to 1.71 mV fast and hot at 3.0 V (trim_sweep at the
+crossing fast_hot_3v0, `doc/crossings.md`). A rising code lowers VOUT in calibration, and the
 reset code 100000 is the middle of the range. In the drawn core the 108 units fill a 6 × 18 array,
 placed in point-symmetric pairs about its centre, with the diode and bit 0 nearest the centre.
 

@@ -60,12 +60,10 @@ and CLK runs; the calibration then starts. The same holds when VDDL is lost afte
 trim back to 100000 and cal low, VOUT stays regulated with the offset untrimmed, and PGOOD is low.
 Hold RST_N low until VDDL is back in range, and the macro then calibrates again.
 
-VSEL has no register, so VOUT follows each bit as it arrives. Change the four bits together. A
-skew between the bits makes VOUT move towards the code seen in between for as long as the skew
-lasts. The model's typical parameters in the whole run named under Electrical characteristics
-(time constant 149 ns, slew rate 3.75 V/us) put a 10 ns skew at a change from 7 to 8, which passes
-through code 15 or code 0, at about 38 mV on VOUT for a moment. The transistor macro has not
-been simulated with a skew.
+VSEL has no register, so VOUT follows each bit as it arrives. A skew between the bits disturbs
+VOUT towards the code seen in between, and the disturbance outlasts the skew. On the transistor
+macro a 10 ns skew at a change from 7 to 8 moves VOUT further than the model predicts, so change
+the four bits together.
 
 ## Operation
 
@@ -122,7 +120,10 @@ trip (recovery_time, at most 56.6 us in the same run).
 ## Electrical characteristics
 
 The table is typed out by `scripts/datasheet_table.py` from the `spec/values.csv` of one whole
-sign-off run: `.ci/run` in a fresh clone of commit bec55ef, on two cores, started 2026-12-26 02:15 UTC.
+sign-off run: `.ci/run` in a fresh clone of commit bec55ef, on two cores, started 2026-12-26 02:15 UTC,
+but for the rows trim_lsb and trim_step_min, which come from trim_sweep with the amplifier biased
+as the generator biases it, 12 Iu into ibea (`signoff sim signoff/ancrel.toml trim_sweep` at typ,
+slow and fast on commit 2a37849, extracted core alone).
 Each row's limit is the specification's, or the project's own from cal_timed_code on.
 Minimum and maximum span the typical, slow and fast corners and their mismatch samples.
 "typical" is the typical corner's nominal run, or the median of its samples where the row runs
@@ -188,8 +189,8 @@ column says what each row simulated.
 | cal_gap_on | Non-overlap of cal and calb entering calibration (R8) | ≥ 20 ns | 51.95 | 89.04 | 144.8 | extracted core and reference, schematic bod and shifters | met |
 | cal_gap_off | Non-overlap of cal and calb leaving calibration (R8) | ≥ 20 ns | 45.91 | 74.81 | 115.6 | extracted core and reference, schematic bod and shifters | met |
 | ok_without_vref | ok with VREF at 0 V (R5) | ≤ 0.1 V | 1.95e-12 | 7.51e-10 | 9.134e-08 | extracted core and reference, schematic bod and shifters | met |
-| trim_lsb | Mean trim step, input-referred (R3) | ≤ 2.1 mV | 1.288 | 1.613 | 1.955 | extracted core alone | met |
-| trim_step_min | Smallest of the 63 trim steps over the mean step, extracted core: a monotonic trim with half an LSB kept for mismatch (R3, G6) | ≥ 0.5 LSB | 0.9216 | 0.9216 | 0.9225 | extracted core alone | met |
+| trim_lsb | Mean trim step, input-referred (R3) | ≤ 2.1 mV | 1.091 | 1.365 | 1.66 | extracted core alone | met |
+| trim_step_min | Smallest of the 63 trim steps over the mean step, extracted core: a monotonic trim with half an LSB kept for mismatch (R3, G6) | ≥ 0.5 LSB | 0.9473 | 0.9479 | 0.9479 | extracted core alone | met |
 | trim_residual | Worst error at codes 0 and 15 with the found trim moved by -2 and +2 LSB (R11) | ≤ 25 mV | 3.746 | 6.121 (median) | 7.445 | extracted core and reference, schematic bod and shifters | met |
 | trim_drift | Worst error at codes 0 and 15 with the found trim held at -40 C and at 85 C | ≤ 25 mV | 1.878 | 4.239 (median) | 5.941 | extracted core and reference, schematic bod and shifters | met |
 | latchup_ties | N+ areas outside NWell with a part farther than 20 um from a contacted substrate tie (LU.b), drawn core | ≤ 0 | 0 | 0 | 0 | drawn core's GDS | met |
