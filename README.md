@@ -171,8 +171,9 @@ ended SIGNOFF PASS; the drawn core (`signoff/ancrel_core.toml`, 63,737 um²) is 
 stage but for Cc's size and was not run alone again.
 The records of the make targets outside CI are on this stage's circuits (commit bec55ef, the
 extracted core and reference with schematic bod and shifters): the crossings
-(`doc/crossings.md`: every row met at each process at both temperature and supply ends, ugen_startup
-0.284 % at worst), the mode rows at every corner (`doc/modes.md`, all met), power_up over three
+(`doc/crossings.md`, run on 2a37849, whose circuits are those of bec55ef and whose ea_ol and
+trim_sweep bias the amplifier at 12 Iu: every row met at each process at both temperature and
+supply ends, ugen_startup 0.284 % at worst, trim_span_lo 32.6 mV at worst), the mode rows at every corner (`doc/modes.md`, all met), power_up over three
 mismatch samples at each corner (`doc/power_up_samples.md`: every run to the end, regulation
 8.14 mV at worst) and the timed calibration over mismatch (`doc/cal_records.md`, 1 to 5 LSB).
 

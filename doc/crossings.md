@@ -8,11 +8,11 @@ Written by make crossings from one signoff run of signoff/crossings/ancrel_cross
 | ugen_startup | at most 1 | 0.28435 | % | slow_hot_3v0 tramp=10u | 0 | 0.28435 | met |
 | ugen_startup_vref | at most 1 | 0.29944 | % | slow_hot_3v0 tramp=10u | 0.012632 | 0.29944 | met |
 | dac_copy | at least 0.9985, at most 1.0015 | 0.99996 |  | fast_hot_3v0 | 0.99996 | 1 | met |
-| ea_pm | at least 50 | 60.158 | deg | fast_hot_3v0 | 60.158 | 78.198 | met |
-| ea_droop | at most 300 | 100.88 | mV | slow_hot_3v0 | 62.923 | 100.88 | met |
-| trim_lsb | at most 2.1 | 2.0202 | mV | fast_hot_3v0 | 1.2354 | 2.0202 | met |
-| trim_span_hi | at least 30 | 39.507 | mV | slow_cold_3v6 | 39.507 | 64.66 | met |
-| trim_span_lo | at least 30 | 38.325 | mV | slow_cold_3v6 | 38.325 | 62.616 | met |
+| ea_pm | at least 50 | 61.446 | deg | fast_hot_3v0 | 61.446 | 80.692 | met |
+| ea_droop | at most 300 | 89.236 | mV | slow_hot_3v0 | 55.634 | 89.236 | met |
+| trim_lsb | at most 2.1 | 1.7082 | mV | fast_hot_3v0 | 1.0513 | 1.7082 | met |
+| trim_span_hi | at least 30 | 33.628 | mV | slow_cold_3v6 | 33.628 | 54.685 | met |
+| trim_span_lo | at least 30 | 32.605 | mV | slow_cold_3v6 | 32.605 | 52.93 | met |
 | cal_gap_on | at least 20 | 51.955 | ns | fast_hot_3v6 | 51.955 | 144.82 | met on the schematic |
 | cal_gap_off | at least 20 | 45.91 | ns | fast_hot_3v6 | 45.91 | 115.57 | met on the schematic |
 | bod_fall | at least 2.69, at most 2.81 | 2.7529 | V | fast_hot_3v0 | 2.7501 | 2.7529 | met on the schematic |
@@ -81,56 +81,56 @@ Written by make crossings from one signoff run of signoff/crossings/ancrel_cross
 | dac_copy | fast_hot_3v6 | 1  | configured |
 | dac_copy | ss_passives_bcs | 1  | configured |
 | dac_copy | ff_passives_wcs | 1  | configured |
-| ea_pm | slow_cold_3v0 | 76.28 deg | configured |
-| ea_pm | slow_cold_3v6 | 78.2 deg | configured |
-| ea_pm | slow_hot_3v0 | 68.79 deg | configured |
-| ea_pm | slow_hot_3v6 | 70.07 deg | configured |
-| ea_pm | fast_cold_3v0 | 69.34 deg | configured |
-| ea_pm | fast_cold_3v6 | 70.84 deg | configured |
-| ea_pm | fast_hot_3v0 | 60.16 deg | configured |
-| ea_pm | fast_hot_3v6 | 61.23 deg | configured |
-| ea_pm | ss_passives_bcs | 68.17 deg | configured |
-| ea_pm | ff_passives_wcs | 70.61 deg | configured |
-| ea_droop | slow_cold_3v0 | 91.65 mV | configured |
-| ea_droop | slow_cold_3v6 | 84.96 mV | configured |
-| ea_droop | slow_hot_3v0 | 100.9 mV | configured |
-| ea_droop | slow_hot_3v6 | 94.83 mV | configured |
-| ea_droop | fast_cold_3v0 | 68.23 mV | configured |
-| ea_droop | fast_cold_3v6 | 62.92 mV | configured |
-| ea_droop | fast_hot_3v0 | 77.36 mV | configured |
-| ea_droop | fast_hot_3v6 | 72.34 mV | configured |
-| ea_droop | ss_passives_bcs | 73.91 mV | configured |
-| ea_droop | ff_passives_wcs | 89.61 mV | configured |
-| trim_lsb | slow_cold_3v0 | 1.288 mV | configured |
-| trim_lsb | slow_cold_3v6 | 1.235 mV | configured |
-| trim_lsb | slow_hot_3v0 | 1.901 mV | configured |
-| trim_lsb | slow_hot_3v6 | 1.828 mV | configured |
-| trim_lsb | fast_cold_3v0 | 1.394 mV | configured |
-| trim_lsb | fast_cold_3v6 | 1.348 mV | configured |
-| trim_lsb | fast_hot_3v0 | 2.02 mV | configured |
-| trim_lsb | fast_hot_3v6 | 1.955 mV | configured |
-| trim_lsb | ss_passives_bcs | 1.459 mV | configured |
-| trim_lsb | ff_passives_wcs | 1.755 mV | configured |
-| trim_span_hi | slow_cold_3v0 | 41.19 mV | configured |
-| trim_span_hi | slow_cold_3v6 | 39.51 mV | configured |
-| trim_span_hi | slow_hot_3v0 | 60.83 mV | configured |
-| trim_span_hi | slow_hot_3v6 | 58.46 mV | configured |
-| trim_span_hi | fast_cold_3v0 | 44.57 mV | configured |
-| trim_span_hi | fast_cold_3v6 | 43.09 mV | configured |
-| trim_span_hi | fast_hot_3v0 | 64.66 mV | configured |
-| trim_span_hi | fast_hot_3v6 | 62.57 mV | configured |
-| trim_span_hi | ss_passives_bcs | 46.66 mV | configured |
-| trim_span_hi | ff_passives_wcs | 56.14 mV | configured |
-| trim_span_lo | slow_cold_3v0 | 39.94 mV | configured |
-| trim_span_lo | slow_cold_3v6 | 38.33 mV | configured |
-| trim_span_lo | slow_hot_3v0 | 58.95 mV | configured |
-| trim_span_lo | slow_hot_3v6 | 56.69 mV | configured |
-| trim_span_lo | fast_cold_3v0 | 43.23 mV | configured |
-| trim_span_lo | fast_cold_3v6 | 41.8 mV | configured |
-| trim_span_lo | fast_hot_3v0 | 62.62 mV | configured |
-| trim_span_lo | fast_hot_3v6 | 60.63 mV | configured |
-| trim_span_lo | ss_passives_bcs | 45.24 mV | configured |
-| trim_span_lo | ff_passives_wcs | 54.43 mV | configured |
+| ea_pm | slow_cold_3v0 | 78.98 deg | configured |
+| ea_pm | slow_cold_3v6 | 80.69 deg | configured |
+| ea_pm | slow_hot_3v0 | 71.48 deg | configured |
+| ea_pm | slow_hot_3v6 | 72.63 deg | configured |
+| ea_pm | fast_cold_3v0 | 71.52 deg | configured |
+| ea_pm | fast_cold_3v6 | 72.87 deg | configured |
+| ea_pm | fast_hot_3v0 | 61.45 deg | configured |
+| ea_pm | fast_hot_3v6 | 62.35 deg | configured |
+| ea_pm | ss_passives_bcs | 70.52 deg | configured |
+| ea_pm | ff_passives_wcs | 72.84 deg | configured |
+| ea_droop | slow_cold_3v0 | 82.2 mV | configured |
+| ea_droop | slow_cold_3v6 | 76.16 mV | configured |
+| ea_droop | slow_hot_3v0 | 89.24 mV | configured |
+| ea_droop | slow_hot_3v6 | 83.8 mV | configured |
+| ea_droop | fast_cold_3v0 | 60.16 mV | configured |
+| ea_droop | fast_cold_3v6 | 55.63 mV | configured |
+| ea_droop | fast_hot_3v0 | 68.13 mV | configured |
+| ea_droop | fast_hot_3v6 | 63.8 mV | configured |
+| ea_droop | ss_passives_bcs | 65.05 mV | configured |
+| ea_droop | ff_passives_wcs | 79.4 mV | configured |
+| trim_lsb | slow_cold_3v0 | 1.091 mV | configured |
+| trim_lsb | slow_cold_3v6 | 1.051 mV | configured |
+| trim_lsb | slow_hot_3v0 | 1.593 mV | configured |
+| trim_lsb | slow_hot_3v6 | 1.538 mV | configured |
+| trim_lsb | fast_cold_3v0 | 1.191 mV | configured |
+| trim_lsb | fast_cold_3v6 | 1.157 mV | configured |
+| trim_lsb | fast_hot_3v0 | 1.708 mV | configured |
+| trim_lsb | fast_hot_3v6 | 1.66 mV | configured |
+| trim_lsb | ss_passives_bcs | 1.246 mV | configured |
+| trim_lsb | ff_passives_wcs | 1.477 mV | configured |
+| trim_span_hi | slow_cold_3v0 | 34.89 mV | configured |
+| trim_span_hi | slow_cold_3v6 | 33.63 mV | configured |
+| trim_span_hi | slow_hot_3v0 | 50.97 mV | configured |
+| trim_span_hi | slow_hot_3v6 | 49.19 mV | configured |
+| trim_span_hi | fast_cold_3v0 | 38.11 mV | configured |
+| trim_span_hi | fast_cold_3v6 | 37 mV | configured |
+| trim_span_hi | fast_hot_3v0 | 54.69 mV | configured |
+| trim_span_hi | fast_hot_3v6 | 53.12 mV | configured |
+| trim_span_hi | ss_passives_bcs | 39.86 mV | configured |
+| trim_span_hi | ff_passives_wcs | 47.26 mV | configured |
+| trim_span_lo | slow_cold_3v0 | 33.82 mV | configured |
+| trim_span_lo | slow_cold_3v6 | 32.6 mV | configured |
+| trim_span_lo | slow_hot_3v0 | 49.37 mV | configured |
+| trim_span_lo | slow_hot_3v6 | 47.67 mV | configured |
+| trim_span_lo | fast_cold_3v0 | 36.94 mV | configured |
+| trim_span_lo | fast_cold_3v6 | 35.88 mV | configured |
+| trim_span_lo | fast_hot_3v0 | 52.93 mV | configured |
+| trim_span_lo | fast_hot_3v6 | 51.45 mV | configured |
+| trim_span_lo | ss_passives_bcs | 38.64 mV | configured |
+| trim_span_lo | ff_passives_wcs | 45.8 mV | configured |
 | cal_gap_on | slow_cold_3v0 | 144.8 ns | schematic |
 | cal_gap_on | slow_cold_3v6 | 143.1 ns | schematic |
 | cal_gap_on | slow_hot_3v0 | 104.6 ns | schematic |
