@@ -64,15 +64,11 @@ The drawn core measures 197.1 um × 323.3 um (63,737 um²) and the drawn referen
 ## Results
 
 The figures below come from the whole run in a fresh clone on two cores (`.ci/run` with an empty
-HOME under `taskset -c 0,1`, commit bec55ef, started 2026-12-26 02:15 UTC, 91 minutes). Its spec
-check ended with every failed row on the pending list, but its verdict was SIGNOFF FAIL: one
-planted fault's patch (miller_controls_swapped) no longer applied to the amplifier after Cc
-changed. The patch has been regenerated since and applies (`git apply --check`); neither the fault check
-nor the whole run was repeated to its end (`signoff/pending`, ci_time). The table is typed out by
-`scripts/results_table.py` from its `spec/values.csv`, but for the rows trim_lsb and trim_step_min,
-which the same script types out from trim_sweep with the amplifier biased as the generator biases
-it, 12 Iu into ibea (`signoff sim signoff/ancrel.toml trim_sweep` at typ, slow and fast on commit
-2a37849, extracted core alone). The netlist column names the cells that
+HOME under `taskset -c 0,1`, commit 3facaf4, started 2026-12-26 13:42 UTC, 140 minutes). The
+macro's configuration ended SIGNOFF OPEN, with its one failed row (cal_timed_code) on the pending
+list and its six planted faults caught, and the drawn core's and reference's own configurations
+ended SIGNOFF PASS. The table is typed out by `scripts/results_table.py` from its
+`spec/values.csv`. The netlist column names the cells that
 each row's bench simulated, as the configuration sets them. The two drawn blocks, the core and the
 reference (generator and feedback DAC), run from their extractions (capacitance only). The
 brown-out detector and the level shifters run as schematics with estimated wire loads. Most rows
@@ -163,19 +159,18 @@ listed in `signoff/pending`.
 | noise_1k | ≤ 300 nV/sqrt(Hz) | 220.2 to 633.6 | 198.1 to 715.7 | extracted core and reference, schematic bod and shifters | missed (stretch) |
 | noise_100k | ≤ 100 nV/sqrt(Hz) | 49.43 to 348.7 | 49.43 to 410.7 | extracted core and reference, schematic bod and shifters | missed (stretch) |
 
-The whole run stopped after the macro's configuration (see the verdict above), so the drawn blocks'
-own configurations did not run in it. Run alone on commit 96b4a68, whose reference and core are
-those of bec55ef, the drawn reference (`signoff/ancrel_ref.toml`: DRC 0, LVS match, 94,722 um²,
-ref_sink_error -0.484 to +0.048 % over ten samples at typ, the LVS fault ref_straps_cut caught)
-ended SIGNOFF PASS; the drawn core (`signoff/ancrel_core.toml`, 63,737 um²) is unchanged in this
-stage but for Cc's size and was not run alone again.
+In the same run the drawn core (`signoff/ancrel_core.toml`: DRC 0, LVS match, 63,737 um²,
+core_trim_span 31.6 mV at slow to 51.2 mV at fast) and the drawn reference
+(`signoff/ancrel_ref.toml`: DRC 0, LVS match, 94,722 um², ref_sink_error -0.484 to +0.048 % over
+ten samples at typ, the LVS fault ref_straps_cut caught) ended SIGNOFF PASS.
 The records of the make targets outside CI are on this stage's circuits (commit bec55ef, the
 extracted core and reference with schematic bod and shifters): the crossings
 (`doc/crossings.md`, run on 2a37849, whose circuits are those of bec55ef and whose ea_ol and
 trim_sweep bias the amplifier at 12 Iu: every row met at each process at both temperature and
-supply ends, ugen_startup 0.284 % at worst, trim_span_lo 32.6 mV at worst), the mode rows at every corner (`doc/modes.md`, all met), power_up over three
-mismatch samples at each corner (`doc/power_up_samples.md`: every run to the end, regulation
-8.14 mV at worst) and the timed calibration over mismatch (`doc/cal_records.md`, 1 to 5 LSB).
+supply ends, ugen_startup 0.284 % at worst, trim_span_lo 32.6 mV at worst), the mode rows at
+every corner (`doc/modes.md`, all met), power_up over three mismatch samples at each corner
+(`doc/power_up_samples.md`: every run to the end, regulation 8.14 mV at worst) and the timed
+calibration over mismatch (`doc/cal_records.md`, 1 to 5 LSB).
 
 The function bench of that run (typical corner, extracted core and reference), plotted
 by `scripts/plot_function.py`: power-up, the six calibration trials, PGOOD at 65.2 us, then every
@@ -204,23 +199,24 @@ PGOOD low until CLK runs again or RST_N goes low.
                  # (the function bench: power-up, calibration, every code at 0 and 500 uA)
     make test    # the tests: the measurement code's tests, then signoff's whole run
 
-`make sim` runs one co-simulation of 120 us on one core, about 5 minutes (the function bench of
-the whole run above took 4.7). `make test` is what `.ci/run` runs. `.ci/run` first makes a new Python
+`make sim` runs one co-simulation of 120 us on one core, 5 to 7 minutes (the function bench of
+the whole run above took 7.2). `make test` is what `.ci/run` runs. `.ci/run` first makes a new Python
 virtual environment in `.venv` and installs `requirements.txt` into it, so a package missing from
 that file fails every run, then checks the machine's tools and runs `make test`.
 
-On two cores (`.ci/run` under `taskset -c 0,1` in a fresh clone of commit bec55ef with an empty
-HOME, the run named above, while other make targets ran on cores 2 to 7) the whole CI run took
-5,489 s (91 minutes) and stopped after the macro's configuration on the stale fault patch, so the
-core's and the reference's own configurations (under a minute each) did not run. That is over the
-75-minute aim, so ci_time stays on the pending list with this figure (77 minutes for c5ec440). The
-spec check's runs add up to 176 core-minutes (from the run folders' file times): 62 in the 30
-trim_dc runs, 26 in power_up, 15 in cal_trial, 13 in bod's 33 runs, 9 in cal_timed, 7 in
-vref_absent, 7 in the model bench and 5 in code_steps, new in this stage. The earlier changes
-(failure notes, Stage 4 and Stage 5): operating points started from stored solutions, trim_sweep
-in one transient, the clock's 10 ns edges, cal_timed's settled part once, trim_hold folded into
-trim_dc, and the mode rows and cal_timed at their worst corner in CI (`make modes`,
-`make cal-records`).
+On two cores (`.ci/run` under `taskset -c 0,1` in a fresh clone of commit 3facaf4 with an empty
+HOME, the run named above) the whole CI run took 8,424 s (140 minutes), of which the macro's spec
+check took 7,968 s and its fault check 372 s. That is over the 75-minute aim, so ci_time stays on
+the pending list with this figure. The spec check's runs add up to 265 core-minutes (from the run
+folders' file times): 85 in the 30 trim_dc runs, 32 in power_up, 27 in cal_trial, 22 in bod's 33
+runs, 17 in cal_timed, 11 in the model bench, 10 in vref_absent and 10 in code_steps. Each of
+these took 1.2 to 2.1 times as long as in the whole run of bec55ef (176 core-minutes, 91 minutes
+in all), whose circuits and benches were the same but for trim_sweep's and ea_ol's bias
+(trim_sweep took 2 core-minutes, ea_ol does not run). The cause of the slower run is not worked out.
+The earlier changes that shortened the run (failure notes, Stage 4 and Stage 5): operating points
+started from stored solutions, trim_sweep in one transient, the clock's 10 ns edges, cal_timed's
+settled part once, trim_hold folded into trim_dc, and the mode rows and cal_timed at their worst
+corner in CI (`make modes`, `make cal-records`).
 
 Both commands need the tools of this machine:
 ngspice 45 with d_cosim and Icarus's ivlng, Icarus Verilog, KLayout with its Python module,

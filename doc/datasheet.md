@@ -120,10 +120,7 @@ trip (recovery_time, at most 56.6 us in the same run).
 ## Electrical characteristics
 
 The table is typed out by `scripts/datasheet_table.py` from the `spec/values.csv` of one whole
-sign-off run: `.ci/run` in a fresh clone of commit bec55ef, on two cores, started 2026-12-26 02:15 UTC,
-but for the rows trim_lsb and trim_step_min, which come from trim_sweep with the amplifier biased
-as the generator biases it, 12 Iu into ibea (`signoff sim signoff/ancrel.toml trim_sweep` at typ,
-slow and fast on commit 2a37849, extracted core alone).
+sign-off run: `.ci/run` in a fresh clone of commit 3facaf4, on two cores, started 2026-12-26 13:42 UTC.
 Each row's limit is the specification's, or the project's own from cal_timed_code on.
 Minimum and maximum span the typical, slow and fast corners and their mismatch samples.
 "typical" is the typical corner's nominal run, or the median of its samples where the row runs
@@ -268,8 +265,8 @@ point-symmetric pairs, bit 0 at the centre. The DAC's gate line, its bias idac, 
 gate line nd and its OTA nodes run between VSS shields, and the code lines have a band of their own
 (largest extracted couplings in `doc/ref_coupling.md`). Drawn alone (`signoff/ancrel_ref.toml`),
 the code-15 sink current stays within -0.484 to +0.048 % of 15 Iu over ten mismatch samples at typ
-(`signoff run signoff/ancrel_ref.toml` on commit 96b4a68, whose reference is that of the whole run
-named under Electrical characteristics; extracted reference). The brown-out detector and the level shifters are
+(the reference's own configuration in the whole run named under Electrical characteristics,
+extracted reference). The brown-out detector and the level shifters are
 schematics with estimated wire loads.
 
 ## Views

@@ -1232,4 +1232,4 @@ cal in the reference cell (stage 7).
   lines changed (its context quoted the old size), and ugen_copies_halved applied only with fuzz
   and added a second master of the old 576 um2. Fix: both patches regenerated at the present
   lines (the second master now at the master's 400 um2), `git apply --check` on every patch. The
-  fault check and the whole run were not repeated to their end in this stage.
+  whole CI run of 3facaf4 ran the fault check to its end: six of six planted faults caught.
