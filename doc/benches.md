@@ -157,10 +157,10 @@ error holds the DAC's ratio and the generator's copy, plus the OTA's offset and 
 It runs 10 mismatch samples at typ and once at every corner.
 
 trim_sweep runs the extracted core alone, biased by bench copies of Iu as the generator biases it
-(12 Iu into ibea, 4 Iu into ibtrm), at every corner without mismatch. One transient counts the trim bits from 0 to 63 (pulse sources in series with the
-static bit sources, 20 ns edges), 3 us a code, and reads VOUT over the last 0.3 us of each; one
-operating point serves all 64 codes (about 35 s at typ instead of 210 s for 64 runs, and within
-0.13 mV of them; at 1.5 us a code the largest step still read 0.12 mV high). Its step at each
+(12 Iu into ibea, 4 Iu into ibtrm), at every corner without mismatch. One transient counts the
+trim bits from 0 to 63 (pulse sources in series with the static bit sources, 20 ns edges), 3 us
+a code, and reads VOUT over the last 0.3 us of each; one operating point serves all 64 codes
+(about 35 s at typ instead of 210 s for 64 runs, and within 0.13 mV of them; at 1.5 us a code the largest step still read 0.12 mV high). Its step at each
 code is VOUT at that code less VOUT at the next one, so a rising code lowers VOUT. step_min_lsb is the smallest of the 63 steps over the mean step's magnitude, which
 is negative if any step or the whole polarity is reversed. Row trim_step_min holds it to 0.5 LSB
 or more: a monotonic trim needs every step above 0, and half an LSB is kept for the mismatch that
