@@ -157,7 +157,8 @@ error holds the DAC's ratio and the generator's copy, plus the OTA's offset and 
 It runs 10 mismatch samples at typ and once at every corner.
 
 trim_sweep runs the extracted core alone, biased by bench copies of Iu as the generator biases it
-(12 Iu into ibea, 4 Iu into ibtrm), at every corner without mismatch. One transient counts the
+(12 Iu into ibea, 4 Iu into ibtrm, from `tb/inc/core_bias.inc`, which ea_ol includes too), at
+every corner without mismatch. One transient counts the
 trim bits from 0 to 63 (pulse sources in series with the static bit sources, 20 ns edges), 3 us
 a code, and reads VOUT over the last 0.3 us of each; one operating point serves all 64 codes
 (about 35 s at typ instead of 210 s for 64 runs, and within 0.13 mV of them; at 1.5 us a code the largest step still read 0.12 mV high). Its step at each
